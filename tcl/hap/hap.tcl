@@ -1,0 +1,54 @@
+# hap: Hapcel's cell generators and views for IHP SG13G2, run inside Magic.
+# One namespace, one generator proc per cell family (hap::gen_<family>), the
+# defaults and the catalogue in this file.
+namespace eval hap {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+
+    # Catalogue: family -> drives offered.  A drive not listed here is refused.
+    variable families {
+        c2 {drives {1} doc "symmetric 2-input Muller C-element"}
+    }
+
+    # Devices come from the kit's generators; these are its names.
+    variable nfet sg13_lv_nmos
+    variable pfet sg13_lv_pmos
+    variable lmin 0.13
+
+    # .mag timestamp written on every save (repeatable output; 2026-12-16)
+    variable timestamp 1797379200
+}
+
+# The kit must be ihp-sg13g2: anything else is `nokit`, never a silent fallback.
+proc hap::kit_check {} {
+    global hap_kit_ok env
+    set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "(unset)"}]
+    if {![info exists hap_kit_ok] || !$hap_kit_ok || [tech name] ne "ihp-sg13g2"} {
+        error "nokit: hap needs PDK=ihp-sg13g2 with the kit under PDK_ROOT (PDK is $pdk, tech is [tech name])"
+    }
+}
+
+proc hap::cell_name {family drive} { return hap_${family}_${drive} }
+
+# hap::cell FAMILY -drive N : draw the cell and save FAMILY_N.mag in the current folder.
+proc hap::cell {family args} {
+    variable families
+    set drive 1
+    foreach {opt val} $args {
+        switch -- $opt {
+            -drive  { set drive $val }
+            default { error "hap::cell: unknown option '$opt' (expected -drive N)" }
+        }
+    }
+    if {[llength $args] % 2} { error "hap::cell: option '[lindex $args end]' needs a value" }
+    if {![dict exists $families $family]} {
+        error "hap::cell: unknown cell family '$family' (offered: [join [dict keys $families] {, }])"
+    }
+    set offered [dict get $families $family drives]
+    if {$drive ni $offered} {
+        error "hap::cell: $family has no drive '$drive' (offered: [join $offered {, }])"
+    }
+    kit_check
+    set name [cell_name $family $drive]
+    gen_$family $name $drive
+    return $name
+}

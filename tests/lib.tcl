@@ -1,0 +1,41 @@
+# Shared test helpers: every test file is sourced by tests/run.tcl in name order.
+# A check is a named Tcl script; an error or a false result is a failure.
+namespace eval ::t {
+    variable pass 0
+    variable fail 0
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable build [file join $root build]
+}
+
+# check NAME SCRIPT: SCRIPT passes when it returns true and raises no error.
+proc ::t::check {name script} {
+    variable pass; variable fail
+    set t0 [clock milliseconds]
+    set rc [catch {uplevel 1 $script} res opts]
+    set dt [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]
+    if {$rc == 0 && ([string is boolean -strict $res] ? $res : 1)} {
+        incr pass; puts "ok   $name (${dt}s)"
+    } else {
+        incr fail; puts "FAIL $name (${dt}s): [string range $res 0 2000]"
+    }
+    flush stdout
+}
+
+# must_fail NAME SCRIPT: the script must raise an error (a gate catching a fault).
+proc ::t::must_fail {name script} {
+    ::t::check $name [list ::t::expect_error $script]
+}
+proc ::t::expect_error {script} {
+    if {[catch {uplevel 2 $script} msg]} { return 1 }
+    error "expected a failure, got: $msg"
+}
+
+# run: exec a command in the repo root, keep its output, raise on a non-zero exit.
+proc ::t::run {args} {
+    variable root
+    set cwd [pwd]; cd $root
+    set rc [catch {exec {*}$args 2>@1} out]
+    cd $cwd
+    if {$rc} { error "[join $args] failed:\n[string range $out end-3000 end]" }
+    return $out
+}
