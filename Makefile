@@ -11,8 +11,12 @@ CELL   := hap_$(FAMILY)_$(DRIVE)
 V      := build/views/$(CELL)
 GDS    := $(V)/$(CELL).gds
 
-.PHONY: all views drc lvs sim energy lib likeness block summary test clean
+
+.PHONY: setup all views drc lvs sim energy lib likeness block summary test clean
 all: summary
+
+setup:
+	bash scripts/setup.sh
 
 views: $(GDS)
 $(GDS): $(wildcard tcl/hap/*.tcl) hapcel.magicrc cells/$(CELL)/$(CELL).cdl scripts/views.tcl

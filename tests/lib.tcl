@@ -6,6 +6,10 @@ namespace eval ::t {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable build [file join $root build]
 }
+# The kit and the tools the tests reach for, as the Makefile sets them.
+set ::env(PDK) ihp-sg13g2
+if {![info exists ::env(PDK_ROOT)]}   { set ::env(PDK_ROOT) /opt/pdk }
+if {![info exists ::env(PYTHON_EXE)]} { set ::env(PYTHON_EXE) /opt/eda/bin/python3 }
 
 # check NAME SCRIPT: SCRIPT passes when it returns true and raises no error.
 proc ::t::check {name script} {

@@ -150,11 +150,16 @@ proc hap::cellprops {w} {
     property LEFsymmetry "X Y"
 }
 
-# Save with a fixed timestamp so two runs write the same bytes.
+# Save with a fixed timestamp so two runs write the same bytes.  Magic stamps
+# the time of saving when the cell was first read from an older file, so the
+# line is set in the written file as well.
 proc hap::finish {name} {
     variable timestamp
     select top cell
     cellname timestamp $name $timestamp
     save $name
+    set f [open $name.mag r]; set txt [read $f]; close $f
+    regsub -line {^timestamp \d+$} $txt "timestamp $timestamp" txt
+    set f [open $name.mag w]; puts -nonewline $f $txt; close $f
     return $name
 }
