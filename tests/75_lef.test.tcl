@@ -29,17 +29,17 @@ proc ::t::lef_variant {name from to} {
     expr 1
 }
 
-# Pin A is one rect on track T3: "RECT 0.455 1.720 3.145 1.880".
+# Pin A is one rect on track T4: "RECT 0.415 2.060 2.715 2.220".
 ::t::must_fail "lef damage: pin A moved 0.5 um off its shape is caught" {
-    ::t::lef_check [::t::lef_variant pin_moved {RECT 0\.455 1\.720 3\.145 1\.880} {RECT 0.455 2.220 3.145 2.380}]
-}
+    ::t::lef_check [::t::lef_variant pin_moved {RECT 0\.415 2\.060 2\.715 2\.220} {RECT 0.415 2.560 2.715 2.720}]
+} "*pin A rect*off its Metal1*"
 ::t::must_fail "lef gate: pin A one grid step (5 nm) past its shape is caught" {
-    ::t::lef_check [::t::lef_variant pin_grid {RECT 0\.455 1\.720 3\.145 1\.880} {RECT 0.455 1.725 3.145 1.885}]
-}
+    ::t::lef_check [::t::lef_variant pin_grid {RECT 0\.415 2\.060 2\.715 2\.220} {RECT 0.415 2.065 2.715 2.225}]
+} "*pin A rect*off its Metal1*"
 ::t::check "lef gate: pin A shrunk inside its shape passes" {
-    ::t::lef_check [::t::lef_variant pin_inside {RECT 0\.455 1\.720 3\.145 1\.880} {RECT 0.460 1.725 3.140 1.875}]
+    ::t::lef_check [::t::lef_variant pin_inside {RECT 0\.415 2\.060 2\.715 2\.220} {RECT 0.420 2.065 2.710 2.215}]
     expr 1
 }
 ::t::must_fail "lef damage: a SIZE that disagrees with the boundary is caught" {
-    ::t::lef_check [::t::lef_variant size {SIZE 4\.320 BY} {SIZE 3.840 BY}]
-}
+    ::t::lef_check [::t::lef_variant size {SIZE 3\.840 BY} {SIZE 4.320 BY}]
+} "*SIZE*GDS boundary*"

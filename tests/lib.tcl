@@ -25,12 +25,17 @@ proc ::t::check {name script} {
     flush stdout
 }
 
-# must_fail NAME SCRIPT: the script must raise an error (a gate catching a fault).
-proc ::t::must_fail {name script} {
-    ::t::check $name [list ::t::expect_error $script]
+# must_fail NAME SCRIPT ?PATTERN?: the script must raise an error (a gate
+# catching a fault); with PATTERN the error must match it (string match), so a
+# broken set-up is not mistaken for a caught fault.
+proc ::t::must_fail {name script {pattern *}} {
+    ::t::check $name [list ::t::expect_error $script $pattern]
 }
-proc ::t::expect_error {script} {
-    if {[catch {uplevel 2 $script} msg]} { return 1 }
+proc ::t::expect_error {script pattern} {
+    if {[catch {uplevel 2 $script} msg]} {
+        if {[string match $pattern $msg]} { return 1 }
+        error "failed, but not as expected ($pattern): [string range $msg 0 600]"
+    }
     error "expected a failure, got: $msg"
 }
 

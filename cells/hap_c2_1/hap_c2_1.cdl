@@ -27,5 +27,5 @@ MPB2 zb B  yp  VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
 MPA2 yp A  VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
 * output inverter
 MN0  Z  zb VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MP0  Z  zb VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP0  Z  zb VDD VDD sg13_lv_pmos m=1 w=940.00n l=130.00n ng=1
 .ENDS

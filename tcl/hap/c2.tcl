@@ -7,23 +7,26 @@
 # diffusion (the pull-up is the same with p devices, so every gate is one
 # vertical poly column):
 #
-#   x |A1| VSS |B1| x |Zg| zb  ..  zb |B2| y |A2| VSS ... |zbg| Z
-#   c1      c2     c3    (jumper)  c4    c5          c6
+#   x |A1| VSS |B1| x |Zg| zb |B2| y |A2| VSS  |zbg| Z
+#      c1       c2     c3     c4     c5        c6
 #
 # x appears twice (an Euler path of the network needs it); y needs no contact.
 # Metal1 only, in five horizontal tracks between the n and p strips:
-#   T1 x (n side) and zb (n side, on to the inverter's gate)
-#   T2 B    T3 A    T4 Z (fed back to Zg)    T5 x (p side)
-# zb's n and p contacts are joined by a poly jumper in the widened gap after c3,
-# so tracks T2-T4 can pass it: a straight Metal1 strap there would wall them off.
+#   T1 x (n side); zb (n side) on to the inverter's gate      T2 B
+#   T3 Z, fed back to Zg                                      T4 A
+#   T5 x (p side); zb (p side) on to the inverter's gate
+# zb's n and p halves never meet in Metal1: a strap there would wall off the
+# tracks that cross it.  They meet through the inverter's gate column c6,
+# contacted on T2 and on T4 with Z passing between on T3.
 #
 # Sizing: the core only drives the inverter's gate, so it is small (n 0.42,
-# p 0.60: two in series each way); the inverter matches the kit's drive-1
-# inverter (n 0.74, p 1.12) so Z drives like sg13g2_inv_1.
+# p 0.60: two in series each way).  The inverter's n matches the kit's drive-1
+# inverter (0.74); its p is 0.94, the most that keeps the T4 gate contact
+# 0.14 from it (Cnt.e) in a 3.78 um row.
 
 namespace eval hap {
     variable c2_sizes {
-        1 {wn 0.42 wp 0.60 wn_out 0.74 wp_out 1.12 sites 9}
+        1 {wn 0.42 wp 0.60 wn_out 0.74 wp_out 0.94 sites 8}
     }
 }
 
@@ -49,13 +52,15 @@ proc hap::gen_c2 {name drive} {
     set ypt  3.30                          ;# p diffusion top
     set ypb  [expr {$ypt - $wp}]           ;# p core bottom
     set ypbo [expr {$ypt - $wp_out}]       ;# p inverter bottom
-    # Metal1 tracks (centres), 0.34 pitch: 0.16 wide, 0.18 apart.  The jumper's
-    # contacts on T1 and T5 keep 0.14 from the core diffusion (Cnt.e), which is
-    # what fixes wn + wp: everything between the strips is tracks.
+    # Metal1 tracks (centres), 0.34 pitch: 0.16 wide, 0.18 apart.  T1 keeps
+    # 0.14 + the contact's 0.07 clear of the core's rail contacts it passes.
     set T1 [expr {$yn + $wn + 0.14 + 0.08}]
     set T2 [expr {$T1 + 0.34}]; set T3 [expr {$T2 + 0.34}]
     set T4 [expr {$T3 + 0.34}]; set T5 [expr {$T4 + 0.34}]
     if {$T5 + 0.08 + 0.14 > $ypb + 1e-6} { error "c2: tracks do not fit between the strips" }
+    if {$T2 - 0.08 - 0.14 < $ynto - 1e-6 || $T4 + 0.08 + 0.14 > $ypbo + 1e-6} {
+        error "c2: the inverter gate's contacts on T2/T4 crowd its diffusion"
+    }
     set cn [expr {$yn + 0.07}]             ;# contact bars keep 0.07 inside diffusion
     set cnt [expr {$ynt - 0.07}]
     set cp  [expr {$ypb + 0.07}]
@@ -63,12 +68,12 @@ proc hap::gen_c2 {name drive} {
 
     # --- columns (gate centres) --------------------------------------------
     set pitch 0.51                         ;# gate to gate with a shared contact
-    set c1 [expr {0.18 + 0.405}]
+    set c1 [expr {0.14 + 0.405}]           ;# diffusion 0.14 from the cell edge
     set c2 [expr {$c1 + $pitch}]
     set c3 [expr {$c2 + $pitch}]
-    set c4 [expr {$c3 + 0.90}]             ;# room for the zb jumper
+    set c4 [expr {$c3 + $pitch}]
     set c5 [expr {$c4 + $pitch}]
-    set c6 [expr {$c5 + 0.71}]             ;# room for the inverter gate's contact flag
+    set c6 [expr {$c5 + 0.71}]             ;# room for the inverter gate's contact flags
     set half 0.255                         ;# gate centre to shared contact centre
     set cw 0.08                            ;# half contact
 
@@ -85,9 +90,6 @@ proc hap::gen_c2 {name drive} {
 
     # --- diffusion fix-ups ---------------------------------------------------
     set g 0.065                            ;# half gate length
-    # zb: join the c3 and c4 devices across the jumper gap
-    rect ndiff [expr {$c3+0.30}] $yn [expr {$c4-0.30}] $ynt
-    rect pdiff [expr {$c3+0.30}] $ypb [expr {$c4-0.30}] $ypt
     # y (series node B2-A2) is never contacted
     clear_contact ndiff [expr {$c4+$g}] [expr {$c5-$g}] $yn $ynt
     clear_contact pdiff [expr {$c4+$g}] [expr {$c5-$g}] $ypb $ypt
@@ -111,25 +113,21 @@ proc hap::gen_c2 {name drive} {
         rect poly [expr {$c-0.065}] $ynt [expr {$c+0.065}] $ypb
     }
     rect poly [expr {$c6-0.065}] $ynto [expr {$c6+0.065}] $ypbo
-    polycontact $c1 $T3                    ;# A
-    polycontact $c5 $T3
+    polycontact $c1 $T4                    ;# A
+    polycontact $c5 $T4
     polycontact $c2 $T2                    ;# B
     polycontact $c4 $T2
-    set zg [expr {$c3 - 0.10}]             ;# Zg contact nudged off the jumper
-    polycontact $zg $T4
-    rect poly $zg [expr {$T4-0.15}] [expr {$c3+0.065}] [expr {$T4+0.15}]
-    set zbg [expr {$c6 - 0.20}]            ;# inverter gate contact on a flag, clear of Z
-    polycontact $zbg $T2
-    rect poly $zbg [expr {$T2-0.15}] [expr {$c6+0.065}] [expr {$T2+0.15}]
-    # zb jumper, left of centre so it clears the B contact on c4
-    set jx [expr {$c3 + 0.40}]
-    polycontact $jx $T1
-    polycontact $jx $T5
-    rect poly [expr {$jx-0.065}] $T1 [expr {$jx+0.065}] $T5
+    polycontact $c3 $T3                    ;# Zg
+    # inverter gate: contacts on T2 and T4 on flags left of c6, clear of the Z strap
+    set zbg [expr {$c6 - 0.20}]
+    foreach T [list $T2 $T4] {
+        polycontact $zbg $T
+        rect poly $zbg [expr {$T-0.15}] [expr {$c6+0.065}] [expr {$T+0.15}]
+    }
 
     # --- Metal1 ----------------------------------------------------------------
     set n0 [expr {$c1 - $half}]; set n1 [expr {$c1 + $half}]; set n2 [expr {$c2 + $half}]
-    set n3a [expr {$c3 + $half}]; set n3b [expr {$c4 - $half}]; set n6 [expr {$c6 + $half}]
+    set n3 [expr {$c3 + $half}]; set n6 [expr {$c6 + $half}]
     set t 0.08                              ;# half track
     # x, n side and p side (separate nets), on T1 and T5
     rect m1 [expr {$n0-$cw}] $cn [expr {$n0+$cw}] [expr {$T1+$t}]
@@ -143,24 +141,25 @@ proc hap::gen_c2 {name drive} {
         rect m1 [expr {$n-$cw}] 0 [expr {$n+$cw}] $cnt
         rect m1 [expr {$n-$cw}] $cp [expr {$n+$cw}] $h
     }
-    # zb: both n contacts up to T1, both p contacts down to T5, the jumper
-    # between, and T1 on to the inverter gate's flag (up to T2 at the end)
-    rect m1 [expr {$n3a-$cw}] $cn [expr {$n3b+$cw}] [expr {$T1+$t}]
-    rect m1 [expr {$n3a-$cw}] [expr {$T5-$t}] [expr {$n3b+$cw}] $cpt
-    rect m1 [expr {$n3a-$cw}] [expr {$T1-$t}] [expr {$zbg+$t}] [expr {$T1+$t}]
+    # zb: n contact up to T1, p contact down to T5, each on to its own flag on c6
+    rect m1 [expr {$n3-$cw}] $cn [expr {$n3+$cw}] [expr {$T1+$t}]
+    rect m1 [expr {$n3-$cw}] [expr {$T1-$t}] [expr {$zbg+$t}] [expr {$T1+$t}]
     rect m1 [expr {$zbg-$t}] [expr {$T1-$t}] [expr {$zbg+$t}] [expr {$T2+$t}]
-    # A on T3, B on T2
-    rect m1 [expr {$c1-0.13}] [expr {$T3-$t}] [expr {$c5+0.13}] [expr {$T3+$t}]
+    rect m1 [expr {$n3-$cw}] [expr {$T5-$t}] [expr {$n3+$cw}] $cpt
+    rect m1 [expr {$n3-$cw}] [expr {$T5-$t}] [expr {$zbg+$t}] [expr {$T5+$t}]
+    rect m1 [expr {$zbg-$t}] [expr {$T4-$t}] [expr {$zbg+$t}] [expr {$T5+$t}]
+    # A on T4, B on T2
+    rect m1 [expr {$c1-0.13}] [expr {$T4-$t}] [expr {$c5+0.13}] [expr {$T4+$t}]
     rect m1 [expr {$c2-0.13}] [expr {$T2-$t}] [expr {$c4+0.13}] [expr {$T2+$t}]
-    # Z: the inverter's drains strapped together, fed back to Zg on T4
-    # as wide as the generator's contact Metal1, so the T4 tap leaves no notch
+    # Z: the inverter's drains strapped together (as wide as the generator's
+    # contact Metal1, so the T3 tap leaves no notch), fed back to Zg on T3
     rect m1 [expr {$n6-0.13}] $cn [expr {$n6+0.13}] $cpt
-    rect m1 [expr {$zg-0.13}] [expr {$T4-$t}] [expr {$n6+0.13}] [expr {$T4+$t}]
+    rect m1 [expr {$c3-0.13}] [expr {$T3-$t}] [expr {$n6+0.13}] [expr {$T3+$t}]
 
     # --- row frame, ports, properties ------------------------------------------
     frame $W
     pin Z   1 output signal [expr {$n6-0.13}] $cn [expr {$n6+0.13}] $cpt
-    pin A   2 input  signal [expr {$c1-0.13}] [expr {$T3-$t}] [expr {$c5+0.13}] [expr {$T3+$t}]
+    pin A   2 input  signal [expr {$c1-0.13}] [expr {$T4-$t}] [expr {$c5+0.13}] [expr {$T4+$t}]
     pin B   3 input  signal [expr {$c2-0.13}] [expr {$T2-$t}] [expr {$c4+0.13}] [expr {$T2+$t}]
     set rh [expr {[dict get $row rail_width] / 2.0}]
     pin VDD 4 inout power  0 [expr {$h-$rh}] $W [expr {$h+$rh}]

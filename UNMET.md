@@ -5,7 +5,6 @@ meet yet.  CI prints this file on every run; no release is cut while it holds a 
 
 | what | target | now | what was tried / next |
 |---|---|---|---|
-| hap_c2_1 width | 8 sites (3.84 um) or fewer, like sg13g2_xor2_1 | 9 sites (4.32 um), 16.33 um2 | Metal1-only mirror C-element with one strip of diffusion (x twice on the Euler path). At 8 sites the zb node's n-p strap walls off the A, B and Z->Zg tracks; a poly jumper for zb needs a 0.90 um gap and the inverter gate's contact a flag clear of the Z strap, which puts the diffusion at 3.95 um. Next: drop the jumper by taking zb through the inverter's gate column (needs the Z strap moved beside the cell edge), or an uncontacted y node with offset pads |
 | hap_c2a_1 (asymmetric C-element) | drawn, passes every step | not drawn | after the spine |
 | hap_pgen_1 (pulse generator) | drawn, passes every step; cut inner node of its delay chain must fail | not drawn | after the spine |
 | hap_arrdet4_1 (4-input arrival detector) | drawn, passes every step | not drawn | after the spine |
