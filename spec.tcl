@@ -23,8 +23,12 @@ set ::hapspec {
     }
     sim {load 0.01 phase 2.0 cv2_rel_tol 0.35 cv2_abs_fj 0.5}
     extracted {pre_layout 1}
+    likeness {twin_limit 0.05}
 }
 # sim: transistor-level benches (sim/): output load (pF) of the function, energy and
 #   kit-gate comparison benches; time between input events (ns); relative and absolute
 #   (fJ) tolerance of the supply-energy vs sum(C*V^2) cross-check.
 # extracted: MOS model switch for layout-extracted netlists (why: reports/prelayout.md).
+# likeness: a cell is a kit cell's twin when Activ, GatPoly and Metal1 each differ from it
+#   by at most this fraction, area(xor)/area(or), in some orientation (closest two distinct
+#   kit cells: 0.19, see scripts/kit_likeness.py).

@@ -129,6 +129,23 @@ proc hap::frame {w} {
     }
 }
 
+# pSD over the p devices as the kit draws it: one band past both cell edges.
+# Magic would bloat it from the diffusion in steps that leave sub-rule notches
+# (pSD.b) against a neighbour; a mask hint puts the band in the stream as drawn.
+# (The tap's pSD, bloated from the tap, is already a full-width band.)  Magic
+# keeps neither a mask hint through a save nor more than one box of it when the
+# cell was read from disk, so this is applied at stream-out, from the
+# abutment box.
+proc hap::implant_hints {} {
+    variable row
+    set bb [property FIXED_BBOX]
+    set w [expr {[lindex $bb 2] - [lindex $bb 0]}]
+    dict with row {
+        property MASKHINTS_PSD [list [expr {-$psd_pmos_xext}] $psd_pmos_ybot \
+                                    [expr {$w + $psd_pmos_xext}] $psd_pmos_ytop]
+    }
+}
+
 # Label a port on a Metal1 shape and give it its LEF direction and use.
 proc hap::pin {name idx class use x1 y1 x2 y2} {
     setbox $x1 $y1 $x2 $y2

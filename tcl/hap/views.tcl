@@ -13,6 +13,7 @@ proc hap::views {name} {
     if {![file exists $cdl]} { error "hap::views: no hand CDL $cdl" }
     load $name -silent
     select top cell
+    implant_hints
     gds datestamp $::hap::timestamp
     gds write $name.gds
     gds_fix_dates $name.gds

@@ -1,0 +1,165 @@
+# Step 1: the row template (tcl/hap/row.tcl) must agree with the kit's own cells,
+# measured fresh from the kit GDS/LEF by scripts/measure_row.py.
+namespace eval ::row {
+    variable py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    # Absolute gate: half the kit's 1 nm database unit, i.e. values must be
+    # equal on the layout grid.  No relative tolerance: a row is exact or wrong.
+    variable tol 0.0005
+}
+
+# read a measure_row.py report: `key value` lines, `#` lines are comments
+proc ::row::read_report {path} {
+    set f [open $path]; set d {}
+    foreach line [split [read $f] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        dict set d [lindex $line 0] [lindex $line 1]
+    }
+    close $f
+    return $d
+}
+
+# gate: the same keys on both sides, numbers within tol, words equal.
+# Raises an error listing each disagreement.
+proc ::row::gate {template measured {tol {}} {what "the kit"}} {
+    if {$tol eq ""} { set tol $::row::tol }
+    set bad {}
+    dict for {k m} $measured {
+        if {![dict exists $template $k]} { lappend bad "$k missing (kit $m)"; continue }
+        set t [dict get $template $k]
+        if {[string is double -strict $m]} {
+            if {![string is double -strict $t] || abs($t - $m) > $tol} {
+                lappend bad "$k template $t measured $m"
+            }
+        } elseif {$t ne $m} { lappend bad "$k template $t measured $m" }
+    }
+    foreach k [dict keys $template] {
+        if {![dict exists $measured $k]} { lappend bad "$k not measured" }
+    }
+    if {![dict size $measured]} { lappend bad "nothing measured" }
+    if {[llength $bad]} { error "row template disagrees with $what: [join $bad {; }]" }
+    return 1
+}
+
+source [file join $::t::root tcl hap row.tcl]
+set ::row::fresh [file join $::t::build row row_measure.txt]
+::t::check row_measure_runs {
+    ::t::run $::row::py scripts/measure_row.py --out $::row::fresh
+    file exists $::row::fresh
+}
+set ::row::meas [::row::read_report $::row::fresh]
+
+::t::check row_template_matches_kit { ::row::gate $::hap::row $::row::meas }
+::t::check row_report_committed_is_current {
+    set old [::row::read_report [file join $::t::root reports row_measure.txt]]
+    expr {$old eq $::row::meas ? 1 : [error "reports/row_measure.txt is stale: rerun scripts/measure_row.py --out reports/row_measure.txt"]}
+}
+::t::check row_spec_agrees {
+    source [file join $::t::root spec.tcl]
+    set r [dict get $::hapspec row]
+    ::row::gate [dict filter $::hap::row script {k v} {dict exists $r $k}] $r
+}
+
+# the gate itself: just past the tolerance on each side fails, just inside passes
+foreach {name key delta} {
+    row_gate_height_over   height  +0.0006
+    row_gate_height_under  height  -0.0006
+    row_gate_nwell_over    nwell_ybot +0.0006
+    row_gate_tapoff_under  tap_cont_offset -0.0006
+} {
+    ::t::must_fail $name [list apply {{key delta} {
+        set t $::hap::row
+        dict set t $key [expr {[dict get $t $key] + $delta}]
+        ::row::gate $t $::row::meas
+    }} $key $delta]
+}
+foreach {name key delta} {
+    row_gate_height_inside_over  height +0.0004
+    row_gate_height_inside_under height -0.0004
+} {
+    ::t::check $name [list apply {{key delta} {
+        set t $::hap::row
+        dict set t $key [expr {[dict get $t $key] + $delta}]
+        ::row::gate $t $::row::meas
+    }} $key $delta]
+}
+::t::must_fail row_gate_word_differs {
+    set t $::hap::row; dict set t tap_policy shared-tap-cells
+    ::row::gate $t $::row::meas
+}
+::t::must_fail row_gate_key_missing {
+    ::row::gate [dict remove $::hap::row rail_width] $::row::meas
+}
+::t::must_fail row_gate_key_unmeasured {
+    set t $::hap::row; dict set t rail_colour blue
+    ::row::gate $t $::row::meas
+}
+::t::must_fail row_gate_nothing_measured { ::row::gate {} {} }
+::t::must_fail row_gate_not_a_number {
+    set t $::hap::row; dict set t site abc
+    ::row::gate $t $::row::meas
+}
+
+# hap_c2_1 itself sits in the row: its own measurement must match the template
+# (a pSD band that stops short of the cell edge, or starts at another height,
+# leaves notches against a neighbour that only the abutment DRC would show).
+# site: its width is a multiple of it instead; pSD x overhangs: only >= 0 needed.
+proc ::row::conform {template measured widths} {
+    set skip {site psd_tap_xext psd_pmos_xext}
+    set t [dict filter $template script {k v} {expr {$k ni $skip}}]
+    set m [dict filter $measured script {k v} {expr {$k ni $skip}}]
+    set bad {}
+    if {[catch {::row::gate $t $m {} "the cell"} err]} { lappend bad $err }
+    foreach k {psd_tap_xext psd_pmos_xext} {
+        set v [dict get $measured $k]
+        if {![string is double -strict $v] || $v < -$::row::tol} { lappend bad "$k $v (must be >= 0)" }
+    }
+    set site [dict get $template site]
+    foreach w $widths {
+        set n [expr {$w / $site}]
+        if {abs($n - round($n)) * $site > $::row::tol} { lappend bad "width $w not a multiple of $site" }
+    }
+    if {[llength $bad]} { error [join $bad "; "] }
+    return 1
+}
+proc ::row::widths {path} {
+    set f [open $path]; set txt [read $f]; close $f
+    regexp -line {^# +widths \(um\) (.*)$} $txt -> w
+    return $w
+}
+namespace eval ::sign {}
+proc ::sign::views {} {
+    if {[info exists ::sign::views_done]} return
+    if {[catch {::t::run make -n views} err]} {
+        error "`make views` is not available (the lead's Makefile provides it): $err"
+    }
+    ::t::run make views
+    set ::sign::views_done 1
+}
+set ::row::cell [file join $::t::build views hap_c2_1]
+set ::row::cellrep [file join $::t::build row hap_c2_1_row.txt]
+::t::check row_hap_c2_1_measured {
+    ::sign::views
+    ::t::run $::row::py scripts/measure_row.py --gds $::row::cell/hap_c2_1.gds \
+        --lef $::row::cell/hap_c2_1.lef --out $::row::cellrep
+    file exists $::row::cellrep
+}
+::t::check row_hap_c2_1_follows_template {
+    ::row::conform $::hap::row [::row::read_report $::row::cellrep] [::row::widths $::row::cellrep]
+}
+# the conformance gate: pSD band moved, pSD overhang negative, off-site width
+::t::must_fail row_conform_psd_band_moved {
+    set m $::row::meas; dict set m psd_pmos_ybot 1.88
+    ::row::conform $::hap::row $m 1.44
+}
+::t::must_fail row_conform_psd_short {
+    set m $::row::meas; dict set m psd_pmos_xext -0.0006
+    ::row::conform $::hap::row $m 1.44
+}
+::t::check row_conform_psd_flush {
+    set m $::row::meas; dict set m psd_pmos_xext -0.0004
+    ::row::conform $::hap::row $m 1.44
+}
+::t::must_fail row_conform_width_off_site {
+    ::row::conform $::hap::row $::row::meas 1.4406
+}
+::t::check row_conform_width_on_site { ::row::conform $::hap::row $::row::meas 1.4404 }

@@ -1,0 +1,87 @@
+# Step 4: kit DRC (KLayout decks, no density) is clean on hap_c2_1 alone and on an
+# abutment array with kit neighbours; a damaged copy is caught; the error counter
+# counts every item of every report database.
+namespace eval ::drc {
+    variable py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    variable views [file join $::t::build views hap_c2_1]
+    variable out [file join $::t::build drc]
+    variable cases [file join $::t::root tests cases]
+}
+namespace eval ::sign {}
+if {![llength [info procs ::sign::views]]} {
+    # build the cell's views once per session with the lead's `make views`
+    proc ::sign::views {} {
+        if {[info exists ::sign::views_done]} return
+        if {[catch {::t::run make -n views} err]} {
+            error "`make views` is not available (the lead's Makefile provides it): $err"
+        }
+        ::t::run make views
+        set ::sign::views_done 1
+    }
+}
+if {![llength [info procs ::sign::damage]]} {
+    # damaged copies (a) m1space (b) nocont (c) cut, once per session
+    proc ::sign::damage {} {
+        if {[info exists ::sign::damage_done]} return
+        ::sign::views
+        set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+        puts [::t::run $py scripts/damage.py [file join $::t::build views hap_c2_1 hap_c2_1.gds] \
+                  hap_c2_1 [file join $::t::build damage]]
+        set ::sign::damage_done 1
+    }
+}
+
+# kit_drc.py ARGS..: {exit-status output}, never raising
+proc ::drc::kit {args} {
+    set rc [catch {::t::run $::drc::py scripts/kit_drc.py {*}$args} out]
+    return [list $rc $out]
+}
+proc ::drc::total {out} {
+    if {![regexp -line {^total (\d+)$} $out -> n]} { error "no total in: $out" }
+    return $n
+}
+
+# --- the counter: N items must count N, over every database given ---------------
+::t::check drc_count_fixture_three_items {
+    lassign [::drc::kit --count $::drc::cases/drc_three_items.lyrdb.xml] rc out
+    expr {$rc && [::drc::total $out] == 3 && [regexp -line {^M1\.b +2$} $out] && [regexp -line {^pSD\.b +1$} $out]}
+}
+::t::check drc_count_every_database {
+    lassign [::drc::kit --count $::drc::cases/drc_three_items.lyrdb.xml $::drc::cases/drc_one_item.lyrdb.xml] rc out
+    expr {$rc && [::drc::total $out] == 4}
+}
+# the gate is "total > 0 fails": one item (just past) fails, none passes
+::t::must_fail drc_count_gate_one_item {
+    ::t::run $::drc::py scripts/kit_drc.py --count $::drc::cases/drc_one_item.lyrdb.xml
+}
+::t::check drc_count_gate_no_items {
+    set out [::t::run $::drc::py scripts/kit_drc.py --count $::drc::cases/drc_no_items.lyrdb.xml]
+    expr {[::drc::total $out] == 0}
+}
+# no database written (the kit script cannot read the layout): a failure, not a pass
+::t::check drc_no_database_fails {
+    file mkdir $::drc::out/nodb
+    set f [open $::drc::out/nodb/not_a_layout.gds w]; puts $f "not a GDS"; close $f
+    lassign [::drc::kit $::drc::out/nodb/not_a_layout.gds hap_c2_1 $::drc::out/nodb] rc out
+    expr {$rc != 0 && [string match "*no .lyrdb written*" $out] ? 1 : [error "rc=$rc: $out"]}
+}
+
+# --- the cell, alone and abutted -----------------------------------------------------
+::t::check drc_hap_c2_1_clean {
+    ::sign::views
+    set out [::t::run $::drc::py scripts/kit_drc.py $::drc::views/hap_c2_1.gds hap_c2_1 $::drc::out/hap_c2_1]
+    expr {[::drc::total $out] == 0}
+}
+::t::check drc_abutment_array_clean {
+    ::sign::views
+    ::t::run $::drc::py scripts/abut_array.py $::drc::views/hap_c2_1.gds hap_c2_1 $::drc::out/abut/abut.gds
+    set out [::t::run $::drc::py scripts/kit_drc.py $::drc::out/abut/abut.gds abut $::drc::out/abut]
+    expr {[::drc::total $out] == 0}
+}
+
+# --- damage (a): Metal1 space under M1.b must be flagged, as M1.b ---------------------
+::t::check drc_damage_m1space_flagged {
+    ::sign::damage
+    lassign [::drc::kit $::t::build/damage/hap_c2_1_m1space.gds hap_c2_1 $::drc::out/damage_m1space] rc out
+    expr {$rc != 0 && [regexp -line {^M1\.b +[1-9]} $out] ? 1 : [error "not flagged as M1.b (rc=$rc): $out"]}
+}
