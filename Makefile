@@ -22,7 +22,7 @@ views: $(GDS)
 $(GDS): $(wildcard tcl/hap/*.tcl) hapcel.magicrc cells/$(CELL)/$(CELL).cdl scripts/views.tcl
 	@mkdir -p $(V)
 	cd $(V) && HAP_FAMILY=$(FAMILY) HAP_DRIVE=$(DRIVE) $(MAGIC) $(CURDIR)/scripts/views.tcl > views.log 2>&1 \
-	  || { tail -20 views.log; exit 1; }
+	  || { rm -f $(CURDIR)/$(GDS); tail -20 views.log; exit 1; }
 	@grep '^magic drc errors' $(V)/views.log
 
 drc: views

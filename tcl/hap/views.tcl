@@ -85,8 +85,9 @@ proc hap::sort_caps {file} {
     set caps {}
     set out {}
     foreach l $lines {
-        if {[regexp {^C\d+ (\S+) (\S+) (\S+)$} $l -> a b v]} {
-            lappend caps [list {*}[lsort [list $a $b]] $v]
+        # a capacitor line may carry a comment (e.g. "$ **FLOATING")
+        if {[regexp {^C\d+ (\S+) (\S+) (\S+)(.*)$} $l -> a b v rest]} {
+            lappend caps [list {*}[lsort [list $a $b]] $v $rest]
             if {[llength $caps] == 1} { lappend out @CAPS@ }
         } else {
             lappend out $l
@@ -95,7 +96,8 @@ proc hap::sort_caps {file} {
     set i 0
     set clines {}
     foreach c [lsort -index 1 [lsort -index 0 $caps]] {
-        lappend clines "C$i [lindex $c 0] [lindex $c 1] [lindex $c 2]"
+        lassign $c a b v rest
+        lappend clines "C$i $a $b $v$rest"
         incr i
     }
     set idx [lsearch -exact $out @CAPS@]
@@ -103,8 +105,8 @@ proc hap::sort_caps {file} {
     set f [open $file w]; puts -nonewline $f [join $out \n]; close $f
 }
 
-# hap::magic_drc NAME: Magic's own full DRC of the cell; returns the error count and
-# writes NAME.magic_drc.txt (count, then one line per rule with its boxes).
+# hap::magic_drc NAME: Magic's own full DRC of the cell; returns the error count
+# and writes NAME.magic_drc.txt (count, then one line per rule with its boxes).
 proc hap::magic_drc {name} {
     kit_check
     load $name -silent
