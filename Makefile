@@ -1,5 +1,6 @@
 # Hapcel sign-off.  `make` builds hap_c2_1's views, runs its sign-off and prints
 # the summary; `make test` runs the test suite (what .ci/run calls).
+SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
@@ -13,7 +14,7 @@ GDS    := $(V)/$(CELL).gds
 
 
 .PHONY: setup all views drc lvs sim energy lib likeness block summary test clean
-all: summary
+all: views drc lvs likeness summary
 
 setup:
 	bash scripts/setup.sh
@@ -32,7 +33,9 @@ drc: views
 
 lvs: views
 	$(PYTHON_EXE) scripts/kit_lvs.py $(GDS) cells/$(CELL)/$(CELL).cdl $(CELL) build/lvs/$(CELL)
-	tclsh scripts/magic_lvs.tcl $(GDS) cells/$(CELL)/$(CELL).cdl $(CELL) build/lvs/$(CELL)-magic
+	@mkdir -p build/lvs/$(CELL)-magic
+	tclsh scripts/magic_lvs.tcl $(GDS) cells/$(CELL)/$(CELL).cdl $(CELL) build/lvs/$(CELL)-magic \
+	  | tee build/lvs/$(CELL)-magic/verdict.txt; exit $${PIPESTATUS[0]}
 
 likeness: views
 	$(PYTHON_EXE) scripts/kit_likeness.py $(GDS) $(CELL)
@@ -50,7 +53,7 @@ block: views
 	tclsh block/run.tcl
 
 summary: views
-	tclsh scripts/summary.tcl
+	tclsh scripts/summary.tcl $(CELL)
 
 test:
 	tclsh tests/run.tcl

@@ -29,15 +29,15 @@ proc ::t::lef_variant {name from to} {
     expr 1
 }
 
-# Pin A is one rect on track T4: "RECT 0.415 2.060 2.715 2.220".
+# Pin A is one rect on track T4: "RECT 0.415 2.040 2.715 2.200".
 ::t::must_fail "lef damage: pin A moved 0.5 um off its shape is caught" {
-    ::t::lef_check [::t::lef_variant pin_moved {RECT 0\.415 2\.060 2\.715 2\.220} {RECT 0.415 2.560 2.715 2.720}]
+    ::t::lef_check [::t::lef_variant pin_moved {RECT 0\.415 2\.040 2\.715 2\.200} {RECT 0.415 2.540 2.715 2.700}]
 } "*pin A rect*off its Metal1*"
 ::t::must_fail "lef gate: pin A one grid step (5 nm) past its shape is caught" {
-    ::t::lef_check [::t::lef_variant pin_grid {RECT 0\.415 2\.060 2\.715 2\.220} {RECT 0.415 2.065 2.715 2.225}]
+    ::t::lef_check [::t::lef_variant pin_grid {RECT 0\.415 2\.040 2\.715 2\.200} {RECT 0.415 2.045 2.715 2.205}]
 } "*pin A rect*off its Metal1*"
 ::t::check "lef gate: pin A shrunk inside its shape passes" {
-    ::t::lef_check [::t::lef_variant pin_inside {RECT 0\.415 2\.060 2\.715 2\.220} {RECT 0.420 2.065 2.710 2.215}]
+    ::t::lef_check [::t::lef_variant pin_inside {RECT 0\.415 2\.040 2\.715 2\.200} {RECT 0.420 2.045 2.710 2.195}]
     expr 1
 }
 ::t::must_fail "lef damage: a SIZE that disagrees with the boundary is caught" {

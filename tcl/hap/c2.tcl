@@ -19,14 +19,15 @@
 # tracks that cross it.  They meet through the inverter's gate column c6,
 # contacted on T2 and on T4 with Z passing between on T3.
 #
-# Sizing: the core only drives the inverter's gate, so it is small (n 0.42,
-# p 0.60: two in series each way).  The inverter's n matches the kit's drive-1
-# inverter (0.74); its p is 0.94, the most that keeps the T4 gate contact
-# 0.14 from it (Cnt.e) in a 3.78 um row.
+# Sizing: the core only drives the inverter's gate; n 0.50, p 0.80 (two in
+# series each way) keeps it small yet lets zb rise through its p stack about
+# as fast as it falls.  The inverter's n matches the kit's drive-1 inverter
+# (0.74); its p is 0.96, the most that keeps the T4 gate contact 0.14 from it
+# (Cnt.e) in a 3.78 um row with three tracks between the inverter's strips.
 
 namespace eval hap {
     variable c2_sizes {
-        1 {wn 0.42 wp 0.60 wn_out 0.74 wp_out 0.94 sites 8}
+        1 {wn 0.50 wp 0.80 wn_out 0.74 wp_out 0.96 sites 8}
     }
 }
 
@@ -52,19 +53,25 @@ proc hap::gen_c2 {name drive} {
     set ypt  3.30                          ;# p diffusion top
     set ypb  [expr {$ypt - $wp}]           ;# p core bottom
     set ypbo [expr {$ypt - $wp_out}]       ;# p inverter bottom
-    # Metal1 tracks (centres), 0.34 pitch: 0.16 wide, 0.18 apart.  T1 keeps
-    # 0.14 + the contact's 0.07 clear of the core's rail contacts it passes.
-    set T1 [expr {$yn + $wn + 0.14 + 0.08}]
-    set T2 [expr {$T1 + 0.34}]; set T3 [expr {$T2 + 0.34}]
+    # Metal1 tracks (centres), 0.34 pitch: 0.16 wide, 0.18 apart.  Gate
+    # contacts sit on T2-T4 and keep 0.14 from any diffusion (Cnt.e); T1 and T5
+    # carry only wires and may run over diffusion, so the rail nodes' contacts
+    # are kept short, at the rail side, for T1/T5 to pass.
+    set T2 [expr {$ynto + 0.14 + 0.08}]
+    set T1 [expr {$T2 - 0.34}]; set T3 [expr {$T2 + 0.34}]
     set T4 [expr {$T3 + 0.34}]; set T5 [expr {$T4 + 0.34}]
-    if {$T5 + 0.08 + 0.14 > $ypb + 1e-6} { error "c2: tracks do not fit between the strips" }
-    if {$T2 - 0.08 - 0.14 < $ynto - 1e-6 || $T4 + 0.08 + 0.14 > $ypbo + 1e-6} {
-        error "c2: the inverter gate's contacts on T2/T4 crowd its diffusion"
-    }
     set cn [expr {$yn + 0.07}]             ;# contact bars keep 0.07 inside diffusion
     set cnt [expr {$ynt - 0.07}]
     set cp  [expr {$ypb + 0.07}]
     set cpt [expr {$ypt - 0.07}]
+    set crn [expr {$cn + 0.16}]            ;# short rail contacts: one cut high
+    set crp [expr {$cpt - 0.16}]
+    if {$T4 + 0.08 + 0.14 > min($ypb, $ypbo) + 1e-6 || $T2 - 0.22 < $ynt - 1e-6} {
+        error "c2: the gate contacts on T2/T4 crowd the diffusion"
+    }
+    if {$crn + 0.18 > $T1 - 0.08 + 1e-6 || $crp - 0.18 < $T5 + 0.08 - 1e-6} {
+        error "c2: T1/T5 crowd the rail contacts"
+    }
 
     # --- columns (gate centres) --------------------------------------------
     set pitch 0.51                         ;# gate to gate with a shared contact
@@ -95,8 +102,16 @@ proc hap::gen_c2 {name drive} {
     clear_contact pdiff [expr {$c4+$g}] [expr {$c5-$g}] $ypb $ypt
     rect ndiff [expr {$c4+$g}] $yn [expr {$c5-$g}] $ynt
     rect pdiff [expr {$c4+$g}] $ypb [expr {$c5-$g}] $ypt
-    # node between A2 and the inverter (a rail): one contact, kept to the core's
-    # height so T1 and T4 can pass over it
+    # VSS/VDD between A1 and B1: the shared contact made short
+    set n1 [expr {$c1 + $half}]
+    clear_contact ndiff [expr {$c1+$g}] [expr {$c2-$g}] $yn $ynt
+    clear_contact pdiff [expr {$c1+$g}] [expr {$c2-$g}] $ypb $ypt
+    rect ndiff [expr {$c1+$g}] $yn [expr {$c2-$g}] $ynt
+    rect pdiff [expr {$c1+$g}] $ypb [expr {$c2-$g}] $ypt
+    diffcontact ndc $n1 $cn $crn
+    diffcontact pdc $n1 $crp $cpt
+    # node between A2 and the inverter (a rail): one short contact, so T1 and
+    # T5 can pass over it
     set n5 [expr {($c5 + $c6) / 2.0}]
     clear_contact ndiff [expr {$c5+$g}] [expr {$c6-$g}] $yn $ynto
     clear_contact pdiff [expr {$c5+$g}] [expr {$c6-$g}] $ypbo $ypt
@@ -105,8 +120,8 @@ proc hap::gen_c2 {name drive} {
     rect pdiff [expr {$c5+$g}] $ypb [expr {$c6-$g}] $ypt
     rect ndiff [expr {$c6-0.405}] $yn [expr {$c6-$g}] $ynto
     rect pdiff [expr {$c6-0.405}] $ypbo [expr {$c6-$g}] $ypt
-    diffcontact ndc $n5 $cn $cnt
-    diffcontact pdc $n5 $cp $cpt
+    diffcontact ndc $n5 $cn $crn
+    diffcontact pdc $n5 $crp $cpt
 
     # --- poly: columns from n gate to p gate, contacts ------------------------
     foreach c [list $c1 $c2 $c3 $c4 $c5] {
@@ -126,35 +141,37 @@ proc hap::gen_c2 {name drive} {
     }
 
     # --- Metal1 ----------------------------------------------------------------
-    set n0 [expr {$c1 - $half}]; set n1 [expr {$c1 + $half}]; set n2 [expr {$c2 + $half}]
+    set n0 [expr {$c1 - $half}]; set n2 [expr {$c2 + $half}]
     set n3 [expr {$c3 + $half}]; set n6 [expr {$c6 + $half}]
     set t 0.08                              ;# half track
+    # straps leave a contact as wide as the generator's contact Metal1 (0.26),
+    # so no notch forms where they meet
+    set sw 0.13
     # x, n side and p side (separate nets), on T1 and T5
-    rect m1 [expr {$n0-$cw}] $cn [expr {$n0+$cw}] [expr {$T1+$t}]
-    rect m1 [expr {$n2-$cw}] $cn [expr {$n2+$cw}] [expr {$T1+$t}]
-    rect m1 [expr {$n0-$cw}] [expr {$T1-$t}] [expr {$n2+$cw}] [expr {$T1+$t}]
-    rect m1 [expr {$n0-$cw}] [expr {$T5-$t}] [expr {$n0+$cw}] $cpt
-    rect m1 [expr {$n2-$cw}] [expr {$T5-$t}] [expr {$n2+$cw}] $cpt
-    rect m1 [expr {$n0-$cw}] [expr {$T5-$t}] [expr {$n2+$cw}] [expr {$T5+$t}]
+    rect m1 [expr {$n0-$sw}] $cn [expr {$n0+$sw}] [expr {$T1+$t}]
+    rect m1 [expr {$n2-$sw}] $cn [expr {$n2+$sw}] [expr {$T1+$t}]
+    rect m1 [expr {$n0-$sw}] [expr {$T1-$t}] [expr {$n2+$sw}] [expr {$T1+$t}]
+    rect m1 [expr {$n0-$sw}] [expr {$T5-$t}] [expr {$n0+$sw}] $cpt
+    rect m1 [expr {$n2-$sw}] [expr {$T5-$t}] [expr {$n2+$sw}] $cpt
+    rect m1 [expr {$n0-$sw}] [expr {$T5-$t}] [expr {$n2+$sw}] [expr {$T5+$t}]
     # rails: the VSS/VDD nodes strap straight out to their rail
     foreach n [list $n1 $n5] {
-        rect m1 [expr {$n-$cw}] 0 [expr {$n+$cw}] $cnt
-        rect m1 [expr {$n-$cw}] $cp [expr {$n+$cw}] $h
+        rect m1 [expr {$n-$cw}] 0 [expr {$n+$cw}] $crn
+        rect m1 [expr {$n-$cw}] $crp [expr {$n+$cw}] $h
     }
     # zb: n contact up to T1, p contact down to T5, each on to its own flag on c6
-    rect m1 [expr {$n3-$cw}] $cn [expr {$n3+$cw}] [expr {$T1+$t}]
-    rect m1 [expr {$n3-$cw}] [expr {$T1-$t}] [expr {$zbg+$t}] [expr {$T1+$t}]
+    rect m1 [expr {$n3-$sw}] $cn [expr {$n3+$sw}] [expr {$T1+$t}]
+    rect m1 [expr {$n3-$sw}] [expr {$T1-$t}] [expr {$zbg+$t}] [expr {$T1+$t}]
     rect m1 [expr {$zbg-$t}] [expr {$T1-$t}] [expr {$zbg+$t}] [expr {$T2+$t}]
-    rect m1 [expr {$n3-$cw}] [expr {$T5-$t}] [expr {$n3+$cw}] $cpt
-    rect m1 [expr {$n3-$cw}] [expr {$T5-$t}] [expr {$zbg+$t}] [expr {$T5+$t}]
+    rect m1 [expr {$n3-$sw}] [expr {$T5-$t}] [expr {$n3+$sw}] $cpt
+    rect m1 [expr {$n3-$sw}] [expr {$T5-$t}] [expr {$zbg+$t}] [expr {$T5+$t}]
     rect m1 [expr {$zbg-$t}] [expr {$T4-$t}] [expr {$zbg+$t}] [expr {$T5+$t}]
     # A on T4, B on T2
     rect m1 [expr {$c1-0.13}] [expr {$T4-$t}] [expr {$c5+0.13}] [expr {$T4+$t}]
     rect m1 [expr {$c2-0.13}] [expr {$T2-$t}] [expr {$c4+0.13}] [expr {$T2+$t}]
-    # Z: the inverter's drains strapped together (as wide as the generator's
-    # contact Metal1, so the T3 tap leaves no notch), fed back to Zg on T3
-    rect m1 [expr {$n6-0.13}] $cn [expr {$n6+0.13}] $cpt
-    rect m1 [expr {$c3-0.13}] [expr {$T3-$t}] [expr {$n6+0.13}] [expr {$T3+$t}]
+    # Z: the inverter's drains strapped together, fed back to Zg on T3
+    rect m1 [expr {$n6-$sw}] $cn [expr {$n6+$sw}] $cpt
+    rect m1 [expr {$c3-0.13}] [expr {$T3-$t}] [expr {$n6+$sw}] [expr {$T3+$t}]
 
     # --- row frame, ports, properties ------------------------------------------
     frame $W
