@@ -47,7 +47,8 @@ energy: views
 	tclsh sim/energy.tcl
 
 lib: views
-	tclsh char/char.tcl
+	tclsh char/char.tcl -outdir lib
+	tclsh char/specify.tcl
 
 block: views
 	tclsh block/run.tcl
