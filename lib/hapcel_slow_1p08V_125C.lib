@@ -2,7 +2,7 @@
  Hapcel hapcel_slow_1p08V_125C: hap_c2_1, written by char/char.tcl (ngspice-45, kit models
  mos_ss, 1.08 V, 125 C); do not edit, regenerate:
  `tclsh char/char.tcl -outdir lib`, then `tclsh char/specify.tcl` for the .v.
- Netlist: hap_c2_1.pex.spice sha256 b847fac7f98b8b4651e8f2cbc3baf544e6fb530ee106ae436081def008eb6734,
+ Netlist: hap_c2_1.pex.spice sha256 cfb661ab3031158b1ee8da028f8af4a7fe6641cb76c07cbaccf2d1ec14cb03b4,
  extracted; kit MOS cards given pre_layout=1 (spec.tcl extracted, reports/prelayout.md).
 
  C-element model.  Z takes A's value when A == B and holds otherwise.  The
@@ -128,44 +128,44 @@ library (hapcel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.216809, 0.345418, 0.556392, 1.13578, 1.73848", \
-            "0.246954, 0.375201, 0.586359, 1.16601, 1.76783", \
-            "0.334648, 0.462126, 0.673967, 1.25412, 1.85703", \
-            "0.586896, 0.72354, 0.935499, 1.51565, 2.11962", \
-            "0.799988, 0.95302, 1.16585, 1.74597, 2.34806" \
+            "0.21696, 0.345539, 0.556477, 1.13612, 1.73824", \
+            "0.247103, 0.375285, 0.586258, 1.16582, 1.76873", \
+            "0.33479, 0.462213, 0.674198, 1.25399, 1.85695", \
+            "0.587077, 0.723608, 0.935768, 1.51605, 2.11901", \
+            "0.800172, 0.953256, 1.16591, 1.74648, 2.3485" \
           );
         }
         rise_transition (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0655252, 0.216992, 0.512102, 1.34165, 2.20399", \
-            "0.0654133, 0.216901, 0.512561, 1.33998, 2.20508", \
-            "0.0661741, 0.217199, 0.512492, 1.34089, 2.20294", \
-            "0.092224, 0.227055, 0.515123, 1.3414, 2.2031", \
-            "0.123653, 0.245024, 0.521632, 1.34381, 2.20619" \
+            "0.0656478, 0.217168, 0.512323, 1.34131, 2.20495", \
+            "0.0655339, 0.217162, 0.512778, 1.34151, 2.20255", \
+            "0.0662874, 0.217331, 0.512144, 1.34149, 2.20508", \
+            "0.0923519, 0.22714, 0.515216, 1.34012, 2.20533", \
+            "0.12377, 0.245048, 0.522443, 1.34403, 2.20241" \
           );
         }
         cell_fall (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.228528, 0.335558, 0.493153, 0.918299, 1.35922", \
-            "0.257842, 0.36474, 0.522385, 0.94738, 1.38855", \
-            "0.33642, 0.443306, 0.601411, 1.02674, 1.468", \
-            "0.543375, 0.663746, 0.825761, 1.252, 1.69233", \
-            "0.699068, 0.837228, 1.00405, 1.43092, 1.87196" \
+            "0.228849, 0.335816, 0.493362, 0.91834, 1.35991", \
+            "0.258128, 0.364979, 0.522621, 0.947769, 1.38861", \
+            "0.336691, 0.443525, 0.601653, 1.02715, 1.46801", \
+            "0.543856, 0.66392, 0.826022, 1.25223, 1.69273", \
+            "0.699581, 0.837487, 1.00431, 1.43151, 1.87259" \
           );
         }
         fall_transition (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0646187, 0.167596, 0.365403, 0.930575, 1.52213", \
-            "0.0645675, 0.167488, 0.365276, 0.930386, 1.52188", \
-            "0.0653889, 0.167767, 0.365382, 0.930462, 1.52178", \
-            "0.0921118, 0.184346, 0.37363, 0.93264, 1.52233", \
-            "0.122004, 0.208041, 0.386345, 0.937899, 1.5262" \
+            "0.0646363, 0.167644, 0.365542, 0.93077, 1.52241", \
+            "0.0644801, 0.167571, 0.365435, 0.930773, 1.52173", \
+            "0.0654902, 0.167811, 0.365476, 0.930431, 1.52194", \
+            "0.0928601, 0.184445, 0.373707, 0.932669, 1.52226", \
+            "0.122509, 0.208001, 0.38645, 0.937934, 1.52657" \
           );
         }
       }
@@ -177,44 +177,44 @@ library (hapcel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.216034, 0.344839, 0.555788, 1.13506, 1.73831", \
-            "0.243711, 0.371837, 0.58348, 1.16322, 1.76595", \
-            "0.335759, 0.462918, 0.67478, 1.25533, 1.85842", \
-            "0.596199, 0.732458, 0.94385, 1.52413, 2.1277", \
-            "0.803657, 0.959023, 1.16938, 1.74934, 2.35141" \
+            "0.216174, 0.344925, 0.555731, 1.13544, 1.73789", \
+            "0.243865, 0.371852, 0.583302, 1.16315, 1.76513", \
+            "0.335869, 0.462968, 0.674788, 1.25529, 1.85835", \
+            "0.596375, 0.732529, 0.94391, 1.52428, 2.12721", \
+            "0.803834, 0.959112, 1.16947, 1.74923, 2.35162" \
           );
         }
         rise_transition (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0655729, 0.217067, 0.512766, 1.34172, 2.20175", \
-            "0.0654049, 0.216978, 0.51245, 1.34068, 2.20212", \
-            "0.0662316, 0.217006, 0.51225, 1.33983, 2.20361", \
-            "0.100622, 0.228465, 0.516065, 1.34155, 2.20368", \
-            "0.137167, 0.249356, 0.522804, 1.345, 2.20715" \
+            "0.0656965, 0.21711, 0.513045, 1.33959, 2.20542", \
+            "0.0655764, 0.217241, 0.512739, 1.34001, 2.20538", \
+            "0.0663714, 0.217142, 0.512387, 1.33996, 2.20374", \
+            "0.101203, 0.22866, 0.51604, 1.34115, 2.20512", \
+            "0.137022, 0.249458, 0.522898, 1.34521, 2.20703" \
           );
         }
         cell_fall (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.229989, 0.337441, 0.49505, 0.920119, 1.36142", \
-            "0.25474, 0.361673, 0.519344, 0.944369, 1.38584", \
-            "0.341288, 0.447916, 0.606159, 1.03163, 1.4729", \
-            "0.572241, 0.69116, 0.852339, 1.27939, 1.71988", \
-            "0.736698, 0.874805, 1.03821, 1.46453, 1.90649" \
+            "0.23013, 0.337541, 0.49507, 0.920325, 1.36174", \
+            "0.254846, 0.361717, 0.519169, 0.944439, 1.38533", \
+            "0.341433, 0.448054, 0.606256, 1.03164, 1.4729", \
+            "0.572431, 0.691374, 0.852536, 1.27936, 1.72001", \
+            "0.737025, 0.875038, 1.03852, 1.46445, 1.90681" \
           );
         }
         fall_transition (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.064702, 0.167621, 0.365511, 0.930845, 1.5221", \
-            "0.0643907, 0.167496, 0.36542, 0.930487, 1.52237", \
-            "0.065439, 0.167825, 0.365304, 0.930347, 1.52189", \
-            "0.101423, 0.186322, 0.375027, 0.93417, 1.52243", \
-            "0.135465, 0.212591, 0.386852, 0.939688, 1.52905" \
+            "0.0648107, 0.167721, 0.365696, 0.930992, 1.52267", \
+            "0.0644699, 0.167636, 0.365465, 0.93064, 1.52211", \
+            "0.0655487, 0.167911, 0.365412, 0.930441, 1.52199", \
+            "0.100639, 0.186371, 0.375074, 0.934222, 1.52295", \
+            "0.135543, 0.212675, 0.386935, 0.939949, 1.52899" \
           );
         }
       }
@@ -224,22 +224,22 @@ library (hapcel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00620431, 0.0069201, 0.00709385, 0.00712596, 0.00713498", \
-            "0.00592614, 0.00662114, 0.00683037, 0.00687128, 0.00687367", \
-            "0.00560057, 0.00617, 0.00646776, 0.0066135, 0.00663956", \
-            "0.0055446, 0.00590341, 0.00622172, 0.00653688, 0.00665053", \
-            "0.00625798, 0.0064623, 0.0067283, 0.00706123, 0.00721167" \
+            "0.00622198, 0.00693691, 0.00710859, 0.00714096, 0.00714853", \
+            "0.00594368, 0.0066372, 0.00684726, 0.00688559, 0.00688829", \
+            "0.00561763, 0.00618637, 0.00648399, 0.00662895, 0.00665437", \
+            "0.0055608, 0.00591776, 0.0062386, 0.00655256, 0.00666137", \
+            "0.00627296, 0.00647475, 0.0067451, 0.00707829, 0.00722734" \
           );
         }
         fall_power (POWER_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.014097, 0.0147377, 0.014841, 0.014884, 0.0149041", \
-            "0.0139026, 0.0145474, 0.014671, 0.0147097, 0.0147275", \
-            "0.0136611, 0.0142481, 0.0144674, 0.0145579, 0.0145833", \
-            "0.0136096, 0.0140106, 0.0143253, 0.0145629, 0.0146342", \
-            "0.0142975, 0.0144938, 0.0147989, 0.0150972, 0.0152039" \
+            "0.0141099, 0.0147522, 0.0148567, 0.0148976, 0.0149196", \
+            "0.0139189, 0.0145635, 0.0146864, 0.0147242, 0.0147419", \
+            "0.0136767, 0.0142627, 0.0144814, 0.0145714, 0.0145969", \
+            "0.0136267, 0.0140272, 0.0143376, 0.0145748, 0.0146459", \
+            "0.0143093, 0.0145049, 0.0148094, 0.0151121, 0.0152147" \
           );
         }
       }
@@ -249,22 +249,22 @@ library (hapcel_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00706969, 0.00779817, 0.00797098, 0.00799286, 0.00799559", \
-            "0.00679089, 0.00747781, 0.00769741, 0.00773466, 0.00773348", \
-            "0.00639377, 0.00690791, 0.00721909, 0.00737982, 0.00740922", \
-            "0.00657483, 0.0068819, 0.00719067, 0.00748626, 0.00759275", \
-            "0.00757561, 0.0077075, 0.00797434, 0.00829358, 0.00843258" \
+            "0.00709491, 0.00781761, 0.00798087, 0.00799411, 0.00799347", \
+            "0.00681519, 0.00749779, 0.0077091, 0.00773752, 0.00773234", \
+            "0.00641419, 0.00692432, 0.00723172, 0.0073845, 0.00741181", \
+            "0.00659125, 0.00689421, 0.00720465, 0.00749771, 0.00759954", \
+            "0.00758663, 0.0077194, 0.00798319, 0.00830251, 0.0084383" \
           );
         }
         fall_power (POWER_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0132863, 0.0139545, 0.0140543, 0.0140802, 0.0140952", \
-            "0.0129917, 0.0136391, 0.0137652, 0.0137937, 0.0138076", \
-            "0.0126659, 0.0132153, 0.0134547, 0.0135526, 0.0135814", \
-            "0.0128912, 0.0132161, 0.0135244, 0.0137829, 0.0138702", \
-            "0.0138856, 0.0140091, 0.0142886, 0.0145958, 0.0147053" \
+            "0.0133177, 0.0139801, 0.0140664, 0.0140845, 0.0141005", \
+            "0.0130256, 0.013666, 0.0137762, 0.0138016, 0.0138141", \
+            "0.0126974, 0.0132358, 0.0134724, 0.0135631, 0.0135892", \
+            "0.012921, 0.0132423, 0.0135431, 0.0137994, 0.0138817", \
+            "0.0139339, 0.0140309, 0.0143157, 0.0146081, 0.0147207" \
           );
         }
       }
@@ -272,17 +272,17 @@ library (hapcel_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00545896;
-      rise_capacitance : 0.00544382;
-      rise_capacitance_range (0.00525454, 0.00564021);
-      fall_capacitance : 0.0054741;
-      fall_capacitance_range (0.00536661, 0.00557649);
+      capacitance : 0.005549;
+      rise_capacitance : 0.00553387;
+      rise_capacitance_range (0.00534574, 0.00572837);
+      fall_capacitance : 0.00556414;
+      fall_capacitance_range (0.00545668, 0.00566687);
       internal_power () {
         when : "!B";
         rise_power (passive_POWER_5x1) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "-0.00335256, -0.00335075, -0.0033506, -0.00335467, -0.00335894" \
+            "-0.00336055, -0.00335869, -0.00335867, -0.00336264, -0.00336698" \
           );
         }
       }
@@ -291,7 +291,7 @@ library (hapcel_slow_1p08V_125C) {
         fall_power (passive_POWER_5x1) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.00370352, 0.00370353, 0.0037044, 0.00370778, 0.00371159" \
+            "0.00371353, 0.00371382, 0.00371489, 0.00371787, 0.00372175" \
           );
         }
       }
@@ -299,17 +299,17 @@ library (hapcel_slow_1p08V_125C) {
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0049204;
-      rise_capacitance : 0.00496121;
-      rise_capacitance_range (0.0045181, 0.00539412);
-      fall_capacitance : 0.0048796;
-      fall_capacitance_range (0.00436298, 0.00540139);
+      capacitance : 0.00501035;
+      rise_capacitance : 0.00505115;
+      rise_capacitance_range (0.0046213, 0.00547097);
+      fall_capacitance : 0.00496955;
+      fall_capacitance_range (0.00446599, 0.00547836);
       internal_power () {
         when : "!A";
         rise_power (passive_POWER_5x1) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "-0.00267454, -0.00267631, -0.00268766, -0.00273175, -0.00276743" \
+            "-0.00267572, -0.00267732, -0.00268874, -0.00273273, -0.00276836" \
           );
         }
       }
@@ -318,7 +318,7 @@ library (hapcel_slow_1p08V_125C) {
         fall_power (passive_POWER_5x1) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.00264791, 0.00264759, 0.00264789, 0.00264404, 0.00264143" \
+            "0.0026796, 0.00267947, 0.00267866, 0.00267553, 0.00267216" \
           );
         }
       }

@@ -2,7 +2,7 @@
  Hapcel hapcel_typ_1p20V_25C: hap_c2_1, written by char/char.tcl (ngspice-45, kit models
  mos_tt, 1.20 V, 25 C); do not edit, regenerate:
  `tclsh char/char.tcl -outdir lib`, then `tclsh char/specify.tcl` for the .v.
- Netlist: hap_c2_1.pex.spice sha256 b847fac7f98b8b4651e8f2cbc3baf544e6fb530ee106ae436081def008eb6734,
+ Netlist: hap_c2_1.pex.spice sha256 cfb661ab3031158b1ee8da028f8af4a7fe6641cb76c07cbaccf2d1ec14cb03b4,
  extracted; kit MOS cards given pre_layout=1 (spec.tcl extracted, reports/prelayout.md).
 
  C-element model.  Z takes A's value when A == B and holds otherwise.  The
@@ -128,44 +128,44 @@ library (hapcel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.134599, 0.216943, 0.351698, 0.721882, 1.10706", \
-            "0.162438, 0.244352, 0.379375, 0.74995, 1.13505", \
-            "0.236955, 0.319332, 0.45491, 0.826291, 1.2115", \
-            "0.411203, 0.504078, 0.639657, 1.0109, 1.39563", \
-            "0.551888, 0.659089, 0.796277, 1.16753, 1.55325" \
+            "0.134675, 0.216977, 0.351923, 0.722326, 1.10749", \
+            "0.162542, 0.244405, 0.379405, 0.749938, 1.1347", \
+            "0.237024, 0.319364, 0.454992, 0.826363, 1.21159", \
+            "0.411566, 0.504225, 0.639803, 1.011, 1.39594", \
+            "0.552273, 0.659321, 0.796586, 1.16775, 1.55299" \
           );
         }
         rise_transition (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0418189, 0.139829, 0.331288, 0.868063, 1.42657", \
-            "0.0417286, 0.13973, 0.331082, 0.86735, 1.42633", \
-            "0.0457547, 0.140735, 0.331342, 0.866997, 1.42701", \
-            "0.0698144, 0.15205, 0.335049, 0.868211, 1.42749", \
-            "0.0908709, 0.168257, 0.341004, 0.87017, 1.42605" \
+            "0.041859, 0.139939, 0.331404, 0.866876, 1.4258", \
+            "0.0419214, 0.139902, 0.331349, 0.867727, 1.42675", \
+            "0.045741, 0.140801, 0.331418, 0.867012, 1.42689", \
+            "0.0697901, 0.152141, 0.33515, 0.868391, 1.42733", \
+            "0.0910913, 0.168309, 0.34127, 0.86947, 1.42996" \
           );
         }
         cell_fall (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.147406, 0.21376, 0.308869, 0.563056, 0.826822", \
-            "0.172995, 0.239079, 0.334331, 0.588637, 0.852114", \
-            "0.237816, 0.305835, 0.401825, 0.656453, 0.920155", \
-            "0.376326, 0.457066, 0.557152, 0.813051, 1.07677", \
-            "0.475437, 0.570165, 0.676051, 0.933042, 1.19702" \
+            "0.147608, 0.21392, 0.309009, 0.563266, 0.826764", \
+            "0.173177, 0.239238, 0.33445, 0.588744, 0.852251", \
+            "0.238041, 0.306004, 0.401962, 0.656649, 0.920244", \
+            "0.376684, 0.457077, 0.557312, 0.81304, 1.07685", \
+            "0.475726, 0.57031, 0.676236, 0.933544, 1.19753" \
           );
         }
         fall_transition (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0409972, 0.103138, 0.22184, 0.56197, 0.918244", \
-            "0.0409825, 0.103179, 0.221768, 0.561923, 0.918341", \
-            "0.0453153, 0.105163, 0.222334, 0.562006, 0.918174", \
-            "0.0683484, 0.122211, 0.232024, 0.565713, 0.920653", \
-            "0.088212, 0.141057, 0.243558, 0.569604, 0.923438" \
+            "0.0410549, 0.103218, 0.221864, 0.562076, 0.918475", \
+            "0.0410416, 0.103228, 0.221866, 0.562043, 0.918392", \
+            "0.0453133, 0.105235, 0.222394, 0.561841, 0.91824", \
+            "0.0683116, 0.122211, 0.232066, 0.565599, 0.920567", \
+            "0.088254, 0.141096, 0.243539, 0.569639, 0.9235" \
           );
         }
       }
@@ -177,44 +177,44 @@ library (hapcel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.134462, 0.216997, 0.351906, 0.722099, 1.10742", \
-            "0.162383, 0.244239, 0.379388, 0.749805, 1.13513", \
-            "0.245153, 0.327202, 0.46263, 0.833701, 1.21943", \
-            "0.426652, 0.51931, 0.65385, 1.02486, 1.41008", \
-            "0.566924, 0.675808, 0.811007, 1.18085, 1.56684" \
+            "0.134536, 0.217026, 0.351886, 0.722151, 1.10746", \
+            "0.162471, 0.24428, 0.379414, 0.749824, 1.13495", \
+            "0.245213, 0.327227, 0.462624, 0.833724, 1.21941", \
+            "0.42676, 0.519367, 0.653888, 1.02498, 1.41001", \
+            "0.567069, 0.675892, 0.811129, 1.18111, 1.56677" \
           );
         }
         rise_transition (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0418987, 0.139721, 0.331221, 0.868135, 1.42494", \
-            "0.0418051, 0.139669, 0.33121, 0.867997, 1.42431", \
-            "0.0470034, 0.140906, 0.330695, 0.86769, 1.42514", \
-            "0.0764009, 0.153314, 0.335224, 0.869256, 1.42578", \
-            "0.0990889, 0.172075, 0.341318, 0.87178, 1.43061" \
+            "0.0419735, 0.139958, 0.331362, 0.868171, 1.42544", \
+            "0.041884, 0.139732, 0.33135, 0.86806, 1.4256", \
+            "0.0470834, 0.140995, 0.330814, 0.867638, 1.42528", \
+            "0.0764399, 0.153418, 0.335208, 0.86944, 1.42663", \
+            "0.0991353, 0.171949, 0.341725, 0.871279, 1.43027" \
           );
         }
         cell_fall (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.148223, 0.214793, 0.309957, 0.564266, 0.827836", \
-            "0.172957, 0.239045, 0.334296, 0.588647, 0.852305", \
-            "0.250556, 0.318322, 0.414211, 0.668857, 0.932474", \
-            "0.408254, 0.488423, 0.586748, 0.842506, 1.10693", \
-            "0.516533, 0.611847, 0.715035, 0.970294, 1.2341" \
+            "0.148303, 0.214862, 0.309978, 0.564221, 0.827828", \
+            "0.173128, 0.239154, 0.33434, 0.588648, 0.852147", \
+            "0.250642, 0.318371, 0.414254, 0.668871, 0.932422", \
+            "0.408544, 0.488567, 0.586948, 0.842502, 1.10697", \
+            "0.516746, 0.612138, 0.715115, 0.970446, 1.23422" \
           );
         }
         fall_transition (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0410898, 0.103193, 0.221903, 0.56216, 0.918515", \
-            "0.0410108, 0.103182, 0.221817, 0.561807, 0.918429", \
-            "0.0464175, 0.105365, 0.222307, 0.56177, 0.918124", \
-            "0.0753848, 0.124535, 0.232452, 0.567003, 0.92198", \
-            "0.0967777, 0.145971, 0.244136, 0.570029, 0.92452" \
+            "0.0410563, 0.103284, 0.221931, 0.562211, 0.918568", \
+            "0.0410662, 0.103248, 0.221853, 0.561847, 0.918409", \
+            "0.0465215, 0.105456, 0.222371, 0.561827, 0.918208", \
+            "0.0755483, 0.124545, 0.232468, 0.566952, 0.922015", \
+            "0.0970404, 0.14615, 0.244051, 0.570008, 0.924546" \
           );
         }
       }
@@ -224,22 +224,22 @@ library (hapcel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00754969, 0.00849422, 0.00874248, 0.0087955, 0.00880549", \
-            "0.00714324, 0.00799086, 0.00831081, 0.00841109, 0.00842468", \
-            "0.00673051, 0.00737753, 0.00781712, 0.008111, 0.0081823", \
-            "0.00771999, 0.00796757, 0.00833596, 0.00877256, 0.00895338", \
-            "0.0100275, 0.0100075, 0.0102955, 0.0107362, 0.0109616" \
+            "0.00757045, 0.00851457, 0.00876228, 0.00881338, 0.00882417", \
+            "0.00716462, 0.00801177, 0.00832926, 0.0084298, 0.00844228", \
+            "0.00675074, 0.00739574, 0.00783514, 0.00813016, 0.00820075", \
+            "0.00773814, 0.00799501, 0.00836061, 0.00879196, 0.00896938", \
+            "0.0100402, 0.0100217, 0.01031, 0.0107542, 0.0109811" \
           );
         }
         fall_power (POWER_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0178334, 0.0186737, 0.0188309, 0.0188911, 0.0189161", \
-            "0.0175447, 0.0183529, 0.018556, 0.0186292, 0.0186539", \
-            "0.0172271, 0.0179273, 0.0182906, 0.0184762, 0.0185272", \
-            "0.0182219, 0.0185403, 0.0189352, 0.0193067, 0.0194153", \
-            "0.0204511, 0.0204828, 0.0208422, 0.0212901, 0.0214813" \
+            "0.0178529, 0.018699, 0.0188501, 0.0189076, 0.0189327", \
+            "0.0175665, 0.0183712, 0.0185746, 0.0186466, 0.0186712", \
+            "0.0172432, 0.0179468, 0.0183054, 0.0184943, 0.0185433", \
+            "0.0182391, 0.0185584, 0.0189492, 0.0193097, 0.0194262", \
+            "0.020463, 0.0205028, 0.0208532, 0.0213054, 0.0214975" \
           );
         }
       }
@@ -249,22 +249,22 @@ library (hapcel_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00872438, 0.00968846, 0.00994047, 0.00997878, 0.0099813", \
-            "0.00824542, 0.00907354, 0.00941039, 0.00951122, 0.00952037", \
-            "0.00781654, 0.00839914, 0.00883991, 0.00914858, 0.00921582", \
-            "0.00924132, 0.00941892, 0.00978517, 0.0101867, 0.0103494", \
-            "0.0120177, 0.0118717, 0.0121013, 0.0125417, 0.0127604" \
+            "0.00875563, 0.00971281, 0.00995269, 0.0099802, 0.00997953", \
+            "0.00827502, 0.0090967, 0.00942515, 0.00951682, 0.00951893", \
+            "0.00783658, 0.00841714, 0.00885899, 0.00915566, 0.00921834", \
+            "0.0092569, 0.00943224, 0.00978937, 0.0101975, 0.0103583", \
+            "0.0120315, 0.0119053, 0.0121127, 0.0125573, 0.0127646" \
           );
         }
         fall_power (POWER_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0167852, 0.0176691, 0.0178183, 0.0178564, 0.0178738", \
-            "0.0163233, 0.0171186, 0.0173274, 0.0173929, 0.0174136", \
-            "0.016059, 0.0166766, 0.0170546, 0.0172706, 0.017328", \
-            "0.0176158, 0.0178007, 0.0181725, 0.0185554, 0.0186664", \
-            "0.0203545, 0.0201829, 0.0205567, 0.020941, 0.0211159" \
+            "0.016828, 0.0177012, 0.0178328, 0.0178665, 0.0178809", \
+            "0.0163624, 0.0171484, 0.0173444, 0.0174038, 0.0174224", \
+            "0.0161074, 0.0167054, 0.0170768, 0.0172848, 0.0173473", \
+            "0.0176841, 0.0178347, 0.0182155, 0.0185669, 0.0186823", \
+            "0.0203447, 0.0202284, 0.0205543, 0.0209628, 0.0211329" \
           );
         }
       }
@@ -272,17 +272,17 @@ library (hapcel_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00569301;
-      rise_capacitance : 0.00567451;
-      rise_capacitance_range (0.00546178, 0.00587953);
-      fall_capacitance : 0.00571151;
-      fall_capacitance_range (0.00560152, 0.00582032);
+      capacitance : 0.00578299;
+      rise_capacitance : 0.00576451;
+      rise_capacitance_range (0.00555241, 0.0059677);
+      fall_capacitance : 0.00580148;
+      fall_capacitance_range (0.00569184, 0.00591065);
       internal_power () {
         when : "!B";
         rise_power (passive_POWER_5x1) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "-0.00433479, -0.00433203, -0.00433467, -0.00434129, -0.00435753" \
+            "-0.00434461, -0.00434193, -0.0043445, -0.00435133, -0.00436732" \
           );
         }
       }
@@ -291,7 +291,7 @@ library (hapcel_typ_1p20V_25C) {
         fall_power (passive_POWER_5x1) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.00473662, 0.00473782, 0.00473724, 0.00474209, 0.00474524" \
+            "0.00475012, 0.00474989, 0.00475116, 0.00475457, 0.00475691" \
           );
         }
       }
@@ -299,17 +299,17 @@ library (hapcel_typ_1p20V_25C) {
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00513924;
-      rise_capacitance : 0.00518143;
-      rise_capacitance_range (0.00468333, 0.00564559);
-      fall_capacitance : 0.00509706;
-      fall_capacitance_range (0.00454677, 0.0056583);
+      capacitance : 0.00522922;
+      rise_capacitance : 0.0052714;
+      rise_capacitance_range (0.00478668, 0.00572244);
+      fall_capacitance : 0.00518704;
+      fall_capacitance_range (0.00464971, 0.00573535);
       internal_power () {
         when : "!A";
         rise_power (passive_POWER_5x1) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "-0.00351144, -0.00351517, -0.00354874, -0.00362355, -0.00367582" \
+            "-0.00351286, -0.00351641, -0.00355007, -0.00362512, -0.00367664" \
           );
         }
       }
@@ -318,7 +318,7 @@ library (hapcel_typ_1p20V_25C) {
         fall_power (passive_POWER_5x1) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           values ( \
-            "0.00332444, 0.00332519, 0.00332419, 0.00332228, 0.00331878" \
+            "0.00336441, 0.00336275, 0.00336235, 0.00336139, 0.00335867" \
           );
         }
       }

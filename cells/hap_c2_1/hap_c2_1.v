@@ -20,8 +20,8 @@ module hap_c2_1 (Z, A, B);
     // BEGIN LIBERTY DELAYS (generated from the Liberty; do not edit by hand)
     // char/specify.tcl from hapcel_typ_1p20V_25C.lib: (rise, fall) = cell_rise,
     // cell_fall at the first index point (input slew 0.0186 ns, load 0.001 pF)
-    (A => Z) = (0.135, 0.147);
-    (B => Z) = (0.134, 0.148);
+    (A => Z) = (0.135, 0.148);
+    (B => Z) = (0.135, 0.148);
     // END LIBERTY DELAYS
   endspecify
 endmodule

@@ -166,9 +166,13 @@ proc hap::gen_c2 {name drive} {
     rect m1 [expr {$n3-$sw}] [expr {$T5-$t}] [expr {$n3+$sw}] $cpt
     rect m1 [expr {$n3-$sw}] [expr {$T5-$t}] [expr {$zbg+$t}] [expr {$T5+$t}]
     rect m1 [expr {$zbg-$t}] [expr {$T4-$t}] [expr {$zbg+$t}] [expr {$T5+$t}]
-    # A on T4, B on T2
+    # A on T4, B on T2, each with a pad for the router's Via1 (0.19 via wants
+    # 0.21 x 0.29 of Metal1): tracks are 0.16, so A grows down over c1 and B up
+    # over c2 into T3, which Z leaves free left of c3
     rect m1 [expr {$c1-0.13}] [expr {$T4-$t}] [expr {$c5+0.13}] [expr {$T4+$t}]
     rect m1 [expr {$c2-0.13}] [expr {$T2-$t}] [expr {$c4+0.13}] [expr {$T2+$t}]
+    rect m1 [expr {$c1-0.13}] [expr {$T3-$t}] [expr {$c1+0.13}] [expr {$T4+$t}]
+    rect m1 [expr {$c2-0.13}] [expr {$T2-$t}] [expr {$c2+0.13}] [expr {$T3+$t}]
     # Z: the inverter's drains strapped together, fed back to Zg on T3
     rect m1 [expr {$n6-$sw}] $cn [expr {$n6+$sw}] $cpt
     rect m1 [expr {$c3-0.13}] [expr {$T3-$t}] [expr {$n6+$sw}] [expr {$T3+$t}]
