@@ -1,0 +1,55 @@
+# ORFS design config for the hap_ring block (platform ihp-sg13g2).
+# block/run.tcl is the way in: it reads spec.tcl and sets the HAP_* variables
+# below, so no spec value is restated here.
+ifeq ($(HAP_VIEWS),)
+  $(error HAP_VIEWS is unset: run the flow through block/run.tcl)
+endif
+
+export PLATFORM         = ihp-sg13g2
+export DESIGN_NAME      = hap_ring
+export DESIGN_NICKNAME  = hap_ring
+
+# The netlist is hand-written and goes in as it is: no synthesis.
+export VERILOG_FILES       = $(HAP_NETLIST)
+export SYNTH_NETLIST_FILES = $(HAP_NETLIST)
+export SDC_FILE            = $(HAP_SDC)
+
+# Kit views where they lie (the platform directory carries older copies).
+HAP_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+export TECH_LEF  = $(HAP_KIT)/lef/sg13g2_tech.lef
+export SC_LEF    = $(HAP_KIT)/lef/sg13g2_stdcell.lef
+export CDL_FILE  = $(HAP_KIT)/cdl/sg13g2_stdcell.cdl
+
+# hap_c2_1 next to the kit; ADDITIONAL_LIBS is not read on this platform,
+# so the per-corner lists are set in full.
+export ADDITIONAL_LEFS = $(HAP_VIEWS)/hap_c2_1.lef
+export GDS_FILES       = $(HAP_KIT)/gds/sg13g2_stdcell.gds $(HAP_VIEWS)/hap_c2_1.gds
+export CORNERS         = $(HAP_CORNERS)
+export TYP_LIB_FILES   = $(HAP_TYP_LIBS)
+export SLOW_LIB_FILES  = $(HAP_SLOW_LIBS)
+export LIB_FILES       = $(HAP_TYP_LIBS)
+
+# Keep every instance and net as written: power is connected and then
+# everything is marked dont_touch right after the netlist is read.
+export POST_SYNTH_TCL          = $(HAP_BLOCK_DIR)/keep.tcl
+export DONT_BUFFER_PORTS       = 1
+export GPL_TIMING_DRIVEN       = 0
+export SKIP_REPAIR_TIE_FANOUT  = 1
+export SKIP_CTS_REPAIR_TIMING  = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_ANTENNA_REPAIR     = 1
+export SKIP_LAST_GASP          = 1
+
+# Fill cells only: they hold no devices, so the LVS netlist needs none of
+# them (block/run.tcl checks); the kit's decap cells would have to be added.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
+
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.60
+
+# Detailed routing's only random choice.
+export OR_SEED = $(HAP_SEED)
+
+export PDN_TCL     = $(HAP_BLOCK_DIR)/pdn.tcl
+# room for the 1.0 + 2 x 1.6 + 1.0 um ring and the pins outside it
+export CORE_MARGIN = 6

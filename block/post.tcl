@@ -1,0 +1,29 @@
+# OpenROAD: what sign-off needs from the routed block.
+#   env HAP_ODB (routed database), HAP_CDL_MASTERS (kit + hap_c2_1 CDL),
+#       HAP_CDL (out: the block's top subcircuit), HAP_AREA (out: Tcl dict)
+# Physical-only cells (fillers) are left out of the CDL: run.tcl checks that
+# none of them holds a device, so the layout has nothing the CDL lacks.
+read_db $::env(HAP_ODB)
+write_cdl -masters $::env(HAP_CDL_MASTERS) $::env(HAP_CDL)
+
+set block [ord::get_db_block]
+set dbu [$block getDbUnitsPerMicron]
+proc um2 {box dbu} { expr {double([$box dx]) * [$box dy] / $dbu / $dbu} }
+set die [$block getDieArea]
+set core [$block getCoreArea]
+set area [dict create die_w [expr {double([$die dx]) / $dbu}] \
+              die_h [expr {double([$die dy]) / $dbu}] \
+              die_area [um2 $die $dbu] core_area [um2 $core $dbu]]
+set cells [dict create]
+foreach inst [$block getInsts] {
+    set m [$inst getMaster]
+    set a [expr {double([$m getWidth]) * [$m getHeight] / $dbu / $dbu}]
+    dict update cells [$m getName] c {
+        if {![info exists c]} { set c [dict create count 0 area 0.0 physical [expr {[$m isFiller] || [$m getType] eq "CORE_SPACER"}]] }
+        dict incr c count
+        dict set c area [expr {[dict get $c area] + $a}]
+    }
+}
+dict set area cells $cells
+set h [open $::env(HAP_AREA) w]; puts $h $area; close $h
+puts "hap post: [dict size $cells] masters, die [dict get $area die_w] x [dict get $area die_h] um"
