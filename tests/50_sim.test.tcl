@@ -1,10 +1,20 @@
-# Step 6: hap_c2_1's transistor netlist (the extraction, or the hand CDL until
-# it exists) behaves as its Verilog model at typ and slow, sample by sample;
-# node cuts make it fail.  Benches: sim/func.tcl, sim/damage.tcl.
+# Step 6: hap_c2_1's extracted netlist behaves as its Verilog model at typ and
+# slow, sample by sample; node cuts make it fail.  Benches: sim/func.tcl,
+# sim/damage.tcl.  The views and the damaged copies are made here, so this
+# file runs on its own and never falls back to the schematic.
 source [file join $::t::root sim damage.tcl]
 
+::t::run make views
+::t::run $::env(PYTHON_EXE) scripts/damage.py $::t::build/views/hap_c2_1/hap_c2_1.gds \
+    hap_c2_1 $::t::build/damage
 set sim_pl [hapsim::spec extracted pre_layout]
 lassign [hapsim::dut_netlist] sim_kind sim_netlist
+::t::check "sim: the netlist under test is the extraction" {
+    expr {$sim_kind eq "pex" ? 1 : [error "got the $sim_kind netlist"]}
+}
+::t::check "sim: the damaged copies include an inner node cut" {
+    expr {[llength [glob -nocomplain [file join $::t::build damage *cut*.gds]]] > 0}
+}
 
 ::t::check "sim: spec says which pre_layout extracted netlists get" {
     expr {$sim_pl in {0 1}}
