@@ -161,7 +161,7 @@ step sta sta -no_init -no_splash -exit [file join $here sta.tcl]
 
 # 5. kit DRC and LVS of the merged GDS
 set drc_rc [step drc -ok {0 1} $env(PYTHON_EXE) [dict get $in drc] $gds hap_ring [file join $out drc]]
-set lvs_rc [step lvs -ok {0 1} $env(PYTHON_EXE) [file join $here lvs.py] $gds $lvs_cdl hap_ring [file join $out lvs]]
+set lvs_rc [step lvs -ok {0 1} $env(PYTHON_EXE) [file join $root scripts kit_lvs.py] --deep $gds $lvs_cdl hap_ring [file join $out lvs]]
 regexp -line {^total (\d+)} [slurp [file join $out drc drc_summary.txt]] -> drc_total
 
 # where the flow's time goes, from its own logs

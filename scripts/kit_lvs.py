@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Run the kit's KLayout LVS on one cell; exit non-zero unless it matches.
 
-usage: kit_lvs.py GDS CDL TOPCELL OUTDIR
+usage: kit_lvs.py [--deep] GDS CDL TOPCELL OUTDIR
 
 Runs $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py (flat, the
-kit default, strict top-port mode) into a fresh OUTDIR/run.  run_lvs.py exits
+kit default, strict top-port mode) into a fresh OUTDIR/run.  --deep keeps the
+hierarchy, for a placed block: flattened, every cell's pin labels rise to the
+top nets ("A|Z|ack_out") and the strict port check rejects a matching block.  run_lvs.py exits
 0 on a mismatch, so the verdict is read back from what it wrote:
   - its KLayout log must say "Congratulations! Netlists match." and must not
     say "Netlists don't match" (the strict port check only shows there), and
@@ -63,9 +65,12 @@ def xref_report(lvsdb):
 
 
 def main():
-    if len(sys.argv) != 5:
+    args = sys.argv[1:]
+    deep = "--deep" in args
+    args = [a for a in args if a != "--deep"]
+    if len(args) != 4:
         raise SystemExit(__doc__)
-    gds, cdl, top, outdir = sys.argv[1:]
+    gds, cdl, top, outdir = args
     gds, cdl, outdir = (os.path.abspath(p) for p in (gds, cdl, outdir))
     for p in (gds, cdl):
         if not os.path.isfile(p):
@@ -75,14 +80,15 @@ def main():
     shutil.rmtree(run_dir, ignore_errors=True)   # never read a stale verdict
     os.makedirs(run_dir)
     cmd = [sys.executable, RUN_LVS, f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",
-           f"--run_dir={run_dir}", "--run_mode=flat"]
+           f"--run_dir={run_dir}", "--run_mode=" + ("deep" if deep else "flat")]
     with open(os.path.join(outdir, "run_lvs.log"), "w") as log:
         rc = subprocess.call(cmd, stdout=log, stderr=subprocess.STDOUT, cwd=run_dir)
 
     base = os.path.basename(gds).split(".")[0]          # run_lvs.py's own naming
     klog = os.path.join(run_dir, f"{base}.log")
     lvsdb = os.path.join(run_dir, f"{base}.lvsdb")
-    lines = [f"# kit LVS of {top}: {gds} vs {cdl}", f"# run_lvs.py rc={rc}"]
+    lines = [f"# kit LVS ({'deep' if deep else 'flat'}) of {top}: {gds} vs {cdl}",
+             f"# run_lvs.py rc={rc}"]
     ok = rc == 0
     if not os.path.isfile(klog):
         ok = False

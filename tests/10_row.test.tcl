@@ -126,19 +126,10 @@ proc ::row::widths {path} {
     regexp -line {^# +widths \(um\) (.*)$} $txt -> w
     return $w
 }
-namespace eval ::sign {}
-proc ::sign::views {} {
-    if {[info exists ::sign::views_done]} return
-    if {[catch {::t::run make -n views} err]} {
-        error "`make views` is not available (the lead's Makefile provides it): $err"
-    }
-    ::t::run make views
-    set ::sign::views_done 1
-}
 set ::row::cell [file join $::t::build views hap_c2_1]
 set ::row::cellrep [file join $::t::build row hap_c2_1_row.txt]
 ::t::check row_hap_c2_1_measured {
-    ::sign::views
+    ::t::views
     ::t::run $::row::py scripts/measure_row.py --gds $::row::cell/hap_c2_1.gds \
         --lef $::row::cell/hap_c2_1.lef --out $::row::cellrep
     file exists $::row::cellrep

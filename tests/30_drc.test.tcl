@@ -7,29 +7,6 @@ namespace eval ::drc {
     variable out [file join $::t::build drc]
     variable cases [file join $::t::root tests cases]
 }
-namespace eval ::sign {}
-if {![llength [info procs ::sign::views]]} {
-    # build the cell's views once per session with the lead's `make views`
-    proc ::sign::views {} {
-        if {[info exists ::sign::views_done]} return
-        if {[catch {::t::run make -n views} err]} {
-            error "`make views` is not available (the lead's Makefile provides it): $err"
-        }
-        ::t::run make views
-        set ::sign::views_done 1
-    }
-}
-if {![llength [info procs ::sign::damage]]} {
-    # damaged copies (a) m1space (b) nocont (c) cut, once per session
-    proc ::sign::damage {} {
-        if {[info exists ::sign::damage_done]} return
-        ::sign::views
-        set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-        puts [::t::run $py scripts/damage.py [file join $::t::build views hap_c2_1 hap_c2_1.gds] \
-                  hap_c2_1 [file join $::t::build damage]]
-        set ::sign::damage_done 1
-    }
-}
 
 # kit_drc.py ARGS..: {exit-status output}, never raising
 proc ::drc::kit {args} {
@@ -68,12 +45,12 @@ proc ::drc::total {out} {
 
 # --- the cell, alone and abutted -----------------------------------------------------
 ::t::check drc_hap_c2_1_clean {
-    ::sign::views
+    ::t::views
     set out [::t::run $::drc::py scripts/kit_drc.py $::drc::views/hap_c2_1.gds hap_c2_1 $::drc::out/hap_c2_1]
     expr {[::drc::total $out] == 0}
 }
 ::t::check drc_abutment_array_clean {
-    ::sign::views
+    ::t::views
     ::t::run $::drc::py scripts/abut_array.py $::drc::views/hap_c2_1.gds hap_c2_1 $::drc::out/abut/abut.gds
     set out [::t::run $::drc::py scripts/kit_drc.py $::drc::out/abut/abut.gds abut $::drc::out/abut]
     expr {[::drc::total $out] == 0}
@@ -81,7 +58,7 @@ proc ::drc::total {out} {
 
 # --- damage (a): Metal1 space under M1.b must be flagged, as M1.b ---------------------
 ::t::check drc_damage_m1space_flagged {
-    ::sign::damage
+    ::t::damage
     lassign [::drc::kit $::t::build/damage/hap_c2_1_m1space.gds hap_c2_1 $::drc::out/damage_m1space] rc out
     expr {$rc != 0 && [regexp -line {^M1\.b +[1-9]} $out] ? 1 : [error "not flagged as M1.b (rc=$rc): $out"]}
 }

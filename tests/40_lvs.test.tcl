@@ -7,27 +7,6 @@ namespace eval ::lvs {
     variable cdl [file join $::t::root cells hap_c2_1 hap_c2_1.cdl]
     variable out [file join $::t::build lvs]
 }
-namespace eval ::sign {}
-if {![llength [info procs ::sign::views]]} {
-    proc ::sign::views {} {
-        if {[info exists ::sign::views_done]} return
-        if {[catch {::t::run make -n views} err]} {
-            error "`make views` is not available (the lead's Makefile provides it): $err"
-        }
-        ::t::run make views
-        set ::sign::views_done 1
-    }
-}
-if {![llength [info procs ::sign::damage]]} {
-    proc ::sign::damage {} {
-        if {[info exists ::sign::damage_done]} return
-        ::sign::views
-        set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-        puts [::t::run $py scripts/damage.py [file join $::t::build views hap_c2_1 hap_c2_1.gds] \
-                  hap_c2_1 [file join $::t::build damage]]
-        set ::sign::damage_done 1
-    }
-}
 
 # run one LVS flavour (kit | magic) on GDS: {exit-status output}, never raising
 proc ::lvs::run {flavour gds tag} {
@@ -48,12 +27,12 @@ proc ::lvs::rejects {flavour gds tag} {
 }
 
 ::t::check lvs_kit_hap_c2_1_match {
-    ::sign::views
+    ::t::views
     lassign [::lvs::run kit $::lvs::views/hap_c2_1.gds cell] rc out
     expr {!$rc && [string match "*kit_lvs: match*" $out] ? 1 : [error $out]}
 }
 ::t::check lvs_magic_hap_c2_1_match {
-    ::sign::views
+    ::t::views
     lassign [::lvs::run magic $::lvs::views/hap_c2_1.gds cell] rc out
     expr {!$rc && [string match "*magic_lvs: match*" $out] ? 1 : [error $out]}
 }
@@ -66,7 +45,7 @@ proc ::lvs::rejects {flavour gds tag} {
 foreach kind {nocont cut} {
     foreach flavour {kit magic} {
         ::t::check lvs_${flavour}_rejects_damage_$kind [list apply {{flavour kind} {
-            ::sign::damage
+            ::t::damage
             ::lvs::rejects $flavour $::t::build/damage/hap_c2_1_$kind.gds damage_$kind
         }} $flavour $kind]
     }

@@ -4,9 +4,7 @@
 # file runs on its own and never falls back to the schematic.
 source [file join $::t::root sim damage.tcl]
 
-::t::run make views
-::t::run $::env(PYTHON_EXE) scripts/damage.py $::t::build/views/hap_c2_1/hap_c2_1.gds \
-    hap_c2_1 $::t::build/damage
+::t::damage
 set sim_pl [hapsim::spec extracted pre_layout]
 lassign [hapsim::dut_netlist] sim_kind sim_netlist
 ::t::check "sim: the netlist under test is the extraction" {

@@ -5,24 +5,13 @@ namespace eval ::like {
     variable py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
     variable out [file join $::t::build likeness]
 }
-namespace eval ::sign {}
-if {![llength [info procs ::sign::views]]} {
-    proc ::sign::views {} {
-        if {[info exists ::sign::views_done]} return
-        if {[catch {::t::run make -n views} err]} {
-            error "`make views` is not available (the lead's Makefile provides it): $err"
-        }
-        ::t::run make views
-        set ::sign::views_done 1
-    }
-}
 proc ::like::run {args} {
     set rc [catch {::t::run $::like::py scripts/kit_likeness.py {*}$args} out]
     return [list $rc $out]
 }
 
 ::t::check likeness_hap_c2_1_no_twin {
-    ::sign::views
+    ::t::views
     lassign [::like::run [file join $::t::build views hap_c2_1 hap_c2_1.gds] hap_c2_1] rc out
     puts [join [lrange [split $out \n] 0 2] \n]
     expr {!$rc && [string match "*no twin*" $out] ? 1 : [error $out]}

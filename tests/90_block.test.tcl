@@ -130,7 +130,7 @@ set ::blk_res [dict get $::blk results]
 
 ::t::check "block: kit LVS matches the merged GDS with the CDL of the routed database" {
     set s [::hapblock::slurp [dict get $::blk lvs_summary]]
-    if {[dict get $::blk lvs_rc] != 0 || ![regexp -line {^block lvs: match$} $s]} { error "LVS:\n$s" }
+    if {[dict get $::blk lvs_rc] != 0 || ![regexp -line {^kit_lvs: match$} $s]} { error "LVS:\n$s" }
     if {![regexp -line {^circuit hap_c2_1 / HAP_C2_1: Match} $s]} { error "hap_c2_1 not compared as a cell:\n$s" }
     expr 1
 }

@@ -48,3 +48,20 @@ proc ::t::run {args} {
     if {$rc} { error "[join $args] failed:\n[string range $out end-3000 end]" }
     return $out
 }
+
+# The cell's views (`make views`) and its damaged copies (scripts/damage.py),
+# made once per test run whatever file asks first, so each file runs alone too.
+proc ::t::views {} {
+    variable views_done
+    if {[info exists views_done]} return
+    ::t::run make views
+    set views_done 1
+}
+proc ::t::damage {} {
+    variable damage_done
+    if {[info exists damage_done]} return
+    ::t::views
+    puts [::t::run $::env(PYTHON_EXE) scripts/damage.py \
+              [file join $::t::build views hap_c2_1 hap_c2_1.gds] hap_c2_1 [file join $::t::build damage]]
+    set damage_done 1
+}
