@@ -2,9 +2,12 @@
 # Set-up on a fresh machine of the `chip` kind: Debian packages the project uses
 # beyond the machine's EDA tools, then a check that every tool is there.
 set -euo pipefail
+# A failed install is reported, and the checks below decide: what the project
+# needs must be there either way.
 if [ "$(id -u)" = 0 ] && command -v apt-get >/dev/null; then
-    apt-get update -qq
-    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl tcllib make >/dev/null
+    apt-get update -qq || echo "setup: apt-get update failed"
+    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl make >/dev/null \
+        || echo "setup: apt-get install tcl make failed"
 fi
 missing=0
 for t in tclsh magic netgen klayout ngspice iverilog yosys openroad sta; do

@@ -15,7 +15,7 @@ C-element, through every sign-off step.  What is not built yet is listed in
     make setup && make test    # the test suite (.ci/run calls `make test`)
 
 `make setup` installs the Debian packages the project uses beyond the machine's
-EDA tools (tcl, tcllib, make) and checks that magic, netgen, klayout, ngspice,
+EDA tools (tcl, make) and checks that magic, netgen, klayout, ngspice,
 iverilog, yosys, openroad, sta, `$PYTHON_EXE` with the klayout module, the kit
 under `$PDK_ROOT` and ORFS under `$FLOW_HOME` are there.  Every package the
 mission names is served here; nothing was substituted.
