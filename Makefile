@@ -4,6 +4,7 @@ SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
+export FLOW_HOME ?= /opt/orfs/flow
 MAGIC := magic -dnull -noconsole -rcfile $(CURDIR)/hapcel.magicrc
 
 FAMILY ?= c2
