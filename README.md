@@ -31,7 +31,7 @@ Magic+netgen LVS match the hand CDL.  Beside the kit-gate C-element
 |---|---|---|---|---|
 | typ (1.20 V, 25 C, mos_tt) | hap_c2_1 | 170 / 178 | 40.9 | 14.52 |
 | typ | kit gates | 160 / 125 | 61.3 | 29.03 |
-| slow (1.08 V, 125 C, mos_ss) | hap_c2_1 | 273 / 278 | 32.9 | 14.52 |
+| slow (1.08 V, 125 C, mos_ss) | hap_c2_1 | 273 / 278 | 32.8 | 14.52 |
 | slow | kit gates | 251 / 197 | 49.2 | 29.03 |
 
 Energy per two-phase cycle (Z up and down) from integrating the VDD current in

@@ -31,14 +31,14 @@ each cell extracted alone, ideal wires between them (`reports/c2_compare.txt`).
 |---|---|---|---|---|
 | typ 1.20 V 25 C | hap_c2_1 | 170 / 178 | 23.1 / 17.8 / 40.9 | 14.52 |
 | typ 1.20 V 25 C | kit gates | 160 / 125 | 27.6 / 24.4 / 61.3 | 29.03 |
-| slow 1.08 V 125 C | hap_c2_1 | 273 / 278 | 18.7 / 14.1 / 32.9 | 14.52 |
+| slow 1.08 V 125 C | hap_c2_1 | 273 / 278 | 18.7 / 14.1 / 32.8 | 14.52 |
 | slow 1.08 V 125 C | kit gates | 251 / 197 | 22.4 / 19.3 / 49.2 | 29.03 |
 
 Two thirds of the kit version's energy per cycle, half its area; its Z fall
 is about 40 % slower (zb rises through two 0.80 um p devices in series).
 
-From the Liberty (typ): pin capacitance A 5.7 fF; leakage 137 pW (slow 644 pW);
-A→Z at slew 0.213 ns, load 44 fF: rise 0.349 ns, fall 0.320 ns.
+From the Liberty (typ): pin capacitance A 5.8 fF, B 5.2 fF; leakage 137 pW
+(slow 644 pW); A→Z at slew 0.213 ns, load 44.1 fF: rise 0.350 ns, fall 0.320 ns.
 
 ## Layout
 
