@@ -60,27 +60,24 @@ set ::row::meas [::row::read_report $::row::fresh]
 }
 
 # the gate itself: just past the tolerance on each side fails, just inside passes
-foreach {name key delta} {
-    row_gate_height_over   height  +0.0006
-    row_gate_height_under  height  -0.0006
-    row_gate_nwell_over    nwell_ybot +0.0006
-    row_gate_tapoff_under  tap_cont_offset -0.0006
-} {
-    ::t::must_fail $name [list apply {{key delta} {
-        set t $::hap::row
-        dict set t $key [expr {[dict get $t $key] + $delta}]
-        ::row::gate $t $::row::meas
-    }} $key $delta]
+proc ::row::nudged {key delta} {
+    set t $::hap::row
+    dict set t $key [expr {[dict get $t $key] + $delta}]
+    ::row::gate $t $::row::meas
 }
-foreach {name key delta} {
-    row_gate_height_inside_over  height +0.0004
-    row_gate_height_inside_under height -0.0004
+foreach {name key delta ok} {
+    row_gate_height_over         height          +0.0006 0
+    row_gate_height_under        height          -0.0006 0
+    row_gate_nwell_over          nwell_ybot      +0.0006 0
+    row_gate_tapoff_under        tap_cont_offset -0.0006 0
+    row_gate_height_inside_over  height          +0.0004 1
+    row_gate_height_inside_under height          -0.0004 1
 } {
-    ::t::check $name [list apply {{key delta} {
-        set t $::hap::row
-        dict set t $key [expr {[dict get $t $key] + $delta}]
-        ::row::gate $t $::row::meas
-    }} $key $delta]
+    if {$ok} {
+        ::t::check $name [list ::row::nudged $key $delta]
+    } else {
+        ::t::must_fail $name [list ::row::nudged $key $delta] "row template disagrees*$key*"
+    }
 }
 ::t::must_fail row_gate_word_differs {
     set t $::hap::row; dict set t tap_policy shared-tap-cells
