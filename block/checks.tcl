@@ -1,4 +1,4 @@
-# Gates and readers shared by tests/20_spec and tests/90_block: what the block
+# Gates and readers shared by tests/92_spec and tests/90_block: what the block
 # run left behind (build/block/summary.tcl and the logs it names) is read back
 # here and compared with the input netlist and spec.tcl.
 namespace eval ::hapblock {

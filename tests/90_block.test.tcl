@@ -1,7 +1,7 @@
 # Step 12: the routed block.  block/run.tcl places and routes hap_ring (four
 # hap_c2_1 stages with kit cells) with ORFS on ihp-sg13g2, then signs it off:
 # OpenSTA on every corner, kit DRC and kit LVS of the merged GDS.  The run is
-# reused while its inputs are unchanged (tests/20_spec may have made it).
+# reused while its inputs are unchanged (tests/92_spec may have made it).
 source [file join $::t::root block checks.tcl]
 set ::env(PDK) ihp-sg13g2
 # fill cells are physical only: left out when netlists are compared

@@ -67,9 +67,8 @@ same .mag, GDS, LEF and extraction bytes.
 
 | step | target | test |
 |---|---|---|
-| row template vs the kit's cells | — | `10_row` |
 | generator, views, Magic DRC, bad input, determinism | `views` | `05_views` |
-| spec file vs what the flow and STA use | — | `20_spec` |
+| row template vs the kit's cells | — | `10_row` |
 | kit DRC (every report database counted), alone and abutted | `drc` | `30_drc` |
 | kit LVS and Magic+netgen LVS vs the hand CDL | `lvs` | `40_lvs` |
 | extracted cell vs the Verilog model in Icarus, typ and slow | `sim` | `50_sim` |
@@ -78,6 +77,8 @@ same .mag, GDS, LEF and extraction bytes.
 | committed LEF = regenerated; pins on their Metal1 | `views` | `75_lef` |
 | no kit cell is a twin (XOR of Activ, GatPoly, Metal1) | `likeness` | `85_likeness` |
 | routed block: DRC, LVS, netlist kept, STA | `block` | `90_block` |
+| spec file vs the SDC, derates, limits and corner/RC pairs the block and STA used | `block` | `92_spec` |
+| the figures reported here vs fresh benches and the Liberty | — | `95_report` |
 
 Damaged copies (a Metal1 space cut, the only contact of a node removed, an
 inner node cut, a LEF pin moved, a Liberty delay halved) must each be caught by
