@@ -98,16 +98,12 @@ proc hap::gen_c2 {name drive} {
     # --- diffusion fix-ups ---------------------------------------------------
     set g 0.065                            ;# half gate length
     # y (series node B2-A2) is never contacted
-    clear_contact ndiff [expr {$c4+$g}] [expr {$c5-$g}] $yn $ynt
-    clear_contact pdiff [expr {$c4+$g}] [expr {$c5-$g}] $ypb $ypt
-    rect ndiff [expr {$c4+$g}] $yn [expr {$c5-$g}] $ynt
-    rect pdiff [expr {$c4+$g}] $ypb [expr {$c5-$g}] $ypt
+    uncontact ndiff [expr {$c4+$g}] [expr {$c5-$g}] $yn $ynt
+    uncontact pdiff [expr {$c4+$g}] [expr {$c5-$g}] $ypb $ypt
     # VSS/VDD between A1 and B1: the shared contact made short
     set n1 [expr {$c1 + $half}]
-    clear_contact ndiff [expr {$c1+$g}] [expr {$c2-$g}] $yn $ynt
-    clear_contact pdiff [expr {$c1+$g}] [expr {$c2-$g}] $ypb $ypt
-    rect ndiff [expr {$c1+$g}] $yn [expr {$c2-$g}] $ynt
-    rect pdiff [expr {$c1+$g}] $ypb [expr {$c2-$g}] $ypt
+    uncontact ndiff [expr {$c1+$g}] [expr {$c2-$g}] $yn $ynt
+    uncontact pdiff [expr {$c1+$g}] [expr {$c2-$g}] $ypb $ypt
     diffcontact ndc $n1 $cn $crn
     diffcontact pdc $n1 $crp $cpt
     # node between A2 and the inverter (a rail): one short contact, so T1 and

@@ -13,11 +13,6 @@ proc hap::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc hap::unpaint {layer x1 y1 x2 y2} {
-    setbox $x1 $y1 $x2 $y2
-    erase $layer
-}
-
 # Start a cell from nothing, even when a .mag of that name sits in the folder.
 proc hap::fresh_cell {name} {
     load $name -silent
@@ -92,6 +87,12 @@ proc hap::clear_contact {diff x1 x2 y1 y2} {
     setbox $x1 $y1 $x2 $y2
     erase $dc
     erase m1
+}
+
+# The same, with the whole area given back to diffusion.
+proc hap::uncontact {diff x1 x2 y1 y2} {
+    clear_contact $diff $x1 $x2 $y1 $y2
+    rect $diff $x1 $y1 $x2 $y2
 }
 
 # Source/drain contact bar centred at x, with Metal1 0.05 beyond it in x as
