@@ -1,61 +1,99 @@
-# Hapcel sign-off.  `make` builds hap_c2_1's views, runs its sign-off and prints
-# the summary; `make test` runs the test suite (what .ci/run calls).
+# Hapcel sign-off.  `make` builds and signs off every cell of the catalogue
+# (tcl/hap/catalogue.tcl), one run folder per cell and step, in parallel, and
+# prints one summary; `make CELL=hap_c2a_2` does one cell; `make test` runs
+# the test suite (what .ci/run calls).  Each step is also a target of its own
+# (views, drc, lvs, likeness, sim, energy; per cell as STEP-CELL, e.g.
+# lvs-hap_dly2_1), and the library steps are lib, abut, block and summary.
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 export FLOW_HOME ?= /opt/orfs/flow
 MAGIC := magic -dnull -noconsole -rcfile $(CURDIR)/hapcel.magicrc
+CATALOGUE := tclsh $(CURDIR)/scripts/catalogue.tcl
+STEP := $(CURDIR)/scripts/step.sh
 
-FAMILY ?= c2
-DRIVE  ?= 1
-CELL   := hap_$(FAMILY)_$(DRIVE)
-V      := build/views/$(CELL)
-GDS    := $(V)/$(CELL).gds
+# Parallel by default: one job a core (each job is single-threaded).
+NPROC := $(shell nproc 2>/dev/null || echo 2)
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+  MAKEFLAGS += -j$(NPROC)
+endif
 
+ALL_CELLS := $(shell $(CATALOGUE) cells)
+ifeq ($(ALL_CELLS),)
+  $(error the catalogue could not be read: tclsh scripts/catalogue.tcl cells)
+endif
+CELL ?= all
+ifeq ($(CELL),all)
+  CELLS := $(ALL_CELLS)
+else
+  CHECKED := $(shell $(CATALOGUE) check $(CELL) 2>&1)
+  ifneq ($(CHECKED),$(CELL))
+    $(error $(CHECKED))
+  endif
+  CELLS := $(CELL)
+endif
 
-.PHONY: setup all views drc lvs sim energy lib likeness block summary test clean
-all: views drc lvs likeness summary
+TCL_SRC := $(wildcard tcl/hap/*.tcl) hapcel.magicrc scripts/views.tcl
+
+.PHONY: setup all views drc lvs likeness sim energy lib abut block summary cells times test clean
+all: views drc lvs likeness sim energy abut
+	@$(MAKE) --no-print-directory -j1 summary
 
 setup:
 	bash scripts/setup.sh
 
-views: $(GDS)
-$(GDS): $(wildcard tcl/hap/*.tcl) hapcel.magicrc cells/$(CELL)/$(CELL).cdl scripts/views.tcl
-	@mkdir -p $(V)
-	cd $(V) && HAP_FAMILY=$(FAMILY) HAP_DRIVE=$(DRIVE) $(MAGIC) $(CURDIR)/scripts/views.tcl > views.log 2>&1 \
-	  || { rm -f $(CURDIR)/$(GDS); tail -20 views.log; exit 1; }
-	@grep '^magic drc errors' $(V)/views.log
+cells:
+	@$(CATALOGUE) table
 
-drc: views
-	$(PYTHON_EXE) scripts/kit_drc.py $(GDS) $(CELL) build/drc/$(CELL)
-	$(PYTHON_EXE) scripts/abut_array.py $(GDS) build/drc/abut/abut.gds
-	$(PYTHON_EXE) scripts/kit_drc.py build/drc/abut/abut.gds abut build/drc/abut
+# ---- per cell: the rules of one cell, made for every cell of the catalogue
+define CELL_RULES
+build/views/$(1)/$(1).gds: $(TCL_SRC) cells/$(1)/$(1).cdl
+	@rm -f $$@
+	@$(STEP) $(1) views build/views/$(1) env HAP_CELL=$(1) $(MAGIC) $(CURDIR)/scripts/views.tcl
+views-$(1): build/views/$(1)/$(1).gds
+drc-$(1): views-$(1)
+	@$(STEP) $(1) drc $(CURDIR) $(PYTHON_EXE) scripts/kit_drc.py build/views/$(1)/$(1).gds $(1) build/drc/$(1)
+lvs-$(1): views-$(1)
+	@$(STEP) $(1) lvs-kit $(CURDIR) $(PYTHON_EXE) scripts/kit_lvs.py build/views/$(1)/$(1).gds cells/$(1)/$(1).cdl $(1) build/lvs/$(1)
+	@$(STEP) $(1) lvs-magic $(CURDIR) tclsh scripts/magic_lvs.tcl build/views/$(1)/$(1).gds cells/$(1)/$(1).cdl $(1) build/lvs/$(1)-magic
+likeness-$(1): views-$(1)
+	@$(STEP) $(1) likeness $(CURDIR) $(PYTHON_EXE) scripts/kit_likeness.py build/views/$(1)/$(1).gds $(1)
+sim-$(1): views-$(1)
+	@$(STEP) $(1) sim $(CURDIR) tclsh sim/func.tcl -cell $(1)
+energy-$(1): views-$(1)
+	@$(STEP) $(1) energy $(CURDIR) tclsh sim/energy.tcl -cell $(1)
+.PHONY: views-$(1) drc-$(1) lvs-$(1) likeness-$(1) sim-$(1) energy-$(1)
+endef
+$(foreach c,$(ALL_CELLS),$(eval $(call CELL_RULES,$(c))))
 
-lvs: views
-	$(PYTHON_EXE) scripts/kit_lvs.py $(GDS) cells/$(CELL)/$(CELL).cdl $(CELL) build/lvs/$(CELL)
-	@mkdir -p build/lvs/$(CELL)-magic
-	tclsh scripts/magic_lvs.tcl $(GDS) cells/$(CELL)/$(CELL).cdl $(CELL) build/lvs/$(CELL)-magic \
-	  | tee build/lvs/$(CELL)-magic/verdict.txt; exit $${PIPESTATUS[0]}
+views:    $(addprefix views-,$(CELLS))
+drc:      $(addprefix drc-,$(CELLS))
+lvs:      $(addprefix lvs-,$(CELLS))
+likeness: $(addprefix likeness-,$(CELLS))
+sim:      $(addprefix sim-,$(CELLS))
+energy:   $(addprefix energy-,$(CELLS))
 
-likeness: views
-	$(PYTHON_EXE) scripts/kit_likeness.py $(GDS) $(CELL)
+# ---- the library: every cell together
+# one abutment array holding every hap cell beside every other and the kit neighbours
+abut: $(addprefix views-,$(ALL_CELLS))
+	@$(STEP) library abut $(CURDIR) bash -c '$(PYTHON_EXE) scripts/abut_array.py --out build/drc/abut/abut.gds $(foreach c,$(ALL_CELLS),build/views/$(c)/$(c).gds) && $(PYTHON_EXE) scripts/kit_drc.py build/drc/abut/abut.gds abut build/drc/abut'
 
-sim: views
-	tclsh sim/func.tcl
+# Liberty for every cell at every corner, then the per-cell Verilog specify
+# and the merged library views (libs.ref/hapcel/)
+lib: $(addprefix views-,$(ALL_CELLS))
+	@$(STEP) library lib $(CURDIR) tclsh char/char.tcl -outdir libs.ref/hapcel/lib
+	@$(STEP) library views $(CURDIR) tclsh scripts/libviews.tcl
 
-energy: views
-	tclsh sim/energy.tcl
+block: $(addprefix views-,$(ALL_CELLS))
+	@$(STEP) library block $(CURDIR) tclsh block/run.tcl
 
-lib: views
-	tclsh char/char.tcl -outdir lib
-	tclsh char/specify.tcl
+summary:
+	@tclsh scripts/summary.tcl $(CELLS)
 
-block: views
-	tclsh block/run.tcl
-
-summary: views
-	tclsh scripts/summary.tcl $(CELL)
+# where the time went, per cell and step (from the progress logs)
+times:
+	@tclsh scripts/times.tcl
 
 test:
 	tclsh tests/run.tcl

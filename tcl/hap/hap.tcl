@@ -1,13 +1,9 @@
 # hap: Hapcel's cell generators and views for IHP SG13G2, run inside Magic.
 # One namespace, one generator proc per cell family (hap::gen_<family>), the
-# defaults and the catalogue in this file.
+# defaults in this file; the catalogue (families, drives, pins, functions)
+# is tcl/hap/catalogue.tcl.
 namespace eval hap {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
-
-    # Catalogue: family -> drives offered.  A drive not listed here is refused.
-    variable families {
-        c2 {drives {1} doc "symmetric 2-input Muller C-element"}
-    }
 
     # Devices come from the kit's generators; these are its names.
     variable nfet sg13_lv_nmos
@@ -29,9 +25,17 @@ proc hap::kit_check {} {
 
 proc hap::cell_name {family drive} { return hap_${family}_${drive} }
 
+# hap::cells: the catalogue, a family a line (drives, pins, kit neighbour, function).
+proc hap::cells {} { return [catalogue_table] }
+
+# Planned commands say they are planned, not "invalid command name".
+foreach {cmd msg} $::hap::planned {
+    proc hap::$cmd {args} [list error $msg]
+}
+
 # hap::cell FAMILY -drive N : draw the cell and save FAMILY_N.mag in the current folder.
 proc hap::cell {family args} {
-    variable families
+    variable catalogue
     set drive 1
     foreach {opt val} $args {
         switch -- $opt {
@@ -40,14 +44,17 @@ proc hap::cell {family args} {
         }
     }
     if {[llength $args] % 2} { error "hap::cell: option '[lindex $args end]' needs a value" }
-    if {![dict exists $families $family]} {
-        error "hap::cell: unknown cell family '$family' (offered: [join [dict keys $families] {, }])"
+    if {![dict exists $catalogue $family]} {
+        error "hap::cell: unknown cell family '$family' (offered: [join [dict keys $catalogue] {, }])"
     }
-    set offered [dict get $families $family drives]
+    set offered [dict get $catalogue $family drives]
     if {$drive ni $offered} {
         error "hap::cell: $family has no drive '$drive' (offered: [join $offered {, }])"
     }
     kit_check
+    if {![llength [info commands ::hap::gen_$family]]} {
+        error "hap::cell: $family is in the catalogue but its generator tcl/hap/$family.tcl is missing"
+    }
     set name [cell_name $family $drive]
     gen_$family $name $drive
     return $name
