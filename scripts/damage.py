@@ -9,16 +9,26 @@ Writes into OUTDIR (top cell name unchanged, so the CDL still applies):
   TOPCELL_nocont.gds   (b) the only contact of one node removed (an input's
                            gate contact when there is one)          -> LVS
   TOPCELL_cut.gds      (c) a Metal1 link of an internal node cut, splitting
-                           it in two (zb: the internal node that drives a
-                           gate; else any internal node)           -> LVS, sim
-and OUTDIR/damage_report.txt saying exactly what changed where.
+                           it in two: the leftmost internal node that drives
+                           a gate (zb in a C-element, the first inner node of
+                           a delay chain; never a pin), cut between the
+                           drains that drive it and the gates it drives
+                           where the layout allows              -> LVS, sim
+  TOPCELL_swapAP.gds   (d) only for a cell with pins A and P: their wiring
+                           exchanged (each pin's label and pin shape now on
+                           the other's wire), so A reaches P's gates -> LVS, sim
+and OUTDIR/damage_report.txt saying exactly what changed where (one section
+a cell: a run replaces its cell's section and keeps the others, so several
+cells may share OUTDIR).
 
 Targets are found from geometry and labels, not coordinates, so the layout
-may move: nets come from a small connectivity model (Activ minus GatPoly,
-GatPoly, Cont, Metal1, Via1, Metal2), labels are the texts on the drawing
-layers' text/pin purposes.  Each damage is verified on that model (the
-space really is under the rule; the net count really goes up) before the
-file is written; a script that cannot damage exits non-zero.
+may move and any cell of the catalogue will do: nets come from a small
+connectivity model (Activ minus GatPoly, GatPoly, Cont, Metal1, Via1,
+Metal2), labels are the texts on the drawing layers' text/pin purposes, and
+a pin is a label inside a pin-purpose shape (all labels when a cell has no
+pin shapes).  Each damage is verified on that model (the space really is
+under the rule; the net count really goes up; A really reaches P's gates)
+before the file is written; a script that cannot damage exits non-zero.
 """
 import json
 import os
@@ -31,6 +41,7 @@ DRC_DIR = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout", "tech", "
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
      "Via1": (19, 0), "Metal2": (10, 0)}
 TEXT_PURPOSES = (25, 2)          # IHP text and pin purposes carry the labels
+PIN_PURPOSE = 2                  # a label inside a shape of this purpose is a pin
 CUT = 0.20                       # um: a cut wider than M1.b, so no sliver is left touching
 
 
@@ -62,6 +73,13 @@ class Cell:
             li = self.ly.find_layer(l, d)
             self.r[n] = pya.Region(self.top.shapes(li)) if li is not None else pya.Region()
         self.labels = []                 # (text, point, drawing-layer name)
+        pin_shapes = {}                  # drawing-layer number -> Region of pin shapes
+        for li in self.ly.layer_indexes():
+            info = self.ly.get_info(li)
+            if info.datatype == PIN_PURPOSE:
+                pin_shapes.setdefault(info.layer, pya.Region()).insert(
+                    pya.Region(self.top.shapes(li)))
+        self.pins = set()
         for li in self.ly.layer_indexes():
             info = self.ly.get_info(li)
             if info.datatype not in TEXT_PURPOSES:
@@ -69,7 +87,12 @@ class Cell:
             name = next((n for n, (l, d) in L.items() if l == info.layer), None)
             for s in self.top.shapes(li).each():
                 if s.is_text():
-                    self.labels.append((s.text.string, s.text.trans.disp, name))
+                    pt = s.text.trans.disp
+                    self.labels.append((s.text.string, pt, name))
+                    shapes = pin_shapes.get(info.layer)
+                    if not pin_shapes or (shapes is not None and not shapes.interacting(
+                            pya.Region(pya.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))).is_empty()):
+                        self.pins.add(s.text.string)
 
     def um(self, v):
         return round(v * self.dbu, 4)
@@ -119,9 +142,9 @@ class Cell:
         return [g for g in groups if any(nodes[i][0] in ("diff", "poly") for i in g)
                 or self.net_labels(g, nodes)], nodes
 
-    def net_labels(self, group, nodes):
+    def net_labels(self, group, nodes, labels=None):
         names = set()
-        for text, pt, lname in self.labels:
+        for text, pt, lname in (self.labels if labels is None else labels):
             for i in group:
                 ln, p = nodes[i]
                 if (ln == lname or (lname == "Activ" and ln == "diff")
@@ -129,13 +152,31 @@ class Cell:
                     names.add(text)
         return names
 
-    def write(self, path, changes):
+    def gates(self, name, labels=None):
+        """The gate (GatPoly) polygons on the net that carries label NAME."""
+        nodes, groups = self.nets()
+        out = set()
+        for g in groups:
+            if name in self.net_labels(g, nodes, labels):
+                out |= {str(nodes[i][1]) for i in g if nodes[i][0] == "poly"}
+        return out
+
+    def write(self, path, changes, rename=None):
+        """Write a copy with CHANGES {layer: Region} and the label texts
+        renamed by RENAME {old: new} (texts only: a label keeps its place)."""
         ly = self.ly.dup()
         top = ly.cell(self.top.name)
         for n, reg in changes.items():
             li = ly.layer(*L[n])
             top.shapes(li).clear()
             top.shapes(li).insert(reg)
+        for li in ly.layer_indexes():
+            if rename and ly.get_info(li).datatype in TEXT_PURPOSES:
+                for s in top.shapes(li).each():
+                    if s.is_text() and s.text.string in rename:
+                        t = s.text
+                        t.string = rename[t.string]
+                        s.text = t
         ly.write(path)
 
 
@@ -212,32 +253,52 @@ def damage_nocont(c):
 
 
 def internal_target(c):
-    """The internal (unlabelled, not-rail) node to cut: zb if labelled, else
-    the internal node that reaches both poly and diffusion (it drives a gate)."""
+    """The internal node to cut: not a pin nor a rail, reaching diffusion,
+    poly and Metal1 (it drives a gate: zb in a C-element, a chain node of a
+    delay element), leftmost first; failing that any internal node with a
+    Metal1 link."""
     bnodes, bgroups = c.nets()
     real = [g for g in bgroups if any(bnodes[i][0] in ("diff", "poly") for i in g)]
-    named = {}
-    for g in real:
-        for n in c.net_labels(g, bnodes):
-            named[n] = g
-    for want in ("zb", "x"):
-        if want in named:
-            return want, named[want], bnodes
-    inner = [g for g in real if not c.net_labels(g, bnodes)]
+    inner = [g for g in real if not (c.net_labels(g, bnodes) & c.pins)]
+
+    def where(g):
+        b = pya.Region([bnodes[i][1] for i in g]).bbox()
+        return (b.left, b.bottom, b.right, b.top)
+    inner.sort(key=where)
     drive = [g for g in inner if {bnodes[i][0] for i in g} >= {"diff", "poly", "Metal1"}]
     pick = drive or [g for g in inner if any(bnodes[i][0] == "Metal1" for i in g)]
     if not pick:
         raise SystemExit("damage: no internal node with a Metal1 link")
-    return ("driving a gate (zb in a C-element)" if drive else "(internal, unlabelled)"), pick[0], bnodes
+    g = pick[0]
+    names = sorted(c.net_labels(g, bnodes))
+    what = ("driving a gate" if drive else "(internal)") + (f" {','.join(names)}" if names else "")
+    return what, g, bnodes
+
+
+def cut_rank(group, nodes, new_nodes, new_groups):
+    """How well a cut splits the node between stages: 0 when one piece holds
+    all the node's drains and none of its gates (the link from a stage to
+    the next is cut), 1 when some piece holds drains and no gate, 2 else."""
+    diff = {str(nodes[i][1]) for i in group if nodes[i][0] == "diff"}
+    poly = {str(nodes[i][1]) for i in group if nodes[i][0] == "poly"}
+    best = 2
+    for g in new_groups:
+        d = {str(new_nodes[i][1]) for i in g if new_nodes[i][0] == "diff"} & diff
+        p = {str(new_nodes[i][1]) for i in g if new_nodes[i][0] == "poly"} & poly
+        if d and not p:
+            best = min(best, 0 if d == diff else 1)
+    return best
 
 
 def damage_cut(c):
-    """(c): cut a Metal1 link of an internal node so the node splits in two."""
+    """(c): cut a Metal1 link of an internal node so the node splits in two,
+    between the drains and the gates where a cut can do that."""
     name, group, nodes = internal_target(c)
     base, _ = c.real_nets()
     w = c.d(CUT)
     step = c.d(0.05)
     m1 = c.r["Metal1"].merged()
+    best = None
     for i in group:
         lname, poly = nodes[i]
         if lname != "Metal1":
@@ -253,11 +314,61 @@ def damage_cut(c):
             r = dict(c.r)
             r["Metal1"] = new_m1
             nets, _ = c.real_nets(r)
-            if len(nets) > len(base):
-                return {"Metal1": new_m1}, (
-                    f"cut Metal1 of node {name} with {piece.bbox().to_dtype(c.dbu)} "
-                    f"({CUT} um gap): the node splits into two nets")
-    raise SystemExit(f"damage: no Metal1 cut splits node {name}")
+            if len(nets) <= len(base):
+                continue
+            new_nodes, new_groups = c.nets(r)
+            rank = cut_rank(group, nodes, new_nodes, new_groups)
+            if best is None or rank < best[0]:
+                best = (rank, new_m1, piece)
+            if rank == 0:
+                break
+        if best and best[0] == 0:
+            break
+    if best is None:
+        raise SystemExit(f"damage: no Metal1 cut splits node {name}")
+    rank, new_m1, piece = best
+    how = ("its drains from the gates it drives", "some of its drains from the gates it drives",
+           "the node in two")[rank]
+    return {"Metal1": new_m1}, (
+        f"cut Metal1 of node {name} with {piece.bbox().to_dtype(c.dbu)} "
+        f"({CUT} um gap): separates {how}; the node splits into two nets")
+
+
+def damage_swap(c, a="A", b="P"):
+    """(d): the wiring of pins A and P exchanged: each label (and so its pin)
+    now names the other's wire.  Verified: A's net reaches exactly the gates
+    P's did and the other way round, and those are not the same gates."""
+    ga, gb = c.gates(a), c.gates(b)
+    if not ga or not gb:
+        raise SystemExit(f"damage: pin {a} or {b} reaches no gate")
+    if ga == gb:
+        raise SystemExit(f"damage: pins {a} and {b} reach the same gates; a swap changes nothing")
+    swapped = [({a: b, b: a}.get(t, t), pt, ln) for t, pt, ln in c.labels]
+    if c.gates(a, swapped) != gb or c.gates(b, swapped) != ga:
+        raise SystemExit(f"damage: the swapped labels do not move {a} onto {b}'s gates")
+
+    def xs(g):
+        return ",".join(str(c.um(pya.Polygon.from_s(p).bbox().center().x)) for p in sorted(
+            g, key=lambda p: pya.Polygon.from_s(p).bbox().left))
+    return {}, {a: b, b: a}, (
+        f"pins {a} and {b} exchanged (labels and pin shapes stay, names swap): {a} now on the "
+        f"wire to the gates at x={xs(gb)} um (was {b}'s), {b} on x={xs(ga)} um (was {a}'s)")
+
+
+def report_sections(path, top, text):
+    """damage_report.txt with TOP's section replaced by TEXT, others kept,
+    sections in cell-name order."""
+    sections = {}
+    if os.path.isfile(path):
+        cur = None
+        for line in open(path):
+            if line.startswith("# damaged copies of "):
+                cur = line.split()[4]
+                sections[cur] = ""
+            if cur:
+                sections[cur] += line
+    sections[top] = text
+    return "".join(sections[k] for k in sorted(sections))
 
 
 def main():
@@ -267,14 +378,20 @@ def main():
     os.makedirs(outdir, exist_ok=True)
     c = Cell(gds, top)
     lines = [f"# damaged copies of {top} from {gds}"]
-    for kind, fn in (("m1space", damage_m1space), ("nocont", damage_nocont), ("cut", damage_cut)):
-        changes, what = fn(c)
+    kinds = [("m1space", damage_m1space), ("nocont", damage_nocont), ("cut", damage_cut)]
+    if {"A", "P"} <= c.pins:
+        kinds.append(("swapAP", damage_swap))
+    for kind, fn in kinds:
+        out = fn(c)
+        changes, rename, what = out if len(out) == 3 else (out[0], None, out[1])
         path = os.path.join(outdir, f"{top}_{kind}.gds")
-        c.write(path, changes)
+        c.write(path, changes, rename)
         lines.append(f"{kind:8s} {os.path.basename(path)}: {what}")
     text = "\n".join(lines) + "\n"
-    with open(os.path.join(outdir, "damage_report.txt"), "w") as f:
-        f.write(text)
+    rep = os.path.join(outdir, "damage_report.txt")
+    merged = report_sections(rep, top, text)
+    with open(rep, "w") as f:
+        f.write(merged)
     sys.stdout.write(text)
 
 

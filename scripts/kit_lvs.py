@@ -10,7 +10,10 @@ top nets ("A|Z|ack_out") and the strict port check rejects a matching block.  ru
 0 on a mismatch, so the verdict is read back from what it wrote:
   - its KLayout log must say "Congratulations! Netlists match." and must not
     say "Netlists don't match" (the strict port check only shows there), and
-  - every circuit pair in the .lvsdb cross-reference must be Match.
+  - every circuit pair in the .lvsdb cross-reference must be Match, and
+  - (flat) every pin pair of the top circuit must carry the same name on both
+    sides: pins on each other's wires (A and P swapped) make a netlist that
+    matches up to names, which only the names can tell.
 The verdict, the circuit statuses and any unmatched nets/devices are printed
 and written to OUTDIR/lvs_summary.txt.
 """
@@ -28,8 +31,9 @@ MATCH = "Congratulations! Netlists match."
 NO_MATCH = "Netlists don't match"
 
 
-def xref_report(lvsdb):
-    """(all circuits match, lines describing each circuit and its misses)."""
+def xref_report(lvsdb, top=None):
+    """(all circuits match, lines describing each circuit and its misses);
+    with TOP, that circuit's paired pins must also have equal names."""
     lvs = pya.LayoutVsSchematic()
     lvs.read(lvsdb)
     xref = lvs.xref()
@@ -61,6 +65,14 @@ def xref_report(lvsdb):
                         return o.expanded_name()
                     return o.name() if callable(o.name) else o.name
                 lines.append(f"  {kind} layout {name(f)} / schematic {name(s)}: {p.status()}")
+        if top is None or a.name.upper() != top.upper():
+            continue
+        for p in xref.each_pin_pair(cp):
+            f, s = p.first(), p.second()
+            if f is not None and s is not None and f.name().upper() != s.name().upper():
+                ok = False
+                lines.append(f"  pin layout {f.name()} / schematic {s.name()}: names differ "
+                             "(the pin sits on the other's wire)")
     return ok, lines
 
 
@@ -104,7 +116,7 @@ def main():
         ok = False
         lines.append(f"no lvsdb {lvsdb}")
     else:
-        xok, xl = xref_report(lvsdb)
+        xok, xl = xref_report(lvsdb, None if deep else top)
         ok = ok and xok
         lines += xl
     lines.append("kit_lvs: " + ("match" if ok else "FAIL netlists do not match"))

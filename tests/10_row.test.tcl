@@ -96,7 +96,7 @@ foreach {name key delta ok} {
     ::row::gate $t $::row::meas
 }
 
-# hap_c2_1 itself sits in the row: its own measurement must match the template
+# Every cell of the catalogue sits in the row: its own measurement must match the template
 # (a pSD band that stops short of the cell edge, or starts at another height,
 # leaves notches against a neighbour that only the abutment DRC would show).
 # site: its width is a multiple of it instead; pSD x overhangs: only >= 0 needed.
@@ -123,16 +123,17 @@ proc ::row::widths {path} {
     regexp -line {^# +widths \(um\) (.*)$} $txt -> w
     return $w
 }
-set ::row::cell [file join $::t::build views hap_c2_1]
-set ::row::cellrep [file join $::t::build row hap_c2_1_row.txt]
-::t::check row_hap_c2_1_measured {
-    ::t::views
-    ::t::run $::row::py scripts/measure_row.py --gds $::row::cell/hap_c2_1.gds \
-        --lef $::row::cell/hap_c2_1.lef --out $::row::cellrep
-    file exists $::row::cellrep
-}
-::t::check row_hap_c2_1_follows_template {
-    ::row::conform $::hap::row [::row::read_report $::row::cellrep] [::row::widths $::row::cellrep]
+foreach cell [::t::cells] {
+    set rep [file join $::t::build row ${cell}_row.txt]
+    ::t::check row_${cell}_measured [list apply {{cell rep} {
+        ::t::views
+        set v [file join $::t::build views $cell]
+        ::t::run $::row::py scripts/measure_row.py --gds $v/$cell.gds --lef $v/$cell.lef --out $rep
+        file exists $rep
+    }} $cell $rep]
+    ::t::check row_${cell}_follows_template [list apply {{rep} {
+        ::row::conform $::hap::row [::row::read_report $rep] [::row::widths $rep]
+    }} $rep]
 }
 # the conformance gate: pSD band moved, pSD overhang negative, off-site width
 ::t::must_fail row_conform_psd_band_moved {

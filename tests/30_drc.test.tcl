@@ -1,9 +1,9 @@
-# Step 4: kit DRC (KLayout decks, no density) is clean on hap_c2_1 alone and on an
-# abutment array with kit neighbours; a damaged copy is caught; the error counter
-# counts every item of every report database.
+# Step 4: kit DRC (KLayout decks, no density) is clean on every cell of the
+# catalogue alone and on ONE abutment array holding every cell beside every
+# other and beside kit neighbours; each cell's damaged copy is caught; the
+# error counter counts every item of every report database.
 namespace eval ::drc {
     variable py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-    variable views [file join $::t::build views hap_c2_1]
     variable out [file join $::t::build drc]
     variable cases [file join $::t::root tests cases]
 }
@@ -43,22 +43,36 @@ proc ::drc::total {out} {
     expr {$rc != 0 && [string match "*no .lyrdb written*" $out] ? 1 : [error "rc=$rc: $out"]}
 }
 
-# --- the cell, alone and abutted -----------------------------------------------------
-::t::check drc_hap_c2_1_clean {
-    ::t::views
-    set out [::t::run $::drc::py scripts/kit_drc.py $::drc::views/hap_c2_1.gds hap_c2_1 $::drc::out/hap_c2_1]
-    expr {[::drc::total $out] == 0}
+# --- every cell alone, then all of them in one array ----------------------------------
+foreach cell [::t::cells] {
+    ::t::check drc_${cell}_clean [list apply {{cell} {
+        ::t::views
+        set out [::t::run $::drc::py scripts/kit_drc.py \
+                     [file join $::t::build views $cell $cell.gds] $cell $::drc::out/$cell]
+        expr {[::drc::total $out] == 0}
+    }} $cell]
 }
+# the same array as `make abut`: every cell beside every other and the kit neighbours
 ::t::check drc_abutment_array_clean {
     ::t::views
-    ::t::run $::drc::py scripts/abut_array.py $::drc::views/hap_c2_1.gds hap_c2_1 $::drc::out/abut/abut.gds
+    set gdss [lmap c [::t::cells] {file join $::t::build views $c $c.gds}]
+    puts [::t::run $::drc::py scripts/abut_array.py --out $::drc::out/abut/abut.gds {*}$gdss]
     set out [::t::run $::drc::py scripts/kit_drc.py $::drc::out/abut/abut.gds abut $::drc::out/abut]
     expr {[::drc::total $out] == 0}
 }
+# the array really holds every cell (by name, in the placement list)
+::t::check drc_abutment_array_holds_every_cell {
+    set f [open $::drc::out/abut/abut.txt]; set txt [read $f]; close $f
+    set missing [lmap c [::t::cells] {expr {[regexp -line "^row0 +$c " $txt] ? [continue] : $c}}]
+    expr {![llength $missing] ? 1 : [error "not in the array: $missing"]}
+}
 
-# --- damage (a): Metal1 space under M1.b must be flagged, as M1.b ---------------------
-::t::check drc_damage_m1space_flagged {
-    ::t::damage
-    lassign [::drc::kit $::t::build/damage/hap_c2_1_m1space.gds hap_c2_1 $::drc::out/damage_m1space] rc out
-    expr {$rc != 0 && [regexp -line {^M1\.b +[1-9]} $out] ? 1 : [error "not flagged as M1.b (rc=$rc): $out"]}
+# --- damage (a): Metal1 space under M1.b must be flagged, as M1.b, for every cell -------
+foreach cell [::t::cells] {
+    ::t::check drc_damage_m1space_flagged_$cell [list apply {{cell} {
+        ::t::damage
+        lassign [::drc::kit $::t::build/damage/${cell}_m1space.gds $cell \
+                     $::drc::out/damage_m1space_$cell] rc out
+        expr {$rc != 0 && [regexp -line {^M1\.b +[1-9]} $out] ? 1 : [error "not flagged as M1.b (rc=$rc): $out"]}
+    }} $cell]
 }

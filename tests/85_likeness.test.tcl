@@ -1,6 +1,6 @@
-# Step 11: hap_c2_1 is not a copy of a kit cell (Activ/GatPoly/Metal1 XOR against
-# every kit cell of its size, in every orientation); the same check run on a kit
-# cell (also mirrored) finds its twin.
+# Step 11: no cell of the catalogue is a copy of a kit cell (Activ/GatPoly/Metal1
+# XOR against every kit cell of its size, in every orientation); the same check
+# run on a kit cell (also mirrored) finds its twin.
 namespace eval ::like {
     variable py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
     variable out [file join $::t::build likeness]
@@ -10,11 +10,13 @@ proc ::like::run {args} {
     return [list $rc $out]
 }
 
-::t::check likeness_hap_c2_1_no_twin {
-    ::t::views
-    lassign [::like::run [file join $::t::build views hap_c2_1 hap_c2_1.gds] hap_c2_1] rc out
-    puts [join [lrange [split $out \n] 0 2] \n]
-    expr {!$rc && [string match "*no twin*" $out] ? 1 : [error $out]}
+foreach cell [::t::cells] {
+    ::t::check likeness_${cell}_no_twin [list apply {{cell} {
+        ::t::views
+        lassign [::like::run [file join $::t::build views $cell $cell.gds] $cell] rc out
+        puts [join [lrange [split $out \n] 0 2] \n]
+        expr {!$rc && [string match "*no twin*" $out] ? 1 : [error $out]}
+    }} $cell]
 }
 ::t::check likeness_kit_xor2_finds_twin {
     ::t::run $::like::py scripts/kit_likeness.py --write-kit-cell sg13g2_xor2_1 $::like::out/sg13g2_xor2_1.gds
