@@ -9,11 +9,13 @@ set ::hapspec {
               kitlib sg13g2_stdcell_typ_1p20V_25C.lib rc nom}
         slow {vdd 1.08 temp 125 mos mos_ss lib hapcel_slow_1p08V_125C.lib
               kitlib sg13g2_stdcell_slow_1p08V_125C.lib rc max}
+        fast {vdd 1.32 temp -40 mos mos_ff lib hapcel_fast_1p32V_m40C.lib
+              kitlib sg13g2_stdcell_fast_1p32V_m40C.lib rc min}
     }
     limits {max_transition 2.5074 max_capacitance 0.3}
     char {
-        slews {0.0186 0.0966 0.3294 1.263 2.5074}
-        loads {0.001 0.0234 0.0648 0.18 0.3}
+        slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+        loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
         slew_lo 0.2 slew_hi 0.8 delay_th 0.5
     }
     derates {early 0.95 late 1.05}
@@ -25,6 +27,11 @@ set ::hapspec {
     extracted {pre_layout 1}
     likeness {twin_limit 0.05}
 }
+# corners: the kit's own three for its 1.2 V cells; lib is the Hapcel Liberty of the
+#   corner, kitlib the kit's, rc the block's parasitic extraction rules.
+# limits, char: the kit's own: max_transition, and max_capacitance and loads for a
+#   drive-1 cell (a drive-n cell's are n times them, but the first load, as in the
+#   kit's Liberty); slews and loads are the kit's 7x7 index values.
 # sim: transistor-level benches (sim/): output load (pF) of the function, energy and
 #   kit-gate comparison benches; time between input events (ns); relative and absolute
 #   (fJ) tolerance of the supply-energy vs sum(C*V^2) cross-check.

@@ -505,7 +505,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     set corner [dict get $opt -corner]
     set lib [dict get $opt -lib]
-    if {$lib eq ""} { set lib [file join $bench::root lib [dict get $::hapspec corners $corner lib]] }
+    if {$lib eq ""} { set lib [file join $bench::root libs.ref hapcel lib [dict get $::hapspec corners $corner lib]] }
     set t0 [clock milliseconds]
     set m [bench::measure $corner [file normalize $nl] [file normalize [dict get $opt -work]]]
     puts "bench: simulated $corner in [expr {([clock milliseconds] - $t0) / 1000.0}] s"

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Places, routes and signs off the hap_ring block:
 #   tclsh block/run.tcl ?-views DIR? ?-libdir DIR? ?-out DIR? ?-force 1?
-# DIR defaults: build/views/hap_c2_1 (hap_c2_1.lef/.gds), lib/ (hapcel Liberty
+# DIR defaults: build/views/hap_c2_1 (hap_c2_1.lef/.gds), libs.ref/hapcel/lib/ (hapcel Liberty
 # named in spec.tcl), build/block.  Steps: SDC from spec.tcl; ORFS on platform
 # ihp-sg13g2 (the netlist goes in as written: no synthesis); CDL and areas
 # from the routed database; per-corner extraction and OpenSTA; kit DRC and
@@ -14,7 +14,7 @@ set root [file dirname $here]
 source [file join $root spec.tcl]
 
 set opt [dict create views [file join $root build views hap_c2_1] \
-             libdir [file join $root lib] out [file join $root build block] force 0]
+             libdir [file join $root libs.ref hapcel lib] out [file join $root build block] force 0]
 if {[llength $argv] % 2} { error "usage: tclsh block/run.tcl ?-views DIR? ?-libdir DIR? ?-out DIR? ?-force 1?" }
 foreach {k v} $argv {
     switch -- $k {

@@ -1,15 +1,19 @@
 #!/usr/bin/env tclsh
-# Liberty characterizer for hap_c2_1 (ngspice, kit models), one Liberty per corner.
+# Liberty characterizer (ngspice, kit models): one Liberty per corner holding
+# every cell of the catalogue, as the kit ships its own.
 #
-#   tclsh char/char.tcl ?-netlist FILE? ?-lef FILE? ?-corners {typ slow}?
-#                       ?-outdir DIR? ?-work DIR? ?-jobs N?
+#   tclsh char/char.tcl ?-cells {hap_c2_1 ...}? ?-corners {typ slow fast}?
+#                       ?-views DIR? ?-outdir DIR? ?-work DIR? ?-jobs N?
 #
-# -netlist defaults to the Magic extraction build/views/hap_c2_1/hap_c2_1.pex.spice
-# and falls back to the hand CDL (M cards turned into X cards) until it exists;
-# -lef (the cell's size, for the area) defaults to build/views/hap_c2_1/hap_c2_1.lef.
-# Writes DIR/<lib name from spec.tcl> for each corner (default DIR build/char/lib;
-# the committed lib/ files are this run with -outdir lib).  Every ngspice run is
-# single-threaded in its own folder under -work; -jobs of them at a time.
+# Each cell's netlist is its Magic extraction DIR/<cell>/<cell>.pex.spice
+# (-views, default build/views) and its area the LEF SIZE beside it; a cell
+# without an extraction is an error (the Liberty is made from the layout).
+# Writes OUTDIR/<lib name from spec.tcl> for each corner (default OUTDIR
+# build/char/lib; the committed libs.ref/hapcel/lib/ files are this run with
+# -outdir libs.ref/hapcel/lib).  Every ngspice run is single-threaded in its
+# own folder under -work; -jobs of them at a time: by default make's -j when
+# run from make, else 1, and never more than the cores free (nproc less the
+# load average).  A progress line every tenth of the runs.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root spec.tcl]
@@ -17,42 +21,48 @@ source [file join $here netlist.tcl]
 source [file join $here decks.tcl]
 source [file join $here liberty_write.tcl]
 
-set cell hap_c2_1
-set views [file join $root build views $cell]
-set opt [dict create -netlist "" -lef [file join $views $cell.lef] -corners {typ slow} \
-    -outdir [file join $root build char lib] -work [file join $root build char run] -jobs ""]
+set opt [dict create -cells [hap::cell_list] -corners [dict keys [dict get $::hapspec corners]] \
+    -views [file join $root build views] -outdir [file join $root build char lib] \
+    -work [file join $root build char run] -jobs ""]
+if {[llength $argv] % 2} { puts stderr "char: options come in pairs: [dict keys $opt]"; exit 2 }
 foreach {k v} $argv {
-    if {![dict exists $opt $k]} { puts stderr "unknown option $k"; exit 2 }
+    if {![dict exists $opt $k]} { puts stderr "char: unknown option $k (options: [dict keys $opt])"; exit 2 }
     dict set opt $k $v
 }
 dict with opt {}
-set netlist ${-netlist}
-if {$netlist eq ""} {
-    set netlist [file join $views $cell.pex.spice]
-    if {![file exists $netlist]} { set netlist [file join $root cells $cell $cell.cdl] }
+foreach c ${-cells} {
+    if {[catch {hap::cell_info $c} err]} { puts stderr "char: $err"; exit 2 }
 }
-set netlist [file normalize $netlist]
-set jobs ${-jobs}
-if {$jobs eq ""} {
-    set jobs 2
-    catch { set jobs [exec nproc] }
+foreach c ${-corners} {
+    if {![dict exists $::hapspec corners $c]} {
+        puts stderr "char: unknown corner '$c' (spec.tcl: [dict keys [dict get $::hapspec corners]])"; exit 2
+    }
 }
+
+# ---- how many ngspice at a time ---------------------------------------------
+proc char::free_cores {} {
+    set n 1
+    catch { set n [exec nproc] }
+    set load 0.0
+    catch { set f [open /proc/loadavg]; set load [lindex [read $f] 0]; close $f }
+    return [expr {max(1, $n - int($load))}]
+}
+proc char::jobs {opt} {
+    set j $opt
+    if {$j eq "" && [info exists ::env(MAKEFLAGS)] && [regexp {(?:^|\s)-j\s*(\d+)} $::env(MAKEFLAGS) -> mj]} {
+        set j $mj
+    }
+    if {$j eq ""} { set j 1 }
+    if {![string is integer -strict $j] || $j < 1} { error "char: -jobs must be a whole number >= 1, not '$j'" }
+    return [expr {min($j, [free_cores])}]
+}
+set jobs [char::jobs ${-jobs}]
+
 set ::env(PDK) [dict get $::hapspec kit]
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 set spiceinit [file join $::env(PDK_ROOT) $::env(PDK) libs.tech ngspice .spiceinit]
+if {![file exists $spiceinit]} { puts stderr "char: nokit: no ihp-sg13g2 under $::env(PDK_ROOT)"; exit 2 }
 
-# ---- the cell: netlist in a form ngspice includes, ports, area ------------
-set work [file normalize ${-work}]
-file delete -force $work
-file mkdir $work
-# one snapshot of the netlist: views may be rebuilt while this runs
-set snapshot [file join $work source_[file tail $netlist]]
-file copy $netlist $snapshot
-set sim_netlist [char::prepare_netlist $snapshot [file join $work $cell.spice]]
-set ports [char::subckt_ports $sim_netlist $cell]
-foreach p {Z A B VDD VSS} {
-    if {[lsearch -nocase $ports $p] < 0} { error "$cell in $netlist has no port $p" }
-}
 proc lef_area {lef cell} {
     set f [open $lef]; set t [read $f]; close $f
     if {![regexp "MACRO\\s+$cell\\M.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)" $t -> w h]} {
@@ -60,32 +70,53 @@ proc lef_area {lef cell} {
     }
     return [expr {$w * $h}]
 }
-set area [lef_area ${-lef} $cell]
-set source_note "[file tail $netlist] sha256 [lindex [exec sha256sum $snapshot] 0]"
-if {[string match *.cdl $netlist]} {
-    append source_note " (pre-layout: hand CDL, no parasitics)"
-} elseif {[dict exists $::hapspec extracted pre_layout]} {
-    append source_note ",\n extracted; kit MOS cards given pre_layout=[dict get $::hapspec extracted pre_layout]\
+
+# ---- the cells: netlist snapshots, ports, areas -------------------------------
+set work [file normalize ${-work}]
+file delete -force $work
+file mkdir $work
+set cells {}
+foreach cell ${-cells} {
+    set info [hap::cell_info $cell]
+    set netlist [file normalize [file join ${-views} $cell $cell.pex.spice]]
+    set lef [file join ${-views} $cell $cell.lef]
+    foreach f [list $netlist $lef] {
+        if {![file exists $f]} { puts stderr "char: $cell: no $f (make views-$cell first)"; exit 2 }
+    }
+    # one snapshot of the netlist: views may be rebuilt while this runs
+    set snapshot [file join $work $cell source_[file tail $netlist]]
+    file mkdir [file dirname $snapshot]
+    file copy $netlist $snapshot
+    set sim_netlist [char::prepare_netlist $snapshot [file join $work $cell $cell.spice]]
+    set ports [char::subckt_ports $sim_netlist $cell]
+    foreach p [concat [dict get $info pins] VDD VSS] {
+        if {[lsearch -nocase $ports $p] < 0} { error "$cell in $netlist has no port $p" }
+    }
+    set note "[file tail $netlist] sha256 [lindex [exec sha256sum $snapshot] 0]"
+    append note ",\n extracted; kit MOS cards given pre_layout=[dict get $::hapspec extracted pre_layout]\
         (spec.tcl extracted, reports/prelayout.md)"
+    dict set cells $cell [dict create info $info netlist $sim_netlist ports $ports \
+        area [lef_area $lef $cell] source $note]
 }
 
-# ---- job list --------------------------------------------------------------
-set slews [dict get $::hapspec char slews]
-set loads [dict get $::hapspec char loads]
+# ---- job list: per cell, corner, related pin and slew one arc deck ----------
 set joblist {}
 foreach corner ${-corners} {
-    foreach pin {A B} other {B A} {
-        set i 0
-        foreach s $slews {
-            lassign [char::arc_deck $sim_netlist $cell $ports $corner $pin $other $s $loads] deck plan
-            lappend joblist [dict create dir [file join $work $corner arc_${pin}_s$i] deck $deck \
-                plan $plan kind arc corner $corner pin $pin slew $i]
-            incr i
+    dict for {cell d} $cells {
+        set info [dict get $d info]
+        foreach pin [dict get $info inputs] {
+            set i 0
+            foreach s [char::slews] {
+                lassign [char::arc_deck [dict get $d netlist] $cell [dict get $d ports] $corner $pin $s] deck plan
+                lappend joblist [dict create dir [file join $work $corner $cell arc_${pin}_s$i] deck $deck \
+                    plan $plan kind arc corner $corner cell $cell pin $pin slew $i]
+                incr i
+            }
         }
+        lassign [char::leak_deck [dict get $d netlist] $cell [dict get $d ports] $corner] deck plan
+        lappend joblist [dict create dir [file join $work $corner $cell leak] deck $deck plan $plan \
+            kind leak corner $corner cell $cell]
     }
-    lassign [char::leak_deck $sim_netlist $cell $ports $corner] deck plan
-    lappend joblist [dict create dir [file join $work $corner leak] deck $deck plan $plan \
-        kind leak corner $corner]
 }
 
 # ---- run them, -jobs at a time ---------------------------------------------
@@ -110,18 +141,27 @@ proc drain {ch log dir} {
     if {[catch {close $ch} err]} { lappend ::failed "$dir: $err" }
     close $log
     incr ::running -1
+    incr ::done
     set ::tick 1
 }
 set t0 [clock milliseconds]
 set ::running 0
+set ::done 0
 set ::failed {}
 set queue $joblist
+set total [llength $joblist]
+set step [expr {max(1, $total / 10)}]
+puts "char: $total ngspice runs ([llength ${-cells}] cells, ${-corners}), $jobs at a time"; flush stdout
 while {[llength $queue] || $::running} {
     while {$::running < $jobs && [llength $queue]} {
         start [lindex $queue 0]
         set queue [lrange $queue 1 end]
     }
     vwait ::tick
+    if {$::done % $step == 0 || $::done == $total} {
+        puts [format "char: %d/%d runs done, %.0f s" $::done $total [expr {([clock milliseconds] - $t0) / 1000.0}]]
+        flush stdout
+    }
 }
 set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
 # a clean run only: no ngspice warning or error in any log
@@ -132,23 +172,32 @@ foreach job $joblist {
     }
 }
 if {[llength $::failed]} { error "ngspice failed:\n[join $::failed \n]" }
-puts "char: [llength $joblist] ngspice runs, $jobs at a time, [format %.1f $dt] s"
+puts "char: $total ngspice runs, $jobs at a time, [format %.1f $dt] s"
 
 # ---- collect and write -----------------------------------------------------
 foreach corner ${-corners} {
-    set data [dict create area $area source $source_note slews $slews loads $loads]
-    foreach job $joblist {
-        if {[dict get $job corner] ne $corner} continue
-        if {[dict get $job kind] eq "leak"} {
-            dict set data leakage [char::leak_results [dict get $job dir] [dict get $job plan]]
-        } else {
-            dict set data arcs [dict get $job pin] [dict get $job slew] \
-                [char::arc_results [dict get $job dir] [dict get $job plan]]
+    set libcells {}
+    dict for {cell d} $cells {
+        set info [dict get $d info]
+        set data [dict create area [dict get $d area] source [dict get $d source] \
+            slews [char::slews] loads [char::loads [dict get $info drive]] \
+            ceiling [char::cap_ceiling [dict get $info drive]] info $info]
+        set raw {}
+        foreach job $joblist {
+            if {[dict get $job corner] ne $corner || [dict get $job cell] ne $cell} continue
+            if {[dict get $job kind] eq "leak"} {
+                dict set data leakage [char::leak_results [dict get $job dir] [dict get $job plan]]
+            } else {
+                dict set raw [dict get $job pin] [dict get $job slew] \
+                    [char::arc_results [dict get $job dir] [dict get $job plan]]
+            }
         }
+        dict set data targets [char::tables $raw [dict get $info inputs]]
+        dict set libcells $cell $data
     }
     set lib [dict get $::hapspec corners $corner lib]
     file mkdir ${-outdir}
     set out [file join ${-outdir} $lib]
-    char::write_liberty $out $cell $corner $data
+    char::write_liberty $out $corner $libcells
     puts "char: wrote $out"
 }

@@ -1,7 +1,11 @@
 # Deck writing and result reading for the characterizer.  Times are kept in
 # ns and capacitances in pF (the Liberty's units) and converted only where a
-# deck is written or a waveform read.
+# deck is written or a waveform read.  What is measured comes from the
+# cell's function (tcl/hap/logic.tcl): every arc (an input edge that moves
+# the output, under each state of the other inputs that lets it) and every
+# passive edge (an input edge that leaves the output alone).
 source [file join [file dirname [info script]] waves.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl hap logic.tcl]
 namespace eval char {
     variable dir [file dirname [file normalize [info script]]]
     # quiet time before each edge: the pre-edge supply current sample
@@ -25,12 +29,93 @@ proc char::corner {name} {
     return [dict create vdd [dict get $c vdd] temp [dict get $c temp] mos [dict get $c mos]]
 }
 
-proc char::ns {t} { return [format %.10gn $t] }
+# The table axes of a cell: the kit's slews, and its loads for the cell's
+# drive (the kit scales every load but the first by the drive, as its own
+# inv_2 and inv_4 do); max_capacitance's ceiling scales the same way.
+proc char::slews {} { return [dict get $::hapspec char slews] }
+proc char::loads {drive} {
+    set l [dict get $::hapspec char loads]
+    return [concat [lindex $l 0] [lmap x [lrange $l 1 end] {format %.6g [expr {$x * $drive}]}]]
+}
+proc char::cap_ceiling {drive} {
+    return [format %.6g [expr {[dict get $::hapspec limits max_capacitance] * $drive}]]
+}
 
-# pwl VDD EDGES: EDGES a list of {t_ns dir ramp_ns}; starts at 0 V.
-proc char::pwl {vdd edges} {
-    set pts [list 0 0]
-    set v 0
+proc char::ns {t} { return [format %.10gn $t] }
+proc char::node {pin} { return in_[string tolower $pin] }
+proc char::load_name {cl} { return [format %.6ge-12 $cl] }
+
+# ---------------------------------------------------------------- slot plan
+# plan FAMILY PIN: the walk one arc deck takes for related pin PIN.  From all
+# inputs low, one input edge a slot; target slots are PIN's arcs and passive
+# edges (each once), setup slots the shortest ways between them.  Returns a
+# list of slots {pin dir kind from to out}, kind target|setup, out the
+# output's edge (rise|fall|none).
+proc char::plan {family pin} {
+    set o [hap::fam $family output]
+    set targets {}
+    foreach e [concat [hap::arcs $family] [hap::passive_edges $family]] {
+        if {[dict get $e pin] eq $pin} { dict set targets [dict get $e from] $e }
+    }
+    set state {}
+    foreach p [hap::fam $family inputs] { dict set state $p 0 }
+    dict set state $o [hap::settle $family $state 0]
+    set slots {}
+    while {[dict size $targets]} {
+        if {[dict exists $targets $state]} {
+            set e [hap::step $family $state $pin]
+            dict unset targets $state
+            lappend slots [dict merge $e {kind target}]
+            set state [dict get $e to]
+            continue
+        }
+        set path [path_to $family $state [dict keys $targets]]
+        if {$path eq ""} { error "char: $family: no way to the states [dict keys $targets]" }
+        foreach p $path {
+            set e [hap::step $family $state $p]
+            lappend slots [dict merge $e {kind setup}]
+            set state [dict get $e to]
+        }
+    }
+    return $slots
+}
+# shortest list of input edges from STATE to any of GOALS (breadth first)
+proc char::path_to {family state goals} {
+    set queue [list [list $state {}]]
+    set seen [dict create $state 1]
+    while {[llength $queue]} {
+        lassign [lindex $queue 0] s path
+        set queue [lrange $queue 1 end]
+        foreach p [hap::fam $family inputs] {
+            set to [dict get [hap::step $family $s $p] to]
+            if {$to in $goals} { return [concat $path [list $p]] }
+            if {[dict exists $seen $to]} continue
+            dict set seen $to 1
+            lappend queue [list $to [concat $path [list $p]]]
+        }
+    }
+    return ""
+}
+
+# Slot length: the slowest ramp plus the output settling at the largest load
+# (tau ~ R_on * C, R_on of a drive-1 output ~10 kohm at slow: 3 ns at 0.3 pF;
+# a drive-n cell has n times the load and 1/n of the resistance) plus the
+# cell's own delay (a delay element's is several hundred ps).
+proc char::slot_len {slew drive} {
+    variable edge0
+    set ch [dict get $::hapspec char]
+    set span [expr {[dict get $ch slew_hi] - [dict get $ch slew_lo]}]
+    set ramp [expr {$slew / $span}]
+    set setup_ramp [expr {[lindex [slews] 0] / $span}]
+    set cmax [expr {[tcl::mathfunc::max {*}[loads $drive]] / $drive}]
+    set settle [expr {3.0 + 40.0 * $cmax}]
+    return [list [expr {$edge0 + max($ramp, $setup_ramp) + $settle}] $ramp $setup_ramp]
+}
+
+# pwl VDD EDGES: EDGES a list of {t_ns dir ramp_ns}; starts at V0.
+proc char::pwl {vdd edges {v0 0}} {
+    set v [expr {$v0 * $vdd}]
+    set pts [list 0 $v]
     foreach e [lsort -real -index 0 $edges] {
         lassign $e t dir ramp
         set v1 [expr {$dir eq "rise" ? $vdd : 0}]
@@ -40,55 +125,58 @@ proc char::pwl {vdd edges} {
     return [join $pts " "]
 }
 
-proc char::load_name {cl} { return [format %.6ge-12 $cl] }
-
-# Arc slot plan: slot k spans [k*S, (k+1)*S), its edge at k*S + edge0.
-# Slots cover the slowest ramp plus the output settling at the largest load
-# (tau ~ R_on * C, R_on of the drive-1 output ~10 kohm at slow: 3 ns at 0.3 pF).
-proc char::arc_plan {slew loads} {
-    variable edge0
-    set ch [dict get $::hapspec char]
-    set span [expr {[dict get $ch slew_hi] - [dict get $ch slew_lo]}]
-    set ramp [expr {$slew / $span}]
-    set setup_ramp [expr {[lindex [dict get $ch slews] 0] / $span}]
-    set cmax [tcl::mathfunc::max {*}$loads]
-    set settle [expr {2.0 + 40.0 * $cmax}]
-    set S [expr {$edge0 + max($ramp, $setup_ramp) + $settle}]
-    return [dict create slot $S ramp $ramp setup_ramp $setup_ramp nslots 9]
-}
-
-# arc_deck: deck text for one corner, related pin, slew; all loads in one run.
-# Returns {deck plan}; the plan is what arc_results needs to read the waves.
-proc char::arc_deck {netlist cell ports corner pin other slew loads} {
+# arc_deck: deck text for one cell, corner, related pin, slew; all loads in
+# one run.  Returns {deck plan}; the plan is what arc_results needs.
+proc char::arc_deck {netlist cell ports corner pin slew} {
     variable edge0
     variable options
+    set info [hap::cell_info $cell]
+    set family [dict get $info family]
+    set out [dict get $info output]
     set c [corner $corner]
     set vdd [dict get $c vdd]
     set ch [dict get $::hapspec char]
-    set plan [arc_plan $slew $loads]
-    set S [dict get $plan slot]
-    set r [dict get $plan ramp]
-    set rs [dict get $plan setup_ramp]
-    set pin_edges {}; set oth_edges {}
-    foreach {k dir} {2 rise 4 fall 5 rise 7 fall} { lappend pin_edges [list [expr {$k * $S + $edge0}] $dir $r] }
-    foreach {k dir} {1 rise 3 fall 6 rise} { lappend oth_edges [list [expr {$k * $S + $edge0}] $dir $rs] }
-    set tstop [expr {[dict get $plan nslots] * $S}]
-    set inst [instance dut $cell $ports [dict create Z z \
-        A [expr {$pin eq "A" ? "inp" : "ino"}] B [expr {$pin eq "B" ? "inp" : "ino"}] \
-        VDD vdd VSS vss]]
-    set names {}
-    foreach l $loads { lappend names [load_name $l] }
-    dict set plan vdd $vdd
-    dict set plan loads $loads
-    dict set plan files [lmap n $names {string cat wave_ $n}]
-    set deck [fill arc.sp.in [list @CELL@ $cell @PIN@ $pin @OTHER@ $other @CORNER@ $corner \
+    set loads [loads [dict get $info drive]]
+    lassign [slot_len $slew [dict get $info drive]] S r rs
+    set slots [plan $family $pin]
+    set edges {}
+    foreach p [dict get $info inputs] { dict set edges $p {} }
+    set k 1
+    foreach s $slots {
+        set ramp [expr {[dict get $s kind] eq "target" ? $r : $rs}]
+        dict lappend edges [dict get $s pin] [list [expr {$k * $S + $edge0}] [dict get $s in] $ramp]
+        incr k
+    }
+    set nslots [expr {[llength $slots] + 2}]
+    set conn [dict create $out z VDD vdd VSS vss]
+    set sources {}
+    foreach p [dict get $info inputs] {
+        dict set conn $p [node $p]
+        lappend sources "V[string tolower $p] [node $p] 0 pwl([pwl $vdd [dict get $edges $p]])"
+    }
+    set inst [instance dut $cell $ports $conn]
+    set names [lmap l $loads {load_name $l}]
+    set plan [dict create cell $cell pin $pin slot $S ramp $r setup_ramp $rs slots $slots \
+        vdd $vdd loads $loads files [lmap n $names {string cat wave_ $n}]]
+    set deck [fill arc.sp.in [list @CELL@ $cell @PIN@ $pin @CORNER@ $corner \
         @SLEW@ $slew @SLEW_LO@ [dict get $ch slew_lo] @SLEW_HI@ [dict get $ch slew_hi] \
         @SLOT@ [format %.4g $S] @EDGE0@ $edge0 @MOS@ [dict get $c mos] @NETLIST@ $netlist \
         @TEMP@ [dict get $c temp] @OPTIONS@ $options @VDD@ $vdd \
-        @PWL_PIN@ [pwl $vdd $pin_edges] @PWL_OTHER@ [pwl $vdd $oth_edges] @INST@ $inst \
-        @LOADS@ [join $names] @TSTEP@ [ns [expr {$S / 50.0}]] @TSTOP@ [ns $tstop] \
+        @SOURCES@ [join $sources \n] @PINSRC@ V[string tolower $pin] @PINNODE@ [node $pin] \
+        @PLAN@ [plan_comment $slots $S] @INST@ $inst \
+        @LOADS@ [join $names] @TSTEP@ [ns [expr {$S / 50.0}]] @TSTOP@ [ns [expr {$nslots * $S}]] \
         @TMAX@ [ns [expr {$S / 50.0}]]]]
     return [list $deck $plan]
+}
+proc char::plan_comment {slots S} {
+    set out {}
+    set k 1
+    foreach s $slots {
+        lappend out [format "*   slot %2d: %s %-4s %-6s output %s" $k [dict get $s pin] \
+            [dict get $s in] [dict get $s kind] [dict get $s out]]
+        incr k
+    }
+    return [join $out \n]
 }
 
 # charge (C) out of a source over [A, B], from its integrator node (arc.sp.in:
@@ -97,10 +185,11 @@ proc char::charge {t v a b} {
     return [expr {1e-15 * ([wave::at $t $v $b] - [wave::at $t $v $a]) + [wave::integ $t $v $a $b] / 1e14}]
 }
 
-# arc_results RUNDIR PLAN -> list (one per load) of dicts, Liberty units:
-#   rise fall rise_tr fall_tr (ns); e_rise e_fall e_prise e_pfall (pJ);
-#   cap_rise cap_fall cap_prise cap_pfall (pF)
-# Slot numbers as in arc.sp.in: 2 and 4 switch Z, 5 and 7 leave it.
+# arc_results RUNDIR PLAN -> list (one per load) of lists (one per target
+# slot, in plan order) of dicts, Liberty units:
+#   delay tr (ns, arcs only); energy (pJ, internal: supply energy less
+#   leakage, less the charge the load took from VDD); cap (pF, the pin's
+#   charge over the edge / VDD)
 proc char::arc_results {rundir plan} {
     variable edge0
     set ch [dict get $::hapspec char]
@@ -110,110 +199,159 @@ proc char::arc_results {rundir plan} {
     set vth [expr {$vdd * [dict get $ch delay_th]}]
     set vlo [expr {$vdd * [dict get $ch slew_lo]}]
     set vhi [expr {$vdd * [dict get $ch slew_hi]}]
+    set o [hap::fam [dict get [hap::cell_info [dict get $plan cell]] family] output]
     set out {}
     foreach file [dict get $plan files] cl [dict get $plan loads] {
         set w [wave::read [file join $rundir $file]]
         set t [dict get $w time]
-        set vin [dict get $w v(inp)]; set vz [dict get $w v(z)]
+        set vin [dict get $w v([node [dict get $plan pin]])]; set vz [dict get $w v(z)]
         set qdd [dict get $w v(qdd)]; set qin [dict get $w v(qin)]
         set idd [dict get $w i(vdd)]
-        set e {}
-        foreach {k dir name} {2 rise rise 4 fall fall} {
-            set from [expr {$k * $S}]
-            set tin [wave::cross $t $vin $vth $dir $from]
-            dict set e $name [expr {([wave::cross $t $vz $vth $dir $from] - $tin) * 1e9}]
-            lassign [expr {$dir eq "rise" ? [list $vlo $vhi] : [list $vhi $vlo]}] va vb
-            set ta [wave::cross $t $vz $va $dir $from]
-            dict set e ${name}_tr [expr {([wave::cross $t $vz $vb $dir $ta] - $ta) * 1e9}]
-        }
-        # the output must swing fully, or hold, as the slot plan says
-        foreach {k want} {3 1 5 0 6 0 8 1} {
-            set v [wave::at $t $vz [expr {$k * $S + $e0}]]
-            if {abs($v - $want * $vdd) > 0.02 * $vdd} {
-                error "[file tail $rundir] $file: Z=$v before slot $k, expected $want"
-            }
-        }
-        foreach {k ename cname} {2 e_rise cap_rise 4 e_fall cap_fall 5 e_prise cap_prise 7 e_pfall cap_pfall} {
+        set res {}
+        set k 1
+        foreach s [dict get $plan slots] {
             set a [expr {$k * $S}]; set b [expr {($k + 1) * $S}]
-            # supply energy, less leakage over the slot (pre-edge currents of
-            # this slot and the next), less the charge the load took from VDD:
-            # the load's own share is switching power, not internal power
-            set esrc [expr {$vdd * [charge $t $qdd $a $b]}]
-            set ilk0 [wave::at $t $idd [expr {$a + 0.5 * $e0}]]
-            set ilk1 [wave::at $t $idd [expr {$b + 0.5 * $e0}]]
-            set eleak [expr {-$vdd * 0.5 * ($ilk0 + $ilk1) * $S}]
-            set dvz [expr {max(0.0, [wave::at $t $vz $b] - [wave::at $t $vz $a])}]
-            set eload [expr {$vdd * $cl * 1e-12 * $dvz}]
-            dict set e $ename [expr {($esrc - $eleak - $eload) * 1e12}]
-            dict set e $cname [expr {abs([charge $t $qin $a $b]) / $vdd * 1e12}]
+            # the output must have swung fully, or held, as the plan says
+            set want [dict get $s to $o]
+            set v [wave::at $t $vz [expr {$b + 0.5 * $e0}]]
+            if {abs($v - $want * $vdd) > 0.02 * $vdd} {
+                error "[file tail $rundir] $file: $o=$v at the end of slot $k ([dict get $s pin] [dict get $s in]), expected $want"
+            }
+            if {[dict get $s kind] eq "target"} {
+                set e [dict create slot $s]
+                set dir [dict get $s out]
+                if {$dir ne "none"} {
+                    set tin [wave::cross $t $vin $vth [dict get $s in] $a]
+                    dict set e delay [expr {([wave::cross $t $vz $vth $dir $a] - $tin) * 1e9}]
+                    lassign [expr {$dir eq "rise" ? [list $vlo $vhi] : [list $vhi $vlo]}] va vb
+                    set ta [wave::cross $t $vz $va $dir $a]
+                    dict set e tr [expr {([wave::cross $t $vz $vb $dir $ta] - $ta) * 1e9}]
+                } else {
+                    # a passive edge: the output must not even glitch past 10 %
+                    set lo [expr {0.1 * $vdd}]
+                    foreach x [lrange $vz [wave::locate $t $a] [wave::locate $t $b]] {
+                        if {abs($x - $want * $vdd) > $lo} {
+                            error "[file tail $rundir] $file: $o glitched to $x in passive slot $k"
+                        }
+                    }
+                }
+                set esrc [expr {$vdd * [charge $t $qdd $a $b]}]
+                set ilk0 [wave::at $t $idd [expr {$a + 0.5 * $e0}]]
+                set ilk1 [wave::at $t $idd [expr {$b + 0.5 * $e0}]]
+                set eleak [expr {-$vdd * 0.5 * ($ilk0 + $ilk1) * $S}]
+                set dvz [expr {max(0.0, [wave::at $t $vz $b] - [wave::at $t $vz $a])}]
+                set eload [expr {$vdd * $cl * 1e-12 * $dvz}]
+                dict set e energy [expr {($esrc - $eleak - $eload) * 1e12}]
+                dict set e cap [expr {abs([charge $t $qin $a $b]) / $vdd * 1e12}]
+                lappend res $e
+            }
+            incr k
         }
-        lappend out $e
+        lappend out $res
     }
     return $out
 }
 
-# Leakage states (A B Z) in visiting order: every state the cell can hold.
-proc char::leak_states {} {
-    return {{0 0 0} {1 0 0} {1 1 1} {0 1 1} {0 0 0} {0 1 0} {1 1 1} {1 0 1}}
+# Leakage: every stable state of the cell, walked to by single-input edges, each held
+# 200 us.  Stack nodes between series devices settle through leakage alone:
+# a node charged through an nmos towards VDD-Vt creeps on for tens of us
+# (one state is still 6% high after 2 us).  Hence 200 us holds, the currents
+# averaged over their last fifth; the steps grow to match, so this costs
+# little.  As the kit's leakage does, it counts the power the inputs deliver
+# (V times the current into each input held high) as well as the supply's.
+# leak_walk FAMILY: single-input edges from all inputs low through every
+# stable state: a list of {state measure} (measure 1 on a state's first
+# visit; the states passed on the way are held only briefly).
+proc char::leak_walk {family} {
+    set o [hap::fam $family output]
+    set want [hap::stable_states $family]
+    set state {}
+    foreach p [hap::fam $family inputs] { dict set state $p 0 }
+    dict set state $o [hap::settle $family $state 0]
+    set out [list [list $state 1]]
+    set left [lsearch -all -inline -not -exact $want $state]
+    while {[llength $left]} {
+        set path [path_to $family $state $left]
+        if {$path eq ""} { error "char: $family: states [join $left {, }] cannot be reached" }
+        foreach p $path {
+            set state [dict get [hap::step $family $state $p] to]
+            lappend out [list $state [expr {$p eq [lindex $path end]}]]
+        }
+        set left [lsearch -all -inline -not -exact $left $state]
+    }
+    return $out
 }
-proc char::when {a b z} {
-    set t {}
-    foreach n {A B Z} v [list $a $b $z] { lappend t [expr {$v ? $n : "!$n"}] }
-    return [join $t &]
-}
-
-# Stack nodes between series devices settle through leakage alone: a node
-# charged through an nmos towards VDD-Vt creeps on for tens of us (one state
-# is still 6% high after 2 us).  Hence 200 us holds, the current averaged
-# over their last fifth; the steps grow to match, so this costs little.
 proc char::leak_deck {netlist cell ports corner} {
     variable options
+    set info [hap::cell_info $cell]
+    set family [dict get $info family]
     set c [corner $corner]
     set vdd [dict get $c vdd]
     set hold 200.0
+    set pass 0.02
     set ramp 0.05
-    set states [leak_states]
-    set ea {}; set eb {}
-    set pa 0; set pb 0
-    set i 0
-    foreach s $states {
-        lassign $s a b z
-        set t [expr {$i * $hold * 1000.0}]
-        if {$a != $pa} { lappend ea [list $t [expr {$a ? "rise" : "fall"}] $ramp] }
-        if {$b != $pb} { lappend eb [list $t [expr {$b ? "rise" : "fall"}] $ramp] }
-        set pa $a; set pb $b
-        incr i
+    set walk [leak_walk $family]
+    # start time (ns) of each step of the walk
+    set starts {}
+    set t 0.0
+    foreach w $walk {
+        lappend starts $t
+        set t [expr {$t + ([lindex $w 1] ? $hold * 1000.0 : $pass * 1000.0)}]
     }
-    set tstop [expr {[llength $states] * $hold * 1000.0}]
-    set inst [instance dut $cell $ports [dict create Z z A ina B inb VDD vdd VSS vss]]
+    set tstop $t
+    set conn [dict create [dict get $info output] z VDD vdd VSS vss]
+    set sources {}
+    set probes {}
+    foreach p [dict get $info inputs] {
+        dict set conn $p [node $p]
+        set ev {}
+        set prev 0
+        foreach w $walk t0 $starts {
+            set v [dict get [lindex $w 0] $p]
+            if {$v != $prev} { lappend ev [list $t0 [expr {$v ? "rise" : "fall"}] $ramp] }
+            set prev $v
+        }
+        lappend sources "V[string tolower $p] [node $p] 0 pwl([pwl $vdd $ev])"
+        lappend probes v([node $p]) i(v[string tolower $p])
+    }
+    # the measured states: {state start_us}
+    set states {}
+    foreach w $walk t0 $starts {
+        if {[lindex $w 1]} { lappend states [list [lindex $w 0] [expr {$t0 / 1000.0}]] }
+    }
+    set inst [instance dut $cell $ports $conn]
     set deck [fill leak.sp.in [list @CELL@ $cell @CORNER@ $corner @HOLD@ $hold \
         @MOS@ [dict get $c mos] @NETLIST@ $netlist @TEMP@ [dict get $c temp] @VDD@ $vdd \
-        @OPTIONS@ $options @PWL_A@ [pwl $vdd $ea] @PWL_B@ [pwl $vdd $eb] @INST@ $inst \
+        @OPTIONS@ $options @SOURCES@ [join $sources \n] @INST@ $inst @PROBES@ [join $probes] \
         @TSTEP@ [ns [expr {$hold * 1000.0 / 20}]] @TSTOP@ [ns $tstop]]]
-    return [list $deck [dict create vdd $vdd states $states hold $hold files wave_leak]]
+    return [list $deck [dict create cell $cell vdd $vdd states $states hold $hold files wave_leak]]
 }
 
-# leak_results RUNDIR PLAN -> dict when -> leakage power (pW); repeated
-# states averaged.  Current averaged over the last fifth of each hold.
+# leak_results RUNDIR PLAN -> dict when -> leakage power (pW); the when names
+# every pin, the output last, as the kit writes it ("!A&B&Z").
 proc char::leak_results {rundir plan} {
     set w [wave::read [file join $rundir wave_leak]]
     set t [dict get $w time]; set idd [dict get $w i(vdd)]; set vz [dict get $w v(z)]
+    set info [hap::cell_info [dict get $plan cell]]
+    set o [dict get $info output]
     set vdd [dict get $plan vdd]
     set hold [expr {[dict get $plan hold] * 1e-6}]
-    set acc {}
-    set i 0
-    foreach s [dict get $plan states] {
-        lassign $s a b z
-        set a0 [expr {($i + 0.8) * $hold}]; set a1 [expr {($i + 1) * $hold}]
-        set v [wave::at $t $vz $a1]
-        if {abs($v - $z * $vdd) > 0.02 * $vdd} { error "leak state $i: Z=$v, expected $z" }
-        set iavg [expr {[wave::integ $t $idd $a0 $a1] / ($a1 - $a0)}]
-        dict lappend acc [when $a $b $z] [expr {-$vdd * $iavg * 1e12}]
-        incr i
-    }
     set out {}
-    dict for {w vals} $acc {
-        dict set out $w [expr {[tcl::mathop::+ {*}$vals] / [llength $vals]}]
+    set i 0
+    foreach st [dict get $plan states] {
+        lassign $st s t0
+        set a0 [expr {($t0 * 1e-6) + 0.8 * $hold}]; set a1 [expr {($t0 * 1e-6) + $hold}]
+        set v [wave::at $t $vz $a1]
+        if {abs($v - [dict get $s $o] * $vdd) > 0.02 * $vdd} { error "leak state $i ($s): $o=$v" }
+        # power into the cell: from VDD, and from every input source
+        set p [expr {-$vdd * [wave::integ $t $idd $a0 $a1] / ($a1 - $a0)}]
+        foreach pin [dict get $info inputs] {
+            set vin [dict get $w v([node $pin])]; set iin [dict get $w i(v[string tolower $pin])]
+            set vi [wave::at $t $vin $a1]
+            set p [expr {$p - $vi * [wave::integ $t $iin $a0 $a1] / ($a1 - $a0)}]
+        }
+        dict set out [hap::when $s] [expr {$p * 1e12}]
+        incr i
     }
     return $out
 }

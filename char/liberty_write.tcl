@@ -1,26 +1,62 @@
 # Liberty writer for the characterizer, in the kit's style (units, template
-# naming, attribute order of sg13g2_stdcell_*.lib).
+# naming, attribute order and group layout of sg13g2_stdcell_*.lib): one file
+# a corner, every cell in it.
 namespace eval char {}
 
 proc char::num {x} { return [format %.6g $x] }
 proc char::numlist {xs} { return [join [lmap x $xs {num $x}] ", "] }
 proc char::mean {xs} { return [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}] }
 
-# table rows (one per slew) of KEY for related pin PIN
-proc char::table {data pin key} {
-    set rows {}
-    set nslew [llength [dict get $data slews]]
-    for {set i 0} {$i < $nslew} {incr i} {
-        lappend rows [lmap e [dict get $data arcs $pin $i] {dict get $e $key}]
+# tables RAW INPUTS: RAW pin -> slew index -> (per load) (per target) dict,
+# as arc_results returns it.  Returns a list of targets, each a dict
+#   slot (the plan's slot: pin in out from to), delay tr energy cap: rows
+#   per slew of values per load (delay and tr only for arcs)
+proc char::tables {raw inputs} {
+    set out {}
+    foreach pin $inputs {
+        set bys [dict get $raw $pin]
+        set nslew [dict size $bys]
+        set ntarget [llength [lindex [dict get $bys 0] 0]]
+        for {set k 0} {$k < $ntarget} {incr k} {
+            set t [dict create slot [dict get [lindex [dict get $bys 0] 0 $k] slot]]
+            foreach key {delay tr energy cap} {
+                if {![dict exists [lindex [dict get $bys 0] 0 $k] $key]} continue
+                set rows {}
+                for {set i 0} {$i < $nslew} {incr i} {
+                    lappend rows [lmap perload [dict get $bys $i] {dict get [lindex $perload $k] $key}]
+                }
+                dict set t $key $rows
+            }
+            lappend out $t
+        }
     }
-    return $rows
+    return $out
 }
 
-proc char::emit_table {chan indent name template data rows {one_d 0}} {
+# elementwise max / mean of equally shaped tables
+proc char::table_op {op tables} {
+    set out {}
+    foreach row [lindex $tables 0] { lappend out {} }
+    set r 0
+    foreach row [lindex $tables 0] {
+        set nrow {}
+        set c 0
+        foreach - $row {
+            set vals [lmap tb $tables {lindex $tb $r $c}]
+            lappend nrow [expr {$op eq "max" ? [tcl::mathfunc::max {*}$vals] : [mean $vals]}]
+            incr c
+        }
+        lset out $r $nrow
+        incr r
+    }
+    return $out
+}
+
+proc char::emit_table {chan indent name template index1 index2 rows} {
     set p [string repeat " " $indent]
     puts $chan "$p$name ($template) \{"
-    puts $chan "$p  index_1 (\"[numlist [dict get $data slews]]\");"
-    if {!$one_d} { puts $chan "$p  index_2 (\"[numlist [dict get $data loads]]\");" }
+    puts $chan "$p  index_1 (\"[numlist $index1]\");"
+    if {[llength $index2]} { puts $chan "$p  index_2 (\"[numlist $index2]\");" }
     puts $chan "$p  values ( \\"
     set n [llength $rows]
     set i 0
@@ -32,50 +68,104 @@ proc char::emit_table {chan indent name template data rows {one_d 0}} {
     puts $chan "$p\}"
 }
 
-proc char::write_liberty {file cell corner data} {
+# group the targets of PIN by the state of the other inputs:
+# dict when -> list of targets (arcs or passive edges, by KIND)
+proc char::by_state {targets pin kind} {
+    set out {}
+    foreach t $targets {
+        set s [dict get $t slot]
+        if {[dict get $s pin] ne $pin} continue
+        set moves [expr {[dict get $s out] ne "none"}]
+        if {($kind eq "arc") != $moves} continue
+        set o [lindex [dict keys [dict get $s from]] end]
+        set others [dict remove [dict get $s from] $pin $o]
+        dict lappend out [hap::when $others] $t
+    }
+    return $out
+}
+proc char::others_of {t} {
+    set s [dict get $t slot]
+    set o [lindex [dict keys [dict get $s from]] end]
+    return [dict remove [dict get $s from] [dict get $s pin] $o]
+}
+
+# max_capacitance: the largest load at which every arc's output transition,
+# at every input slew, stays within max_transition (linear between the load
+# points), and no more than the drive's ceiling (spec limits x drive).
+proc char::max_cap {data} {
+    set limit [dict get $::hapspec limits max_transition]
+    set loads [dict get $data loads]
+    set worst {}
+    foreach l $loads { lappend worst 0.0 }
+    foreach t [dict get $data targets] {
+        if {![dict exists $t tr]} continue
+        foreach row [dict get $t tr] {
+            set j 0
+            foreach v $row { lset worst $j [expr {max([lindex $worst $j], $v)}]; incr j }
+        }
+    }
+    set cap [dict get $data ceiling]
+    if {[lindex $worst 0] > $limit} { error "output transition [lindex $worst 0] ns exceeds max_transition at the smallest load" }
+    for {set j 1} {$j < [llength $loads]} {incr j} {
+        set w1 [lindex $worst $j]
+        if {$w1 > $limit} {
+            set w0 [lindex $worst $j-1]; set l0 [lindex $loads $j-1]; set l1 [lindex $loads $j]
+            set at [expr {$l0 + ($limit - $w0) * ($l1 - $l0) / ($w1 - $w0)}]
+            set cap [expr {min($cap, $at)}]
+            break
+        }
+    }
+    return [format %.4g $cap]
+}
+
+proc char::write_liberty {file corner cells} {
     set c [dict get $::hapspec corners $corner]
     set ch [dict get $::hapspec char]
     set lim [dict get $::hapspec limits]
     set libname [file rootname [dict get $c lib]]
-    set ns [llength [dict get $data slews]]
-    set nl [llength [dict get $data loads]]
-    set dly TIMING_DELAY_${ns}x${nl}
-    set pwr POWER_${ns}x${nl}
-    set pas passive_POWER_${ns}x1
+    set slews [dict get $ch slews]
     set th [expr {round([dict get $ch delay_th] * 100)}]
     set lo [expr {round([dict get $ch slew_lo] * 100)}]
     set hi [expr {round([dict get $ch slew_hi] * 100)}]
     set ngv [lindex [regexp -inline {ngspice-\S+} [exec ngspice -v]] 0]
-
+    set ns [llength $slews]
     set f [open $file w]
     puts $f "/************************************************************************
- Hapcel $libname: $cell, written by char/char.tcl ($ngv, kit models
- [dict get $c mos], [dict get $c vdd] V, [dict get $c temp] C); do not edit, regenerate:
- `tclsh char/char.tcl -outdir lib`, then `tclsh char/specify.tcl` for the .v.
- Netlist: [dict get $data source].
+ Hapcel $libname: [join [dict keys $cells] {, }].
+ Written by char/char.tcl ($ngv, kit models [dict get $c mos], [dict get $c vdd] V,
+ [dict get $c temp] C); do not edit, regenerate: `make lib`.
+ Netlists: each cell's Magic extraction, named with its sha256 in the cell.
 
- C-element model.  Z takes A's value when A == B and holds otherwise.  The
- cell is a statetable (A B -> IQ, IQ held while A != B) with Z's
- state_function IQ, the form the kit uses for its clock-gate latches, so the
- function is on record; no `function` attribute, so Yosys reads it as a
- black box and never maps logic onto it.  Timing is two combinational,
- positive_unate arcs A->Z and B->Z (a C-element only ever passes an input's
- own edge to Z), which OpenSTA times through like a buffer.  cell_rise and
- rise_transition of an arc are measured with the other input already high
- (the only way that edge moves Z), cell_fall and fall_transition with it
- already low; so the arcs carry no `when`.
+ Functions.  A cell whose output holds state is a statetable (inputs -> IQ,
+ IQ held where the function holds) with the output's state_function IQ, the
+ form the kit uses for its clock-gate latches: the function is on record,
+ and with no `function` Yosys reads it as a black box and never maps logic
+ onto it.  Other cells carry `function`.
+
+ Arcs, from the catalogue's function: every input edge that moves the output,
+ under each state of the other inputs that lets it.  As in the kit, a pin
+ whose arcs need more than one such state gets a timing() and an
+ internal_power() group per state (`when`, `sdf_cond`), holding the edges
+ that state lets through, and a default group with no `when`: its delays and
+ transitions are the worst over the states, its internal power their mean.
+ A pin with one state has the default group alone.  Input pins carry the
+ internal power of the edges that leave the output alone, the same way.
 
  Method.  Linear input ramps, slew = the ${lo}-${hi}% time (index_1, ns);
- load = a capacitor on Z (index_2, pF); delays at ${th}%, transitions ${lo}-${hi}%
- of VDD, slew_derate 1.  Internal power (pJ per edge): supply energy of the
- edge less leakage, less VDD times the charge the load took from VDD (that
- share is switching power).  Input pins: internal power of edges that leave
- Z alone (at the first load index, with `when` the other input's value).
+ load = a capacitor on the output (index_2, pF); the kit's own index values
+ (a drive-n cell's loads n times the kit's drive-1 loads, as the kit's
+ inv_2 and inv_4 have).  Delays at ${th}%, transitions ${lo}-${hi}% of VDD,
+ slew_derate 1.  Internal power (pJ per edge): supply energy of the edge
+ less leakage, less VDD times the charge the load took from VDD (that share
+ is switching power); passive (input-pin) power at the first load index.
  Pin capacitance: charge the input source delivered per edge / VDD, mean
- over every slew, load and state (switching or not) of the edge; the range
- is min..max of those.  Leakage: supply current in each state the cell can
- hold, each held 200 us (stack nodes creep for tens of us through leakage);
- cell_leakage_power is the plain mean.
+ over every slew, load and state of the edge; the range is min..max of
+ those.  Leakage: power from the supply and from every input held high
+ (as the kit counts it) in each state the cell can hold, each held 200 us
+ (stack nodes creep for tens of us through leakage); cell_leakage_power is
+ the plain mean.  max_capacitance: the largest load at which the output
+ transition stays within max_transition at every slew, at most the
+ drive's share of spec.tcl's limit.
 ************************************************************************/
 "
     puts $f "library ($libname) \{"
@@ -110,64 +200,137 @@ proc char::write_liberty {file cell corner data} {
     puts $f "    voltage : [dict get $c vdd];"
     puts $f "  \}"
     puts $f "  default_operating_conditions : $libname;"
-    set i1 "index_1 (\"[numlist [dict get $data slews]]\");"
-    set i2 "index_2 (\"[numlist [dict get $data loads]]\");"
-    puts $f "  power_lut_template ($pwr) \{"
-    puts $f "    variable_1 : input_transition_time;"
-    puts $f "    variable_2 : total_output_net_capacitance;"
-    puts $f "    $i1\n    $i2\n  \}"
-    puts $f "  lu_table_template ($dly) \{"
-    puts $f "    variable_1 : input_net_transition;"
-    puts $f "    variable_2 : total_output_net_capacitance;"
-    puts $f "    $i1\n    $i2\n  \}"
-    puts $f "  power_lut_template ($pas) \{"
+    # one template per drive, as the kit names its own (TIMING_DELAY_7x7ds1)
+    set drives [lsort -unique -integer [lmap {cell d} $cells {dict get $d info drive}]]
+    set i1 "index_1 (\"[numlist $slews]\");"
+    foreach dr $drives {
+        set i2 "index_2 (\"[numlist [char::loads $dr]]\");"
+        set nl [llength [char::loads $dr]]
+        puts $f "  power_lut_template (POWER_${ns}x${nl}ds$dr) \{"
+        puts $f "    variable_1 : input_transition_time;"
+        puts $f "    variable_2 : total_output_net_capacitance;"
+        puts $f "    $i1\n    $i2\n  \}"
+        puts $f "  lu_table_template (TIMING_DELAY_${ns}x${nl}ds$dr) \{"
+        puts $f "    variable_1 : input_net_transition;"
+        puts $f "    variable_2 : total_output_net_capacitance;"
+        puts $f "    $i1\n    $i2\n  \}"
+    }
+    puts $f "  power_lut_template (passive_POWER_${ns}x1) \{"
     puts $f "    variable_1 : input_transition_time;"
     puts $f "    $i1\n  \}"
+    dict for {cell data} $cells {
+        write_cell $f $cell $data
+    }
+    puts $f "\}"
+    close $f
+}
 
+proc char::write_cell {f cell data} {
+    set lim [dict get $::hapspec limits]
+    set info [dict get $data info]
+    set family [dict get $info family]
+    set o [dict get $info output]
+    set slews [dict get $data slews]
+    set loads [dict get $data loads]
+    set dr [dict get $info drive]
+    set dly TIMING_DELAY_[llength $slews]x[llength $loads]ds$dr
+    set pwr POWER_[llength $slews]x[llength $loads]ds$dr
+    set pas passive_POWER_[llength $slews]x1
+    set targets [dict get $data targets]
     set leak [dict get $data leakage]
+    puts $f "  /* $cell: [dict get $info doc].  Netlist: [dict get $data source]. */"
     puts $f "  cell ($cell) \{"
     puts $f "    area : [num [dict get $data area]];"
-    puts $f "    cell_footprint : \"c2\";"
+    puts $f "    cell_footprint : \"$family\";"
     puts $f "    cell_leakage_power : [num [mean [dict values $leak]]];"
     dict for {w v} $leak {
         puts $f "    leakage_power () \{\n      value : [num $v];\n      when : \"$w\";\n    \}"
     }
-    puts $f "    statetable (\"A B\", \"IQ\") \{"
-    puts $f "      table : \"L L : - : L ,\\"
-    puts $f "               H H : - : H ,\\"
-    puts $f "               L H : - : N ,\\"
-    puts $f "               H L : - : N \";"
-    puts $f "    \}"
-    puts $f "    pin (IQ) \{\n      direction : \"internal\";\n      internal_node : \"IQ\";\n    \}"
-    puts $f "    pin (Z) \{"
-    puts $f "      direction : \"output\";"
-    puts $f "      state_function : \"IQ\";"
-    puts $f "      min_capacitance : [num [lindex [dict get $data loads] 0]];"
-    puts $f "      max_capacitance : [dict get $lim max_capacitance];"
-    foreach pin {A B} {
-        puts $f "      timing () \{"
-        puts $f "        related_pin : \"$pin\";"
-        puts $f "        timing_sense : positive_unate;"
-        puts $f "        timing_type : combinational;"
-        foreach {name key} {cell_rise rise rise_transition rise_tr cell_fall fall fall_transition fall_tr} {
-            emit_table $f 8 $name $dly $data [table $data $pin $key]
+    set seq [dict get $info sequential]
+    if {$seq} {
+        set rows [hap::statetable_rows $family]
+        puts $f "    statetable (\"[join [dict get $info inputs]]\", \"IQ\") \{"
+        set n [llength $rows]
+        set i 0
+        foreach r $rows {
+            incr i
+            set pre [expr {$i == 1 ? "      table : \"" : "               "}]
+            puts $f "$pre$r[expr {$i < $n ? " ,\\" : " \";"}]"
         }
-        puts $f "      \}"
+        puts $f "    \}"
+        puts $f "    pin (IQ) \{\n      direction : \"internal\";\n      internal_node : \"IQ\";\n    \}"
     }
-    foreach pin {A B} {
-        puts $f "      internal_power () \{"
-        puts $f "        related_pin : \"$pin\";"
-        emit_table $f 8 rise_power $pwr $data [table $data $pin e_rise]
-        emit_table $f 8 fall_power $pwr $data [table $data $pin e_fall]
-        puts $f "      \}"
+    puts $f "    pin ($o) \{"
+    puts $f "      direction : \"output\";"
+    if {$seq} {
+        puts $f "      state_function : \"IQ\";"
+    } else {
+        puts $f "      function : \"[dict get $info next]\";"
+    }
+    puts $f "      min_capacitance : [num [lindex $loads 0]];"
+    puts $f "      max_capacitance : [max_cap $data];"
+    foreach pin [dict get $info inputs] {
+        set states [by_state $targets $pin arc]
+        if {![dict size $states]} continue
+        set groups {}
+        if {[dict size $states] > 1} {
+            dict for {w ts} $states { lappend groups [list $w $ts] }
+        }
+        lappend groups [list "" [concat {*}[dict values $states]]]
+        foreach g $groups {
+            lassign $g w ts
+            set pos 0; set neg 0
+            foreach t $ts {
+                if {[dict get $t slot in] eq [dict get $t slot out]} { set pos 1 } else { set neg 1 }
+            }
+            set sense [expr {$pos && $neg ? "non_unate" : ($pos ? "positive_unate" : "negative_unate")}]
+            puts $f "      timing () \{"
+            puts $f "        related_pin : \"$pin\";"
+            if {$w ne ""} { puts $f "        sdf_cond : \"[hap::sdf_cond [others_of [lindex $ts 0]]]\";" }
+            puts $f "        timing_sense : $sense;"
+            puts $f "        timing_type : combinational;"
+            if {$w ne ""} { puts $f "        when : \"$w\";" }
+            foreach dir {rise fall} {
+                set sel [lsearch -all -inline -index 1 -exact [lmap t $ts {list $t [dict get $t slot out]}] $dir]
+                if {![llength $sel]} continue
+                set sel [lmap x $sel {lindex $x 0}]
+                emit_table $f 8 cell_$dir $dly $slews $loads [table_op max [lmap t $sel {dict get $t delay}]]
+                emit_table $f 8 ${dir}_transition $dly $slews $loads [table_op max [lmap t $sel {dict get $t tr}]]
+            }
+            puts $f "      \}"
+        }
+    }
+    foreach pin [dict get $info inputs] {
+        set states [by_state $targets $pin arc]
+        if {![dict size $states]} continue
+        set groups {}
+        if {[dict size $states] > 1} {
+            dict for {w ts} $states { lappend groups [list $w $ts] }
+        }
+        lappend groups [list "" [concat {*}[dict values $states]]]
+        foreach g $groups {
+            lassign $g w ts
+            puts $f "      internal_power () \{"
+            puts $f "        related_pin : \"$pin\";"
+            if {$w ne ""} { puts $f "        when : \"$w\";" }
+            foreach dir {rise fall} {
+                set sel {}
+                foreach t $ts { if {[dict get $t slot out] eq $dir} { lappend sel [dict get $t energy] } }
+                if {![llength $sel]} continue
+                emit_table $f 8 ${dir}_power $pwr $slews $loads [table_op mean $sel]
+            }
+            puts $f "      \}"
+        }
     }
     puts $f "    \}"
-    foreach pin {A B} other {B A} {
+    foreach pin [dict get $info inputs] {
         set rise {}; set fall {}
-        foreach row [table $data $pin cap_rise] { lappend rise {*}$row }
-        foreach row [table $data $pin cap_prise] { lappend rise {*}$row }
-        foreach row [table $data $pin cap_fall] { lappend fall {*}$row }
-        foreach row [table $data $pin cap_pfall] { lappend fall {*}$row }
+        foreach t $targets {
+            if {[dict get $t slot pin] ne $pin} continue
+            foreach row [dict get $t cap] {
+                if {[dict get $t slot in] eq "rise"} { lappend rise {*}$row } else { lappend fall {*}$row }
+            }
+        }
         puts $f "    pin ($pin) \{"
         puts $f "      direction : \"input\";"
         puts $f "      max_transition : [dict get $lim max_transition];"
@@ -176,19 +339,34 @@ proc char::write_liberty {file cell corner data} {
         puts $f "      rise_capacitance_range ([num [tcl::mathfunc::min {*}$rise]], [num [tcl::mathfunc::max {*}$rise]]);"
         puts $f "      fall_capacitance : [num [mean $fall]];"
         puts $f "      fall_capacitance_range ([num [tcl::mathfunc::min {*}$fall]], [num [tcl::mathfunc::max {*}$fall]]);"
-        # edges of this pin that leave Z alone: rising with the other input
-        # low, falling with it high (first load index; Z does not move)
-        foreach {when pname key} [list "!$other" rise_power cap_prise "$other" fall_power cap_pfall] {
-            set ekey [expr {$key eq "cap_prise" ? "e_prise" : "e_pfall"}]
-            set col [lmap row [table $data $pin $ekey] {lindex $row 0}]
-            puts $f "      internal_power () \{"
-            puts $f "        when : \"$when\";"
-            emit_table $f 8 $pname $pas $data [list $col] 1
-            puts $f "      \}"
+        # edges of this pin that leave the output alone: passive power, at
+        # the first load index, per state of the others where there are two
+        # or more, and a default group
+        set states [by_state $targets $pin passive]
+        if {[dict size $states]} {
+            set groups {}
+            if {[dict size $states] > 1} {
+                dict for {w ts} $states { lappend groups [list $w $ts] }
+            }
+            lappend groups [list "" [concat {*}[dict values $states]]]
+            foreach g $groups {
+                lassign $g w ts
+                puts $f "      internal_power () \{"
+                if {$w ne ""} { puts $f "        when : \"$w\";" }
+                foreach dir {rise fall} {
+                    set sel {}
+                    foreach t $ts {
+                        if {[dict get $t slot in] eq $dir} {
+                            lappend sel [list [lmap row [dict get $t energy] {lindex $row 0}]]
+                        }
+                    }
+                    if {![llength $sel]} continue
+                    emit_table $f 8 ${dir}_power $pas $slews {} [table_op mean $sel]
+                }
+                puts $f "      \}"
+            }
         }
         puts $f "    \}"
     }
     puts $f "  \}"
-    puts $f "\}"
-    close $f
 }

@@ -1,48 +1,85 @@
 #!/usr/bin/env tclsh
-# Writes the specify delays of cells/hap_c2_1/hap_c2_1.v from the typ Liberty:
-# the lines between `// BEGIN LIBERTY DELAYS` and `// END LIBERTY DELAYS`
-# (nothing else in the file is touched).
+# Each cell's Verilog model, cells/<cell>/<cell>.v, written whole from the
+# catalogue (the function) and the typ Liberty (the specify delays):
 #
-#   tclsh char/specify.tcl ?-lib FILE? ?-v FILE?
+#   tclsh char/specify.tcl ?-lib FILE? ?-cells {...}? ?-outdir DIR?
 #
-# Each path gets (rise, fall) = the arc's cell_rise and cell_fall at the
-# tables' first index point (smallest input slew, smallest load): the
-# delay of a lightly loaded cell driven by a sharp edge, in ns to 1 ps.
+# Each path gets (rise, fall) = the default arc's cell_rise and cell_fall at
+# the tables' first index point (smallest input slew, smallest load): the
+# delay of a lightly loaded cell driven by a sharp edge, in ns to 1 ps.  A pin
+# that moves the output one way only gets that edge's delay twice (the other
+# edge of the pin never reaches the output).
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root spec.tcl]
 source [file join $here liberty_read.tcl]
+source [file join $root tcl hap logic.tcl]
 
-namespace eval specify {
-    variable cell hap_c2_1
-}
+namespace eval specify {}
 
-# delays LIBFILE -> dict pin -> {rise fall} at the first index point, plus
-# the point itself under the key "point"
-proc specify::delays {libfile} {
-    variable cell
-    set tree [lib::parse $libfile]
+# delays LIBFILE CELL -> dict pin -> {rise fall} at the first index point,
+# plus the point itself under the key "point"
+proc specify::delays {libfile cell {tree ""}} {
+    if {$tree eq ""} { set tree [lib::parse $libfile] }
+    set info [hap::cell_info $cell]
     set out {}
-    foreach pin {A B} {
-        set r [lib::table $tree $cell Z $pin cell_rise]
-        set f [lib::table $tree $cell Z $pin cell_fall]
-        dict set out $pin [list [lindex [dict get $r values] 0 0] [lindex [dict get $f values] 0 0]]
-        dict set out point [list [lindex [dict get $r index_1] 0] [lindex [dict get $r index_2] 0]]
+    foreach pin [dict get $info inputs] {
+        set d {}
+        foreach dir {rise fall} {
+            if {![catch {lib::table $tree $cell [dict get $info output] $pin cell_$dir} t]} {
+                dict set d $dir [lindex [dict get $t values] 0 0]
+                dict set out point [list [lindex [dict get $t index_1] 0] [lindex [dict get $t index_2] 0]]
+            }
+        }
+        if {![dict size $d]} continue
+        if {![dict exists $d rise]} { dict set d rise [dict get $d fall] }
+        if {![dict exists $d fall]} { dict set d fall [dict get $d rise] }
+        dict set out $pin [list [dict get $d rise] [dict get $d fall]]
     }
     return $out
 }
 
-# block LIBFILE -> the lines that go between the markers
-proc specify::block {libfile indent} {
-    set d [delays $libfile]
+# model CELL LIBFILE -> the whole .v text
+proc specify::model {cell libfile {tree ""}} {
+    set info [hap::cell_info $cell]
+    set family [dict get $info family]
+    set o [dict get $info output]
+    set ins [dict get $info inputs]
+    set d [delays $libfile $cell $tree]
     lassign [dict get $d point] slew load
-    set lines [list "${indent}// char/specify.tcl from [file tail $libfile]: (rise, fall) = cell_rise," \
-        "${indent}// cell_fall at the first index point (input slew $slew ns, load $load pF)"]
-    foreach pin {A B} {
-        lassign [dict get $d $pin] r f
-        lappend lines [format "%s(%s => Z) = (%.3f, %.3f);" $indent $pin $r $f]
+    set v {}
+    lappend v "// $cell: [dict get $info doc], drive [dict get $info drive]."
+    lappend v "// [dict get $info rule]."
+    lappend v "// Written by char/specify.tcl from the catalogue (tcl/hap/catalogue.tcl,"
+    lappend v "// next: [dict get $info next]) and [file tail $libfile]; do not edit, `make lib`."
+    lappend v "`timescale 1ns/1ps" "`celldefine"
+    lappend v "module $cell ([join [concat [list $o] $ins] {, }]);"
+    lappend v "  output $o;"
+    lappend v "  input  [join $ins {, }];"
+    if {[dict get $info sequential]} {
+        set r [string tolower $o]_r
+        set e [string map {! ~} [hap::verilog_expr $family $r]]
+        lappend v "  reg    $r;"
+        lappend v "  initial $r = 1'bx;"
+        lappend v "  // the output's next value; an unknown input keeps it only where the"
+        lappend v "  // known ones already decide it (four-valued & and |)"
+        lappend v "  always @([join $ins { or }]) $r = $e;"
+        lappend v "  assign $o = $r;"
+    } else {
+        lappend v "  assign $o = [string map {! ~} [dict get $info next]];"
     }
-    return $lines
+    lappend v "  specify"
+    lappend v "    // (rise, fall) = the default arc's cell_rise, cell_fall at the first index"
+    lappend v "    // point (input slew $slew ns, load $load pF)"
+    foreach pin $ins {
+        if {![dict exists $d $pin]} continue
+        lassign [dict get $d $pin] r f
+        set note [expr {[hap::sense $family $pin] ne "" && [llength [lsort -unique [lmap a [hap::arcs $family] {
+            if {[dict get $a pin] ne $pin} continue; dict get $a out}]]] == 1 ? "  // $pin moves $o one way only" : ""}]
+        lappend v [format "    (%s => %s) = (%.3f, %.3f);%s" $pin $o $r $f $note]
+    }
+    lappend v "  endspecify" "endmodule" "`endcelldefine"
+    return [join $v \n]\n
 }
 
 # near NAME V L: a delay in the .v (ps-rounded ns) against the Liberty's
@@ -53,48 +90,38 @@ proc specify::near {name v l} {
     return 1
 }
 
-# check VFILE LIBFILE: the block's delays are LIBFILE's first index point
-proc specify::check {vfile libfile} {
+# check VFILE LIBFILE CELL: every specify path's delays are LIBFILE's first index point
+proc specify::check {vfile libfile cell} {
     set f [open $vfile]; set text [read $f]; close $f
-    if {![regexp {//\s*BEGIN LIBERTY DELAYS[^\n]*\n(.*?)//\s*END LIBERTY DELAYS} $text -> block]} {
-        error "$vfile has no BEGIN/END LIBERTY DELAYS block"
-    }
-    if {![string match "*first index point*" $block]} { error "the block does not say which table point it holds" }
-    set d [delays $libfile]
-    foreach pin {A B} {
-        if {![regexp "\\(\\s*$pin\\s*=>\\s*Z\\s*\\)\\s*=\\s*\\(\\s*(\[0-9.\]+)\\s*,\\s*(\[0-9.\]+)\\s*\\)" $block -> r f]} {
-            error "no ($pin => Z) = (rise, fall) in the block"
+    if {![regexp {specify(.*?)endspecify} $text -> block]} { error "$vfile has no specify block" }
+    if {![string match "*first index*" $block]} { error "the block does not say which table point it holds" }
+    set o [dict get [hap::cell_info $cell] output]
+    set d [delays $libfile $cell]
+    foreach pin [dict get [hap::cell_info $cell] inputs] {
+        if {![dict exists $d $pin]} continue
+        if {![regexp "\\(\\s*$pin\\s*=>\\s*$o\\s*\\)\\s*=\\s*\\(\\s*(\[0-9.\]+)\\s*,\\s*(\[0-9.\]+)\\s*\\)" $block -> r f]} {
+            error "no ($pin => $o) = (rise, fall) in the block"
         }
         lassign [dict get $d $pin] lr lf
-        near "$pin=>Z rise" $r $lr
-        near "$pin=>Z fall" $f $lf
+        near "$cell $pin=>$o rise" $r $lr
+        near "$cell $pin=>$o fall" $f $lf
     }
     return 1
 }
 
-# rewrite VFILE's block in place (unchanged file when already current)
-proc specify::rewrite {vfile libfile} {
-    set f [open $vfile]; set text [read $f]; close $f
-    set lines [split $text \n]
-    set b [lsearch -regexp $lines {//\s*BEGIN LIBERTY DELAYS}]
-    set e [lsearch -regexp $lines {//\s*END LIBERTY DELAYS}]
-    if {$b < 0 || $e < $b} { error "$vfile has no BEGIN/END LIBERTY DELAYS block" }
-    regexp {^\s*} [lindex $lines $b] indent
-    set new [concat [lrange $lines 0 $b] [block $libfile $indent] [lrange $lines $e end]]
-    set out [join $new \n]
-    if {$out ne $text} {
-        set f [open $vfile w]; puts -nonewline $f $out; close $f
-    }
-    return $vfile
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set opt [dict create \
-        -lib [file join $root lib [dict get $::hapspec corners typ lib]] \
-        -v [file join $root cells $specify::cell $specify::cell.v]]
+        -lib [file join $root libs.ref hapcel lib [dict get $::hapspec corners typ lib]] \
+        -cells [hap::cell_list] -outdir [file join $root cells]]
     foreach {k v} $argv {
-        if {![dict exists $opt $k]} { puts stderr "unknown option $k"; exit 2 }
+        if {![dict exists $opt $k]} { puts stderr "specify: unknown option $k"; exit 2 }
         dict set opt $k $v
     }
-    puts "specify: [specify::rewrite [dict get $opt -v] [dict get $opt -lib]]"
+    set tree [lib::parse [dict get $opt -lib]]
+    foreach cell [dict get $opt -cells] {
+        set out [file join [dict get $opt -outdir] $cell $cell.v]
+        file mkdir [file dirname $out]
+        set f [open $out w]; puts -nonewline $f [specify::model $cell [dict get $opt -lib] $tree]; close $f
+        puts "specify: wrote $out"
+    }
 }

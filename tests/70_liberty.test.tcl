@@ -13,7 +13,7 @@ namespace eval ::t70 {
     variable work [file join $::t::build char tests]
     variable libs {}
     foreach c {typ slow} {
-        dict set libs $c [file join $::t::root lib [dict get $::hapspec corners $c lib]]
+        dict set libs $c [file join $::t::root libs.ref hapcel lib [dict get $::hapspec corners $c lib]]
     }
     variable netlist [file join $views hap_c2_1.pex.spice]
 }

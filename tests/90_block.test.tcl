@@ -57,7 +57,7 @@ set ::blk_res [dict get $::blk results]
 ::t::check "block: the flow used the real hap_c2_1 views and Liberty" {
     set want [file join $::t::build views hap_c2_1]
     if {[dict get $::blk views] ne $want} { error "views [dict get $::blk views], want $want" }
-    if {[dict get $::blk libdir] ne [file join $::t::root lib]} { error "Liberty from [dict get $::blk libdir]" }
+    if {[dict get $::blk libdir] ne [file join $::t::root libs.ref hapcel lib]} { error "Liberty from [dict get $::blk libdir]" }
     set synth [::hapblock::slurp [file join [dict get $::blk flowlogs] 1_synth.log]]
     if {[string first "LEF file: $want/hap_c2_1.lef," $synth] < 0} { error "the flow did not read $want/hap_c2_1.lef" }
     set merge [::hapblock::slurp [file join [dict get $::blk flowlogs] 6_1_merge.log]]

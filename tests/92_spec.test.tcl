@@ -65,7 +65,7 @@ set ::spec_s [dict get $::hapspec sdc]
 ::t::check "spec: Liberty headers carry the spec limits and each corner's PVT" {
     set l [dict get $::hapspec limits]
     dict for {c cd} [dict get $::hapspec corners] {
-        set hap [file join $::t::root lib [dict get $cd lib]]
+        set hap [file join $::t::root libs.ref hapcel lib [dict get $cd lib]]
         set kit [file join $::env(PDK_ROOT) [dict get $::hapspec kit] libs.ref sg13g2_stdcell lib [dict get $cd kitlib]]
         foreach f [list $hap $kit] {
             ::hapblock::within_abs "[file tail $f] default_max_transition" \

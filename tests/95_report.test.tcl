@@ -108,7 +108,7 @@ foreach corner {typ slow} {
     }
     ::t::check "report: $corner bench delays and energies agree with the Liberty" {
         set r [cached_energy pex $::rep::pex $corner $::rep::pl 0]
-        set lib [file join $::t::root lib [dict get [hapsim::corner $corner] lib]]
+        set lib [file join $::t::root libs.ref hapcel lib [dict get [hapsim::corner $corner] lib]]
         set tree [lib::parse $lib]
         set vdd [dict get [hapsim::corner $corner] vdd]
         foreach pin {A B} {
@@ -130,8 +130,8 @@ foreach corner {typ slow} {
     set txt [dict get $::rep::ds text]
     if {![regexp {pin capacitance A ([0-9.]+) fF, B ([0-9.]+) fF; leakage ([0-9.]+) pW\s+\(slow ([0-9.]+) pW\); A→Z at slew ([0-9.]+) ns, load ([0-9.]+) fF: rise ([0-9.]+) ns, fall ([0-9.]+) ns} \
               $txt -> ca cb lt ls slew load rise fall]} { error "datasheet Liberty line not found" }
-    set typ [lib::parse [file join $::t::root lib hapcel_typ_1p20V_25C.lib]]
-    set slow [lib::parse [file join $::t::root lib hapcel_slow_1p08V_125C.lib]]
+    set typ [lib::parse [file join $::t::root libs.ref hapcel lib hapcel_typ_1p20V_25C.lib]]
+    set slow [lib::parse [file join $::t::root libs.ref hapcel lib hapcel_slow_1p08V_125C.lib]]
     set cellt [lib::group [lindex [lindex $typ 0] 3] {{cell hap_c2_1}}]
     set cells [lib::group [lindex [lindex $slow 0] 3] {{cell hap_c2_1}}]
     ::rep::gate "leakage typ (pW)" $lt [lib::attr $cellt cell_leakage_power] 0 0.5
