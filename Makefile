@@ -4,6 +4,7 @@
 # the test suite (what .ci/run calls).  Each step is also a target of its own
 # (views, drc, lvs, likeness, sim, energy; per cell as STEP-CELL, e.g.
 # lvs-hap_dly2_1), and the library steps are lib, abut, block and summary.
+# CELL may name several cells: make CELL="hap_c2_1 hap_c2a_1" lvs.
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -28,10 +29,10 @@ ifeq ($(CELL),all)
   CELLS := $(ALL_CELLS)
 else
   CHECKED := $(shell $(CATALOGUE) check $(CELL) 2>&1)
-  ifneq ($(CHECKED),$(CELL))
+  ifneq ($(CHECKED),$(strip $(CELL)))
     $(error $(CHECKED))
   endif
-  CELLS := $(CELL)
+  CELLS := $(strip $(CELL))
 endif
 
 TCL_SRC := $(wildcard tcl/hap/*.tcl) hapcel.magicrc scripts/views.tcl

@@ -26,6 +26,10 @@ set ::hapspec {
     sim {load 0.01 phase 2.0 cv2_rel_tol 0.35 cv2_abs_fj 0.5}
     extracted {pre_layout 1}
     likeness {twin_limit 0.05}
+    targets {
+        drive_slope {hap_c2a_2 {of hap_c2a_1 max 0.55}}
+        delay_element {hap_dly2_1 {kit sg13g2_dlygate4sd3_1 slew 0.0966 load 0.0234}}
+    }
 }
 # corners: the kit's own three for its 1.2 V cells; lib is the Hapcel Liberty of the
 #   corner, kitlib the kit's, rc the block's parasitic extraction rules.
@@ -39,3 +43,7 @@ set ::hapspec {
 # likeness: a cell is a kit cell's twin when Activ, GatPoly and Metal1 each differ from it
 #   by at most this fraction, area(xor)/area(or), in some orientation (closest two distinct
 #   kit cells: 0.19, see scripts/kit_likeness.py).
+# targets: figures the catalogue's cells must meet (tests/80_targets, typ Liberty):
+#   drive_slope: a cell's delay grows with load at most `max` times as fast as `of`'s;
+#   delay_element: at (slew, load) the cell's delay is at least the kit cell's, its
+#   area and internal energy per transition less.

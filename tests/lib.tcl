@@ -5,7 +5,14 @@ namespace eval ::t {
     variable fail 0
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable build [file join $root build]
+    variable failed {}
+    # the cells of the stage running now, and of every stage so far (tests/run.tcl)
+    variable cells {}
+    variable cells_so_far {}
+    variable stage ""
 }
+source [file join $::t::root tcl hap logic.tcl]
+source [file join $::t::root spec.tcl]
 # The kit and the tools the tests reach for, as the Makefile sets them.
 set ::env(PDK) ihp-sg13g2
 if {![info exists ::env(PDK_ROOT)]}   { set ::env(PDK_ROOT) /opt/pdk }
@@ -20,7 +27,8 @@ proc ::t::check {name script} {
     if {$rc == 0 && ([string is boolean -strict $res] ? $res : 1)} {
         incr pass; puts "ok   $name (${dt}s)"
     } else {
-        incr fail; puts "FAIL $name (${dt}s): [string range $res 0 2000]"
+        incr fail; lappend ::t::failed $name
+        puts "FAIL $name (${dt}s): [string range $res 0 2000]"
     }
     flush stdout
 }
