@@ -1,8 +1,9 @@
 # Magic batch driver for tests: evaluate the Tcl in $HAP_EVAL, print its result
-# as `RESULT: ...` or its error as `ERROR: ...`, then quit.
+# as `RESULT: ...` and quit (status 0), or its error as `ERROR: ...` and exit
+# with status 1 (`quit` would end Magic with status 0 first).
 if {[catch {uplevel #0 $env(HAP_EVAL)} res]} {
     puts "ERROR: $res"
-} else {
-    puts "RESULT: $res"
+    exit 1
 }
+puts "RESULT: $res"
 quit -noprompt

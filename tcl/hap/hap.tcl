@@ -15,12 +15,39 @@ namespace eval hap {
 }
 
 # The kit must be ihp-sg13g2: anything else is `nokit`, never a silent fallback.
+# hapcel.magicrc says why in hap_kit_why when it could not load the kit.
 proc hap::kit_check {} {
-    global hap_kit_ok env
-    set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "(unset)"}]
-    if {![info exists hap_kit_ok] || !$hap_kit_ok || [tech name] ne "ihp-sg13g2"} {
-        error "nokit: hap needs PDK=ihp-sg13g2 with the kit under PDK_ROOT (PDK is $pdk, tech is [tech name])"
+    global hap_kit_ok hap_kit_why env
+    if {[info exists hap_kit_ok] && $hap_kit_ok && [tech name] eq "ihp-sg13g2"} return
+    if {[info exists hap_kit_why] && $hap_kit_why ne ""} {
+        error "nokit: $hap_kit_why"
     }
+    set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "(unset)"}]
+    error "nokit: hap needs PDK=ihp-sg13g2 with the kit under PDK_ROOT, started by hapcel.magicrc (PDK is $pdk, tech is [tech name])"
+}
+
+# Magic prints a "Root cell box" report every time `box llx lly urx ury` sets
+# the box; `box values` sets it silently.  Every proc of the namespace (the
+# drawing procs and each family's generator) finds this `box` first.
+# (Magic finds its command by the name it is called with, so `::box` will not
+# do: the call is made from the global namespace.)
+proc hap::box {args} {
+    if {[llength $args] == 4} { set args [linsert $args 0 values] }
+    return [namespace eval :: [list box {*}$args]]
+}
+
+# hap::batch SCRIPT: a job for Magic run from a script file
+#   magic -dnull -noconsole -rcfile <repo>/hapcel.magicrc job.tcl
+# runs SCRIPT at global level and ends Magic: status 0 when it ran through,
+# 1 with the error on stderr when it failed (Magic itself would report an
+# error in job.tcl and still exit 0).
+proc hap::batch {script} {
+    if {[catch {uplevel #0 $script} err]} {
+        puts stderr "hap: $err"
+        # not `quit`: it ends Magic with status 0 before `exit` runs
+        exit 1
+    }
+    quit -noprompt
 }
 
 proc hap::cell_name {family drive} { return hap_${family}_${drive} }
@@ -56,6 +83,10 @@ proc hap::cell {family args} {
         error "hap::cell: $family is in the catalogue but its generator tcl/hap/$family.tcl is missing"
     }
     set name [cell_name $family $drive]
+    # The same bytes whatever ran before: a cell already in memory keeps its
+    # properties (hap::views' mask hint) through the generator's erase.
+    load $name -silent
+    foreach p [property] { property [lindex $p 0] "" }
     gen_$family $name $drive
     return $name
 }
