@@ -1,74 +1,170 @@
-# Step 2: the generator and its views.  hap_c2_1 is drawn by hap::cell from the
-# kit's device generators, its views written by hap::views; bad input is a
-# clear error; two runs give the same bytes.
+# Step 2: the generators and their views.  Every cell of the catalogue is drawn
+# by hap::cell from the kit's device generators, its views written by
+# hap::views; bad input is a clear error; two runs give the same bytes; a
+# failed command in batch Magic ends it with a non-zero status.
 
-# Run Tcl inside Magic (PDK as given) in a fresh folder; returns the RESULT/ERROR line.
-proc ::t::magic_eval {dir pdk script} {
+# Run Tcl inside Magic (PDK, and PDK_ROOT when given) in a fresh folder;
+# returns {RESULT|ERROR message} (the message may hold several lines), and
+# leaves Magic's exit status in ::t::magic_rc and its whole output in
+# ::t::magic_out.
+proc ::t::magic_eval {dir pdk script {pdk_root ""}} {
+    file delete -force $dir
     file mkdir $dir
     set cwd [pwd]; cd $dir
-    set env_pdk $::env(PDK)
+    set saved [list $::env(PDK) $::env(PDK_ROOT)]
     set ::env(PDK) $pdk
+    if {$pdk_root ne ""} { set ::env(PDK_ROOT) $pdk_root }
     set ::env(HAP_EVAL) $script
-    catch {exec magic -dnull -noconsole -rcfile $::t::root/hapcel.magicrc \
-               $::t::root/scripts/magic_eval.tcl 2>@1} out
-    set ::env(PDK) $env_pdk
+    set rc [catch {exec magic -dnull -noconsole -rcfile $::t::root/hapcel.magicrc \
+                       $::t::root/scripts/magic_eval.tcl 2>@1} out opts]
+    lassign $saved ::env(PDK) ::env(PDK_ROOT)
     cd $cwd
-    foreach l [split $out \n] {
-        if {[regexp {^(RESULT|ERROR): (.*)$} $l -> kind msg]} { return [list $kind $msg] }
+    set ::t::magic_rc 0
+    if {$rc} {
+        # exec adds this line when the status is not 0
+        regsub {\nchild process exited abnormally$} $out {} out
+        set ::t::magic_rc -1
+        lassign [dict get $opts -errorcode] kind pid code
+        if {$kind eq "CHILDSTATUS"} { set ::t::magic_rc $code }
     }
+    set ::t::magic_out $out
+    if {[regexp {(?:^|\n)(RESULT|ERROR): (.*)$} $out -> kind msg]} { return [list $kind $msg] }
     return [list NONE [string range $out end-500 end]]
 }
 
+# Run a job file in batch Magic as a user would (magic ... job.tcl) in a fresh
+# folder; returns {exit-status stdout+stderr}.
+proc ::t::magic_job {dir job} {
+    file delete -force $dir
+    file mkdir $dir
+    set f [open $dir/job.tcl w]; puts $f $job; close $f
+    set cwd [pwd]; cd $dir
+    set rc [catch {exec magic -dnull -noconsole -rcfile $::t::root/hapcel.magicrc job.tcl 2>@1} out opts]
+    cd $cwd
+    set status 0
+    if {$rc} {
+        set status -1
+        lassign [dict get $opts -errorcode] kind pid code
+        if {$kind eq "CHILDSTATUS"} { set status $code }
+    }
+    return [list $status $out]
+}
+
+proc ::t::slurp {file} { set f [open $file]; set txt [read $f]; close $f; return $txt }
+
+# What Magic printed after it loaded the driver, up to the RESULT/ERROR line.
+proc ::t::magic_chatter {} {
+    set out $::t::magic_out
+    regexp {Loading "[^"]*magic_eval.tcl" from command line\.\n(.*)$} $out -> out
+    regsub {(?:^|\n)(RESULT|ERROR): .*$} $out {} out
+    return [string trim $out]
+}
+
 set ::env(PDK) ihp-sg13g2
-set V $::t::build/views/hap_c2_1
+set cells [::t::cells]
 
-::t::check "views: make views writes gds, lef, cdl, pex.spice" {
-    ::t::run make views
-    foreach ext {mag gds lef cdl pex.spice} {
-        if {![file size $V/hap_c2_1.$ext]} { error "missing hap_c2_1.$ext" }
+# ---------------------------------------------------------------- every cell
+foreach cell $cells {
+    set info [hap::cell_info $cell]
+    set V $::t::build/views/$cell
+    set family [dict get $info family]
+    set drive [dict get $info drive]
+
+    ::t::check "views $cell: make views-$cell writes mag, gds, lef, cdl, pex.spice" {
+        ::t::cell_views $cell
+        foreach ext {mag gds lef cdl pex.spice} {
+            if {![file exists $V/$cell.$ext] || ![file size $V/$cell.$ext]} { error "missing $cell.$ext" }
+        }
+        expr 1
     }
-    expr 1
-}
 
-::t::check "views: Magic's own DRC reports zero errors" {
-    set f [open $V/hap_c2_1.magic_drc.txt]; set txt [read $f]; close $f
-    if {![regexp {magic drc errors: (\d+)} $txt -> n]} { error "no count in report" }
-    if {$n != 0} { error "magic DRC: $txt" }
-    expr 1
-}
-
-::t::check "views: width is a whole number of sites, cell is one row high" {
-    set f [open $V/hap_c2_1.lef]; set lef [read $f]; close $f
-    regexp {SIZE ([0-9.]+) BY ([0-9.]+)} $lef -> w h
-    set sites [expr {$w / 0.48}]
-    if {abs($sites - round($sites)) > 1e-6} { error "width $w is not whole sites" }
-    if {abs($h - 3.78) > 1e-6} { error "height $h" }
-    expr 1
-}
-
-::t::check "views: extraction is a .subckt with the ports, 12 kit devices, parasitic caps" {
-    set f [open $V/hap_c2_1.pex.spice]; set sp [read $f]; close $f
-    if {![regexp -line {^\.subckt hap_c2_1 Z A B VDD VSS$} $sp]} { error "subckt line" }
-    set n [regexp -all -line {^X\d+ .* sg13_lv_[np]mos .*as=.*ps=.*w=} $sp]
-    set c [regexp -all -line {^C\d+ } $sp]
-    if {$n != 12} { error "$n devices" }
-    if {$c < 10} { error "only $c capacitors" }
-    expr 1
-}
-
-::t::check "views: two runs give identical .mag and GDS bytes (and LEF, extraction)" {
-    foreach run {det1 det2} {
-        set r [::t::magic_eval $::t::build/$run ihp-sg13g2 {hap::cell c2 -drive 1; hap::views hap_c2_1}]
-        if {[lindex $r 0] ne "RESULT"} { error "$run: $r" }
+    ::t::check "views $cell: Magic's own DRC reports zero errors" {
+        set txt [::t::slurp $V/$cell.magic_drc.txt]
+        if {![regexp {magic drc errors: (\d+)} $txt -> n]} { error "no count in report" }
+        if {$n != 0} { error "magic DRC: $txt" }
+        expr 1
     }
-    foreach ext {mag gds lef pex.spice} {
-        set a [file join $::t::build det1 hap_c2_1.$ext]
-        set b [file join $::t::build det2 hap_c2_1.$ext]
-        if {[catch {exec cmp $a $b}]} { error "$ext differs between runs" }
+
+    ::t::check "views $cell: width is a whole number of sites, cell is one row high" {
+        if {![regexp {SIZE ([0-9.]+) BY ([0-9.]+)} [::t::slurp $V/$cell.lef] -> w h]} { error "no SIZE" }
+        set sites [expr {$w / 0.48}]
+        if {abs($sites - round($sites)) > 1e-6} { error "width $w is not whole sites" }
+        if {abs($h - 3.78) > 1e-6} { error "height $h" }
+        expr 1
     }
-    expr 1
+
+    # The hand CDL says how many devices of which kit model the cell has.
+    ::t::check "views $cell: extraction is a .subckt with the catalogue's ports, the hand CDL's kit devices, parasitic caps" {
+        set sp [::t::slurp $V/$cell.pex.spice]
+        set ports [concat [dict get $info pins] VDD VSS]
+        if {![regexp -line "^\\.subckt $cell [join $ports { }]\$" $sp]} {
+            error "subckt line is not '.subckt $cell $ports'"
+        }
+        set want [dict create]
+        foreach l [split [::t::slurp $::t::root/cells/$cell/$cell.cdl] \n] {
+            if {[regexp {^[Mm]\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)} $l -> model]} { dict incr want $model }
+        }
+        if {![dict size $want]} { error "no M cards in the hand CDL" }
+        set got [dict create]
+        foreach l [split $sp \n] {
+            if {[regexp {^X\d+ \S+ \S+ \S+ \S+ (\S+) .*as=.*ps=.*w=} $l -> model]} { dict incr got $model }
+            if {[regexp {^X} $l] && ![regexp {^X\d+ \S+ \S+ \S+ \S+ sg13_lv_[np]mos } $l]} {
+                error "not a kit device with areas: $l"
+            }
+        }
+        foreach m [lsort -unique [concat [dict keys $want] [dict keys $got]]] {
+            set w [expr {[dict exists $want $m] ? [dict get $want $m] : 0}]
+            set g [expr {[dict exists $got $m] ? [dict get $got $m] : 0}]
+            if {$w != $g} { error "$m: $g extracted, the hand CDL has $w" }
+        }
+        foreach p $ports {
+            if {![regexp -line "^C\\d+ (\\S+ )?${p} " $sp]} { error "no parasitic capacitance on $p" }
+        }
+        expr 1
+    }
+
+    ::t::check "views $cell: two runs give identical .mag and GDS bytes (and LEF, extraction)" {
+        foreach run {det1 det2} {
+            set r [::t::magic_eval $::t::build/$run/$cell ihp-sg13g2 \
+                       "hap::cell $family -drive $drive; hap::views $cell"]
+            if {[lindex $r 0] ne "RESULT"} { error "$run: $r" }
+        }
+        foreach ext {mag gds lef pex.spice} {
+            set a [file join $::t::build det1 $cell $cell.$ext]
+            set b [file join $::t::build det2 $cell $cell.$ext]
+            if {[catch {exec cmp $a $b}]} { error "$ext differs between runs" }
+        }
+        expr 1
+    }
+
+    # hap::cell prints nothing of its own (Magic's "Root cell box" report on
+    # every box the drawing set, the generator's chatter)
+    ::t::check "views $cell: hap::cell $family -drive $drive is quiet in batch Magic" {
+        set r [::t::magic_eval $::t::build/quiet/$cell ihp-sg13g2 "hap::cell $family -drive $drive"]
+        if {$r ne [list RESULT $cell]} { error "got $r" }
+        if {[string match "*Root cell box*" $::t::magic_out]} { error "Magic printed its box report" }
+        set chatter [::t::magic_chatter]
+        if {$chatter ne ""} { error "printed: [string range $chatter 0 300]" }
+        expr 1
+    }
+
+    # The output does not depend on what ran before in the session (hap::views
+    # leaves a mask hint on the cell in memory).
+    ::t::check "views $cell: hap::cell after hap::views in one session writes the same .mag as a fresh session" {
+        set dir $::t::build/again/$cell
+        set r [::t::magic_eval $dir ihp-sg13g2 [join [list \
+            "hap::cell $family -drive $drive" "hap::views $cell" \
+            "file copy $cell.mag first.mag" "hap::cell $family -drive $drive"] "; "]]
+        if {$r ne [list RESULT $cell]} { error "got $r" }
+        if {[catch {exec cmp $dir/first.mag $dir/$cell.mag} msg]} { error "second hap::cell differs from the first: $msg" }
+        if {[catch {exec cmp $::t::build/det1/$cell/$cell.mag $dir/$cell.mag} msg]} {
+            error "differs from a fresh session's: $msg"
+        }
+        expr 1
+    }
 }
 
+# ---------------------------------------------------------------- bad input
 ::t::check "views: an unknown cell family is a clear error" {
     lassign [::t::magic_eval $::t::build/bad ihp-sg13g2 {hap::cell c9 -drive 1}] kind msg
     expr {$kind eq "ERROR" && [string match "*unknown cell family 'c9'*offered: c2*" $msg]}
@@ -84,12 +180,79 @@ set V $::t::build/views/hap_c2_1
     expr {$kind eq "ERROR" && [string match "*unknown option '-strength'*" $msg]}
 }
 
-::t::check "views: another kit is reported as nokit" {
-    lassign [::t::magic_eval $::t::build/bad sky130A {hap::cell c2 -drive 1}] kind msg
-    expr {$kind eq "ERROR" && [string match "nokit:*" $msg]}
+::t::check "views: a PDK other than ihp-sg13g2 is reported as nokit" {
+    lassign [::t::magic_eval $::t::build/bad nokit {hap::cell c2 -drive 1}] kind msg
+    if {$kind ne "ERROR" || ![string match "nokit:*PDK=ihp-sg13g2*" $msg]} { error "got $kind: $msg" }
+    expr 1
+}
+
+::t::check "views: a PDK_ROOT without the kit says the kit is not there" {
+    set empty $::t::build/bad_root/pdk
+    file delete -force $empty; file mkdir $empty
+    lassign [::t::magic_eval $::t::build/bad ihp-sg13g2 {hap::cell c2 -drive 1} $empty] kind msg
+    if {$kind ne "ERROR" || ![string match "nokit: no ihp-sg13g2 kit under PDK_ROOT=$empty*" $msg]} {
+        error "got $kind: $msg"
+    }
+    expr 1
 }
 
 ::t::check "views: hap::views without a drawn cell is a clear error" {
     lassign [::t::magic_eval $::t::build/bad_empty ihp-sg13g2 {hap::views hap_c2_1}] kind msg
     expr {$kind eq "ERROR" && [string match "*no hap_c2_1.mag*" $msg]}
+}
+
+# ---------------------------------------------------------------- exit status
+::t::check "views: the batch driver exits 1 on an error, 0 when the command passes" {
+    ::t::magic_eval $::t::build/bad ihp-sg13g2 {hap::cell c9 -drive 1}
+    if {$::t::magic_rc != 1} { error "failed command: exit status $::t::magic_rc" }
+    ::t::magic_eval $::t::build/status_ok ihp-sg13g2 {hap::cells}
+    if {$::t::magic_rc != 0} { error "passing command: exit status $::t::magic_rc" }
+    expr 1
+}
+
+::t::check "views: hap::batch ends a failing job with status 1 and the error" {
+    lassign [::t::magic_job $::t::build/job_bad {hap::batch {hap::cell c9 -drive 1}}] rc out
+    if {$rc != 1} { error "exit status $rc" }
+    if {![regexp -line {^hap: hap::cell: unknown cell family 'c9'} $out]} { error "no error message: $out" }
+    expr 1
+}
+
+::t::check "views: hap::batch ends a passing job with status 0" {
+    lassign [::t::magic_job $::t::build/job_ok {hap::batch {hap::cell c2 -drive 1; hap::views hap_c2_1}}] rc out
+    if {$rc != 0} { error "exit status $rc: [string range $out end-500 end]" }
+    foreach ext {mag gds lef pex.spice} {
+        if {![file size $::t::build/job_ok/hap_c2_1.$ext]} { error "no hap_c2_1.$ext" }
+    }
+    expr 1
+}
+
+# ---------------------------------------------------------------- the catalogue
+::t::check "views: planned commands hap::wrapper and hap::study say they are not built yet" {
+    foreach {cmd msg} $::hap::planned {
+        lassign [::t::magic_eval $::t::build/planned ihp-sg13g2 "hap::$cmd -cell hap_c2_1"] kind got
+        if {$kind ne "ERROR" || $got ne $msg} { error "hap::$cmd: $kind $got" }
+        if {![string match "*not built yet*" $got]} { error "hap::$cmd: $got" }
+    }
+    if {[lsort [dict keys $::hap::planned]] ne {study wrapper}} { error "planned: [dict keys $::hap::planned]" }
+    expr 1
+}
+
+::t::check "views: hap::cells lists every family with its drives, pins and kit neighbours" {
+    lassign [::t::magic_eval $::t::build/cells ihp-sg13g2 {hap::cells}] kind table
+    if {$kind ne "RESULT"} { error "$kind $table" }
+    foreach family [hap::families] {
+        set line [lsearch -inline -regexp [split $table \n] "^$family\\s"]
+        if {$line eq ""} { error "no line for $family" }
+        regexp {^\S+\s+(\S+)\s+(\S+)} $line -> dfield pfield
+        set drives [hap::fam $family drives]
+        if {$dfield ne [join $drives ,]} { error "$family drives: $line" }
+        foreach pin [concat [hap::fam $family inputs] [hap::fam $family output]] {
+            if {![regexp "\\m$pin\\M" $pfield]} { error "$family pin $pin: $line" }
+        }
+        foreach dr $drives {
+            set kit [dict get [hap::fam $family kit] $dr name]
+            if {[string first $kit $line] < 0} { error "$family drive $dr kit neighbour '$kit': $line" }
+        }
+    }
+    expr 1
 }

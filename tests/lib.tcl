@@ -65,3 +65,31 @@ proc ::t::damage {} {
               [file join $::t::build views hap_c2_1 hap_c2_1.gds] hap_c2_1 [file join $::t::build damage]]
     set damage_done 1
 }
+
+# The catalogue's cells the tests build: every cell whose family has its
+# generator (tcl/hap/<family>.tcl).  A cell is skipped, with a note, only while
+# that file is absent; once it exists the cell's tests run.
+proc ::t::cells {} {
+    variable root
+    if {![llength [info commands ::hap::cell_list]]} {
+        uplevel #0 [list source [file join $root tcl hap logic.tcl]]
+    }
+    set out {}
+    foreach cell [hap::cell_list] {
+        set family [dict get [hap::cell_info $cell] family]
+        if {![file exists [file join $root tcl hap $family.tcl]]} {
+            puts "skip $cell: its generator tcl/hap/$family.tcl is not written yet"
+            continue
+        }
+        lappend out $cell
+    }
+    return $out
+}
+
+# One cell's views (`make views-CELL`), made once per test run.
+proc ::t::cell_views {cell} {
+    variable cell_views_done
+    if {[info exists cell_views_done($cell)]} return
+    ::t::run make views-$cell
+    set cell_views_done($cell) 1
+}
