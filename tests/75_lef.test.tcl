@@ -1,45 +1,131 @@
-# Step 10 (LEF half): the LEF comes from Magic and is committed; the committed
-# one equals the regenerated one, and every pin shape sits on its own Metal1.
+# Step 10 (LEF half): each cell's LEF comes from Magic and is committed
+# (cells/<cell>/<cell>.lef); the committed one equals the regenerated one, and
+# scripts/lef_check.py holds it against the GDS: SIZE, every pin present,
+# every pin and OBS shape on its layer's shapes in the GDS (any layer the LEF
+# names), the internal wiring obstructed.  Damaged copies must each be caught.
 
-set V $::t::build/views/hap_c2_1
-set committed $::t::root/cells/hap_c2_1/hap_c2_1.lef
+namespace eval ::lef {}
 
-proc ::t::lef_check {lef} {
+# lef_check CELL LEF: the check against the cell's regenerated GDS, with the
+# catalogue's pins and the supplies as the pins the LEF must have.
+proc ::lef::check {cell lef} {
+    set pins [concat [dict get [hap::cell_info $cell] pins] VDD VSS]
     ::t::run $::env(PYTHON_EXE) scripts/lef_check.py $lef \
-        $::t::build/views/hap_c2_1/hap_c2_1.gds hap_c2_1
+        $::t::build/views/$cell/$cell.gds $cell {*}$pins
 }
 
-# A copy of the LEF with one edit applied by `string map`-style regsub.
-proc ::t::lef_variant {name from to} {
-    set f [open $::t::root/cells/hap_c2_1/hap_c2_1.lef]; set txt [read $f]; close $f
-    if {![regsub -- $from $txt $to txt]} { error "variant $name: pattern not found" }
-    file mkdir $::t::build/damage
-    set out $::t::build/damage/$name.lef
+proc ::lef::committed {cell} { return $::t::root/cells/$cell/$cell.lef }
+proc ::lef::text {cell} { set f [open [committed $cell]]; set t [read $f]; close $f; return $t }
+
+# Write a damaged copy of CELL's committed LEF and return its path.
+proc ::lef::write {cell name txt} {
+    file mkdir $::t::build/damage/lef
+    set out $::t::build/damage/lef/${cell}_$name.lef
     set f [open $out w]; puts -nonewline $f $txt; close $f
     return $out
 }
 
-::t::check "lef: committed LEF equals the regenerated one" {
-    ::t::run make views
-    expr {[catch {exec cmp $committed $V/hap_c2_1.lef} msg] == 0 ? 1 : [error "committed LEF is stale: $msg"]}
+# The first RECT of PIN PIN: {from to layer x1 y1 x2 y2}, from/to the indices
+# of the statement "RECT ... ;" in the text, layer the LAYER it is drawn on.
+proc ::lef::pin_rect {txt pin} {
+    set s [string first "\n  PIN $pin\n" $txt]
+    set e [string first "\n  END $pin\n" $txt $s]
+    if {$s < 0 || $e < 0} { error "no PIN $pin" }
+    if {![regexp -start $s -indices {RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;} $txt all]
+            || [lindex $all 0] > $e} { error "PIN $pin has no RECT" }
+    regexp -start $s {RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;} $txt -> x1 y1 x2 y2
+    set before [string range $txt $s [lindex $all 0]]
+    set layer [lindex [regexp -all -inline {LAYER\s+(\S+)} $before] end]
+    return [list {*}$all $layer $x1 $y1 $x2 $y2]
 }
 
-::t::check "lef: every pin and OBS shape lies on the layout's Metal1" {
-    ::t::lef_check $committed
-    expr 1
+# CELL's LEF with the first RECT of PIN replaced by STATEMENT.
+proc ::lef::with_rect {cell pin statement} {
+    set txt [text $cell]
+    lassign [pin_rect $txt $pin] from to
+    return [string replace $txt $from $to $statement]
 }
+proc ::lef::rect {x1 y1 x2 y2} { format "RECT %.3f %.3f %.3f %.3f ;" $x1 $y1 $x2 $y2 }
 
-# Pin A is one rect on track T4: "RECT 0.415 2.040 2.715 2.200".
-::t::must_fail "lef damage: pin A moved 0.5 um off its shape is caught" {
-    ::t::lef_check [::t::lef_variant pin_moved {RECT 0\.415 2\.040 2\.715 2\.200} {RECT 0.415 2.540 2.715 2.700}]
-} "*pin A rect*off its Metal1*"
-::t::must_fail "lef gate: pin A one grid step (5 nm) past its shape is caught" {
-    ::t::lef_check [::t::lef_variant pin_grid {RECT 0\.415 2\.040 2\.715 2\.200} {RECT 0.415 2.045 2.715 2.205}]
-} "*pin A rect*off its Metal1*"
-::t::check "lef gate: pin A shrunk inside its shape passes" {
-    ::t::lef_check [::t::lef_variant pin_inside {RECT 0\.415 2\.040 2\.715 2\.200} {RECT 0.420 2.045 2.710 2.195}]
-    expr 1
+set cells [::t::cells]
+foreach cell $cells {
+    set info [hap::cell_info $cell]
+    set pin [lindex [dict get $info inputs] 0]      ;# the pin the damage is done to
+    set last [lindex [dict get $info inputs] end]
+
+    ::t::check "lef $cell: committed LEF equals the regenerated one" {
+        ::t::cell_views $cell
+        set c [::lef::committed $cell]
+        if {![file exists $c]} { error "no committed LEF $c" }
+        if {[catch {exec cmp $c $::t::build/views/$cell/$cell.lef} msg]} { error "committed LEF is stale: $msg" }
+        expr 1
+    }
+
+    ::t::check "lef $cell: every pin and OBS shape lies on its layer in the layout, internal wiring obstructed" {
+        ::t::cell_views $cell
+        ::lef::check $cell [::lef::committed $cell]
+        expr 1
+    }
+
+    # the pin's first rect as committed
+    if {[catch {::lef::pin_rect [::lef::text $cell] $pin} r]} {
+        ::t::check "lef $cell: pin $pin has a RECT to damage" [list error $r]
+        continue
+    }
+    lassign $r from to layer x1 y1 x2 y2
+
+    ::t::must_fail "lef $cell damage: pin $pin moved 0.5 um off its shape is caught" {
+        ::lef::check $cell [::lef::write $cell pin_moved [::lef::with_rect $cell $pin \
+            [::lef::rect $x1 [expr {$y1 + 0.5}] $x2 [expr {$y2 + 0.5}]]]]
+    } "*pin $pin rect*off its $layer*"
+
+    # the gate has no tolerance: one grid step out fails, anything on the shape passes
+    ::t::must_fail "lef $cell gate: pin $pin one grid step (5 nm) past its shape is caught" {
+        ::lef::check $cell [::lef::write $cell pin_grid [::lef::with_rect $cell $pin \
+            [::lef::rect [expr {$x1 - 0.005}] [expr {$y1 - 0.005}] [expr {$x2 + 0.005}] [expr {$y2 + 0.005}]]]]
+    } "*pin $pin rect*off its $layer*"
+    ::t::check "lef $cell gate: pin $pin shrunk 5 nm inside its shape passes" {
+        ::lef::check $cell [::lef::write $cell pin_inside [::lef::with_rect $cell $pin \
+            [::lef::rect [expr {$x1 + 0.005}] [expr {$y1 + 0.005}] [expr {$x2 - 0.005}] [expr {$y2 - 0.005}]]]]
+        expr 1
+    }
+
+    # a shape on a layer where the GDS has none: this rect alone goes up a layer
+    set up [expr {$layer eq "Metal2" ? "Metal3" : "Metal2"}]
+    ::t::must_fail "lef $cell damage: a pin $pin shape moved to $up (none in the layout) is caught" {
+        ::lef::check $cell [::lef::write $cell pin_$up [::lef::with_rect $cell $pin \
+            "LAYER $up ;\n        [::lef::rect $x1 $y1 $x2 $y2]\n      LAYER $layer ;"]]
+    } "*pin $pin rect*off its $up*the GDS has no $up there*"
+
+    ::t::must_fail "lef $cell damage: pin $last removed is caught" {
+        set txt [::lef::text $cell]
+        if {![regsub "\n  PIN $last\n.*?\n  END $last\n" $txt "\n" txt]} { error "no PIN $last" }
+        ::lef::check $cell [::lef::write $cell no_$last $txt]
+    } "*pin $last of the GDS is missing from the LEF*"
+
+    if {[regexp {\n  OBS\n} [::lef::text $cell]]} {
+        ::t::must_fail "lef $cell damage: OBS removed is caught (internal wiring left bare)" {
+            set txt [::lef::text $cell]
+            if {![regsub {\n  OBS\n.*?\n  END\n} $txt "\n" txt]} { error "no OBS" }
+            ::lef::check $cell [::lef::write $cell no_obs $txt]
+        } "*internal wiring*not covered by OBS*"
+        # the coverage has no tolerance either: one OBS rect 5 nm short of its wiring
+        ::t::must_fail "lef $cell gate: an OBS rect one grid step (5 nm) short of its wiring is caught" {
+            set txt [::lef::text $cell]
+            set s [string first "\n  OBS\n" $txt]
+            regexp -start $s -indices {RECT\s+\S+\s+\S+\s+\S+\s+\S+\s*;} $txt all
+            regexp -start $s {RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;} $txt -> a b c d
+            set txt [string replace $txt {*}$all [::lef::rect $a $b $c [expr {$d - 0.005}]]]
+            ::lef::check $cell [::lef::write $cell obs_short $txt]
+        } "*internal wiring*not covered by OBS*"
+    } else {
+        puts "note: $cell has no OBS in its LEF (no internal wiring): OBS-removed case not applicable"
+    }
+
+    ::t::must_fail "lef $cell damage: a SIZE that disagrees with the boundary is caught" {
+        set txt [::lef::text $cell]
+        if {![regexp {SIZE ([0-9.]+) BY} $txt -> w]} { error "no SIZE" }
+        regsub {SIZE [0-9.]+ BY} $txt [format "SIZE %.3f BY" [expr {$w + 0.48}]] txt
+        ::lef::check $cell [::lef::write $cell size $txt]
+    } "*SIZE*GDS boundary*"
 }
-::t::must_fail "lef damage: a SIZE that disagrees with the boundary is caught" {
-    ::t::lef_check [::t::lef_variant size {SIZE 3\.840 BY} {SIZE 4.320 BY}]
-} "*SIZE*GDS boundary*"
