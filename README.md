@@ -49,6 +49,17 @@ An unknown family, a drive not offered or a bad option is an error naming what
 is offered; any kit but ihp-sg13g2 is reported as `nokit`.  Two runs write the
 same .mag, GDS, LEF and extraction bytes.
 
+In a script, wrap the job in `hap::batch` so that an error ends Magic with
+status 1 (the error on stderr) and a job that runs through with status 0;
+Magic on its own reports an error in a script and still exits 0:
+
+    # job.tcl:  hap::batch { hap::cell c2 -drive 1; hap::views hap_c2_1 }
+    PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile <repo>/hapcel.magicrc job.tcl
+
+## Licence
+
+Apache License 2.0 ([LICENSE](LICENSE)), the licence of the IHP SG13G2 kit itself.
+
 ## Layout of the repository
 
 | path | what |
