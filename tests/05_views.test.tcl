@@ -164,95 +164,98 @@ foreach cell $cells {
     }
 }
 
-# ---------------------------------------------------------------- bad input
-::t::check "views: an unknown cell family is a clear error" {
-    lassign [::t::magic_eval $::t::build/bad ihp-sg13g2 {hap::cell c9 -drive 1}] kind msg
-    expr {$kind eq "ERROR" && [string match "*unknown cell family 'c9'*offered: c2*" $msg]}
-}
-
-::t::check "views: a drive not offered is a clear error" {
-    lassign [::t::magic_eval $::t::build/bad ihp-sg13g2 {hap::cell c2 -drive 3}] kind msg
-    expr {$kind eq "ERROR" && [string match "*no drive '3'*offered: 1*" $msg]}
-}
-
-::t::check "views: a bad option is a clear error" {
-    lassign [::t::magic_eval $::t::build/bad ihp-sg13g2 {hap::cell c2 -strength 1}] kind msg
-    expr {$kind eq "ERROR" && [string match "*unknown option '-strength'*" $msg]}
-}
-
-::t::check "views: a PDK other than ihp-sg13g2 is reported as nokit" {
-    lassign [::t::magic_eval $::t::build/bad nokit {hap::cell c2 -drive 1}] kind msg
-    if {$kind ne "ERROR" || ![string match "nokit:*PDK=ihp-sg13g2*" $msg]} { error "got $kind: $msg" }
-    expr 1
-}
-
-::t::check "views: a PDK_ROOT without the kit says the kit is not there" {
-    set empty $::t::build/bad_root/pdk
-    file delete -force $empty; file mkdir $empty
-    lassign [::t::magic_eval $::t::build/bad ihp-sg13g2 {hap::cell c2 -drive 1} $empty] kind msg
-    if {$kind ne "ERROR" || ![string match "nokit: no ihp-sg13g2 kit under PDK_ROOT=$empty*" $msg]} {
-        error "got $kind: $msg"
+# ---------------------------------------------------------------- once, not per cell
+if {[::t::once]} {
+    # ---------------------------------------------------------------- bad input
+    ::t::check "views: an unknown cell family is a clear error" {
+        lassign [::t::magic_eval $::t::build/bad ihp-sg13g2 {hap::cell c9 -drive 1}] kind msg
+        expr {$kind eq "ERROR" && [string match "*unknown cell family 'c9'*offered: c2*" $msg]}
     }
-    expr 1
-}
 
-::t::check "views: hap::views without a drawn cell is a clear error" {
-    lassign [::t::magic_eval $::t::build/bad_empty ihp-sg13g2 {hap::views hap_c2_1}] kind msg
-    expr {$kind eq "ERROR" && [string match "*no hap_c2_1.mag*" $msg]}
-}
-
-# ---------------------------------------------------------------- exit status
-::t::check "views: the batch driver exits 1 on an error, 0 when the command passes" {
-    ::t::magic_eval $::t::build/bad ihp-sg13g2 {hap::cell c9 -drive 1}
-    if {$::t::magic_rc != 1} { error "failed command: exit status $::t::magic_rc" }
-    ::t::magic_eval $::t::build/status_ok ihp-sg13g2 {hap::cells}
-    if {$::t::magic_rc != 0} { error "passing command: exit status $::t::magic_rc" }
-    expr 1
-}
-
-::t::check "views: hap::batch ends a failing job with status 1 and the error" {
-    lassign [::t::magic_job $::t::build/job_bad {hap::batch {hap::cell c9 -drive 1}}] rc out
-    if {$rc != 1} { error "exit status $rc" }
-    if {![regexp -line {^hap: hap::cell: unknown cell family 'c9'} $out]} { error "no error message: $out" }
-    expr 1
-}
-
-::t::check "views: hap::batch ends a passing job with status 0" {
-    lassign [::t::magic_job $::t::build/job_ok {hap::batch {hap::cell c2 -drive 1; hap::views hap_c2_1}}] rc out
-    if {$rc != 0} { error "exit status $rc: [string range $out end-500 end]" }
-    foreach ext {mag gds lef pex.spice} {
-        if {![file size $::t::build/job_ok/hap_c2_1.$ext]} { error "no hap_c2_1.$ext" }
+    ::t::check "views: a drive not offered is a clear error" {
+        lassign [::t::magic_eval $::t::build/bad ihp-sg13g2 {hap::cell c2 -drive 3}] kind msg
+        expr {$kind eq "ERROR" && [string match "*no drive '3'*offered: 1*" $msg]}
     }
-    expr 1
-}
 
-# ---------------------------------------------------------------- the catalogue
-::t::check "views: planned commands hap::wrapper and hap::study say they are not built yet" {
-    foreach {cmd msg} $::hap::planned {
-        lassign [::t::magic_eval $::t::build/planned ihp-sg13g2 "hap::$cmd -cell hap_c2_1"] kind got
-        if {$kind ne "ERROR" || $got ne $msg} { error "hap::$cmd: $kind $got" }
-        if {![string match "*not built yet*" $got]} { error "hap::$cmd: $got" }
+    ::t::check "views: a bad option is a clear error" {
+        lassign [::t::magic_eval $::t::build/bad ihp-sg13g2 {hap::cell c2 -strength 1}] kind msg
+        expr {$kind eq "ERROR" && [string match "*unknown option '-strength'*" $msg]}
     }
-    if {[lsort [dict keys $::hap::planned]] ne {study wrapper}} { error "planned: [dict keys $::hap::planned]" }
-    expr 1
-}
 
-::t::check "views: hap::cells lists every family with its drives, pins and kit neighbours" {
-    lassign [::t::magic_eval $::t::build/cells ihp-sg13g2 {hap::cells}] kind table
-    if {$kind ne "RESULT"} { error "$kind $table" }
-    foreach family [hap::families] {
-        set line [lsearch -inline -regexp [split $table \n] "^$family\\s"]
-        if {$line eq ""} { error "no line for $family" }
-        regexp {^\S+\s+(\S+)\s+(\S+)} $line -> dfield pfield
-        set drives [hap::fam $family drives]
-        if {$dfield ne [join $drives ,]} { error "$family drives: $line" }
-        foreach pin [concat [hap::fam $family inputs] [hap::fam $family output]] {
-            if {![regexp "\\m$pin\\M" $pfield]} { error "$family pin $pin: $line" }
+    ::t::check "views: a PDK other than ihp-sg13g2 is reported as nokit" {
+        lassign [::t::magic_eval $::t::build/bad nokit {hap::cell c2 -drive 1}] kind msg
+        if {$kind ne "ERROR" || ![string match "nokit:*PDK=ihp-sg13g2*" $msg]} { error "got $kind: $msg" }
+        expr 1
+    }
+
+    ::t::check "views: a PDK_ROOT without the kit says the kit is not there" {
+        set empty $::t::build/bad_root/pdk
+        file delete -force $empty; file mkdir $empty
+        lassign [::t::magic_eval $::t::build/bad ihp-sg13g2 {hap::cell c2 -drive 1} $empty] kind msg
+        if {$kind ne "ERROR" || ![string match "nokit: no ihp-sg13g2 kit under PDK_ROOT=$empty*" $msg]} {
+            error "got $kind: $msg"
         }
-        foreach dr $drives {
-            set kit [dict get [hap::fam $family kit] $dr name]
-            if {[string first $kit $line] < 0} { error "$family drive $dr kit neighbour '$kit': $line" }
-        }
+        expr 1
     }
-    expr 1
+
+    ::t::check "views: hap::views without a drawn cell is a clear error" {
+        lassign [::t::magic_eval $::t::build/bad_empty ihp-sg13g2 {hap::views hap_c2_1}] kind msg
+        expr {$kind eq "ERROR" && [string match "*no hap_c2_1.mag*" $msg]}
+    }
+
+    # ---------------------------------------------------------------- exit status
+    ::t::check "views: the batch driver exits 1 on an error, 0 when the command passes" {
+        ::t::magic_eval $::t::build/bad ihp-sg13g2 {hap::cell c9 -drive 1}
+        if {$::t::magic_rc != 1} { error "failed command: exit status $::t::magic_rc" }
+        ::t::magic_eval $::t::build/status_ok ihp-sg13g2 {hap::cells}
+        if {$::t::magic_rc != 0} { error "passing command: exit status $::t::magic_rc" }
+        expr 1
+    }
+
+    ::t::check "views: hap::batch ends a failing job with status 1 and the error" {
+        lassign [::t::magic_job $::t::build/job_bad {hap::batch {hap::cell c9 -drive 1}}] rc out
+        if {$rc != 1} { error "exit status $rc" }
+        if {![regexp -line {^hap: hap::cell: unknown cell family 'c9'} $out]} { error "no error message: $out" }
+        expr 1
+    }
+
+    ::t::check "views: hap::batch ends a passing job with status 0" {
+        lassign [::t::magic_job $::t::build/job_ok {hap::batch {hap::cell c2 -drive 1; hap::views hap_c2_1}}] rc out
+        if {$rc != 0} { error "exit status $rc: [string range $out end-500 end]" }
+        foreach ext {mag gds lef pex.spice} {
+            if {![file size $::t::build/job_ok/hap_c2_1.$ext]} { error "no hap_c2_1.$ext" }
+        }
+        expr 1
+    }
+
+    # ---------------------------------------------------------------- the catalogue
+    ::t::check "views: planned commands hap::wrapper and hap::study say they are not built yet" {
+        foreach {cmd msg} $::hap::planned {
+            lassign [::t::magic_eval $::t::build/planned ihp-sg13g2 "hap::$cmd -cell hap_c2_1"] kind got
+            if {$kind ne "ERROR" || $got ne $msg} { error "hap::$cmd: $kind $got" }
+            if {![string match "*not built yet*" $got]} { error "hap::$cmd: $got" }
+        }
+        if {[lsort [dict keys $::hap::planned]] ne {study wrapper}} { error "planned: [dict keys $::hap::planned]" }
+        expr 1
+    }
+
+    ::t::check "views: hap::cells lists every family with its drives, pins and kit neighbours" {
+        lassign [::t::magic_eval $::t::build/cells ihp-sg13g2 {hap::cells}] kind table
+        if {$kind ne "RESULT"} { error "$kind $table" }
+        foreach family [hap::families] {
+            set line [lsearch -inline -regexp [split $table \n] "^$family\\s"]
+            if {$line eq ""} { error "no line for $family" }
+            regexp {^\S+\s+(\S+)\s+(\S+)} $line -> dfield pfield
+            set drives [hap::fam $family drives]
+            if {$dfield ne [join $drives ,]} { error "$family drives: $line" }
+            foreach pin [concat [hap::fam $family inputs] [hap::fam $family output]] {
+                if {![regexp "\\m$pin\\M" $pfield]} { error "$family pin $pin: $line" }
+            }
+            foreach dr $drives {
+                set kit [dict get [hap::fam $family kit] $dr name]
+                if {[string first $kit $line] < 0} { error "$family drive $dr kit neighbour '$kit': $line" }
+            }
+        }
+        expr 1
+    }
 }

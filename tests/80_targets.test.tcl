@@ -64,7 +64,7 @@ proc ::t80::area {tree cell} {
 
 set t80_tree ""
 dict for {cell t} [dict get $::hapspec targets drive_slope] {
-    if {$cell ni $::t::cells} continue
+    if {$cell ni [::t::cells]} continue
     set of [dict get $t of]
     ::t::check "$cell targets: delay grows with load at most [dict get $t max]x as fast as $of's (typ)" {
         if {$::t80_tree eq ""} { set ::t80_tree [lib::parse $::t80::typ] }
@@ -82,7 +82,7 @@ dict for {cell t} [dict get $::hapspec targets drive_slope] {
     }
 }
 dict for {cell t} [dict get $::hapspec targets delay_element] {
-    if {$cell ni $::t::cells} continue
+    if {$cell ni [::t::cells]} continue
     set kc [dict get $t kit]
     ::t::check "$cell targets: delay at least $kc's, area and energy per transition less (typ)" {
         if {$::t80_tree eq ""} { set ::t80_tree [lib::parse $::t80::typ] }

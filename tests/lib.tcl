@@ -6,9 +6,10 @@ namespace eval ::t {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable build [file join $root build]
     variable failed {}
-    # the cells of the stage running now, and of every stage so far (tests/run.tcl)
-    variable cells {}
-    variable cells_so_far {}
+    # the cells of the stage running now, and of every stage so far (tests/run.tcl
+    # sets them; a file run alone gets every cell of the catalogue)
+    variable stage_cells {}
+    variable stage_cells_so_far {}
     variable stage ""
 }
 source [file join $::t::root tcl hap logic.tcl]
@@ -74,25 +75,26 @@ proc ::t::damage {} {
     set damage_done 1
 }
 
-# The catalogue's cells the tests build: every cell whose family has its
-# generator (tcl/hap/<family>.tcl).  A cell is skipped, with a note, only while
-# that file is absent; once it exists the cell's tests run.
-proc ::t::cells {} {
+# The cells a per-cell test file works on: the stage's (tests/run.tcl), or,
+# for a file run alone, every cell of the catalogue.  Every catalogue cell
+# must have its generator (tcl/hap/<family>.tcl): a missing one is an error,
+# not a skip.
+proc ::t::cells {{which stage}} {
     variable root
-    if {![llength [info commands ::hap::cell_list]]} {
-        uplevel #0 [list source [file join $root tcl hap logic.tcl]]
-    }
-    set out {}
-    foreach cell [hap::cell_list] {
+    set list [expr {$which eq "so_far" ? $::t::stage_cells_so_far : $::t::stage_cells}]
+    if {$::t::stage eq ""} { set list [hap::cell_list] }
+    foreach cell $list {
         set family [dict get [hap::cell_info $cell] family]
         if {![file exists [file join $root tcl hap $family.tcl]]} {
-            puts "skip $cell: its generator tcl/hap/$family.tcl is not written yet"
-            continue
+            error "$cell: its generator tcl/hap/$family.tcl is missing"
         }
-        lappend out $cell
     }
-    return $out
+    return $list
 }
+proc ::t::cells_so_far {} { return [::t::cells so_far] }
+# once: true in the first stage (or a file run alone): checks that name no
+# cell (gates on synthetic numbers, bad input) run there and only there
+proc ::t::once {} { return [expr {$::t::stage in {"" central}}] }
 
 # One cell's views (`make views-CELL`), made once per test run.
 proc ::t::cell_views {cell} {

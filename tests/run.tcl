@@ -6,8 +6,8 @@
 #   3. other    every other cell through every per-cell test file
 # A stage with a failure ends the run there, naming the failed checks (each
 # names its cell and step).  Within a stage the files run in name order; a
-# per-cell file reads the stage's cells from ::t::cells (and the cells of the
-# stages so far from ::t::cells_so_far).  Ends with `tests: N passed, M failed`.
+# per-cell file takes the stage's cells from [::t::cells] (and the cells of
+# the stages so far from [::t::cells_so_far]).  Ends with `tests: N passed, M failed`.
 #   tclsh tests/run.tcl ?PATTERN? ?STAGE?   only files matching *PATTERN*, only STAGE
 source [file join [file dirname [info script]] lib.tcl]
 lassign $argv only only_stage
@@ -19,8 +19,8 @@ foreach stage {central block other} {
     set cells [expr {$stage eq "block" ? {} : [hap::cell_list $stage]}]
     lappend so_far {*}$cells
     set ::t::stage $stage
-    set ::t::cells $cells
-    set ::t::cells_so_far $so_far
+    set ::t::stage_cells $cells
+    set ::t::stage_cells_so_far $so_far
     set fail0 $::t::fail
     set names0 [llength $::t::failed]
     puts "==== stage $stage[expr {[llength $cells] ? ": [join $cells {, }]" : ""}]"; flush stdout
