@@ -41,62 +41,66 @@ proc ::row::gate {template measured {tol {}} {what "the kit"}} {
 }
 
 source [file join $::t::root tcl hap row.tcl]
-set ::row::fresh [file join $::t::build row row_measure.txt]
-::t::check row_measure_runs {
-    ::t::run $::row::py scripts/measure_row.py --out $::row::fresh
-    file exists $::row::fresh
-}
-set ::row::meas [::row::read_report $::row::fresh]
 
-::t::check row_template_matches_kit { ::row::gate $::hap::row $::row::meas }
-::t::check row_report_committed_is_current {
-    set old [::row::read_report [file join $::t::root reports row_measure.txt]]
-    expr {$old eq $::row::meas ? 1 : [error "reports/row_measure.txt is stale: rerun scripts/measure_row.py --out reports/row_measure.txt"]}
-}
-::t::check row_spec_agrees {
-    source [file join $::t::root spec.tcl]
-    set r [dict get $::hapspec row]
-    ::row::gate [dict filter $::hap::row script {k v} {dict exists $r $k}] $r
-}
+# the kit's own row and the gate: once
+if {[::t::once]} {
+    set ::row::fresh [file join $::t::build row row_measure.txt]
+    ::t::check row_measure_runs {
+        ::t::run $::row::py scripts/measure_row.py --out $::row::fresh
+        file exists $::row::fresh
+    }
+    set ::row::meas [::row::read_report $::row::fresh]
 
-# the gate itself: just past the tolerance on each side fails, just inside passes
-proc ::row::nudged {key delta} {
-    set t $::hap::row
-    dict set t $key [expr {[dict get $t $key] + $delta}]
-    ::row::gate $t $::row::meas
-}
-foreach {name key delta ok} {
-    row_gate_height_over         height          +0.0006 0
-    row_gate_height_under        height          -0.0006 0
-    row_gate_nwell_over          nwell_ybot      +0.0006 0
-    row_gate_tapoff_under        tap_cont_offset -0.0006 0
-    row_gate_height_inside_over  height          +0.0004 1
-    row_gate_height_inside_under height          -0.0004 1
-} {
-    if {$ok} {
-        ::t::check $name [list ::row::nudged $key $delta]
-    } else {
-        ::t::must_fail $name [list ::row::nudged $key $delta] "row template disagrees*$key*"
+    ::t::check row_template_matches_kit { ::row::gate $::hap::row $::row::meas }
+    ::t::check row_report_committed_is_current {
+        set old [::row::read_report [file join $::t::root reports row_measure.txt]]
+        expr {$old eq $::row::meas ? 1 : [error "reports/row_measure.txt is stale: rerun scripts/measure_row.py --out reports/row_measure.txt"]}
+    }
+    ::t::check row_spec_agrees {
+        source [file join $::t::root spec.tcl]
+        set r [dict get $::hapspec row]
+        ::row::gate [dict filter $::hap::row script {k v} {dict exists $r $k}] $r
+    }
+
+    # the gate itself: just past the tolerance on each side fails, just inside passes
+    proc ::row::nudged {key delta} {
+        set t $::hap::row
+        dict set t $key [expr {[dict get $t $key] + $delta}]
+        ::row::gate $t $::row::meas
+    }
+    foreach {name key delta ok} {
+        row_gate_height_over         height          +0.0006 0
+        row_gate_height_under        height          -0.0006 0
+        row_gate_nwell_over          nwell_ybot      +0.0006 0
+        row_gate_tapoff_under        tap_cont_offset -0.0006 0
+        row_gate_height_inside_over  height          +0.0004 1
+        row_gate_height_inside_under height          -0.0004 1
+    } {
+        if {$ok} {
+            ::t::check $name [list ::row::nudged $key $delta]
+        } else {
+            ::t::must_fail $name [list ::row::nudged $key $delta] "row template disagrees*$key*"
+        }
+    }
+    ::t::must_fail row_gate_word_differs {
+        set t $::hap::row; dict set t tap_policy shared-tap-cells
+        ::row::gate $t $::row::meas
+    }
+    ::t::must_fail row_gate_key_missing {
+        ::row::gate [dict remove $::hap::row rail_width] $::row::meas
+    }
+    ::t::must_fail row_gate_key_unmeasured {
+        set t $::hap::row; dict set t rail_colour blue
+        ::row::gate $t $::row::meas
+    }
+    ::t::must_fail row_gate_nothing_measured { ::row::gate {} {} }
+    ::t::must_fail row_gate_not_a_number {
+        set t $::hap::row; dict set t site abc
+        ::row::gate $t $::row::meas
     }
 }
-::t::must_fail row_gate_word_differs {
-    set t $::hap::row; dict set t tap_policy shared-tap-cells
-    ::row::gate $t $::row::meas
-}
-::t::must_fail row_gate_key_missing {
-    ::row::gate [dict remove $::hap::row rail_width] $::row::meas
-}
-::t::must_fail row_gate_key_unmeasured {
-    set t $::hap::row; dict set t rail_colour blue
-    ::row::gate $t $::row::meas
-}
-::t::must_fail row_gate_nothing_measured { ::row::gate {} {} }
-::t::must_fail row_gate_not_a_number {
-    set t $::hap::row; dict set t site abc
-    ::row::gate $t $::row::meas
-}
 
-# Every cell of the catalogue sits in the row: its own measurement must match the template
+# Every cell of the stage sits in the row: its own measurement must match the template
 # (a pSD band that stops short of the cell edge, or starts at another height,
 # leaves notches against a neighbour that only the abutment DRC would show).
 # site: its width is a multiple of it instead; pSD x overhangs: only >= 0 needed.
@@ -125,30 +129,32 @@ proc ::row::widths {path} {
 }
 foreach cell [::t::cells] {
     set rep [file join $::t::build row ${cell}_row.txt]
-    ::t::check row_${cell}_measured [list apply {{cell rep} {
-        ::t::views
+    ::t::check "row $cell: the cell is measured (scripts/measure_row.py)" {
+        ::t::cell_views $cell
         set v [file join $::t::build views $cell]
         ::t::run $::row::py scripts/measure_row.py --gds $v/$cell.gds --lef $v/$cell.lef --out $rep
         file exists $rep
-    }} $cell $rep]
-    ::t::check row_${cell}_follows_template [list apply {{rep} {
+    }
+    ::t::check "row $cell: the cell follows the row template" {
         ::row::conform $::hap::row [::row::read_report $rep] [::row::widths $rep]
-    }} $rep]
+    }
 }
-# the conformance gate: pSD band moved, pSD overhang negative, off-site width
-::t::must_fail row_conform_psd_band_moved {
-    set m $::row::meas; dict set m psd_pmos_ybot 1.88
-    ::row::conform $::hap::row $m 1.44
+if {[::t::once]} {
+    # the conformance gate: pSD band moved, pSD overhang negative, off-site width
+    ::t::must_fail row_conform_psd_band_moved {
+        set m $::row::meas; dict set m psd_pmos_ybot 1.88
+        ::row::conform $::hap::row $m 1.44
+    }
+    ::t::must_fail row_conform_psd_short {
+        set m $::row::meas; dict set m psd_pmos_xext -0.0006
+        ::row::conform $::hap::row $m 1.44
+    }
+    ::t::check row_conform_psd_flush {
+        set m $::row::meas; dict set m psd_pmos_xext -0.0004
+        ::row::conform $::hap::row $m 1.44
+    }
+    ::t::must_fail row_conform_width_off_site {
+        ::row::conform $::hap::row $::row::meas 1.4406
+    }
+    ::t::check row_conform_width_on_site { ::row::conform $::hap::row $::row::meas 1.4404 }
 }
-::t::must_fail row_conform_psd_short {
-    set m $::row::meas; dict set m psd_pmos_xext -0.0006
-    ::row::conform $::hap::row $m 1.44
-}
-::t::check row_conform_psd_flush {
-    set m $::row::meas; dict set m psd_pmos_xext -0.0004
-    ::row::conform $::hap::row $m 1.44
-}
-::t::must_fail row_conform_width_off_site {
-    ::row::conform $::hap::row $::row::meas 1.4406
-}
-::t::check row_conform_width_on_site { ::row::conform $::hap::row $::row::meas 1.4404 }

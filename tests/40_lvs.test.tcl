@@ -1,4 +1,4 @@
-# Step 5: LVS of every cell of the catalogue against its hand CDL, twice: the
+# Step 5: LVS of every cell of the stage against its hand CDL, twice: the
 # kit's KLayout deck and Magic extraction + netgen.  Both must match each cell
 # and both must reject each cell's damaged copies (b) a node's only contact
 # removed and (c) an internal node cut, and, for a cell with pins A and P,
@@ -6,6 +6,11 @@
 namespace eval ::lvs {
     variable py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
     variable out [file join $::t::build lvs]
+    variable what {
+        nocont "a node's only contact removed"
+        cut    "an inner node's Metal1 link cut"
+        swapAP "the wiring of A and P exchanged"
+    }
 }
 
 # run one LVS flavour (kit | magic) of CELL on GDS: {exit-status output}, never raising
@@ -28,27 +33,28 @@ proc ::lvs::rejects {flavour cell gds tag} {
 }
 
 foreach cell [::t::cells] {
+    set gds [file join $::t::build views $cell $cell.gds]
     foreach flavour {kit magic} {
-        ::t::check lvs_${flavour}_${cell}_match [list apply {{flavour cell} {
-            ::t::views
-            lassign [::lvs::run $flavour $cell [file join $::t::build views $cell $cell.gds] cell] rc out
+        ::t::check "lvs $cell: $flavour LVS matches the hand CDL" {
+            ::t::cell_views $cell
+            lassign [::lvs::run $flavour $cell $gds cell] rc out
             expr {!$rc && [string match "*_lvs: match*" $out] ? 1 : [error $out]}
-        }} $flavour $cell]
+        }
     }
     # the committed CDL keeps its M cards; the X-card copy lives in build/
-    ::t::check lvs_cdl_untouched_$cell [list apply {{cell} {
+    ::t::check "lvs $cell: the committed CDL is untouched (M cards; the X-card copy in build/)" {
         set f [open [file join $::t::root cells $cell $cell.cdl]]; set txt [read $f]; close $f
         expr {[regexp -line {^M\S+ } $txt] && ![regexp -line {^XM} $txt]
               && [file exists $::lvs::out/$cell/magic_cell/${cell}_schematic.spice]}
-    }} $cell]
+    }
     set kinds {nocont cut}
     if {"P" in [dict get [hap::cell_info $cell] inputs]} { lappend kinds swapAP }
     foreach kind $kinds {
         foreach flavour {kit magic} {
-            ::t::check lvs_${flavour}_${cell}_rejects_damage_$kind [list apply {{flavour cell kind} {
-                ::t::damage
+            ::t::check "lvs $cell damage: $flavour LVS rejects $kind ([dict get $::lvs::what $kind])" {
+                ::t::damage $cell
                 ::lvs::rejects $flavour $cell $::t::build/damage/${cell}_$kind.gds damage_$kind
-            }} $flavour $cell $kind]
+            }
         }
     }
 }

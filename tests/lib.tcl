@@ -58,50 +58,28 @@ proc ::t::run {args} {
     return $out
 }
 
-# The catalogue's cells (tcl/hap/logic.tcl, hap::cell_list) that can be built
-# here: a cell whose family generator tcl/hap/<family>.tcl is not in the tree
-# yet is skipped with a printed note, only while that file is absent.
-proc ::t::cells {} {
-    variable root
-    variable cells
-    if {[info exists cells]} { return $cells }
-    uplevel #0 [list source [file join $root tcl hap logic.tcl]]
-    set cells {}
-    foreach c [hap::cell_list] {
-        set f [dict get [hap::cell_info $c] family]
-        if {![file exists [file join $root tcl hap $f.tcl]]} {
-            puts "note: $c skipped: its generator tcl/hap/$f.tcl is not in this tree yet"
-            continue
-        }
-        lappend cells $c
-    }
-    return $cells
-}
-
-# The cells' views (`make views`: every cell of the catalogue) and their
-# damaged copies (scripts/damage.py, every cell into build/damage/, names
-# <cell>_<kind>.gds, one damage_report.txt), made once per test run whatever
-# file asks first, so each file runs alone too.
+# Every cell's views (`make views`: every cell of the catalogue), made once
+# per test run whatever file asks first, so each file runs alone too.
 proc ::t::views {} {
     variable views_done
     if {[info exists views_done]} return
-    set cells [::t::cells]
-    if {[llength $cells] == [llength [hap::cell_list]]} {
-        ::t::run make views
-    } else {
-        ::t::run make {*}[lmap c $cells {string cat views- $c}]
-    }
+    ::t::run make views
     set views_done 1
 }
-proc ::t::damage {} {
+# CELL's damaged copies (scripts/damage.py into build/damage/, named
+# <cell>_<kind>.gds, the cell's section of build/damage/damage_report.txt),
+# made once per test run; without CELL, those of every cell of the stage.
+proc ::t::damage {{cell ""}} {
     variable damage_done
-    if {[info exists damage_done]} return
-    ::t::views
-    foreach c [::t::cells] {
-        puts [::t::run $::env(PYTHON_EXE) scripts/damage.py \
-                  [file join $::t::build views $c $c.gds] $c [file join $::t::build damage]]
+    if {$cell eq ""} {
+        foreach c [::t::cells] { ::t::damage $c }
+        return
     }
-    set damage_done 1
+    if {[info exists damage_done($cell)]} return
+    ::t::cell_views $cell
+    puts [::t::run $::env(PYTHON_EXE) scripts/damage.py \
+              [file join $::t::build views $cell $cell.gds] $cell [file join $::t::build damage]]
+    set damage_done($cell) 1
 }
 
 # The cells a per-cell test file works on: the stage's (tests/run.tcl), or,
