@@ -1,10 +1,16 @@
 #!/usr/bin/env tclsh
-# One-screen summary of a cell's sign-off for `make` (default hap_c2_1): reads
-# what the sign-off targets left in build/ and says plainly what is missing.
-#   tclsh scripts/summary.tcl ?CELL?
-set root [file normalize [file join [file dirname [info script]] ..]]
-set cell [expr {[llength $argv] ? [lindex $argv 0] : "hap_c2_1"}]
-set b [file join $root build]
+# One-screen summary for `make`: ONE table, a row per cell and under it its
+# kit neighbour (the catalogue's `kit`), from what the sign-off targets left
+# in build/: sites and area (the LEF; the kit neighbour's: its kit cells' LEF
+# SIZEs summed), DRC (Magic, kit deck), LVS (kit deck, Magic + netgen), and
+# the energy bench's worst delay and energy per cycle at typ and slow.  Energy
+# results missing or stale are simulated first (sim/kitref.tcl's cache, a few
+# seconds each, single-threaded); a step that left nothing says "not run".
+#   tclsh scripts/summary.tcl ?CELL ...?      (default: every cell of the catalogue)
+source [file join [file dirname [file normalize [info script]]] .. sim kitref.tcl]
+set b $hapsim::build
+set cells [expr {[llength $argv] ? $argv : [hap::cell_list]}]
+foreach c $cells { hap::cell_info $c }
 
 proc slurp {f} {
     if {![file readable $f]} { return "" }
@@ -14,20 +20,65 @@ proc field {text re {missing "not run"}} {
     if {[regexp -line $re $text -> v]} { return $v }
     return $missing
 }
+# "A / B", or one "not run" when neither step left anything
+proc pair {a b} {
+    if {$a eq "not run" && $b eq "not run"} { return "not run" }
+    return "$a / $b"
+}
 
-set lef [slurp $b/views/$cell/$cell.lef]
-if {![regexp {SIZE ([0-9.]+) BY ([0-9.]+)} $lef -> w h]} { error "summary: no views for $cell (make views)" }
-set sites [expr {round($w / 0.48)}]
-puts [format "%-10s %s" $cell "symmetric 2-input Muller C-element, drive 1 (IHP SG13G2, sg13g2_stdcell row)"]
-puts [format "%-10s %d sites, %.2f x %.2f um = %.2f um2 (sg13g2_xor2_1: 8 sites)" size $sites $w $h [expr {$w*$h}]]
-set mdrc [field [slurp $b/views/$cell/$cell.magic_drc.txt] {^magic drc errors: (\d+)}]
-set kdrc [field [slurp $b/drc/$cell/drc_summary.txt] {^total (\d+)}]
+# worst delay (ps) and energy per cycle (fJ) of TAG at typ and slow
+proc figures {cell tag netlist} {
+    set pl [hapsim::spec extracted pre_layout]
+    set d {}; set e {}
+    foreach corner {typ slow} {
+        if {[catch {cached_energy $tag $netlist $corner $pl 0 $cell} r]} {
+            puts stderr "summary: $cell $tag $corner energy bench failed: $r"
+            lappend d failed; lappend e failed
+            continue
+        }
+        lappend d [format %.0f [expr {1e3*[dict get $r delay_max]}]]
+        lappend e [format %.1f [dict get $r e_cycle]]
+    }
+    return [list [join $d " / "] [join $e " / "]]
+}
+
+set site [hapsim::spec row site]
+set fmt "%-26s %5s %7s  %-12s %-15s %-13s %s"
+set lines {}
+lappend lines [format $fmt "" "" area DRC LVS "worst delay" "E per cycle"]
+lappend lines [format $fmt "cell / kit neighbour" sites um2 magic/kit kit/magic "ps typ/slow" "fJ typ/slow"]
+foreach cell $cells {
+    set paths [hapsim::cell_paths $cell]
+    set lef [slurp [dict get $paths lef]]
+    if {[regexp {SIZE ([0-9.]+) BY ([0-9.]+)} $lef -> w h]} {
+        set sites [expr {round($w / $site)}]
+        set area [format %.2f [expr {$w * $h}]]
+    } else { set sites "-"; set area "not run" }
+    set mdrc [field [slurp $b/views/$cell/$cell.magic_drc.txt] {^magic drc errors: (\d+)}]
+    set kdrc [field [slurp $b/drc/$cell/drc_summary.txt] {^total (\d+)}]
+    set klvs [field [slurp $b/lvs/$cell/lvs_summary.txt] {^kit_lvs: (match|FAIL)}]
+    # Magic + netgen: its verdict file, else the step's log
+    set mtext [slurp $b/lvs/$cell-magic/verdict.txt]
+    if {$mtext eq ""} { set mtext [slurp $b/logs/$cell.lvs-magic.log] }
+    set mlvs [field $mtext {^magic_lvs: (match|FAIL)}]
+    if {[file exists [dict get $paths pex]]} {
+        lassign [figures $cell pex [dict get $paths pex]] dly en
+    } else { set dly "not run"; set en "not run" }
+    lappend lines [format $fmt $cell $sites $area [pair $mdrc $kdrc] [pair $klvs $mlvs] $dly $en]
+    set ka [kit_area $cell]
+    lassign [figures $cell kit_pex kit_pex] kdly ken
+    lappend lines [format $fmt "  [dict get [hapsim::cell_pins $cell] kitref name]" \
+                       [expr {round([dict get $ka width] / $site)}] [format %.2f [dict get $ka area]] \
+                       - - $kdly $ken]
+}
 set adrc [field [slurp $b/drc/abut/drc_summary.txt] {^total (\d+)}]
-puts [format "%-10s Magic %s errors | kit run_drc.py --no_density: cell %s, abutment array %s" DRC $mdrc $kdrc $adrc]
-set klvs [field [slurp $b/lvs/$cell/lvs_summary.txt] {^kit_lvs: (.*)$}]
-set mlvs [field [slurp $b/lvs/$cell-magic/verdict.txt] {^magic_lvs: (match|FAIL.*)$}]
-puts [format "%-10s kit run_lvs.py: %s | Magic + netgen: %s" LVS $klvs $mlvs]
-set lib [slurp $root/lib/hapcel_typ_1p20V_25C.lib]
-puts [format "%-10s %s" Liberty [expr {$lib eq "" ? "none" : "lib/hapcel_typ_1p20V_25C.lib, lib/hapcel_slow_1p08V_125C.lib"}]]
-puts ""
-puts [exec tclsh $root/sim/summary.tcl typ slow]
+set libs [glob -nocomplain $hapsim::root/libs.ref/hapcel/lib/*.lib $hapsim::root/lib/*.lib]
+lappend lines ""
+lappend lines "Indented: the cell's kit neighbour, kit cells side by side (their sign-off is the kit's)."
+lappend lines [format "Energy bench (sim/energy.tcl): extracted netlists (pre_layout=%s), kit cells extracted alone," \
+                   [hapsim::spec extracted pre_layout]]
+lappend lines [format "wires between them ideal; slew %g ns, load %g fF; worst delay: 50 %%-50 %% over the arcs" \
+                   [lindex [hapsim::spec char slews] 0] [expr {1e3*[hapsim::spec sim load]}]]
+lappend lines "of the cycle; energy per full cycle (each input completes the output's rise once), mean."
+lappend lines "Abutment array, kit DRC: $adrc.  Liberty: [expr {[llength $libs] ? [join [lmap l [lsort $libs] {file tail $l}] {, }] : {not run}}]."
+puts [join $lines \n]

@@ -10,6 +10,8 @@ namespace eval hapsim {
     variable last_warnings {}
 }
 source [file join $hapsim::root spec.tcl]
+# the catalogue and what derives from it: pins, tours, cycles, expected outputs
+source [file join $hapsim::root tcl hap logic.tcl]
 # The kit's .spiceinit reads $PDK; the machine default is another kit.
 set ::env(PDK) ihp-sg13g2
 set ::env(PDK_ROOT) $hapsim::pdk_root
@@ -18,6 +20,18 @@ proc hapsim::spec {args} { return [dict get $::hapspec {*}$args] }
 
 # corner NAME: dict vdd temp mos (from spec.tcl).
 proc hapsim::corner {name} { return [spec corners $name] }
+
+# The cell's pins as the benches use them: dict family output inputs
+# sequential (pin names as the catalogue spells them; deck nodes are their
+# lower-case forms).
+proc hapsim::cell_pins {cell} {
+    set i [hap::cell_info $cell]
+    return [dict create cell $cell family [dict get $i family] output [dict get $i output] \
+                inputs [dict get $i inputs] sequential [dict get $i sequential] \
+                kitref [dict get $i kitref]]
+}
+# Bench node of a pin.
+proc hapsim::node {pin} { return [string tolower $pin] }
 
 # Default paths of the cell's views.
 proc hapsim::cell_paths {{cell hap_c2_1}} {
@@ -30,11 +44,12 @@ proc hapsim::cell_paths {{cell hap_c2_1}} {
 }
 
 # Which netlist the function/energy benches use now: the extraction once it
-# exists, the hand CDL until then.
+# exists, the hand CDL until then; {none ""} when the cell has neither.
 proc hapsim::dut_netlist {{cell hap_c2_1}} {
     set p [cell_paths $cell]
     if {[file exists [dict get $p pex]]} { return [list pex [dict get $p pex]] }
-    return [list cdl [dict get $p cdl]]
+    if {[file exists [dict get $p cdl]]} { return [list cdl [dict get $p cdl]] }
+    return [list none ""]
 }
 
 # ---------------------------------------------------------------- netlists
@@ -120,128 +135,170 @@ proc hapsim::spice_number {s} {
     return [expr {double($num) * $mult}]
 }
 
-# The instance line for the DUT: its ports are mapped by name, so the
-# extraction's port order does not matter.  Substrate/well ports Magic may add
-# go to the rails.
-proc hapsim::dut_card {info} {
-    set conn {}
-    foreach p [dict get $info ports] {
-        switch -regexp -- [string tolower $p] {
-            {^z$} { lappend conn z }  {^a$} { lappend conn a }  {^b$} { lappend conn b }
-            {^vdd$} - {^vpwr$} - {^w_} - {nwell} { lappend conn vdd }
-            {^vss$} - {^vgnd$} - {^vsubs$} - {sub} - {^0$} { lappend conn 0 }
-            default { error "DUT port $p: no bench node for it" }
-        }
+# with_cell INFO CELL: INFO (a prep_netlist/kitref_netlist dict) with the
+# cell's pins added, so the benches know which ports are which.
+proc hapsim::with_cell {info cell} {
+    return [dict merge $info [cell_pins $cell]]
+}
+
+# Bench node of a DUT port: the cell's pins by name (so the extraction's port
+# order does not matter); substrate/well ports Magic may add go to the rails.
+proc hapsim::port_node {info p} {
+    set pins [lmap x [concat [list [dict get $info output]] [dict get $info inputs]] {node $x}]
+    set l [string tolower $p]
+    if {$l in $pins} { return $l }
+    switch -regexp -- $l {
+        {^vdd$} - {^vpwr$} - {^w_} - {nwell} { return vdd }
+        {^vss$} - {^vgnd$} - {^vsubs$} - {sub} - {^0$} { return 0 }
     }
+    error "DUT port $p: no bench node for it (pins: [join $pins {, }])"
+}
+# The instance line for the DUT.
+proc hapsim::dut_card {info} {
+    set conn [lmap p [dict get $info ports] {port_node $info $p}]
     return "Xdut [join $conn] [dict get $info subckt]"
 }
 
-# Kit-gate reference C-element, Z = maj(A,B,Z) as a NOR-style SR latch of two
-# a21oi: set = A.B, reset = !A.!B (the two inverters make !A, !B):
-#   zb = !(A.B + Z)      Z = !(!A.!B + zb)
-# A.B and !A.!B are never both true, so the latch never races.
+# The kit neighbour of CELL (hap::cell_info's kitref: kit cells and their
+# wiring, nodes named as the cell's pins are its ports) as one subcircuit
+# kit_CELL with ports: output, inputs, VDD, VSS.
 # MODE schematic: the kit's schematic netlists (pre-layout), included where
 # they lie.  MODE pex: the kit cells' GDS extracted by Magic like hap cells,
-# with the spec's extracted pre_layout (the wires between the four gates are
-# still ideal).
-proc hapsim::kitref_netlist {dst {mode schematic}} {
+# with the spec's extracted pre_layout (the wires between the kit cells are
+# still ideal).  Returns a netlist info dict (no flat devices: no C*V^2).
+proc hapsim::kitref_netlist {cell dst {mode schematic}} {
     variable kit; variable build
-    set cells {sg13g2_inv_1 sg13g2_a21oi_1}
+    set pins [cell_pins $cell]
+    set net [dict get $pins kitref net]
+    set cells [lsort -unique [lmap {i c conn} $net {set c}]]
     set incs {}
     set ports {}
     if {$mode eq "schematic"} {
         set lib [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
         set f [open $lib]; set t [read $f]; close $f
         foreach c $cells {
-            regexp -nocase "\n\.subckt $c (\[^\n\]*)" $t -> p
+            if {![regexp -nocase "\n\\.subckt $c (\[^\n\]*)" $t -> p]} { error "no $c in $lib" }
             dict set ports $c $p
         }
         lappend incs $lib
-    } else {
-        set gds [file join $kit libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
+    } elseif {$mode eq "pex"} {
         foreach c $cells {
-            set d [file join $build sim kitcells]
-            set pex [file join $d ext_$c $c.pex.spice]
-            if {![file exists $pex] || [file mtime $pex] < [file mtime $gds]} {
-                set pex [magic_extract $gds $c [file join $d ext_$c]]
-            }
-            set info [prep_netlist $pex [file join $d $c.spice] [spec extracted pre_layout]]
+            set sp [file join [file dirname $dst] $c.spice]
+            set info [prep_netlist [kit_extraction $c] $sp [spec extracted pre_layout]]
             dict set ports $c [dict get $info ports]
-            lappend incs [file join $d $c.spice]
+            lappend incs $sp
         }
-    }
-    set inst {
-        Xinva sg13g2_inv_1   {Y ab A A}
-        Xinvb sg13g2_inv_1   {Y bb A B}
-        Xset  sg13g2_a21oi_1 {Y zb A1 A A2 B B1 Z}
-        Xrst  sg13g2_a21oi_1 {Y Z A1 ab A2 bb B1 zb}
-    }
+    } else { error "kitref_netlist: mode $mode (schematic or pex)" }
+    set sub kit_$cell
+    set cports [concat [list [dict get $pins output]] [dict get $pins inputs] {VDD VSS}]
     file mkdir [file dirname $dst]
     set f [open $dst w]
-    puts $f "* kit-gate C-element: 2x sg13g2_a21oi_1 + 2x sg13g2_inv_1 ($mode netlists)"
+    puts $f "* kit neighbour of $cell: [dict get $pins kitref name] ($mode netlists)"
     foreach i $incs { puts $f ".include $i" }
-    puts $f ".subckt kit_c2 Z A B VDD VSS"
-    foreach {name cell conn} $inst {
+    puts $f ".subckt $sub [join $cports]"
+    foreach {name c conn} $net {
         set conn [dict merge {VDD VDD VSS VSS} $conn]
-        set nodes [lmap p [dict get $ports $cell] {dict get $conn [string toupper $p]}]
-        puts $f "$name [join $nodes] $cell"
+        set nodes {}
+        foreach p [dict get $ports $c] {
+            set u [string toupper $p]
+            if {[dict exists $conn $u]} { lappend nodes [dict get $conn $u]; continue }
+            # well/substrate ports an extraction may add
+            switch -regexp -- [string tolower $p] {
+                {^w_} - {nwell} { lappend nodes VDD }
+                {^vsubs$} - {sub} { lappend nodes VSS }
+                default { error "kit neighbour of $cell: $name ($c) port $p not wired in the catalogue" }
+            }
+        }
+        puts $f "$name [join $nodes] $c"
     }
     puts $f ".ends"
     close $f
-    return [dict create subckt kit_c2 ports {Z A B VDD VSS} nodes {} mos {} caps {}]
+    return [with_cell [dict create subckt $sub ports $cports nodes {} mos {} caps {}] $cell]
+}
+
+# kit_extraction KITCELL: the kit cell's GDS extracted by Magic (the views'
+# commands), cached in build/sim/kitcells/KITCELL.pex.spice.  Each caller
+# extracts in a folder of its own and renames the result into place, so two
+# benches running at once never read a half-written file.
+proc hapsim::kit_extraction {c} {
+    variable kit; variable build; variable root
+    set gds [file join $kit libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
+    set d [file join $build sim kitcells]
+    set pex [file join $d $c.pex.spice]
+    set fresh [file exists $pex]
+    foreach dep [list $gds [file join $root hapcel.magicrc] [file join $root tcl hap views.tcl]] {
+        if {$fresh && [file mtime $dep] > [file mtime $pex]} { set fresh 0 }
+    }
+    if {!$fresh} {
+        set tmp [file join $d tmp_[pid]_$c]
+        file rename -force [magic_extract $gds $c $tmp] $pex
+        file delete -force $tmp
+    }
+    return $pex
 }
 
 # ---------------------------------------------------------------- stimulus
-# ONE table per bench; row k is applied at t0 + k*phase, from A=B=0.
-# Function table: every input event of the C-element.
-proc hapsim::func_table {} {
-    return {
-        {1 0 "A rises alone, Z=0 holds"}
-        {0 0 "A falls alone, Z=0 holds"}
-        {0 1 "B rises alone, Z=0 holds"}
-        {0 0 "B falls alone, Z=0 holds"}
-        {1 0 "A rises alone"}
-        {1 1 "B completes: Z rises"}
-        {0 1 "A falls alone, Z=1 holds"}
-        {1 1 "A rises back, Z=1"}
-        {1 0 "B falls alone, Z=1 holds"}
-        {1 1 "B rises back, Z=1"}
-        {0 1 "A falls alone"}
-        {0 0 "B completes: Z falls"}
-        {0 1 "B rises alone"}
-        {1 1 "A completes: Z rises"}
-        {1 0 "B falls alone"}
-        {0 0 "A completes: Z falls"}
-        {1 1 "both rise together: Z rises"}
-        {1 1 "both steady at 1: Z=1 holds"}
-        {0 0 "both fall together: Z falls"}
-        {0 0 "both steady at 0: Z=0 holds"}
-        {1 0 "A rises alone"}
-        {0 1 "A falls while B rises: Z=0 holds"}
-        {1 1 "A completes: Z rises"}
-        {1 0 "B falls alone"}
-        {0 1 "A falls while B rises: Z=1 holds"}
-        {0 0 "B completes: Z falls"}
-    }
+# ONE table per bench, rows {value-per-input ... note} in the cell's input
+# order; row k is applied at t0 + k*phase, from all inputs low.
+# Function table: the catalogue's tour (every single-input edge from every
+# stable state, then all inputs together).
+proc hapsim::func_table {cell} {
+    return [hap::tour [dict get [cell_pins $cell] family]]
+}
+# Cycle table: the catalogue's cycle (every input completes the output's rise
+# once, the inputs return low after each).  Delays and energies come from it.
+proc hapsim::cycle_table {cell} {
+    return [hap::cycle [dict get [cell_pins $cell] family]]
+}
+# The output expected after each row (first: before row 0).
+proc hapsim::expected {cell table} {
+    return [hap::expect [dict get [cell_pins $cell] family] $table]
 }
 
-# Cycle table: two full return-to-zero cycles, the first completed by A,
-# the second by B.  Delays and energies are read from it.
-proc hapsim::cycle_table {} {
-    return {
-        {0 1 "B rises alone"}
-        {1 1 "A completes: Z rises"}
-        {1 0 "B falls alone"}
-        {0 0 "A completes: Z falls"}
-        {1 0 "A rises alone"}
-        {1 1 "B completes: Z rises"}
-        {0 1 "A falls alone"}
-        {0 0 "B completes: Z falls"}
+# table_events CELL TABLE: per row, what happened: dict k, pins (the inputs
+# that changed), pin (the first of them), in (its edge), out (the output's
+# edge: rise|fall|none), when (the other inputs' values, hap::when form).
+proc hapsim::table_events {cell table} {
+    set ins [dict get [cell_pins $cell] inputs]
+    set exp [expected $cell $table]
+    set prev [lrepeat [llength $ins] 0]
+    set out {}
+    set k 0
+    foreach row $table {
+        set vals [lrange $row 0 end-1]
+        set changed {}
+        foreach p $ins a $prev b $vals { if {$a != $b} { lappend changed $p } }
+        set z0 [lindex $exp $k]; set z1 [lindex $exp [expr {$k+1}]]
+        set pin [lindex $changed 0]
+        set others {}
+        foreach p $ins b $vals { if {$p ni $changed} { dict set others $p $b } }
+        lappend out [dict create k $k pins $changed pin $pin \
+            in [expr {$pin eq "" ? "none" : ([lindex $vals [lsearch $ins $pin]] ? "rise" : "fall")}] \
+            out [expr {$z0 == $z1 ? "none" : ($z1 ? "rise" : "fall")}] \
+            when [hap::when $others]]
+        set prev $vals
+        incr k
     }
+    return $out
+}
+
+# table_cycles TABLE: the rows of each full cycle, {first last} pairs; a
+# cycle ends where every input is low again.
+proc hapsim::table_cycles {table} {
+    set out {}; set first 0; set k 0
+    foreach row $table {
+        if {[lsearch -exact -not [lrange $row 0 end-1] 0] < 0} {
+            lappend out [list $first $k]
+            set first [expr {$k+1}]
+        }
+        incr k
+    }
+    return $out
 }
 
 # Timing of a table: edge k starts at t0 + k*phase, ramps over slew/(hi-lo)
-# (the Liberty's 20-80 % slew), crosses 50 % half way; Z is sampled at 90 %.
+# (the Liberty's 20-80 % slew), crosses 50 % half way; the output is sampled
+# at 90 %.
 proc hapsim::timing {slew} {
     set phase [spec sim phase]
     set ramp [expr {$slew / ([spec char slew_hi] - [spec char slew_lo])}]
@@ -253,7 +310,7 @@ proc hapsim::sample_time {tm k} {
 }
 proc hapsim::stop_time {tm n} { return [edge_time $tm $n] }
 
-# PWL source text for column COL (0 = A, 1 = B) of TABLE.
+# PWL source text for column COL (input number) of TABLE.
 proc hapsim::pwl {name node table col tm vdd} {
     set v 0; set pts [list 0 0]
     set k 0
@@ -268,6 +325,16 @@ proc hapsim::pwl {name node table col tm vdd} {
         incr k
     }
     return "$name $node 0 PWL([join $pts])"
+}
+# The input sources of a table: one PWL a cell input.
+proc hapsim::input_sources {info table tm vdd} {
+    set out {}
+    set col 0
+    foreach p [dict get $info inputs] {
+        lappend out [pwl Vin_[node $p] [node $p] $table $col $tm $vdd]
+        incr col
+    }
+    return [join $out \n]
 }
 
 # ---------------------------------------------------------------- decks and runs
@@ -296,7 +363,7 @@ proc hapsim::deck_head {title corner netlist info {load ""}} {
         ".option reltol=1e-4 abstol=1e-14 vntol=1e-7" \
         [dut_card $info] \
         "Vdd vdd 0 [dict get $c vdd]" \
-        "Cload z 0 [expr {$load * 1e3}]f"] \n]
+        "Cload [node [dict get $info output]] 0 [expr {$load * 1e3}]f"] \n]
 }
 
 # run_ngspice DIR DECK_TEXT: writes DIR/bench.sp, runs ngspice in batch mode
@@ -349,21 +416,22 @@ proc hapsim::logic_level {v vdd} {
     return [expr {$v > 0.9 * $vdd ? 1 : ($v < 0.1 * $vdd ? 0 : "x")}]
 }
 
-# spice_samples: Z at the table's sample times, as 0/1/x (x: between 10 %
-# and 90 % of VDD), plus the voltages.
+# spice_samples: the output at the table's sample times, as 0/1/x (x: between
+# 10 % and 90 % of VDD), plus the voltages.
 proc hapsim::spice_samples {dir netlist info corner table slew} {
     set c [corner $corner]; set vdd [dict get $c vdd]
     set tm [timing $slew]
     set n [llength $table]
+    set o [node [dict get $info output]]
     set deck [deck_head "function bench" $corner $netlist $info]
-    append deck \n[pwl Va a $table 0 $tm $vdd] \n[pwl Vb b $table 1 $tm $vdd]
+    append deck \n[input_sources $info $table $tm $vdd]
     append deck "\n.control\ntran 1p [format %.6fn [stop_time $tm $n]] 0 2p\n"
     set names {}
     for {set k 0} {$k < $n} {incr k} {
-        append deck "meas tran zs_$k find v(z) at=[format %.6fn [sample_time $tm $k]]\n"
+        append deck "meas tran zs_$k find v($o) at=[format %.6fn [sample_time $tm $k]]\n"
         lappend names zs_$k
     }
-    append deck "meas tran zs_init find v(z) at=[format %.6fn [expr {[dict get $tm t0] * 0.9}]]\n"
+    append deck "meas tran zs_init find v($o) at=[format %.6fn [expr {[dict get $tm t0] * 0.9}]]\n"
     append deck ".endc\n.end\n"
     set log [run_ngspice $dir $deck func]
     set ::hapsim::last_warnings [log_warnings $log]
@@ -377,25 +445,61 @@ proc hapsim::spice_samples {dir netlist info corner table slew} {
     return [list $bits $volts]
 }
 
-# verilog_samples: the Verilog model's Z at the same times, from the same
-# table (testbench written into DIR).
-proc hapsim::verilog_samples {dir vfile table slew {module hap_c2_1}} {
+# model_text CELL: a Verilog model of CELL made from the catalogue, for as
+# long as cells/CELL/CELL.v is not there: a reg updated from `next` when the
+# family holds state, an assign when it does not.
+proc hapsim::model_text {cell} {
+    set p [cell_pins $cell]
+    set fam [dict get $p family]
+    set o [dict get $p output]; set ins [dict get $p inputs]
+    set t "// $cell: [hap::fam $fam doc] (model from the catalogue, sim/common.tcl)\n"
+    append t "`timescale 1ns/1ps\nmodule $cell ([join [concat [list $o] $ins] {, }]);\n"
+    append t "  output $o;\n  input  [join $ins {, }];\n"
+    if {[dict get $p sequential]} {
+        append t "  reg    r;\n  always @([join $ins { or }])\n    r = [hap::verilog_expr $fam r];\n"
+        append t "  assign $o = r;\n"
+    } else {
+        append t "  assign $o = [hap::fam $fam next];\n"
+    }
+    append t "endmodule\n"
+    return $t
+}
+# model_file CELL DIR: the cell's Verilog model, cells/CELL/CELL.v, or one
+# from model_text written into DIR while that file is missing.
+proc hapsim::model_file {cell dir} {
+    set v [dict get [cell_paths $cell] verilog]
+    if {[file exists $v]} { return $v }
+    file mkdir $dir
+    set v [file join $dir ${cell}_model.v]
+    set f [open $v w]; puts -nonewline $f [model_text $cell]; close $f
+    return $v
+}
+
+# verilog_samples: the Verilog model's output at the same times, from the
+# same table (testbench written into DIR).  The inputs go low 1 ps in, so the
+# model's always blocks are waiting when they do.
+proc hapsim::verilog_samples {dir vfile info table slew} {
     set tm [timing $slew]
+    set module [dict get $info cell]
+    set o [dict get $info output]; set ins [dict get $info inputs]
+    set cat "{[join $ins {, }]}"
+    set w [llength $ins]
     set ev {}
-    set v {0 0}
     set k 0
     foreach row $table {
         set t50 [expr {[edge_time $tm $k] + [dict get $tm ramp] / 2.0}]
-        lappend ev [list [expr {round($t50 * 1000)}] 0 "{A, B} = 2'b[lindex $row 0][lindex $row 1];"]
+        lappend ev [list [expr {round($t50 * 1000)}] 0 "$cat = ${w}'b[join [lrange $row 0 end-1] {}];"]
         incr k
     }
-    lappend ev [list [expr {round([dict get $tm t0] * 0.9 * 1000)}] 1 {$display("S init %b", Z);}]
+    lappend ev [list 1 0 "$cat = ${w}'b[string repeat 0 $w];"]
+    lappend ev [list [expr {round([dict get $tm t0] * 0.9 * 1000)}] 1 "\$display(\"S init %b\", $o);"]
     for {set k 0} {$k < [llength $table]} {incr k} {
-        lappend ev [list [expr {round([sample_time $tm $k] * 1000)}] 1 "\$display(\"S $k %b\", Z);"]
+        lappend ev [list [expr {round([sample_time $tm $k] * 1000)}] 1 "\$display(\"S $k %b\", $o);"]
     }
     set ev [lsort -integer -index 0 [lsort -integer -index 1 $ev]]
-    set tb "`timescale 1ns/1ps\nmodule tb_hapsim;\n  reg A, B;\n  wire Z;\n"
-    append tb "  $module dut (.Z(Z), .A(A), .B(B));\n  initial begin\n    A = 0; B = 0;\n"
+    set tb "`timescale 1ns/1ps\nmodule tb_hapsim;\n  reg [join $ins {, }];\n  wire $o;\n"
+    set conn [lmap p [concat [list $o] $ins] {string cat .$p ($p)}]
+    append tb "  $module dut ([join $conn {, }]);\n  initial begin\n"
     set now 0
     foreach e $ev {
         lassign $e t - stmt
@@ -438,103 +542,122 @@ proc hapsim::floating_gates {info} {
     return $out
 }
 
-# func_check: simulate NETLIST at CORNER and compare with the Verilog model.
-# Returns a result dict; raises "function mismatch ..." on any difference.
-# LINT 0 skips the floating-gate check (to show the simulation alone fails).
-proc hapsim::func_check {name netlist corner {pre_layout ""} {vfile ""} {lint 1}} {
-    variable root
-    if {$vfile eq ""} { set vfile [dict get [cell_paths] verilog] }
-    set dir [rundir func_${name}_$corner]
+# dut_info CELL DIR NETLIST PRE_LAYOUT: the netlist under test prepared in
+# DIR/dut.spice (NETLIST kit / kit_pex: the cell's kit neighbour, schematic /
+# extracted kit cells).
+proc hapsim::dut_info {cell dir netlist pre_layout} {
+    set dst [file join $dir dut.spice]
     if {$netlist in {kit kit_pex}} {
-        set info [kitref_netlist [file join $dir dut.spice] [expr {$netlist eq "kit" ? "schematic" : "pex"}]]
-    } else {
-        set info [prep_netlist $netlist [file join $dir dut.spice] $pre_layout]
-        set fl [floating_gates $info]
-        if {$lint && [dict size $fl]} {
-            error "floating gate ($name): [join [lmap {n d} $fl {string cat "node $n drives the gates of $d but no drain, source or port reaches it"}] {; }]"
-        }
+        return [kitref_netlist $cell $dst [expr {$netlist eq "kit" ? "schematic" : "pex"}]]
+    }
+    return [with_cell [prep_netlist $netlist $dst $pre_layout] $cell]
+}
+
+# func_check CELL NAME NETLIST CORNER ?PRE_LAYOUT? ?VFILE? ?LINT?: simulate
+# NETLIST at CORNER on the cell's tour and compare with the Verilog model
+# (VFILE, default model_file) in Icarus, sample by sample, in
+# build/sim/CELL/func_NAME_CORNER.  Returns a result dict; raises "function
+# mismatch ..." on any difference.  The model is first held to the catalogue:
+# a model that does not follow hap::expect proves nothing.  LINT 0 skips the
+# floating-gate check (to show the simulation alone fails).
+proc hapsim::func_check {cell name netlist corner {pre_layout ""} {vfile ""} {lint 1}} {
+    set dir [rundir $cell/func_${name}_$corner]
+    if {$vfile eq ""} { set vfile [model_file $cell $dir] }
+    set info [dut_info $cell $dir $netlist $pre_layout]
+    set fl [floating_gates $info]
+    if {$lint && [dict size $fl]} {
+        error "floating gate ($cell $name): [join [lmap {n d} $fl {string cat "node $n drives the gates of $d but no drain, source or port reaches it"}] {; }]"
     }
     set slew [spec sdc input_transition]
-    set table [func_table]
-    lassign [spice_samples $dir [file join $dir dut.spice] $info $corner $table $slew] sbits volts
-    set vbits [verilog_samples $dir $vfile $table $slew]
-    # the model itself must be a C-element, or agreeing with it proves nothing
-    set want [list 0]; set z 0
-    foreach r $table {
-        if {[lindex $r 0] == [lindex $r 1]} { set z [lindex $r 0] }
-        lappend want $z
+    set table [func_table $cell]
+    set want [expected $cell $table]
+    set vbits [verilog_samples $dir $vfile $info $table $slew]
+    if {$vbits ne $want} {
+        error "Verilog model $vfile does not follow the catalogue ($cell): [dict get $info output]=$vbits, want $want"
     }
-    if {$vbits ne $want} { error "Verilog model $vfile is not a C-element: Z=$vbits, want $want" }
+    lassign [spice_samples $dir [file join $dir dut.spice] $info $corner $table $slew] sbits volts
     set rows {}; set bad {}
-    set notes [concat [list "initial A=B=0"] [lmap r $table {lindex $r 2}]]
+    set o [dict get $info output]
+    set notes [concat [list "initial: all inputs low"] [lmap r $table {lindex $r end}]]
     foreach s $sbits v $vbits volt $volts note $notes idx [concat init [lsearch -all $table *]] {
         set ok [expr {$s eq $v && $s ne "x"}]
         lappend rows [list $idx $s $v $volt $ok $note]
-        if {!$ok} { lappend bad "sample $idx ($note): spice Z=$s ([format %.3f $volt] V) verilog Z=$v" }
+        if {!$ok} { lappend bad "sample $idx ($note): spice $o=$s ([format %.3f $volt] V) verilog $o=$v" }
     }
     set warn $::hapsim::last_warnings
     set f [open [file join $dir result.txt] w]
-    puts $f "# $name $corner netlist=$netlist pre_layout=$pre_layout"
+    puts $f "# $cell $name $corner netlist=$netlist pre_layout=$pre_layout model=$vfile"
     foreach w $warn { puts $f "# ngspice: $w" }
     foreach r $rows { puts $f $r }
     close $f
-    if {[llength $bad]} { error "function mismatch ($name, $corner):\n[join $bad \n]" }
-    return [dict create rows $rows dir $dir warnings $warn]
+    if {[llength $bad]} { error "function mismatch ($cell $name, $corner):\n[join $bad \n]" }
+    return [dict create rows $rows dir $dir warnings $warn model $vfile]
 }
 
 # ---------------------------------------------------------------- cycle bench
 # Nodes whose charge the supply pays for: every DUT node but the rails and
 # the inputs (their charge comes from the input drivers).
 proc hapsim::switched_nodes {info} {
+    set ins [lmap p [dict get $info inputs] {node $p}]
     set out {}
     foreach n [dict get $info nodes] {
-        if {[regexp -nocase {^(vdd|vss|vpwr|vgnd|0|gnd|a|b|vsubs|w_.*|.*nwell.*|.*sub.*)$} $n]} continue
+        if {[string tolower $n] in $ins} continue
+        if {[regexp -nocase {^(vdd|vss|vpwr|vgnd|0|gnd|vsubs|w_.*|.*nwell.*|.*sub.*)$} $n]} continue
         lappend out $n
     }
     return [lsort $out]
 }
-# Bench name of a DUT node: ports are bench nodes, the rest live inside Xdut.
+# Bench name of a DUT node: the output is a bench node, the rest live inside Xdut.
 proc hapsim::bench_node {info n} {
-    if {[string tolower $n] eq "z"} { return z }
+    set o [node [dict get $info output]]
+    if {[string tolower $n] eq $o} { return $o }
     return xdut.[string tolower $n]
 }
 
-# cycle_bench: two return-to-zero cycles (cycle_table) at SLEW (ns) with the
-# spec load.  Measures per phase the supply charge and the static current at
-# the phase end, delays and output slews of the Z edges, and (when the node
-# list is known) each switched node's settled total rise per cycle.
+# cycle_bench DIR NETLIST INFO CORNER SLEW: the cell's cycle table (full
+# return-to-zero cycles, each input completing the output's rise once) at
+# SLEW (ns) with the spec load.  Measures per phase the supply charge and the
+# static current at the phase end, delay (50 %-50 %, from the input that moved
+# the output) and output slew of every output edge, and (when the node list is
+# known) each switched node's settled total rise per cycle.
+# Result keys: e_K per phase (fJ), leak_w, arcs (a dict per output edge: phase
+# pin in out when delay slew energy; ns, fJ), arc_PIN_EDGE (the first arc of
+# that input and output edge), cycles ({first last} phases), e_cycle_I and
+# swing_I per cycle, e_rise / e_fall (mean per output edge), e_cycle (mean per
+# cycle), delay_max, slew_max.
 proc hapsim::cycle_bench {dir netlist info corner slew} {
     set c [corner $corner]; set vdd [dict get $c vdd]
     set tm [timing $slew]; set P [dict get $tm phase]
-    set table [cycle_table]; set n [llength $table]
+    set cell [dict get $info cell]
+    set o [node [dict get $info output]]
+    set table [cycle_table $cell]; set n [llength $table]
+    set events [table_events $cell $table]
     set lo [spec char slew_lo]; set hi [spec char slew_hi]; set th [spec char delay_th]
     set deck [deck_head "cycle bench" $corner $netlist $info]
-    append deck \n[pwl Va a $table 0 $tm $vdd] \n[pwl Vb b $table 1 $tm $vdd]
+    append deck \n[input_sources $info $table $tm $vdd]
     append deck "\n.control\ntran 1p [format %.6fn [stop_time $tm $n]] 0 1p\n"
     set ns {}
     set t0 [edge_time $tm 0]
     lappend ns il_init
     append deck "meas tran il_init avg i(vdd) from=[format %.6fn [expr {$t0 - 0.25*$P}]] to=[format %.6fn $t0]\n"
-    set prev {0 0}
-    for {set k 0} {$k < $n} {incr k} {
+    foreach ev $events {
+        set k [dict get $ev k]
         set ta [format %.6fn [edge_time $tm $k]]
         set tb [format %.6fn [edge_time $tm [expr {$k+1}]]]
         set ts [format %.6fn [expr {[edge_time $tm [expr {$k+1}]] - 0.25*$P}]]
         append deck "meas tran q_$k integ i(vdd) from=$ta to=$tb\n"
         append deck "meas tran il_$k avg i(vdd) from=$ts to=$tb\n"
         lappend ns q_$k il_$k
-        set row [lindex $table $k]
-        if {[lindex $row 0] == [lindex $row 1]} {
-            # Z switches: the input that arrived last caused it
-            set pin [expr {[lindex $row 0] != [lindex $prev 0] ? "a" : "b"}]
-            set edge [expr {[lindex $row 0] ? "rise" : "fall"}]
-            append deck "meas tran tin_$k when v($pin)=[expr {$th*$vdd}] $edge=1 from=$ta to=$tb\n"
-            append deck "meas tran tz_$k when v(z)=[expr {$th*$vdd}] $edge=1 from=$ta to=$tb\n"
-            append deck "meas tran tlo_$k when v(z)=[expr {$lo*$vdd}] $edge=1 from=$ta to=$tb\n"
-            append deck "meas tran thi_$k when v(z)=[expr {$hi*$vdd}] $edge=1 from=$ta to=$tb\n"
+        set edge [dict get $ev out]
+        if {$edge ne "none"} {
+            # the output switches: the input that moved caused it
+            set pin [node [dict get $ev pin]]
+            append deck "meas tran tin_$k when v($pin)=[expr {$th*$vdd}] [dict get $ev in]=1 from=$ta to=$tb\n"
+            append deck "meas tran tz_$k when v($o)=[expr {$th*$vdd}] $edge=1 from=$ta to=$tb\n"
+            append deck "meas tran tlo_$k when v($o)=[expr {$lo*$vdd}] $edge=1 from=$ta to=$tb\n"
+            append deck "meas tran thi_$k when v($o)=[expr {$hi*$vdd}] $edge=1 from=$ta to=$tb\n"
             lappend ns tin_$k tz_$k tlo_$k thi_$k
         }
-        set prev $row
     }
     # settled node voltages at every phase end (and before the first edge):
     # the charge a cycle costs is set by these, not by transient overshoots
@@ -554,7 +677,7 @@ proc hapsim::cycle_bench {dir netlist info corner slew} {
 
     # energies (fJ): supply energy minus the static (leakage) part over the
     # same window, the static current taken as the mean of the phase's two ends
-    set res [dict create corner $corner vdd $vdd slew $slew load [spec sim load] phase $P]
+    set res [dict create cell $cell corner $corner vdd $vdd slew $slew load [spec sim load] phase $P]
     set ilp [dict get $m il_init]
     set leak {}
     for {set k 0} {$k < $n} {incr k} {
@@ -566,40 +689,51 @@ proc hapsim::cycle_bench {dir netlist info corner slew} {
         set ilp $il
     }
     dict set res leak_w $leak
-    set prev {0 0}
-    for {set k 0} {$k < $n} {incr k} {
-        set row [lindex $table $k]
-        if {[lindex $row 0] == [lindex $row 1]} {
-            set pin [expr {[lindex $row 0] != [lindex $prev 0] ? "A" : "B"}]
-            set edge [expr {[lindex $row 0] ? "rise" : "fall"}]
-            dict set res arc_${pin}_$edge [dict create phase $k \
-                delay [expr {([dict get $m tz_$k] - [dict get $m tin_$k])*1e9}] \
-                slew [expr {abs([dict get $m thi_$k] - [dict get $m tlo_$k])*1e9}] \
-                energy [dict get $res e_$k]]
-        }
-        set prev $row
+    set arcs {}
+    foreach ev $events {
+        set k [dict get $ev k]
+        if {[dict get $ev out] eq "none"} continue
+        set a [dict create phase $k pin [dict get $ev pin] in [dict get $ev in] out [dict get $ev out] \
+            when [dict get $ev when] \
+            delay [expr {([dict get $m tz_$k] - [dict get $m tin_$k])*1e9}] \
+            slew [expr {abs([dict get $m thi_$k] - [dict get $m tlo_$k])*1e9}] \
+            energy [dict get $res e_$k]]
+        lappend arcs $a
+        set key arc_[dict get $ev pin]_[dict get $ev out]
+        if {![dict exists $res $key]} { dict set res $key $a }
     }
-    foreach cyc {0 1} {
+    dict set res arcs $arcs
+    set cycles [table_cycles $table]
+    dict set res cycles $cycles
+    set i 0
+    foreach cyc $cycles {
+        lassign $cyc first last
         set s 0.0
-        for {set k [expr {4*$cyc}]} {$k < 4*$cyc+4} {incr k} { set s [expr {$s + [dict get $res e_$k]}] }
-        dict set res e_cycle_$cyc $s
+        for {set k $first} {$k <= $last} {incr k} { set s [expr {$s + [dict get $res e_$k]}] }
+        dict set res e_cycle_$i $s
         set sw {}
-        set i 0
+        set j 0
         foreach nd $nodes {
             # total rise over the cycle: a node raised twice is paid for twice
             set up 0.0
-            for {set k [expr {4*$cyc}]} {$k < 4*$cyc+4} {incr k} {
-                set dv [expr {[dict get $m vend_[expr {$k+1}]_$i] - [dict get $m vend_${k}_$i]}]
+            for {set k $first} {$k <= $last} {incr k} {
+                set dv [expr {[dict get $m vend_[expr {$k+1}]_$j] - [dict get $m vend_${k}_$j]}]
                 if {$dv > 0} { set up [expr {$up + $dv}] }
             }
             dict set sw $nd $up
-            incr i
+            incr j
         }
-        dict set res swing_$cyc $sw
+        dict set res swing_$i $sw
+        incr i
     }
-    dict set res e_rise [expr {0.5*([dict get $res arc_A_rise energy] + [dict get $res arc_B_rise energy])}]
-    dict set res e_fall [expr {0.5*([dict get $res arc_A_fall energy] + [dict get $res arc_B_fall energy])}]
-    dict set res e_cycle [expr {0.5*([dict get $res e_cycle_0] + [dict get $res e_cycle_1])}]
+    foreach edge {rise fall} {
+        set es [lmap a $arcs {expr {[dict get $a out] eq $edge ? [dict get $a energy] : [continue]}}]
+        dict set res e_$edge [expr {[llength $es] ? [tcl::mathop::+ {*}$es] / [llength $es] : 0.0}]
+    }
+    dict set res e_cycle [expr {[tcl::mathop::+ {*}[lmap i [lsearch -all $cycles *] {dict get $res e_cycle_$i}]] \
+                                    / [llength $cycles]}]
+    dict set res delay_max [tcl::mathfunc::max {*}[lmap a $arcs {dict get $a delay}]]
+    dict set res slew_max [tcl::mathfunc::max {*}[lmap a $arcs {dict get $a slew}]]
     return $res
 }
 
@@ -607,16 +741,19 @@ proc hapsim::cycle_bench {dir netlist info corner slew} {
 #  extracted capacitors (C cards, each counted at both its ends) and device
 #  capacitances from the model at the operating point -- gate: cgg (intrinsic)
 #  + cgsol + cgdol (overlaps); drain: cdd + cgdol + cjd; source: css + cgsol + cjs
-#  -- averaged over the two settled states (A=B=0, A=B=1).
+#  -- averaged over the two settled states (all inputs low, all inputs high).
 # Returns dict node -> {wire W dev D}.
 proc hapsim::node_caps {dir netlist info corner} {
     set c [corner $corner]; set vdd [dict get $c vdd]
     set deck [deck_head "device capacitances at the operating point" $corner $netlist $info]
-    append deck "\nVa a 0 dc 0\nVb b 0 dc 0\n.control\n"
+    set ins [lmap p [dict get $info inputs] {node $p}]
+    foreach p $ins { append deck "\nVin_$p $p 0 dc 0" }
+    append deck "\n.control\n"
     set pars {cgg cgsol cgdol cdd css cjd cjs}
     set ns {}
     foreach st {0 1} {
-        append deck "alter Va dc=[expr {$st*$vdd}]\nalter Vb dc=[expr {$st*$vdd}]\nop\n"
+        foreach p $ins { append deck "alter Vin_$p dc=[expr {$st*$vdd}]\n" }
+        append deck "op\n"
         set i 0
         foreach m [dict get $info mos] {
             set model [string tolower [lindex $m 5]]
@@ -668,12 +805,13 @@ proc hapsim::node_caps {dir netlist info corner} {
 # to every node it raises by dV, summed over the cycle's settled rises
 # (C*V^2 for a node that swings the rails once) and nothing when the
 # node falls -- half of that is stored (1/2 C V^2) and burnt on the fall.  The
-# load on Z counts too.  Returns {total_fJ per-node-dict}.
-proc hapsim::cv2_energy {caps swing vdd load_pf} {
+# load on the output OUT (its bench node) counts too.  Returns {total_fJ
+# per-node-dict}.
+proc hapsim::cv2_energy {caps swing vdd load_pf {out z}} {
     set tot 0.0; set per {}
     dict for {nd cd} $caps {
         set c [expr {[dict get $cd wire] + [dict get $cd dev]}]
-        if {$nd eq "z"} { set c [expr {$c + $load_pf*1e-12}] }
+        if {$nd eq $out} { set c [expr {$c + $load_pf*1e-12}] }
         set e [expr {$c * $vdd * [dict get $swing $nd] * 1e15}]
         dict set per $nd [list [expr {$c*1e15}] [dict get $swing $nd] $e]
         set tot [expr {$tot + $e}]
@@ -702,27 +840,28 @@ proc hapsim::load_result {file} {
     return $d
 }
 
-# energy_run TAG NETLIST CORNER ?PRE_LAYOUT? ?SLEW?: cycle bench (and, for a
-# flat netlist, the C*V^2 cross-check); saves result.tcl in the run folder.
-# NETLIST "kit" / "kit_pex" is the kit-gate reference (schematic / extracted cells).  SLEW defaults to the spec's smallest.
-proc hapsim::energy_run {tag netlist corner {pre_layout ""} {slew ""}} {
+# energy_run CELL TAG NETLIST CORNER ?PRE_LAYOUT? ?SLEW?: cycle bench (and,
+# for a flat netlist, the C*V^2 cross-check) in build/sim/CELL/energy_TAG_CORNER;
+# saves result.tcl there.  NETLIST "kit" / "kit_pex" is the cell's kit
+# neighbour (schematic / extracted kit cells).  SLEW defaults to the spec's
+# smallest.
+proc hapsim::energy_run {cell tag netlist corner {pre_layout ""} {slew ""}} {
     if {$slew eq ""} { set slew [lindex [spec char slews] 0] }
-    set dir [rundir energy_${tag}_$corner]
+    set dir [rundir $cell/energy_${tag}_$corner]
     set t0 [clock milliseconds]
-    if {$netlist in {kit kit_pex}} {
-        set info [kitref_netlist [file join $dir dut.spice] [expr {$netlist eq "kit" ? "schematic" : "pex"}]]
-    } else {
-        set info [prep_netlist $netlist [file join $dir dut.spice] $pre_layout]
-    }
+    set info [dut_info $cell $dir $netlist $pre_layout]
     set res [cycle_bench $dir [file join $dir dut.spice] $info $corner $slew]
     dict set res tag $tag; dict set res netlist $netlist; dict set res pre_layout $pre_layout
     if {[llength [dict get $info mos]]} {
         set caps [node_caps $dir [file join $dir dut.spice] $info $corner]
         dict set res caps $caps
-        foreach cyc {0 1} {
-            lassign [cv2_energy $caps [dict get $res swing_$cyc] [dict get $res vdd] [dict get $res load]] tot per
-            dict set res cv2_$cyc $tot
-            dict set res cv2_nodes_$cyc $per
+        set i 0
+        foreach cyc [dict get $res cycles] {
+            lassign [cv2_energy $caps [dict get $res swing_$i] [dict get $res vdd] [dict get $res load] \
+                         [node [dict get $info output]]] tot per
+            dict set res cv2_$i $tot
+            dict set res cv2_nodes_$i $per
+            incr i
         }
     }
     dict set res runtime_s [expr {([clock milliseconds] - $t0)/1000.0}]
@@ -732,9 +871,9 @@ proc hapsim::energy_run {tag netlist corner {pre_layout ""} {slew ""}} {
 
 # The C*V^2 gate on a result: each cycle's supply energy against its sum.
 proc hapsim::cv2_gate {res} {
-    foreach cyc {0 1} {
-        tol_gate [dict get $res e_cycle_$cyc] [dict get $res cv2_$cyc] \
-            [spec sim cv2_rel_tol] [spec sim cv2_abs_fj] "cycle $cyc supply energy vs sum C*V^2 (fJ)"
+    for {set i 0} {$i < [llength [dict get $res cycles]]} {incr i} {
+        tol_gate [dict get $res e_cycle_$i] [dict get $res cv2_$i] \
+            [spec sim cv2_rel_tol] [spec sim cv2_abs_fj] "cycle $i supply energy vs sum C*V^2 (fJ)"
     }
     return 1
 }

@@ -1,36 +1,52 @@
 #!/usr/bin/env tclsh
-# Energy bench (step 7): supply energy per output transition and per full
-# two-phase (return-to-zero) cycle, leakage removed, cross-checked against the
-# sum over switched nodes of C*V^2.
-#   tclsh sim/energy.tcl ?-netlist F? ?-name TAG? ?-corners {typ slow}? ?-slew NS?
-# Default: the extraction (pre_layout from spec.tcl `extracted`), or the hand
-# CDL until it exists; slew: the spec's smallest; load: spec `sim load`.
-# Exit status 1 when a cycle's energy and its C*V^2 sum differ by more than
-# spec `sim cv2_rel_tol` (relative) and `sim cv2_abs_fj` (absolute).
+# Energy bench (step 7): a cell's supply energy per output edge and per full
+# cycle (hap::cycle: every input completes the output's rise once, the
+# inputs return low after each), leakage removed, cross-checked against the
+# sum over switched nodes of C*V^2; delay (50 %-50 %, from the input that
+# completed the edge) and output slew of every arc of the cycle.  The cell's
+# kit neighbour runs the same bench (no cross-check: its netlist is
+# hierarchical).
+#   tclsh sim/energy.tcl ?-cell CELL? ?-netlist F? ?-name TAG? ?-corners {typ slow}?
+#                        ?-slew NS? ?-pre_layout N? ?-kit 1|0?
+# -cell: one cell (default: every cell of the catalogue; a cell with no
+# netlist yet is skipped with a note).  Default netlist: the extraction
+# (pre_layout from spec.tcl `extracted`), or the hand CDL until it exists;
+# -kit 1 (default) adds the kit neighbour, extracted when the cell is.
+# Slew: the spec's smallest; load: spec `sim load`.  Run folders:
+# build/sim/CELL/energy_TAG_CORNER/ (result.tcl there: scripts/summary.tcl
+# reads it).  Exit status 1 when a cycle's energy and its C*V^2 sum differ by
+# more than spec `sim cv2_rel_tol` (relative) and `sim cv2_abs_fj` (absolute).
 source [file join [file dirname [info script]] common.tcl]
 
 proc energy_print {r} {
-    puts [format "%s %s: slew %.4g ns, load %.4g pF, VDD %.2f V, run %.1f s" \
-              [dict get $r tag] [dict get $r corner] [dict get $r slew] [dict get $r load] \
-              [dict get $r vdd] [dict get $r runtime_s]]
-    foreach a {A_rise A_fall B_rise B_fall} {
-        set d [dict get $r arc_$a]
-        puts [format "  %s->Z %-4s delay %6.1f ps  slew %6.1f ps  energy %6.2f fJ" \
-                  [string index $a 0] [string range $a 2 end] [expr {[dict get $d delay]*1e3}] \
-                  [expr {[dict get $d slew]*1e3}] [dict get $d energy]]
+    puts [format "%s %s %s: slew %.4g ns, load %.4g pF, VDD %.2f V, run %.1f s" \
+              [dict get $r cell] [dict get $r tag] [dict get $r corner] [dict get $r slew] \
+              [dict get $r load] [dict get $r vdd] [dict get $r runtime_s]]
+    set o [dict get [hapsim::cell_pins [dict get $r cell]] output]
+    foreach a [dict get $r arcs] {
+        set when [expr {[dict get $a when] eq "" ? "" : "when [dict get $a when]"}]
+        puts [format "  %s %-4s -> %s %-4s %-8s delay %6.1f ps  slew %6.1f ps  energy %6.2f fJ" \
+                  [dict get $a pin] [dict get $a in] $o [dict get $a out] $when \
+                  [expr {[dict get $a delay]*1e3}] [expr {[dict get $a slew]*1e3}] [dict get $a energy]]
     }
-    set notes [lmap row [hapsim::cycle_table] {lindex $row 2}]
-    for {set k 0} {$k < 8} {incr k} {
-        puts [format "  phase %d %-24s %7.2f fJ  static %.3g W" $k [lindex $notes $k] [dict get $r e_$k] [lindex [dict get $r leak_w] $k]]
+    set notes [lmap row [hapsim::cycle_table [dict get $r cell]] {lindex $row end}]
+    set k 0
+    foreach note $notes {
+        puts [format "  phase %d %-24s %7.2f fJ  static %.3g W" $k $note [dict get $r e_$k] \
+                  [lindex [dict get $r leak_w] $k]]
+        incr k
     }
-    puts [format "  per Z transition: rise %.2f fJ, fall %.2f fJ; per full cycle %.2f fJ (A-completed %.2f, B-completed %.2f)" \
-              [dict get $r e_rise] [dict get $r e_fall] [dict get $r e_cycle] [dict get $r e_cycle_0] [dict get $r e_cycle_1]]
+    set i 0
+    set per {}
+    foreach cyc [dict get $r cycles] { lappend per [format "%.2f" [dict get $r e_cycle_$i]]; incr i }
+    puts [format "  per %s edge: rise %.2f fJ, fall %.2f fJ; per full cycle %.2f fJ (cycles: %s)" $o \
+              [dict get $r e_rise] [dict get $r e_fall] [dict get $r e_cycle] [join $per {, }]]
     if {[dict exists $r cv2_0]} {
-        foreach cyc {0 1} {
-            puts [format "  cycle %d: supply %.2f fJ vs sum C*VDD*dV %.2f fJ (%+.1f %%)" $cyc \
-                      [dict get $r e_cycle_$cyc] [dict get $r cv2_$cyc] \
-                      [expr {100.0*([dict get $r e_cycle_$cyc]/[dict get $r cv2_$cyc]-1)}]]
-            dict for {nd v} [dict get $r cv2_nodes_$cyc] {
+        for {set i 0} {$i < [llength [dict get $r cycles]]} {incr i} {
+            puts [format "  cycle %d: supply %.2f fJ vs sum C*VDD*dV %.2f fJ (%+.1f %%)" $i \
+                      [dict get $r e_cycle_$i] [dict get $r cv2_$i] \
+                      [expr {100.0*([dict get $r e_cycle_$i]/[dict get $r cv2_$i]-1)}]]
+            dict for {nd v} [dict get $r cv2_nodes_$i] {
                 lassign $v c dv e
                 puts [format "      %-12s C %6.3f fF  rise %5.3f V  %6.2f fJ" $nd $c $dv $e]
             }
@@ -38,20 +54,66 @@ proc energy_print {r} {
     }
 }
 
-proc energy_main {argv} {
-    lassign [hapsim::dut_netlist] kind netlist
-    set opts [dict create -netlist $netlist -name $kind -corners {typ slow} -slew "" -pre_layout ""]
-    foreach {k v} $argv { dict set opts $k $v }
-    set netlist [dict get $opts -netlist]
+# energy_cell CELL OPTS: the benches of one cell; returns the number of gate misses.
+proc energy_cell {cell opts} {
+    lassign [hapsim::dut_netlist $cell] kind netlist
+    if {[dict get $opts -netlist] ne ""} {
+        set netlist [dict get $opts -netlist]
+        set kind [expr {$netlist in {kit kit_pex} ? $netlist : "netlist"}]
+    }
+    if {$kind eq "none"} {
+        puts "FAIL energy $cell: no netlist (no [dict get [hapsim::cell_paths $cell] cdl], no extraction)"
+        return 1
+    }
+    set name [expr {[dict get $opts -name] ne "" ? [dict get $opts -name] : $kind}]
     set pl [dict get $opts -pre_layout]
-    if {$pl eq "" && [string match *.pex.spice $netlist]} { set pl [hapsim::spec extracted pre_layout] }
+    if {$pl eq "" && ($netlist eq "kit_pex" || [string match *.pex.spice $netlist])} {
+        set pl [hapsim::spec extracted pre_layout]
+    }
+    set runs [list [list $name $netlist $pl]]
+    if {[dict get $opts -kit] && $netlist ni {kit kit_pex}} {
+        # like for like: extracted kit cells beside an extracted cell
+        lappend runs [expr {$pl ne "" ? [list kit_pex kit_pex [hapsim::spec extracted pre_layout]]
+                                      : [list kit kit ""]}]
+    }
     set bad 0
     foreach corner [dict get $opts -corners] {
-        set r [hapsim::energy_run [dict get $opts -name] $netlist $corner $pl [dict get $opts -slew]]
-        energy_print $r
-        if {[dict exists $r cv2_0] && [catch {hapsim::cv2_gate $r} msg]} {
-            puts "FAIL $msg"; incr bad
+        foreach run $runs {
+            lassign $run tag nl p
+            if {[catch {hapsim::energy_run $cell $tag $nl $corner $p [dict get $opts -slew]} r]} {
+                puts "FAIL energy $cell $tag $corner: $r"; incr bad
+                continue
+            }
+            energy_print $r
+            if {[dict exists $r cv2_0] && [catch {hapsim::cv2_gate $r} msg]} {
+                puts "FAIL energy $cell $tag $corner: $msg"; incr bad
+            }
         }
+    }
+    return $bad
+}
+
+proc energy_main {argv} {
+    set opts [dict create -cell "" -netlist "" -name "" -corners {typ slow} -slew "" -pre_layout "" -kit 1]
+    foreach {k v} $argv {
+        if {![dict exists $opts $k]} { error "energy.tcl: unknown option $k (options: [dict keys $opts])" }
+        dict set opts $k $v
+    }
+    set cells [dict get $opts -cell]
+    set all [expr {$cells eq ""}]
+    if {$all} {
+        if {[dict get $opts -netlist] ne ""} { error "energy.tcl: -netlist needs -cell" }
+        set cells [hap::cell_list]
+    } else {
+        hap::cell_info $cells
+    }
+    set bad 0
+    foreach cell $cells {
+        if {$all && [lindex [hapsim::dut_netlist $cell] 0] eq "none"} {
+            puts "note energy $cell: skipped, no netlist yet (make views-$cell)"
+            continue
+        }
+        incr bad [energy_cell $cell $opts]
     }
     return $bad
 }

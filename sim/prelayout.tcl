@@ -179,7 +179,7 @@ proc hap_study {netlist corners} {
     set out {}
     foreach corner $corners {
         foreach pl {1 0} {
-            dict set out $corner $pl [hapsim::energy_run prelayout_pex_pl$pl $netlist $corner $pl]
+            dict set out $corner $pl [hapsim::energy_run hap_c2_1 prelayout_pex_pl$pl $netlist $corner $pl]
         }
     }
     return $out

@@ -1,43 +1,97 @@
-# Step 6: hap_c2_1's extracted netlist behaves as its Verilog model at typ and
-# slow, sample by sample; node cuts make it fail.  Benches: sim/func.tcl,
-# sim/damage.tcl.  The views and the damaged copies are made here, so this
-# file runs on its own and never falls back to the schematic.
+# Step 6, for every cell of the catalogue whose generator exists
+# (tcl/hap/FAMILY.tcl): the extracted netlist behaves as the cell's Verilog
+# model at typ and slow on the catalogue's tour, sample by sample, and so does
+# its kit neighbour; the model itself follows the catalogue; node cuts and
+# swapped pins make the bench fail.  Benches: sim/func.tcl, sim/damage.tcl.
+# The views and the damaged copies are made here, so this file runs on its
+# own and never falls back to the schematic.
 source [file join $::t::root sim damage.tcl]
 
-::t::damage
 set sim_pl [hapsim::spec extracted pre_layout]
-lassign [hapsim::dut_netlist] sim_kind sim_netlist
-::t::check "sim: the netlist under test is the extraction" {
-    expr {$sim_kind eq "pex" ? 1 : [error "got the $sim_kind netlist"]}
-}
-::t::check "sim: the damaged copies include an inner node cut" {
-    expr {[llength [glob -nocomplain [file join $::t::build damage *cut*.gds]]] > 0}
-}
-
 ::t::check "sim: spec says which pre_layout extracted netlists get" {
     expr {$sim_pl in {0 1}}
 }
-
-# the level gate that turns Z's voltage into a logic value (absolute limits)
+# the level gate that turns the output's voltage into a logic value (absolute limits)
 foreach {v want} {0.1199 0 0.1201 x 1.0799 x 1.0801 1} {
-    ::t::check "sim: Z level at $v V of 1.2 V reads $want" {
+    ::t::check "sim: output level at $v V of 1.2 V reads $want" {
         expr {[hapsim::logic_level $v 1.2] eq $want}
     }
 }
 
-foreach corner {typ slow} {
-    ::t::check "sim: $sim_kind netlist matches the Verilog model at $corner" {
-        set pl [expr {$sim_kind eq "pex" ? $sim_pl : ""}]
-        set r [hapsim::func_check $sim_kind $sim_netlist $corner $pl]
-        # a clean run: no singular matrix or other ngspice warning
-        if {[llength [dict get $r warnings]]} { error "ngspice warnings: [dict get $r warnings]" }
-        expr 1
+# The cells this file covers: a cell whose generator is not there yet is
+# skipped with a note (its views cannot be made).
+proc ::t::sim_cells {} {
+    set out {}
+    foreach cell [hap::cell_list] {
+        set fam [dict get [hap::cell_info $cell] family]
+        if {![file exists [file join $::t::root tcl hap $fam.tcl]]} {
+            puts "note $cell: skipped, no generator tcl/hap/$fam.tcl yet"
+            continue
+        }
+        lappend out $cell
     }
+    return $out
 }
 
-if {$sim_kind eq "pex"} {
-    ::t::check "sim: every MOS card of the extracted deck carries pre_layout=$sim_pl" {
-        set f [open [file join $::t::build sim func_pex_typ dut.spice]]; set t [read $f]; close $f
+# A Verilog model of CELL that is NOT its function: the inputs' OR, or the
+# first input inverted where the OR is the function (a buffer).
+proc ::t::wrong_model {cell file} {
+    set p [hapsim::cell_pins $cell]
+    set o [dict get $p output]; set ins [dict get $p inputs]
+    set tour [hapsim::func_table $cell]
+    set or [concat 0 [lmap r $tour {expr {[tcl::mathop::+ {*}[lrange $r 0 end-1]] > 0}}]]
+    set e [expr {$or ne [hapsim::expected $cell $tour] ? [join $ins " | "] : "!([lindex $ins 0])"}]
+    file mkdir [file dirname $file]
+    set f [open $file w]
+    puts $f "module $cell ([join [concat [list $o] $ins] {, }]); output $o; input [join $ins {, }];\
+             assign $o = $e; endmodule"
+    close $f
+    return $file
+}
+
+# The cell's damaged layouts (scripts/damage.py), newer than its views: the
+# shared helper's when it makes them per cell, else made here into
+# build/damage/CELL/.
+proc ::t::sim_damage {cell} {
+    set gds [dict get [hapsim::cell_paths $cell] gds]
+    if {[llength [info commands ::t::damage]] && [llength [info args ::t::damage]]} {
+        if {[catch {::t::damage $cell} msg]} { puts "note $cell: ::t::damage: $msg" }
+    }
+    set fresh [dict filter [damage_gds $cell] script {n g} {expr {[file mtime $g] >= [file mtime $gds]}}]
+    if {![dict exists $fresh ${cell}_cut]} {
+        ::t::run $::env(PYTHON_EXE) scripts/damage.py $gds $cell [file join $::t::build damage $cell]
+        set fresh [dict filter [damage_gds $cell] script {n g} {expr {[file mtime $g] >= [file mtime $gds]}}]
+    }
+    # damaged copies only another script makes (swapped pins) count even when older
+    dict for {n g} [damage_gds $cell] { if {![dict exists $fresh $n]} { dict set fresh $n $g } }
+    return $fresh
+}
+
+foreach cell [::t::sim_cells] {
+    set out [dict get [hapsim::cell_pins $cell] output]
+    ::t::check "sim: $cell views are made" {
+        ::t::run make views-$cell
+        expr 1
+    }
+    lassign [hapsim::dut_netlist $cell] sim_kind sim_netlist
+    ::t::check "sim: $cell: the netlist under test is the extraction" {
+        expr {$sim_kind eq "pex" ? 1 : [error "got the $sim_kind netlist"]}
+    }
+    if {$sim_kind ne "pex"} continue
+    if {![file exists [dict get [hapsim::cell_paths $cell] verilog]]} {
+        puts "note $cell: no cells/$cell/$cell.v yet; the model is made from the catalogue"
+    }
+
+    foreach corner {typ slow} {
+        ::t::check "sim: $cell extraction matches the Verilog model at $corner" {
+            set r [hapsim::func_check $cell pex $sim_netlist $corner $sim_pl]
+            # a clean run: no singular matrix or other ngspice warning
+            if {[llength [dict get $r warnings]]} { error "ngspice warnings: [dict get $r warnings]" }
+            expr 1
+        }
+    }
+    ::t::check "sim: $cell: every MOS card of the extracted deck carries pre_layout=$sim_pl" {
+        set f [open [file join $::t::build sim $cell func_pex_typ dut.spice]]; set t [read $f]; close $f
         set n 0
         foreach l [split $t \n] {
             set w [regexp -all -inline {\S+} $l]
@@ -48,54 +102,57 @@ if {$sim_kind eq "pex"} {
         }
         expr {$n > 0}
     }
-}
+    ::t::check "sim: $cell's kit neighbour (extracted kit cells) matches the Verilog model at typ" {
+        dict exists [hapsim::func_check $cell kit_pex kit_pex typ $sim_pl] rows
+    }
+    # A model that is not the cell's function must not be taken as the reference.
+    ::t::must_fail "sim: $cell: a Verilog model that is not the catalogue's function is refused" {
+        hapsim::func_check $cell badmodel $sim_netlist typ $sim_pl \
+            [::t::wrong_model $cell [file join $::t::build sim $cell tests bad_model.v]]
+    } "Verilog model * does not follow the catalogue*"
+    ::t::check "sim: $cell: the extracted cell has no floating gate" {
+        set info [hapsim::prep_netlist $sim_netlist [file join $::t::build sim $cell tests lint.spice] $sim_pl]
+        expr {[dict size [hapsim::floating_gates $info]] == 0}
+    }
 
-::t::check "sim: kit-gate reference C-element matches the Verilog model at typ" {
-    dict exists [hapsim::func_check kit kit typ] rows
-}
-
-# A model that is not a C-element must not be taken as the reference.
-::t::must_fail "sim: an OR gate as the Verilog model is refused" {
-    set d [file join $::t::build sim tests]
-    file mkdir $d
-    set f [open [file join $d bad_model.v] w]
-    puts $f "module hap_c2_1 (Z, A, B); output Z; input A, B; assign Z = A | B; endmodule"
-    close $f
-    hapsim::func_check badmodel $sim_netlist typ [expr {$sim_kind eq "pex" ? $sim_pl : ""}] \
-        [file join $d bad_model.v]
-} "Verilog model * is not a C-element*"
-
-# Damage: an inner node cut must show as a function mismatch (not as a bench
-# that could not run).  Hand cuts of the extraction always; the lead's
-# build/damage/*cut*.gds (extracted with Magic) when they exist.
-# A hand cut leaves a gate floating: the netlist check names it, and with
-# that check off the simulation itself shows the wrong Z.
-if {$sim_kind eq "pex"} {
+    # Damage: an inner node cut must show as a function mismatch (not as a
+    # bench that could not run).  Hand cuts of the extraction: a cut leaves a
+    # gate floating; the netlist check names it, and with that check off the
+    # simulation itself shows the wrong output.
     foreach kind {core feedback} {
-        set nl [cut_netlist $sim_netlist [file join $::t::build sim damage handcut_$kind.spice] $kind]
-        ::t::check "sim: hand-cut $kind node is refused as a floating gate" {
-            lassign [damage_case cut_$kind $nl] verdict msg
+        set dst [file join $::t::build sim $cell damage handcut_$kind.spice]
+        if {[catch {cut_netlist $sim_netlist $dst $kind $out} nl]} {
+            # a cell with no device gated by its output has no feedback to cut
+            puts "note $cell: hand cut $kind: $nl"
+            continue
+        }
+        ::t::check "sim: $cell hand-cut $kind node is refused as a floating gate" {
+            lassign [damage_case $cell cut_$kind $nl] verdict msg
             string match "floating gate*" $msg
         }
-        ::t::check "sim: hand-cut $kind node gives a wrong Z in simulation" {
-            lassign [damage_case cut_$kind $nl 0] verdict msg
+        ::t::check "sim: $cell hand-cut $kind node gives a wrong $out in simulation" {
+            lassign [damage_case $cell cut_$kind $nl 0] verdict msg
             if {$verdict ne "caught"} { error "$verdict: $msg" }
             string match "function mismatch*" $msg
         }
     }
-}
-::t::check "sim: the extracted cell has no floating gate" {
-    set info [hapsim::prep_netlist $sim_netlist [file join $::t::build sim tests lint.spice] $sim_pl]
-    expr {[dict size [hapsim::floating_gates $info]] == 0}
-}
-foreach gds [lsort [glob -nocomplain [file join $::t::build damage *cut*.gds]]] {
-    set name [file rootname [file tail $gds]]
-    ::t::check "sim: damaged layout $name fails the function bench" {
-        set tops [gds_top_cells $gds]
-        if {[llength $tops] != 1} { error "top cells: $tops" }
-        set nl [hapsim::magic_extract $gds [lindex $tops 0] [file join $::t::build sim damage $name]]
-        lassign [damage_case $name $nl] verdict msg
-        if {$verdict ne "caught"} { error "$verdict: $msg" }
-        expr 1
+    # Damaged layouts, extracted by Magic: the node cut (every cell) and
+    # swapped pins (where scripts/damage.py makes them) fail the bench.
+    set dmg {}
+    ::t::check "sim: $cell has a damaged layout with an inner node cut" {
+        set dmg [::t::sim_damage $cell]
+        dict exists $dmg ${cell}_cut
+    }
+    dict for {name gds} $dmg {
+        if {![must_catch $name]} continue
+        ::t::check "sim: damaged layout $name fails the function bench" {
+            set nl [damage_extract $cell $gds]
+            lassign [damage_case $cell $name $nl] verdict msg
+            if {$verdict ne "caught"} { error "$verdict: $msg" }
+            expr 1
+        }
+    }
+    if {$cell eq "hap_c2a_1" && ![dict exists $dmg hap_c2a_1_swapAP]} {
+        puts "note hap_c2a_1: no damaged layout hap_c2a_1_swapAP.gds (A and P swapped) under build/damage yet"
     }
 }

@@ -1,7 +1,8 @@
-# Step 7: hap_c2_1's supply energy per Z transition and per full two-phase
-# cycle (leakage removed) at typ and slow, cross-checked against the sum of
-# C*V^2 over its switched nodes; the kit-gate comparison table builds.
-# Benches: sim/energy.tcl, sim/kitref.tcl, sim/summary.tcl.
+# Step 7, for every cell of the catalogue whose generator exists
+# (tcl/hap/FAMILY.tcl): supply energy per output edge and per full cycle
+# (hap::cycle, leakage removed) at typ and slow, cross-checked against the sum
+# of C*V^2 over the switched nodes; the summary table holds each cell and its
+# kit neighbour.  Benches: sim/energy.tcl, sim/kitref.tcl, scripts/summary.tcl.
 source [file join $::t::root sim kitref.tcl]
 
 set e_rel [hapsim::spec sim cv2_rel_tol]
@@ -32,41 +33,86 @@ foreach {m verdict} [list [expr {$r_small+$e_abs+1e-4}] fail [expr {$r_small+$e_
     }
 }
 
-lassign [hapsim::dut_netlist] e_kind e_netlist
-set e_pl [expr {$e_kind eq "pex" ? [hapsim::spec extracted pre_layout] : ""}]
-foreach corner {typ slow} {
-    set res($corner) {}
-    ::t::check "energy: $e_kind $corner supply energy per cycle matches sum C*V^2" {
-        set res($corner) [hapsim::energy_run $e_kind $e_netlist $corner $e_pl]
-        hapsim::cv2_gate $res($corner)
+set e_cells {}
+foreach cell [hap::cell_list] {
+    set fam [dict get [hap::cell_info $cell] family]
+    if {![file exists [file join $::t::root tcl hap $fam.tcl]]} {
+        puts "note $cell: skipped, no generator tcl/hap/$fam.tcl yet"
+        continue
     }
-    if {$res($corner) eq ""} continue
-    set r $res($corner)
-    ::t::check "energy: $e_kind $corner Z rise costs at least the load's C*V^2" {
-        set cv2 [expr {[dict get $r load]*1e-12 * [dict get $r vdd]**2 * 1e15}]
-        foreach a {A_rise B_rise} {
-            if {[dict get $r arc_$a energy] < $cv2} { error "$a [dict get $r arc_$a energy] < $cv2 fJ" }
-        }
-        expr {[dict get $r e_fall] > 0}
-    }
-    ::t::check "energy: $e_kind $corner static power is leakage-sized (0..1 uW)" {
-        foreach w [dict get $r leak_w] { if {$w <= 0 || $w > 1e-6} { error "static $w W" } }
+    ::t::check "energy: $cell views are made" {
+        ::t::run make views-$cell
         expr 1
     }
-    # A factor of 2 anywhere -- the energy, or 1/2 C V^2 per cycle -- breaks the gate.
-    foreach {what m ref} [list "twice the energy" [expr {2*[dict get $r e_cycle_0]}] [dict get $r cv2_0] \
-                              "half the energy" [expr {0.5*[dict get $r e_cycle_0]}] [dict get $r cv2_0] \
-                              "1/2 C*V^2 per cycle" [dict get $r e_cycle_0] [expr {0.5*[dict get $r cv2_0]}]] {
-        ::t::must_fail "energy: $corner $what fails the C*V^2 gate" \
-            [list hapsim::tol_gate $m $ref $e_rel $e_abs] "*differs by*limit*"
+    lassign [hapsim::dut_netlist $cell] e_kind e_netlist
+    ::t::check "energy: $cell: the netlist under test is the extraction" {
+        expr {$e_kind eq "pex" ? 1 : [error "got the $e_kind netlist"]}
+    }
+    if {$e_kind ne "pex"} continue
+    lappend e_cells $cell
+    set e_pl [hapsim::spec extracted pre_layout]
+    foreach corner {typ slow} {
+        set r {}
+        ::t::check "energy: $cell $corner supply energy per cycle matches sum C*V^2" {
+            set r [hapsim::energy_run $cell pex $e_netlist $corner $e_pl]
+            hapsim::cv2_gate $r
+        }
+        if {$r eq ""} continue
+        ::t::check "energy: $cell $corner cycle moves the output once up and once down per input" {
+            set n [llength [dict get [hapsim::cell_pins $cell] inputs]]
+            set ups [lsearch -all [lmap a [dict get $r arcs] {dict get $a out}] rise]
+            set downs [lsearch -all [lmap a [dict get $r arcs] {dict get $a out}] fall]
+            expr {[llength $ups] == $n && [llength $downs] == $n && [llength [dict get $r cycles]] == $n
+                  ? 1 : [error "arcs [dict get $r arcs], cycles [dict get $r cycles]"]}
+        }
+        ::t::check "energy: $cell $corner output rise costs at least the load's C*V^2" {
+            set cv2 [expr {[dict get $r load]*1e-12 * [dict get $r vdd]**2 * 1e15}]
+            foreach a [dict get $r arcs] {
+                if {[dict get $a out] eq "rise" && [dict get $a energy] < $cv2} {
+                    error "[dict get $a pin] rise [dict get $a energy] < $cv2 fJ"
+                }
+            }
+            expr {[dict get $r e_fall] > 0}
+        }
+        ::t::check "energy: $cell $corner static power is leakage-sized (0..1 uW)" {
+            foreach w [dict get $r leak_w] { if {$w <= 0 || $w > 1e-6} { error "static $w W" } }
+            expr 1
+        }
+        ::t::check "energy: $cell $corner delays and slews are positive and under a phase" {
+            foreach a [dict get $r arcs] {
+                foreach k {delay slew} {
+                    set v [dict get $a $k]
+                    if {$v <= 0 || $v >= [dict get $r phase]} { error "[dict get $a pin] $k $v ns" }
+                }
+            }
+            expr 1
+        }
+        # A factor of 2 anywhere -- the energy, or 1/2 C V^2 per cycle -- breaks the gate.
+        foreach {what m ref} [list "twice the energy" [expr {2*[dict get $r e_cycle_0]}] [dict get $r cv2_0] \
+                                  "half the energy" [expr {0.5*[dict get $r e_cycle_0]}] [dict get $r cv2_0] \
+                                  "1/2 C*V^2 per cycle" [dict get $r e_cycle_0] [expr {0.5*[dict get $r cv2_0]}]] {
+            ::t::must_fail "energy: $cell $corner $what fails the C*V^2 gate" \
+                [list hapsim::tol_gate $m $ref $e_rel $e_abs] "*differs by*limit*"
+        }
     }
 }
 
-::t::check "energy: summary table has the kit reference and hap_c2_1 at typ and slow" {
-    set out [::t::run tclsh sim/summary.tcl]
-    foreach corner {typ slow} {
-        if {![regexp -line "^$corner +kit .*" $out]} { error "no kit row at $corner:\n$out" }
-        if {![regexp -line "^$corner +hap_c2_1 .*" $out]} { error "no hap row at $corner:\n$out" }
+if {[llength $e_cells]} {
+    ::t::check "energy: the summary has each cell and its kit neighbour, figures at typ and slow" {
+        set out [::t::run tclsh scripts/summary.tcl {*}$e_cells]
+        set lines [split $out \n]
+        foreach cell $e_cells {
+            set i [lsearch -regexp $lines "^$cell "]
+            if {$i < 0} { error "no row for $cell:\n$out" }
+            set kname [dict get [hapsim::cell_pins $cell] kitref name]
+            if {![string match "  $kname *" [lindex $lines $i+1]]} { error "no kit row under $cell:\n$out" }
+            foreach l [lrange $lines $i $i+1] {
+                if {![regexp {\m\d+ / \d+\s+[0-9.]+ / [0-9.]+\s*$} $l]} { error "no delay/energy figures: $l" }
+            }
+        }
+        foreach l $lines {
+            if {[string length $l] > 100} { error "wider than 100 columns: $l" }
+        }
+        expr 1
     }
-    expr 1
 }
