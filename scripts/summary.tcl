@@ -72,7 +72,9 @@ foreach cell $cells {
                        - - $kdly $ken]
 }
 set adrc [field [slurp $b/drc/abut/drc_summary.txt] {^total (\d+)}]
-set libs [glob -nocomplain $hapsim::root/libs.ref/hapcel/lib/*.lib $hapsim::root/lib/*.lib]
+# the Liberty of each corner, where `make lib` writes it
+set libs [lmap c [dict keys [hapsim::spec corners]] {
+    expr {[file exists $hapsim::root/libs.ref/hapcel/lib/[hapsim::spec corners $c lib]] ? $c : [continue]}}]
 lappend lines ""
 lappend lines "Indented: the cell's kit neighbour, kit cells side by side (their sign-off is the kit's)."
 lappend lines [format "Energy bench (sim/energy.tcl): extracted netlists (pre_layout=%s), kit cells extracted alone," \
@@ -80,5 +82,5 @@ lappend lines [format "Energy bench (sim/energy.tcl): extracted netlists (pre_la
 lappend lines [format "wires between them ideal; slew %g ns, load %g fF; worst delay: 50 %%-50 %% over the arcs" \
                    [lindex [hapsim::spec char slews] 0] [expr {1e3*[hapsim::spec sim load]}]]
 lappend lines "of the cycle; energy per full cycle (each input completes the output's rise once), mean."
-lappend lines "Abutment array, kit DRC: $adrc.  Liberty: [expr {[llength $libs] ? [join [lmap l [lsort $libs] {file tail $l}] {, }] : {not run}}]."
+lappend lines "Abutment array, kit DRC: $adrc.  Liberty (libs.ref/hapcel/lib): [expr {[llength $libs] ? [join $libs {, }] : {not run}}]."
 puts [join $lines \n]

@@ -8,21 +8,24 @@
 source [file join $::t::root sim damage.tcl]
 
 set sim_pl [hapsim::spec extracted pre_layout]
-::t::check "sim: spec says which pre_layout extracted netlists get" {
-    expr {$sim_pl in {0 1}}
-}
-# the level gate that turns the output's voltage into a logic value (absolute limits)
-foreach {v want} {0.1199 0 0.1201 x 1.0799 x 1.0801 1} {
-    ::t::check "sim: output level at $v V of 1.2 V reads $want" {
-        expr {[hapsim::logic_level $v 1.2] eq $want}
+if {[::t::once]} {
+    ::t::check "sim: spec says which pre_layout extracted netlists get" {
+        expr {$sim_pl in {0 1}}
+    }
+    # the level gate that turns the output's voltage into a logic value (absolute limits)
+    foreach {v want} {0.1199 0 0.1201 x 1.0799 x 1.0801 1} {
+        ::t::check "sim: output level at $v V of 1.2 V reads $want" {
+            expr {[hapsim::logic_level $v 1.2] eq $want}
+        }
     }
 }
 
-# The cells this file covers: a cell whose generator is not there yet is
-# skipped with a note (its views cannot be made).
+# The stage's cells (tests/run.tcl; every cell when this file runs alone);
+# a cell whose generator is not there yet is skipped with a note (its views
+# cannot be made).
 proc ::t::sim_cells {} {
     set out {}
-    foreach cell [hap::cell_list] {
+    foreach cell [expr {$::t::stage eq "" ? [hap::cell_list] : $::t::stage_cells}] {
         set fam [dict get [hap::cell_info $cell] family]
         if {![file exists [file join $::t::root tcl hap $fam.tcl]]} {
             puts "note $cell: skipped, no generator tcl/hap/$fam.tcl yet"
@@ -70,7 +73,7 @@ proc ::t::sim_damage {cell} {
 foreach cell [::t::sim_cells] {
     set out [dict get [hapsim::cell_pins $cell] output]
     ::t::check "sim: $cell views are made" {
-        ::t::run make views-$cell
+        ::t::cell_views $cell
         expr 1
     }
     lassign [hapsim::dut_netlist $cell] sim_kind sim_netlist

@@ -8,40 +8,44 @@ source [file join $::t::root sim kitref.tcl]
 set e_rel [hapsim::spec sim cv2_rel_tol]
 set e_abs [hapsim::spec sim cv2_abs_fj]
 
-# The gate itself, on synthetic numbers: |m - r| <= max(rel*|r|, abs).
-# Relative kind (r = 100 fJ, where rel*r is the larger limit):
-foreach {m verdict} [list [expr {100*(1+$e_rel)+1e-3}] fail [expr {100*(1+$e_rel)-1e-3}] pass \
-                         [expr {100*(1-$e_rel)-1e-3}] fail [expr {100*(1-$e_rel)+1e-3}] pass] {
-    set m [format %.4f $m]
-    set script [list hapsim::tol_gate $m 100.0 $e_rel $e_abs]
-    if {$verdict eq "fail"} {
-        ::t::must_fail "energy gate: $m fJ vs 100 fJ fails (relative limit)" $script "*differs by*limit*"
-    } else {
-        ::t::check "energy gate: $m fJ vs 100 fJ passes (relative limit)" $script
+if {[::t::once]} {
+    # The gate itself, on synthetic numbers: |m - r| <= max(rel*|r|, abs).
+    # Relative kind (r = 100 fJ, where rel*r is the larger limit):
+    foreach {m verdict} [list [expr {100*(1+$e_rel)+1e-3}] fail [expr {100*(1+$e_rel)-1e-3}] pass \
+                             [expr {100*(1-$e_rel)-1e-3}] fail [expr {100*(1-$e_rel)+1e-3}] pass] {
+        set m [format %.4f $m]
+        set script [list hapsim::tol_gate $m 100.0 $e_rel $e_abs]
+        if {$verdict eq "fail"} {
+            ::t::must_fail "energy gate: $m fJ vs 100 fJ fails (relative limit)" $script "*differs by*limit*"
+        } else {
+            ::t::check "energy gate: $m fJ vs 100 fJ passes (relative limit)" $script
+        }
     }
-}
-# Absolute kind (r small enough that abs is the larger limit):
-set r_small [format %.4f [expr {0.5 * $e_abs / $e_rel}]]
-foreach {m verdict} [list [expr {$r_small+$e_abs+1e-4}] fail [expr {$r_small+$e_abs-1e-4}] pass \
-                         [expr {$r_small-$e_abs-1e-4}] fail [expr {$r_small-$e_abs+1e-4}] pass] {
-    set m [format %.4f $m]
-    set script [list hapsim::tol_gate $m $r_small $e_rel $e_abs]
-    if {$verdict eq "fail"} {
-        ::t::must_fail "energy gate: $m fJ vs $r_small fJ fails (absolute limit)" $script "*differs by*limit*"
-    } else {
-        ::t::check "energy gate: $m fJ vs $r_small fJ passes (absolute limit)" $script
+    # Absolute kind (r small enough that abs is the larger limit):
+    set r_small [format %.4f [expr {0.5 * $e_abs / $e_rel}]]
+    foreach {m verdict} [list [expr {$r_small+$e_abs+1e-4}] fail [expr {$r_small+$e_abs-1e-4}] pass \
+                             [expr {$r_small-$e_abs-1e-4}] fail [expr {$r_small-$e_abs+1e-4}] pass] {
+        set m [format %.4f $m]
+        set script [list hapsim::tol_gate $m $r_small $e_rel $e_abs]
+        if {$verdict eq "fail"} {
+            ::t::must_fail "energy gate: $m fJ vs $r_small fJ fails (absolute limit)" $script "*differs by*limit*"
+        } else {
+            ::t::check "energy gate: $m fJ vs $r_small fJ passes (absolute limit)" $script
+        }
     }
 }
 
 set e_cells {}
-foreach cell [hap::cell_list] {
+# the stage's cells (tests/run.tcl; every cell when this file runs alone); a
+# cell whose generator is not there yet is skipped with a note
+foreach cell [expr {$::t::stage eq "" ? [hap::cell_list] : $::t::stage_cells}] {
     set fam [dict get [hap::cell_info $cell] family]
     if {![file exists [file join $::t::root tcl hap $fam.tcl]]} {
         puts "note $cell: skipped, no generator tcl/hap/$fam.tcl yet"
         continue
     }
     ::t::check "energy: $cell views are made" {
-        ::t::run make views-$cell
+        ::t::cell_views $cell
         expr 1
     }
     lassign [hapsim::dut_netlist $cell] e_kind e_netlist
