@@ -33,7 +33,8 @@ proc hapsim::cell_pins {cell} {
 # Bench node of a pin.
 proc hapsim::node {pin} { return [string tolower $pin] }
 
-# Default paths of the cell's views.
+# Default paths of the cell's views (the default cell is the one the README's
+# and the datasheet's figures are for: tests/95_report calls without one).
 proc hapsim::cell_paths {{cell hap_c2_1}} {
     variable root; variable build
     set v [file join $build views $cell]
@@ -542,6 +543,20 @@ proc hapsim::floating_gates {info} {
     return $out
 }
 
+# model_check CELL VFILE DIR: the Verilog model's output on the cell's tour
+# (Icarus, testbench in DIR), held to the catalogue (hap::expect): a model
+# that does not follow it proves nothing.  Returns the samples.
+proc hapsim::model_check {cell vfile dir} {
+    set table [func_table $cell]
+    set want [expected $cell $table]
+    set info [cell_pins $cell]
+    set vbits [verilog_samples $dir $vfile $info $table [spec sdc input_transition]]
+    if {$vbits ne $want} {
+        error "Verilog model $vfile does not follow the catalogue ($cell): [dict get $info output]=$vbits, want $want"
+    }
+    return $vbits
+}
+
 # dut_info CELL DIR NETLIST PRE_LAYOUT: the netlist under test prepared in
 # DIR/dut.spice (NETLIST kit / kit_pex: the cell's kit neighbour, schematic /
 # extracted kit cells).
@@ -570,11 +585,7 @@ proc hapsim::func_check {cell name netlist corner {pre_layout ""} {vfile ""} {li
     }
     set slew [spec sdc input_transition]
     set table [func_table $cell]
-    set want [expected $cell $table]
-    set vbits [verilog_samples $dir $vfile $info $table $slew]
-    if {$vbits ne $want} {
-        error "Verilog model $vfile does not follow the catalogue ($cell): [dict get $info output]=$vbits, want $want"
-    }
+    set vbits [model_check $cell $vfile $dir]
     lassign [spice_samples $dir [file join $dir dut.spice] $info $corner $table $slew] sbits volts
     set rows {}; set bad {}
     set o [dict get $info output]

@@ -33,13 +33,16 @@ proc gds_top_cells {file} {
 }
 
 # damage_gds CELL: the cell's damaged layouts, build/damage/CELL_*.gds and the
-# same one or two folders down, as a dict name -> file.
+# same one or two folders down, as a dict name -> file (the newest file of a
+# name found in two places).
 proc damage_gds {cell} {
     set out {}
-    foreach pat [list $cell $cell/* */$cell */*/$cell] {
+    foreach pat [list $cell */$cell */*/$cell] {
         foreach g [lsort [glob -nocomplain -directory [file join $hapsim::build damage] ${pat}_*.gds]] {
             set name [file rootname [file tail $g]]
-            if {![dict exists $out $name]} { dict set out $name $g }
+            if {![dict exists $out $name] || [file mtime $g] > [file mtime [dict get $out $name]]} {
+                dict set out $name $g
+            }
         }
     }
     return $out

@@ -20,12 +20,26 @@ if {[::t::once]} {
     }
 }
 
-# The stage's cells (tests/run.tcl; every cell when this file runs alone);
-# a cell whose generator is not there yet is skipped with a note (its views
-# cannot be made).
+# The stage's cells (tests/run.tcl; every cell when this file runs alone).
+proc ::t::stage_or_all {} {
+    return [expr {$::t::stage eq "" ? [hap::cell_list] : $::t::stage_cells}]
+}
+# The model the bench makes from the catalogue while cells/CELL/CELL.v is
+# missing follows the catalogue (the bench holds any model to it).
+foreach cell [::t::stage_or_all] {
+    ::t::check "sim: $cell: the Verilog model made from the catalogue follows it" {
+        set d [file join $::t::build sim $cell tests model]
+        file mkdir $d
+        set f [open [file join $d ${cell}_model.v] w]; puts $f [hapsim::model_text $cell]; close $f
+        llength [hapsim::model_check $cell [file join $d ${cell}_model.v] $d]
+    }
+}
+
+# The stage's cells whose generator is there: a cell whose generator is not
+# there yet is skipped with a note (its views cannot be made).
 proc ::t::sim_cells {} {
     set out {}
-    foreach cell [expr {$::t::stage eq "" ? [hap::cell_list] : $::t::stage_cells}] {
+    foreach cell [::t::stage_or_all] {
         set fam [dict get [hap::cell_info $cell] family]
         if {![file exists [file join $::t::root tcl hap $fam.tcl]]} {
             puts "note $cell: skipped, no generator tcl/hap/$fam.tcl yet"
