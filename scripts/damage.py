@@ -13,7 +13,8 @@ Writes into OUTDIR (top cell name unchanged, so the CDL still applies):
                            a gate (zb in a C-element, the first inner node of
                            a delay chain; never a pin), cut between the
                            drains that drive it and the gates it drives
-                           where the layout allows              -> LVS, sim
+                           where the layout allows; a clean 0.2 um gap
+                           across one wire, clear of contacts   -> LVS, sim
   TOPCELL_swapAP.gds   (d) only for a cell with pins A and P: their wiring
                            exchanged (each pin's label and pin shape now on
                            the other's wire), so A reaches P's gates -> LVS, sim
@@ -292,12 +293,18 @@ def cut_rank(group, nodes, new_nodes, new_groups):
 
 def damage_cut(c):
     """(c): cut a Metal1 link of an internal node so the node splits in two,
-    between the drains and the gates where a cut can do that."""
+    between the drains and the gates where a cut can do that.  A cut is a
+    clean gap across one wire, as a missing piece of wire would be: the
+    piece removed is one rectangle, clear of every contact and via (by
+    M1.c1, so no contact loses its Metal1), and leaves no sliver under M1.a
+    that was not there before."""
     name, group, nodes = internal_target(c)
     base, _ = c.real_nets()
     w = c.d(CUT)
     step = c.d(0.05)
     m1 = c.r["Metal1"].merged()
+    keep_off = (c.r["Cont"] + c.r["Via1"]).sized(c.d(rule("M1_c1")))
+    narrow = m1.width_check(c.d(rule("M1_a"))).count()
     best = None
     for i in group:
         lname, poly = nodes[i]
@@ -308,9 +315,13 @@ def damage_cut(c):
         cuts += [pya.Box(b.left - 1, y, b.right + 1, y + w) for y in range(b.bottom + step, b.top - w, step)]
         for box in cuts:
             piece = pya.Region(poly) & pya.Region(box)
-            if piece.is_empty():
-                continue
+            if piece.count() != 1 or not next(piece.each()).is_box():
+                continue              # not one straight wire crossed
+            if not (keep_off & piece).is_empty():
+                continue              # would bare a contact or a via
             new_m1 = m1 - piece
+            if new_m1.width_check(c.d(rule("M1_a"))).count() > narrow:
+                continue              # leaves a sliver
             r = dict(c.r)
             r["Metal1"] = new_m1
             nets, _ = c.real_nets(r)
@@ -325,13 +336,13 @@ def damage_cut(c):
         if best and best[0] == 0:
             break
     if best is None:
-        raise SystemExit(f"damage: no Metal1 cut splits node {name}")
+        raise SystemExit(f"damage: no clean Metal1 cut splits node {name}")
     rank, new_m1, piece = best
     how = ("its drains from the gates it drives", "some of its drains from the gates it drives",
            "the node in two")[rank]
     return {"Metal1": new_m1}, (
         f"cut Metal1 of node {name} with {piece.bbox().to_dtype(c.dbu)} "
-        f"({CUT} um gap): separates {how}; the node splits into two nets")
+        f"({CUT} um gap across one wire): separates {how}; the node splits into two nets")
 
 
 def damage_swap(c, a="A", b="P"):
