@@ -3,15 +3,18 @@
 An open asynchronous standard-cell library for IHP SG13G2 (ihp-sg13g2 kit), and
 the study that ranks two-phase micropipeline control wrappers on it.  Cells are
 drawn by Magic Tcl generators from the kit's own device generators, signed off
-with the kit's DRC and LVS decks, extracted, simulated and characterized.
+with the kit's DRC and LVS decks, extracted, simulated and characterized at the
+kit's three 1.2 V corners.
 
-This release carries the spine: **hap_c2_1**, the symmetric 2-input Muller
-C-element, through every sign-off step.  What is not built yet is listed in
-[UNMET.md](UNMET.md) (CI prints it on every run).
+This release carries four cells on one road: **hap_c2_1** (symmetric Muller
+C-element), **hap_c2a_1** and **hap_c2a_2** (asymmetric C-element, drives 1
+and 2) and **hap_dly2_1** (delay element for the wrappers' loopback and
+select paths).  What is not built yet is listed in [UNMET.md](UNMET.md) (CI
+prints it on every run).
 
 ## Two commands (a fresh `chip` machine, as root)
 
-    make setup && make         # main job: hap_c2_1's views, sign-off, one-screen summary
+    make setup && make         # main job: every cell's views and sign-off, one summary
     make setup && make test    # the test suite (.ci/run calls `make test`)
 
 `make setup` installs the Debian packages the project uses beyond the machine's
@@ -20,34 +23,56 @@ iverilog, yosys, openroad, sta, `$PYTHON_EXE` with the klayout module, the kit
 under `$PDK_ROOT` and ORFS under `$FLOW_HOME` are there.  Every package the
 mission names is served here; nothing was substituted.
 
-## hap_c2_1 at a glance
+Wall times (this repository, an empty `build/`):
 
-8 sites (3.84 x 3.78 um, 14.52 um²), the width of sg13g2_xor2_1.  Magic DRC 0,
-kit DRC 0 alone and in an abutment array with kit cells, kit LVS and
-Magic+netgen LVS match the hand CDL.  Beside the kit-gate C-element
-(2 sg13g2_a21oi_1 + 2 sg13g2_inv_1), extracted, slew 0.0186 ns, load 10 fF:
+| command | 2 cores | 8 cores |
+|---|---|---|
+| `make` | @T_MAKE_2@ | @T_MAKE_8@ |
+| `make test` | @T_TEST_2@ | @T_TEST_8@ |
 
-| corner | design | A→Z rise / fall (ps) | energy per cycle (fJ) | area (um²) |
+## The catalogue
+
+One catalogue, `tcl/hap/catalogue.tcl`, names every cell: its pins, its
+function (the output's next value, Liberty syntax), its drives and its nearest
+kit neighbour.  The Verilog model, the Liberty function or statetable, the
+arcs and their `when` states, the leakage states and the function and energy
+benches' stimuli all derive from it (`tcl/hap/logic.tcl`).  A new cell is its
+generator (`tcl/hap/<family>.tcl`), its hand CDL (`cells/<cell>/<cell>.cdl`)
+and its catalogue entry; nothing else names it.  `make cells` or `hap::cells`
+prints it:
+
+| family | drives | pins | function | nearest kit neighbour |
 |---|---|---|---|---|
-| typ (1.20 V, 25 C, mos_tt) | hap_c2_1 | 170 / 178 | 40.9 | 14.52 |
-| typ | kit gates | 160 / 125 | 61.3 | 29.03 |
-| slow (1.08 V, 125 C, mos_ss) | hap_c2_1 | 273 / 278 | 32.8 | 14.52 |
-| slow | kit gates | 251 / 197 | 49.2 | 29.03 |
+| c2 | 1 | A, B → Z | Z rises when A = B = 1, falls when A = B = 0, holds otherwise | 2 sg13g2_a21oi_1 + 2 sg13g2_inv_1 |
+| c2a | 1, 2 | A, P → Z | Z rises when A = P = 1, falls when A = 0 whatever P is, holds otherwise | sg13g2_o21ai_1 + sg13g2_inv_1 (inv_2 for drive 2) |
+| dly2 | 1 | A → X | X follows A after the element's delay | sg13g2_dlygate4sd3_1 |
 
-Energy per two-phase cycle (Z up and down) from integrating the VDD current in
-ngspice, cross-checked against the sum of C·V² over the switched nodes.  The
-datasheet is [cells/hap_c2_1/README.md](cells/hap_c2_1/README.md).
+## The library at a glance
+
+Extracted netlists (Magic, parasitic C, `pre_layout=1`), input slew 0.0186 ns,
+load 10 fF; worst delay over the cell's arcs, energy per full two-phase cycle
+(the output up and down once per input completing it) from the supply current,
+leakage removed, cross-checked against Σ C·V² over the switched nodes.  The
+kit neighbour is simulated the same way, its cells extracted alone.  Each
+cell's datasheet (`cells/<cell>/README.md`) has the details and the Liberty's
+figures at all three corners.
+
+<!-- BEGIN LIBRARY: scripts/datasheet.tcl writes this part; do not edit -->
+<!-- END LIBRARY -->
 
 ## In Magic
 
     PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile <repo>/hapcel.magicrc
 
-    hap::cell c2 -drive 1      ;# writes hap_c2_1.mag in the current folder
-    hap::views hap_c2_1        ;# hap_c2_1.gds .lef .cdl (the hand one) .pex.spice
+    hap::cells                 ;# the catalogue: families, drives, pins, functions, kit neighbours
+    hap::cell c2a -drive 2     ;# writes hap_c2a_2.mag in the current folder
+    hap::views hap_c2a_2       ;# hap_c2a_2.gds .lef .cdl (the hand one) .pex.spice
 
 An unknown family, a drive not offered or a bad option is an error naming what
-is offered; any kit but ihp-sg13g2 is reported as `nokit`.  Two runs write the
-same .mag, GDS, LEF and extraction bytes.
+is offered; any kit but ihp-sg13g2 is reported as `nokit`, and a PDK_ROOT
+without the kit says the kit was not found there.  `hap::wrapper` and
+`hap::study` say they are not built yet.  Two runs write the same .mag, GDS,
+LEF and extraction bytes, whatever ran before in the session.
 
 In a script, wrap the job in `hap::batch` so that an error ends Magic with
 status 1 (the error on stderr) and a job that runs through with status 0;
@@ -56,44 +81,91 @@ Magic on its own reports an error in a script and still exits 0:
     # job.tcl:  hap::batch { hap::cell c2 -drive 1; hap::views hap_c2_1 }
     PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile <repo>/hapcel.magicrc job.tcl
 
-## Licence
+## make
 
-Apache License 2.0 ([LICENSE](LICENSE)), the licence of the IHP SG13G2 kit itself.
+`make` builds and signs off every cell of the catalogue in parallel (one job a
+core by default, `make -jN` to choose), one run folder per cell and step, a
+progress line per cell and step (`hap: hap_c2a_2 lvs-kit ok (4.1 s)`), and
+ends with one summary: a row per cell (sites, area, DRC, LVS, delay and energy
+at typ and slow) above its kit neighbour's.  `make CELL=hap_c2a_2` does one
+cell (`CELL="a b"` several); an unknown cell is an error naming the catalogue.
+Each step is a target, for all cells or one (`make lvs`, `make lvs-hap_dly2_1`):
+
+| target | what | output |
+|---|---|---|
+| `views` | generator, views, Magic DRC | `build/views/<cell>/` |
+| `drc` | kit DRC (run_drc.py --no_density, every report database counted) | `build/drc/<cell>/` |
+| `lvs` | kit LVS (run_lvs.py) and Magic + netgen vs the hand CDL | `build/lvs/<cell>{,-magic}/` |
+| `likeness` | no kit cell is a twin | `build/logs/<cell>.likeness.log` |
+| `sim`, `energy` | extracted cell vs its Verilog model (typ, slow); energy vs Σ C·V² | `build/sim/<cell>/` |
+| `abut` | one abutment array: every cell beside every other and the kit neighbours | `build/drc/abut/` |
+| `lib` | Liberty for every cell at every corner, then the Verilog models and merged views | `libs.ref/hapcel/`, `cells/<cell>/` |
+| `block` | the routed block | `build/block/` |
+| `summary`, `times`, `cells` | the summary table; each step's wall time; the catalogue | screen |
+
+Step logs are `build/logs/<cell>.<step>.log`.  The characterizer runs one
+single-threaded ngspice a job, as many as make's `-j` (or `-jobs N`), never
+more than the cores free.
+
+## Library views
+
+Laid out as the kit ships its own (`libs.ref/sg13g2_stdcell/<view>/`):
+
+| path | what |
+|---|---|
+| `libs.ref/hapcel/lib/hapcel_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` | one Liberty a corner, every cell, 7x7 tables on the kit's own index values |
+| `libs.ref/hapcel/lef/hapcel.lef` | every cell's LEF |
+| `libs.ref/hapcel/verilog/hapcel.v` | every cell's Verilog model with specify |
+| `libs.ref/hapcel/cdl/hapcel.cdl` | every cell's hand CDL |
+| `cells/<cell>/` | the cell's hand CDL, LEF, Verilog model and datasheet |
+
+Yosys reads the Liberty with `read_liberty -lib`, as ORFS and LibreLane do for
+a cell library: the C-elements have a statetable and no `function`, so they
+come in as black boxes that synthesis never maps logic onto (a C-element is
+not a Boolean function).
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
-| `hapcel.magicrc`, `tcl/hap/` | the `hap` package: `hap.tcl` (catalogue, `hap::cell`), `row.tcl` (row template), `draw.tcl` (drawing procs), `c2.tcl` (the c2 generator), `views.tcl` (`hap::views`, extraction, Magic DRC) |
-| `cells/<cell>/` | per cell: hand CDL, committed LEF, Verilog with specify, datasheet |
-| `lib/` | Liberty from ngspice: `hapcel_typ_1p20V_25C.lib`, `hapcel_slow_1p08V_125C.lib` |
-| `spec.tcl` | the one spec file: corners, limits, derates, characterization grid, the block's SDC |
-| `scripts/` | kit-deck glue in KLayout Python (DRC, LVS, abutment array, damage, likeness, row measurement, LEF check), Magic/Tcl drivers |
+| `hapcel.magicrc`, `tcl/hap/` | the `hap` package: `catalogue.tcl`, `logic.tcl` (what derives from a function), `hap.tcl` (`hap::cell`, `hap::cells`, `hap::batch`), `row.tcl` (row template), `draw.tcl` (drawing procs), one generator a family (`c2.tcl`, `c2a.tcl`, `dly2.tcl`), `views.tcl` (`hap::views`, extraction, Magic DRC) |
+| `spec.tcl` | the one spec file: corners, limits, derates, characterization grid, targets, the block's SDC |
+| `scripts/` | kit-deck glue in KLayout Python (DRC, LVS, abutment array, damage, likeness, row measurement, LEF check), Magic/Tcl drivers, the summary, datasheets and library views |
 | `sim/`, `char/`, `bench/` | function and energy benches, the characterizer, the independent re-simulation bench |
-| `block/` | the routed block: a 4-stage two-phase control ring with hap_c2_1 and kit cells (OpenROAD flow) |
-| `tests/` | `NN_name.test.tcl`, run in order by `tests/run.tcl`; `tests/cases/` fixtures written here |
-| `reports/` | short committed reports: row measurement, pre_layout decision, C-element comparison |
+| `block/` | the routed block (OpenROAD flow) |
+| `tests/` | `NN_name.test.tcl`, run in CI order by `tests/run.tcl`; `tests/cases/` fixtures written here |
+| `reports/` | short committed reports: row measurement, pre_layout decision, each cell against its kit neighbour, the delay element's circuit choice |
 
-## Sign-off steps (each a `make` target and a test that turns CI red)
+## Sign-off steps (each a test that turns CI red)
 
-| step | target | test |
-|---|---|---|
-| generator, views, Magic DRC, bad input, determinism | `views` | `05_views` |
-| row template vs the kit's cells | — | `10_row` |
-| kit DRC (every report database counted), alone and abutted | `drc` | `30_drc` |
-| kit LVS and Magic+netgen LVS vs the hand CDL | `lvs` | `40_lvs` |
-| extracted cell vs the Verilog model in Icarus, typ and slow | `sim` | `50_sim` |
-| energy: supply integral vs Σ C·V² | `energy` | `60_energy` |
-| Liberty, independent bench, specify delays, regeneration | `lib` | `70_liberty` |
-| committed LEF = regenerated; pins on their Metal1 | `views` | `75_lef` |
-| no kit cell is a twin (XOR of Activ, GatPoly, Metal1) | `likeness` | `85_likeness` |
-| routed block: DRC, LVS, netlist kept, STA | `block` | `90_block` |
-| spec file vs the SDC, derates, limits and corner/RC pairs the block and STA used | `block` | `92_spec` |
-| the figures reported here vs fresh benches and the Liberty | — | `95_report` |
+CI (`make test`) runs the central cells (c2, c2a) through every step first,
+then the routed block, then the other cells, and stops at the first stage that
+fails, naming each failed check with its cell and step.
 
-Damaged copies (a Metal1 space cut, the only contact of a node removed, an
-inner node cut, a LEF pin moved, a Liberty delay halved) must each be caught by
-the step that owns it; every tolerance has cases just past and just inside it.
+| step | test |
+|---|---|
+| generator, views, Magic DRC, bad input, determinism, the newcomer's findings | `05_views` |
+| row template vs the kit's cells; each cell follows it | `10_row` |
+| kit DRC, each cell alone and one abutment array of every cell with the kit neighbours | `30_drc` |
+| kit LVS and Magic+netgen LVS vs the hand CDL | `40_lvs` |
+| extracted cell vs the Verilog model in Icarus, typ and slow | `50_sim` |
+| energy: supply integral vs Σ C·V² | `60_energy` |
+| Liberty: independent bench at each table's corners and centre, caps, leakage, max_capacitance, area; Yosys and OpenSTA read it; specify delays; regeneration within 1 % or 0.5 ps | `70_liberty` |
+| committed LEF = regenerated; every pin and OBS shape on its layer | `75_lef` |
+| the catalogue's targets (drive-2 slope, delay element vs the kit's) | `80_targets` |
+| no kit cell is a twin (XOR of Activ, GatPoly, Metal1) | `85_likeness` |
+| routed block: DRC, LVS, netlist kept, STA through every cell at every corner | `90_block` |
+| spec file vs the SDC, derates, limits and corner/RC pairs the block and STA used | `92_spec` |
+| the figures reported here and in the datasheets vs fresh benches and the Liberty | `95_report` |
+
+Damaged copies must each be caught by the step that owns them: for every cell
+a Metal1 space cut (DRC), the only contact of a node removed and an inner node
+cut (LVS, simulation); hap_c2a_1 with A and P swapped (LVS and simulation);
+hap_dly2_1 with an inner node of its chain cut (LVS and simulation); a LEF pin
+moved, on a layer the layout has no metal on, or its OBS removed; Liberty
+copies with a delay halved, a far-corner value doubled, a capacitance or
+max_capacitance doubled, edges or senses swapped.  Every tolerance has cases
+just past and just inside it.
 
 ## Decisions worth knowing
 
@@ -101,9 +173,17 @@ the step that owns it; every tolerance has cases just past and just inside it.
   gate-to-source/drain capacitance to the model; `pre_layout=0` would remove it
   with nothing to put it back (kit cells extracted this way: 3.7 % delay error
   against the kit Liberty with 1, 6.3 % with 0).  See `reports/prelayout.md`.
-- **The C-element in Liberty** is a `statetable` with Z's `state_function`, and
-  two positive-unate combinational arcs A→Z, B→Z: OpenSTA times through it,
-  Yosys reads it as a black box.  See the Liberty header.
+- **State-holding cells in Liberty** are a `statetable` with the output's
+  `state_function`, and combinational arcs: OpenSTA times through them, Yosys
+  reads them as black boxes.  As in the kit, a pin whose arcs need more than
+  one state of the other inputs (A of hap_c2a: Z falls with P low or high)
+  gets a timing group per state (`when`, `sdf_cond`) and a default group.
+  P of hap_c2a has a rising arc only: its falling edge never moves Z.
+- **Leakage** counts the power delivered through the inputs, as the kit's does.
 - **pSD** is written as the kit's cells draw it (one band over the p devices)
   through Magic's mask hints; Magic's own bloat leaves notches against a
   neighbour.
+
+## Licence
+
+Apache License 2.0 ([LICENSE](LICENSE)), the licence of the IHP SG13G2 kit itself.
