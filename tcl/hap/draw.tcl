@@ -28,15 +28,15 @@ proc hap::fresh_cell {name} {
 # Where the kit's generator puts a device's gate relative to the placement box:
 # measured once per device kind and width in a scratch cell, so a change in the
 # generator's surrounds cannot shift our layout silently.
-proc hap::fet_offset {kind w} {
+proc hap::fet_offset {kind w {l ""}} {
     variable fet_offsets
-    set key $kind,$w
+    set key $kind,$w,$l
     if {[info exists fet_offsets($key)]} { return $fet_offsets($key) }
     # draw it far from the cell, measure its gate, erase it again
     box 100 100 100 100
     # a fresh instance name each time: gencell would edit an existing one
     set probe [new_fet_name]
-    uplevel #0 [list magic::gencell sg13g2::$kind $probe {*}[fet_params $w]]
+    uplevel #0 [list magic::gencell sg13g2::$kind $probe {*}[fet_params $w $l]]
     select cell $probe
     lassign [box values] bx1 by1 bx2 by2
     flatten -doinplace $probe
@@ -54,26 +54,29 @@ proc hap::fet_offset {kind w} {
 
 # One finger, no Via1/Metal2 on its terminals and no gate contacts: the cell
 # wires its own gates and contacts, so the generator only draws the device.
-proc hap::fet_params {w} {
+# Channel length l: the kit's minimum unless given (long devices of dly2).
+proc hap::fet_params {w {l ""}} {
     variable lmin
-    return [list w $w l $lmin m 1 nf 1 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0]
+    if {$l eq ""} { set l $lmin }
+    return [list w $w l $l m 1 nf 1 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0]
 }
 
-# Place a device with its gate centred at x=gx and its channel starting at y=dy,
-# then flatten it so neighbours can share source/drain contacts.
+# Place a device with its gate centred at x=gx and its channel starting at y=dy
+# (channel length l, default the minimum), then flatten it so neighbours can
+# share source/drain contacts.
 proc hap::new_fet_name {} {
     variable fet_count
     if {![info exists fet_count]} { set fet_count 0 }
     return hapfet[incr fet_count]
 }
 
-proc hap::fet {kind w gx dy} {
-    lassign [fet_offset $kind $w] ox oy
+proc hap::fet {kind w gx dy {l ""}} {
+    lassign [fet_offset $kind $w $l] ox oy
     set name [new_fet_name]
     set x [snap [expr {$gx - $ox}]]
     set y [snap [expr {$dy - $oy}]]
     box $x $y $x $y
-    uplevel #0 [list magic::gencell sg13g2::$kind $name {*}[fet_params $w]]
+    uplevel #0 [list magic::gencell sg13g2::$kind $name {*}[fet_params $w $l]]
     select cell $name
     flatten -doinplace $name
     select clear
