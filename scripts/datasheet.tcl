@@ -91,7 +91,8 @@ proc ds::figures {cell} {
             foreach k {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
                 if {[catch {lib::table $t $cell $o $pin $k} tab]} { lappend cells - ; continue }
                 set v [at $tab $slew $load]
-                lappend cells [expr {[string match *power $k] ? [format %.2f [expr {$v * 1e3}]] : [format %.3f $v]}]
+                # (not through expr: it would read "0.970" back as 0.97)
+                if {[string match *power $k]} { lappend cells [format %.2f [expr {$v * 1e3}]] } else { lappend cells [format %.3f $v] }
             }
             lassign $cells cr cf rt ft rp fp
             if {$cr eq "-" && $cf eq "-"} continue

@@ -22,15 +22,17 @@ proc ::t80::at_least {name v limit} {
     if {$v < $limit} { error [format "%s: %.6g is below its limit %.6g" $name $v $limit] }
     return 1
 }
-foreach {gate v lim want} {
-    at_most 0.55000055 0.55 fail  at_most 0.54999945 0.55 pass
-    at_least 0.4635995 0.4636 fail  at_least 0.4636005 0.4636 pass
-} {
-    set script [list ::t80::$gate synthetic $v $lim]
-    if {$want eq "pass"} {
-        ::t::check "targets gate: $gate passes $v against $lim" $script
-    } else {
-        ::t::must_fail "targets gate: $gate fails $v against $lim" $script "synthetic:*"
+if {[::t::once]} {
+    foreach {gate v lim want} {
+        at_most 0.55000055 0.55 fail  at_most 0.54999945 0.55 pass
+        at_least 0.4635995 0.4636 fail  at_least 0.4636005 0.4636 pass
+    } {
+        set script [list ::t80::$gate synthetic $v $lim]
+        if {$want eq "pass"} {
+            ::t::check "targets gate: $gate passes $v against $lim" $script
+        } else {
+            ::t::must_fail "targets gate: $gate fails $v against $lim" $script "synthetic:*"
+        }
     }
 }
 

@@ -1,0 +1,130 @@
+* Hapcel asynchronous cells for IHP SG13G2 (ihp-sg13g2), Apache-2.0.
+* Cells: hap_c2_1, hap_c2a_1, hap_c2a_2, hap_dly2_1.
+* Written by scripts/libviews.tcl from each cell's hand CDL; do not edit.
+
+************************************************************************
+* Library Name: hapcel
+* Cell Name:    hap_c2_1
+* View Name:    schematic (written by hand from the circuit, not the layout)
+*
+* Symmetric 2-input Muller C-element, drive 1: Z follows A and B when they
+* agree and holds otherwise.  Static "mirror majority" core
+*   zb = NOT( A.B + Z.(A+B) )   then   Z = NOT zb
+* so the feedback is through full-strength stacks (no ratioed keeper to
+* fight): every input edge costs only the charge of the nodes it switches.
+* Core devices are small (they only drive the output inverter's gate); the
+* output inverter's n matches the kit's drive-1 inverter (0.74u); its p is
+* 0.96u, what the row leaves beside the gate contacts.
+************************************************************************
+.SUBCKT hap_c2_1 Z A B VDD VSS
+*.PININFO A:I B:I Z:O VDD:B VSS:B
+* pull-down: A.B through the series pair, Z.(A+B) through x
+MNA1 x  A  VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MNB1 x  B  VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MNZ  zb Z  x   VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MNB2 zb B  y   VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MNA2 y  A  VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+* pull-up: the mirror of the pull-down
+MPA1 xp A  VDD VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+MPB1 xp B  VDD VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+MPZ  zb Z  xp  VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+MPB2 zb B  yp  VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+MPA2 yp A  VDD VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+* output inverter
+MN0  Z  zb VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0  Z  zb VDD VDD sg13_lv_pmos m=1 w=960.00n l=130.00n ng=1
+.ENDS
+
+************************************************************************
+* Library Name: hapcel
+* Cell Name:    hap_c2a_1
+* View Name:    schematic (written by hand from the circuit, not the layout)
+*
+* Asymmetric C-element, drive 1: Z rises when A = P = 1, falls when A = 0
+* whatever P is, holds otherwise.  Static core
+*   zb = NOT( A.(P + Z) )   then   Z = NOT zb
+* pull-down nA in series with (nP || nZ), pull-up pA || (pP series pZ): the
+* state is held by full-strength stacks, no ratioed keeper to fight.  nA sits
+* at the rail so the core shares VSS with the inverter; nP and pZ sit next to
+* zb.  The core's 0.64u is the least its strips take with a wire beside a
+* contact (it only drives the inverter's gate); the output inverter is the
+* kit's drive-1 inverter (n 0.74u, p 1.12u).
+************************************************************************
+.SUBCKT hap_c2a_1 Z A P VDD VSS
+*.PININFO A:I P:I Z:O VDD:B VSS:B
+* pull-down: A at the rail, then P and the feedback Z in parallel to zb
+MNA  m  A  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MNP  zb P  m   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MNZ  zb Z  m   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+* pull-up: A alone, or P and Z in series (the holding path while A = 1)
+MPA  zb A  VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
+MPP  k  P  VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
+MPZ  zb Z  k   VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
+* output inverter
+MN0  Z  zb VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0  Z  zb VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS
+
+************************************************************************
+* Library Name: hapcel
+* Cell Name:    hap_c2a_2
+* View Name:    schematic (written by hand from the circuit, not the layout)
+*
+* Asymmetric C-element, drive 2: Z rises when A = P = 1, falls when A = 0
+* whatever P is, holds otherwise.  The circuit of hap_c2a_1
+*   zb = NOT( A.(P + Z) )   then   Z = NOT zb
+* with an output inverter of two fingers as wide as the row lets them
+* (n 0.96u, p 1.24u each: 2.6x drive 1's pull-down, 2.2x its pull-up, so the
+* delay grows with load under half as fast as drive 1's; a bare 2x leaves the
+* light-load end short of that, zb's own slew adding to it).  The core, 0.80u
+* both ways, drives the 2.4x inverter gate.
+************************************************************************
+.SUBCKT hap_c2a_2 Z A P VDD VSS
+*.PININFO A:I P:I Z:O VDD:B VSS:B
+* pull-down: A at the rail, then P and the feedback Z in parallel to zb
+MNA  m  A  VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MNP  zb P  m   VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MNZ  zb Z  m   VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+* pull-up: A alone, or P and Z in series (the holding path while A = 1)
+MPA  zb A  VDD VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+MPP  k  P  VDD VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+MPZ  zb Z  k   VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+* output inverter, two fingers sharing the Z drain
+MN0  Z  zb VSS VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
+MN1  Z  zb VSS VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
+MP0  Z  zb VDD VDD sg13_lv_pmos m=1 w=1.24u l=130.00n ng=1
+MP1  Z  zb VDD VDD sg13_lv_pmos m=1 w=1.24u l=130.00n ng=1
+.ENDS
+
+************************************************************************
+* Library Name: hapcel
+* Cell Name:    hap_dly2_1
+* View Name:    schematic (written by hand from the circuit, not the layout)
+*
+* Non-inverting delay element, drive 1: X follows A after the element's
+* delay.  Four inverters A -> n1 -> n2 -> n3 -> X.  The delay is mostly n2's:
+* S2 (narrow n, long channels) charges it slowly into a load of two MOS
+* capacitors (gate n2 over diffusion tied to the rail: an nmos on VSS, a
+* pmos on VDD) and S3's long gate, so the switched gate area sits where it
+* buys delay and nowhere else.  S3 squares the slow ramp up again for the
+* output inverter S4, the kit's drive-1 inverter (n 0.74u, p 1.12u).
+* Why this circuit: tcl/hap/dly2.tcl, reports/dly2_choice.md.
+************************************************************************
+.SUBCKT hap_dly2_1 X A VDD VSS
+*.PININFO A:I X:O VDD:B VSS:B
+* S1: input inverter
+MN1  n1  A   VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MP1  n1  A   VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+* S2: the weak stage that charges n2
+MN2  n2  n1  VSS VSS sg13_lv_nmos m=1 w=150.00n l=600.00n ng=1
+MP2  n2  n1  VDD VDD sg13_lv_pmos m=1 w=300.00n l=600.00n ng=1
+* C: n2's MOS capacitors, both sides on their rail
+MCN  VSS n2  VSS VSS sg13_lv_nmos m=1 w=450.00n l=300.00n ng=1
+MCP  VDD n2  VDD VDD sg13_lv_pmos m=1 w=300.00n l=300.00n ng=1
+* S3: squares n2's ramp
+MN3  n3  n2  VSS VSS sg13_lv_nmos m=1 w=300.00n l=300.00n ng=1
+MP3  n3  n2  VDD VDD sg13_lv_pmos m=1 w=400.00n l=300.00n ng=1
+* S4: output inverter (the kit's drive 1)
+MN4  X   n3  VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP4  X   n3  VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS

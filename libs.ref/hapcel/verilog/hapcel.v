@@ -1,0 +1,93 @@
+// Hapcel asynchronous cells for IHP SG13G2 (ihp-sg13g2), Apache-2.0.
+// Cells: hap_c2_1, hap_c2a_1, hap_c2a_2, hap_dly2_1.
+// Written by scripts/libviews.tcl from each cell's model; do not edit.
+
+// hap_c2_1: symmetric 2-input Muller C-element, drive 1.
+// Z rises when A = B = 1, falls when A = B = 0, holds otherwise.
+// Written by char/specify.tcl from the catalogue (tcl/hap/catalogue.tcl,
+// next: A&B | Z&(A|B)) and hapcel_typ_1p20V_25C.lib; do not edit, `make lib`.
+`timescale 1ns/1ps
+`celldefine
+module hap_c2_1 (Z, A, B);
+  output Z;
+  input  A, B;
+  reg    z_r;
+  initial z_r = 1'bx;
+  // the output's next value; an unknown input keeps it only where the
+  // known ones already decide it (four-valued & and |)
+  always @(A or B) z_r = A&B | z_r&(A|B);
+  assign Z = z_r;
+  specify
+    // (rise, fall) = the default arc's cell_rise, cell_fall at the first index
+    // point (input slew 0.0186 ns, load 0.001 pF)
+    (A => Z) = (0.135, 0.148);
+    (B => Z) = (0.135, 0.148);
+  endspecify
+endmodule
+`endcelldefine
+
+// hap_c2a_1: asymmetric C-element, P acts on Z's rising edge only, drive 1.
+// Z rises when A = P = 1, falls when A = 0 whatever P is, holds otherwise.
+// Written by char/specify.tcl from the catalogue (tcl/hap/catalogue.tcl,
+// next: A&(P|Z)) and hapcel_typ_1p20V_25C.lib; do not edit, `make lib`.
+`timescale 1ns/1ps
+`celldefine
+module hap_c2a_1 (Z, A, P);
+  output Z;
+  input  A, P;
+  reg    z_r;
+  initial z_r = 1'bx;
+  // the output's next value; an unknown input keeps it only where the
+  // known ones already decide it (four-valued & and |)
+  always @(A or P) z_r = A&(P|z_r);
+  assign Z = z_r;
+  specify
+    // (rise, fall) = the default arc's cell_rise, cell_fall at the first index
+    // point (input slew 0.0186 ns, load 0.001 pF)
+    (A => Z) = (0.102, 0.103);
+    (P => Z) = (0.098, 0.098);  // P moves Z one way only
+  endspecify
+endmodule
+`endcelldefine
+
+// hap_c2a_2: asymmetric C-element, P acts on Z's rising edge only, drive 2.
+// Z rises when A = P = 1, falls when A = 0 whatever P is, holds otherwise.
+// Written by char/specify.tcl from the catalogue (tcl/hap/catalogue.tcl,
+// next: A&(P|Z)) and hapcel_typ_1p20V_25C.lib; do not edit, `make lib`.
+`timescale 1ns/1ps
+`celldefine
+module hap_c2a_2 (Z, A, P);
+  output Z;
+  input  A, P;
+  reg    z_r;
+  initial z_r = 1'bx;
+  // the output's next value; an unknown input keeps it only where the
+  // known ones already decide it (four-valued & and |)
+  always @(A or P) z_r = A&(P|z_r);
+  assign Z = z_r;
+  specify
+    // (rise, fall) = the default arc's cell_rise, cell_fall at the first index
+    // point (input slew 0.0186 ns, load 0.001 pF)
+    (A => Z) = (0.107, 0.108);
+    (P => Z) = (0.101, 0.101);  // P moves Z one way only
+  endspecify
+endmodule
+`endcelldefine
+
+// hap_dly2_1: non-inverting delay element for loopback and select paths, drive 1.
+// X follows A after the element's delay.
+// Written by char/specify.tcl from the catalogue (tcl/hap/catalogue.tcl,
+// next: A) and hapcel_typ_1p20V_25C.lib; do not edit, `make lib`.
+`timescale 1ns/1ps
+`celldefine
+module hap_dly2_1 (X, A);
+  output X;
+  input  A;
+  assign X = A;
+  specify
+    // (rise, fall) = the default arc's cell_rise, cell_fall at the first index
+    // point (input slew 0.0186 ns, load 0.001 pF)
+    (A => X) = (0.513, 0.488);
+  endspecify
+endmodule
+`endcelldefine

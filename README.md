@@ -58,6 +58,12 @@ cell's datasheet (`cells/<cell>/README.md`) has the details and the Liberty's
 figures at all three corners.
 
 <!-- BEGIN LIBRARY: scripts/datasheet.tcl writes this part; do not edit -->
+| cell | function | sites | typ delay (ps) / energy (fJ) | slow | kit neighbour: sites | typ | slow |
+|---|---|---|---|---|---|---|---|
+| hap_c2_1 | symmetric 2-input Muller C-element | 8 | 180 / 40.9 | 280 / 32.8 | 2 a21oi_1 + 2 inv_1: 16 | 161 / 61.3 | 251 / 49.2 |
+| hap_c2a_1 | asymmetric C-element, P acts on Z's rising edge only | 6 | 133 / 39.6 | 210 / 31.7 | o21ai_1 + inv_1: 8 | 133 / 39.9 | 210 / 32.0 |
+| hap_c2a_2 | asymmetric C-element, P acts on Z's rising edge only | 7 | 124 / 52.4 | 195 / 41.7 | o21ai_1 + inv_2: 9 | 129 / 47.8 | 205 / 38.1 |
+| hap_dly2_1 | non-inverting delay element for loopback and select paths | 8 | 553 / 44.8 | 886 / 35.0 | dlygate4sd3_1: 9 | 454 / 64.1 | 727 / 50.6 |
 <!-- END LIBRARY -->
 
 ## In Magic

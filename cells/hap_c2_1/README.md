@@ -29,6 +29,30 @@ two thirds of the energy per cycle, half its area; its Z fall is slower (zb
 rises through two 0.80 um p devices in series).
 
 <!-- BEGIN FIGURES: scripts/datasheet.tcl writes this part; do not edit -->
+| | hap_c2_1 | kit: 2 a21oi_1 + 2 inv_1 |
+|---|---|---|
+| sites, area (um²) | 8, 14.52 | 16, 29.03 |
+| typ (1.20 V, 25 C): worst delay (ps), energy per cycle (fJ) | 180, 40.9 | 161, 61.3 |
+| slow (1.08 V, 125 C): worst delay (ps), energy per cycle (fJ) | 280, 32.8 | 251, 49.2 |
+
+Energy bench (sim/energy.tcl): extracted netlists (pre_layout=1; the kit cells extracted alone, ideal wires between them), input slew 0.0186 ns, load 10 fF; worst delay 50 %-50 % over the arcs of the cycle, energy per full cycle (each input completes the output's rise once) from the supply, leakage removed.  The comparison in full: reports/hap_c2_1_compare.txt.
+
+From the Liberty (libs.ref/hapcel/lib), at the kit's second index point (slew 0.0966 ns, load 23.4 fF):
+
+| corner | arc | delay rise / fall (ns) | transition rise / fall (ns) | internal energy rise / fall (fJ) |
+|---|---|---|---|---|
+| typ | A→Z | 0.244 / 0.239 | 0.140 / 0.103 | 8.01 / 18.38 |
+| typ | B→Z | 0.244 / 0.239 | 0.140 / 0.103 | 9.10 / 17.15 |
+| slow | A→Z | 0.375 / 0.365 | 0.217 / 0.168 | 6.64 / 14.57 |
+| slow | B→Z | 0.372 / 0.362 | 0.217 / 0.168 | 7.50 / 13.67 |
+| fast | A→Z | 0.170 / 0.162 | 0.091 / 0.070 | 9.47 / 22.84 |
+| fast | B→Z | 0.173 / 0.165 | 0.091 / 0.070 | 10.86 / 21.31 |
+
+| corner | C(A) fF | C(B) fF | leakage (pW) | max_capacitance (pF) |
+|---|---|---|---|---|
+| typ | 5.77 | 5.21 | 163 | 0.3 |
+| slow | 5.54 | 4.99 | 649 | 0.3 |
+| fast | 6.04 | 5.45 | 405 | 0.3 |
 <!-- END FIGURES -->
 
 ## Layout

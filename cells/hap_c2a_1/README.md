@@ -31,6 +31,30 @@ only: P's falling edge never moves Z, and its energy is the input pin's.
 ## Figures
 
 <!-- BEGIN FIGURES: scripts/datasheet.tcl writes this part; do not edit -->
+| | hap_c2a_1 | kit: o21ai_1 + inv_1 |
+|---|---|---|
+| sites, area (um²) | 6, 10.89 | 8, 14.52 |
+| typ (1.20 V, 25 C): worst delay (ps), energy per cycle (fJ) | 133, 39.6 | 133, 39.9 |
+| slow (1.08 V, 125 C): worst delay (ps), energy per cycle (fJ) | 210, 31.7 | 210, 32.0 |
+
+Energy bench (sim/energy.tcl): extracted netlists (pre_layout=1; the kit cells extracted alone, ideal wires between them), input slew 0.0186 ns, load 10 fF; worst delay 50 %-50 % over the arcs of the cycle, energy per full cycle (each input completes the output's rise once) from the supply, leakage removed.  The comparison in full: reports/hap_c2a_1_compare.txt.
+
+From the Liberty (libs.ref/hapcel/lib), at the kit's second index point (slew 0.0966 ns, load 23.4 fF):
+
+| corner | arc | delay rise / fall (ns) | transition rise / fall (ns) | internal energy rise / fall (fJ) |
+|---|---|---|---|---|
+| typ | A→Z | 0.203 / 0.196 | 0.120 / 0.098 | 9.67 / 15.16 |
+| typ | P→Z | 0.197 / - | 0.120 / - | 9.32 / - |
+| slow | A→Z | 0.306 / 0.289 | 0.185 / 0.160 | 7.79 / 12.11 |
+| slow | P→Z | 0.295 / - | 0.185 / - | 7.57 / - |
+| fast | A→Z | 0.142 / 0.140 | 0.078 / 0.066 | 11.82 / 18.81 |
+| fast | P→Z | 0.141 / - | 0.078 / - | 11.40 / - |
+
+| corner | C(A) fF | C(P) fF | leakage (pW) | max_capacitance (pF) |
+|---|---|---|---|---|
+| typ | 2.94 | 2.74 | 140 | 0.3 |
+| slow | 2.82 | 2.65 | 602 | 0.3 |
+| fast | 3.09 | 2.84 | 322 | 0.3 |
 <!-- END FIGURES -->
 
 ## Layout

@@ -31,6 +31,30 @@ only: P's falling edge never moves Z, and its energy is the input pin's.
 ## Figures
 
 <!-- BEGIN FIGURES: scripts/datasheet.tcl writes this part; do not edit -->
+| | hap_c2a_2 | kit: o21ai_1 + inv_2 |
+|---|---|---|
+| sites, area (um²) | 7, 12.70 | 9, 16.33 |
+| typ (1.20 V, 25 C): worst delay (ps), energy per cycle (fJ) | 124, 52.4 | 129, 47.8 |
+| slow (1.08 V, 125 C): worst delay (ps), energy per cycle (fJ) | 195, 41.7 | 205, 38.1 |
+
+Energy bench (sim/energy.tcl): extracted netlists (pre_layout=1; the kit cells extracted alone, ideal wires between them), input slew 0.0186 ns, load 10 fF; worst delay 50 %-50 % over the arcs of the cycle, energy per full cycle (each input completes the output's rise once) from the supply, leakage removed.  The comparison in full: reports/hap_c2a_2_compare.txt.
+
+From the Liberty (libs.ref/hapcel/lib), at the kit's second index point (slew 0.0966 ns, load 46.8 fF):
+
+| corner | arc | delay rise / fall (ns) | transition rise / fall (ns) | internal energy rise / fall (fJ) |
+|---|---|---|---|---|
+| typ | A→Z | 0.207 / 0.196 | 0.110 / 0.081 | 16.09 / 23.01 |
+| typ | P→Z | 0.202 / - | 0.110 / - | 15.76 / - |
+| slow | A→Z | 0.312 / 0.286 | 0.170 / 0.131 | 12.83 / 18.28 |
+| slow | P→Z | 0.301 / - | 0.170 / - | 12.63 / - |
+| fast | A→Z | 0.147 / 0.141 | 0.072 / 0.055 | 19.85 / 28.67 |
+| fast | P→Z | 0.146 / - | 0.072 / - | 19.47 / - |
+
+| corner | C(A) fF | C(P) fF | leakage (pW) | max_capacitance (pF) |
+|---|---|---|---|---|
+| typ | 3.47 | 3.07 | 250 | 0.6 |
+| slow | 3.31 | 2.96 | 1120 | 0.6 |
+| fast | 3.65 | 3.19 | 576 | 0.6 |
 <!-- END FIGURES -->
 
 ## Layout
