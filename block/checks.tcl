@@ -11,6 +11,9 @@ namespace eval ::hapblock {
     variable derate_tol 1e-4
 }
 
+# the catalogue and what derives from it (hap::cell_list, hap::arcs ...)
+source [file join $::hapblock::root tcl hap logic.tcl]
+
 proc ::hapblock::slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
 
 # Runs block/run.tcl (reused while its inputs are unchanged) and returns the
@@ -106,6 +109,93 @@ proc ::hapblock::netlist_diff {a b {ignore {}}} {
 proc ::hapblock::same_netlist {a b {ignore {}}} {
     set d [netlist_diff $a $b $ignore]
     if {[llength $d]} { error "netlist changed: [join $d {; }]" }
+    return 1
+}
+
+# Catalogue cells the parsed netlist lacks, and hap_* cells it holds that
+# the catalogue lacks: the block must show every cell of the catalogue.
+proc ::hapblock::uses_catalogue {parsed cells} {
+    set used [lsort -unique [lmap d [dict values [dict get $parsed insts]] { dict get $d cell }]]
+    set missing [lmap c $cells { if {$c in $used} continue; set c }]
+    set unknown [lmap c $used { if {![string match hap_* $c] || $c in $cells} continue; set c }]
+    if {[llength $missing] || [llength $unknown]} {
+        error "catalogue cells missing {$missing}, hap cells not in the catalogue {$unknown}"
+    }
+    return 1
+}
+
+# --- STA -------------------------------------------------------------------
+# insts: {inst {cell C output O inputs {..}}} as block/sta.tcl records them;
+# through: {corner {inst {pin {max PATH min PATH}}}}, PATH a path summary
+# (dict with slack) or {} where no path runs through the pin and the output.
+# Every cell of `cells`, every input pin of it, every corner, max and min:
+# some instance of the cell has a path through the pin, and every path found
+# meets its slack (>= 0).
+proc ::hapblock::paths_cover {insts through cells} {
+    set bad {}
+    dict for {c byinst} $through {
+        foreach cell $cells {
+            set of [dict keys [dict filter $insts script {i d} { expr {[dict get $d cell] eq $cell} }]]
+            if {![llength $of]} { lappend bad "$c: no instance of $cell"; continue }
+            foreach pin [dict get [hap::cell_info $cell] inputs] {
+                foreach kind {max min} {
+                    set n 0
+                    foreach i $of {
+                        if {![dict exists $byinst $i $pin $kind]} continue
+                        set p [dict get $byinst $i $pin $kind]
+                        if {$p eq ""} continue
+                        incr n
+                        set sl [dict get $p slack]
+                        if {![string is double -strict $sl] || $sl < 0} { lappend bad "$c $kind $i/$pin slack $sl" }
+                    }
+                    if {!$n} { lappend bad "$c $kind: no path through $cell/$pin" }
+                }
+            }
+        }
+    }
+    if {[llength $bad]} { error [join $bad {; }] }
+    return 1
+}
+
+# Arcs the catalogue's function gives a cell: {pin edge ..}, edge the
+# output's (rise|fall), each once.
+proc ::hapblock::catalogue_arcs {cell} {
+    set fam [dict get [hap::cell_info $cell] family]
+    return [lsort -unique [lmap a [hap::arcs $fam] { list [dict get $a pin] [dict get $a out] }]]
+}
+
+# arcs: {corner {inst {pin {rise D fall D}}}} from the delay calculator;
+# order: the corners, slowest first.  Every instance has exactly its cell's
+# catalogue arcs, each with a delay > 0 on every corner, and each arc's
+# delays fall strictly along `order`.
+proc ::hapblock::arcs_ranked {insts arcs order} {
+    set bad {}
+    dict for {i d} $insts {
+        set want [catalogue_arcs [dict get $d cell]]
+        set seen [dict create]
+        foreach c $order {
+            if {![dict exists $arcs $c $i]} { lappend bad "$c: no arcs of $i"; continue }
+            set got {}
+            dict for {pin es} [dict get $arcs $c $i] {
+                dict for {e v} $es {
+                    lappend got [list $pin $e]
+                    if {![string is double -strict $v] || $v <= 0} { lappend bad "$c $i $pin $e delay '$v'" }
+                    dict set seen [list $pin $e] $c $v
+                }
+            }
+            if {[lsort -unique $got] ne $want} { lappend bad "$c $i arcs {[lsort $got]}, the catalogue's {$want}" }
+        }
+        dict for {arc byc} $seen {
+            for {set k 1} {$k < [llength $order]} {incr k} {
+                set a [lindex $order $k-1]; set b [lindex $order $k]
+                if {![dict exists $byc $a] || ![dict exists $byc $b]} continue
+                if {!([dict get $byc $a] > [dict get $byc $b])} {
+                    lappend bad "$i [join $arc { }]: $a [dict get $byc $a] not above $b [dict get $byc $b]"
+                }
+            }
+        }
+    }
+    if {[llength $bad]} { error [join $bad {; }] }
     return 1
 }
 

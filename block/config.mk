@@ -1,13 +1,13 @@
-# ORFS design config for the hap_ring block (platform ihp-sg13g2).
+# ORFS design config for the hap_fifo block (platform ihp-sg13g2).
 # block/run.tcl is the way in: it reads spec.tcl and sets the HAP_* variables
 # below, so no spec value is restated here.
-ifeq ($(HAP_VIEWS),)
-  $(error HAP_VIEWS is unset: run the flow through block/run.tcl)
+ifeq ($(HAP_LEFS),)
+  $(error HAP_LEFS is unset: run the flow through block/run.tcl)
 endif
 
 export PLATFORM         = ihp-sg13g2
-export DESIGN_NAME      = hap_ring
-export DESIGN_NICKNAME  = hap_ring
+export DESIGN_NAME      = $(HAP_DESIGN)
+export DESIGN_NICKNAME  = $(HAP_DESIGN)
 
 # The netlist is hand-written and goes in as it is: no synthesis.
 export VERILOG_FILES       = $(HAP_NETLIST)
@@ -20,13 +20,17 @@ export TECH_LEF  = $(HAP_KIT)/lef/sg13g2_tech.lef
 export SC_LEF    = $(HAP_KIT)/lef/sg13g2_stdcell.lef
 export CDL_FILE  = $(HAP_KIT)/cdl/sg13g2_stdcell.cdl
 
-# hap_c2_1 next to the kit; ADDITIONAL_LIBS is not read on this platform,
-# so the per-corner lists are set in full.
-export ADDITIONAL_LEFS = $(HAP_VIEWS)/hap_c2_1.lef
-export GDS_FILES       = $(HAP_KIT)/gds/sg13g2_stdcell.gds $(HAP_VIEWS)/hap_c2_1.gds
+# Every catalogue cell next to the kit (run.tcl's HAP_LEFS, HAP_GDS).
+export ADDITIONAL_LEFS = $(HAP_LEFS)
+export GDS_FILES       = $(HAP_KIT)/gds/sg13g2_stdcell.gds $(HAP_GDS)
+# Every corner of spec.tcl: the platform reads <CORNER>_LIB_FILES for each
+# name in CORNERS (TYP_LIB_FILES, SLOW_LIB_FILES, FAST_LIB_FILES) and ignores
+# ADDITIONAL_LIBS, so each list is set in full from run.tcl's HAP_<CORNER>_LIBS.
 export CORNERS         = $(HAP_CORNERS)
-export TYP_LIB_FILES   = $(HAP_TYP_LIBS)
-export SLOW_LIB_FILES  = $(HAP_SLOW_LIBS)
+hap_uc = $(shell echo '$(1)' | tr a-z A-Z)
+$(foreach c,$(HAP_CORNERS),\
+  $(if $(HAP_$(call hap_uc,$(c))_LIBS),,$(error HAP_$(call hap_uc,$(c))_LIBS is unset for corner $(c)))\
+  $(eval export $(call hap_uc,$(c))_LIB_FILES = $(HAP_$(call hap_uc,$(c))_LIBS)))
 export LIB_FILES       = $(HAP_TYP_LIBS)
 
 # Keep every instance and net as written: power is connected and then

@@ -1,24 +1,29 @@
 #!/usr/bin/env tclsh
-# Places, routes and signs off the hap_ring block:
-#   tclsh block/run.tcl ?-views DIR? ?-libdir DIR? ?-out DIR? ?-force 1?
-# DIR defaults: build/views/hap_c2_1 (hap_c2_1.lef/.gds), libs.ref/hapcel/lib/ (hapcel Liberty
-# named in spec.tcl), build/block.  Steps: SDC from spec.tcl; ORFS on platform
-# ihp-sg13g2 (the netlist goes in as written: no synthesis); CDL and areas
-# from the routed database; per-corner extraction and OpenSTA; kit DRC and
-# kit LVS of the merged GDS.  Writes OUT/summary.tcl, a Tcl dict with the
-# verdicts and numbers the tests read, and reuses it while no input changed.
+# Places, routes and signs off the hap_fifo block (block/hap_fifo.v):
+#   tclsh block/run.tcl ?-views DIR? ?-libdir DIR? ?-netlist FILE? ?-out DIR? ?-force 1?
+# Defaults: block/hap_fifo.v (module hap_fifo), build/views (<cell>/<cell>.lef
+# and .gds for every cell of the catalogue), libs.ref/hapcel/lib/ (hapcel
+# Liberty named in spec.tcl, every cell), build/block.  The netlist must use
+# every cell of the catalogue (tcl/hap/catalogue.tcl).  Steps: SDC from
+# spec.tcl; ORFS on platform ihp-sg13g2 with every corner of spec.tcl (the
+# netlist goes in as written: no synthesis); CDL and areas from the routed
+# database; per-corner extraction and OpenSTA; kit DRC and kit LVS of the
+# merged GDS.  Writes OUT/summary.tcl, a Tcl dict with the verdicts, numbers
+# and step times the tests read, and reuses it while no input changed.
 # Exit status 3 when DRC or LVS fails (the summary is written first), 2 for a
-# missing input, 1 when a step fails.
+# missing input or a netlist that misses a catalogue cell, 1 when a step fails.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root spec.tcl]
+source [file join $root tcl hap logic.tcl]
 
-set opt [dict create views [file join $root build views hap_c2_1] \
+set design hap_fifo
+set opt [dict create views [file join $root build views] netlist [file join $here $design.v] \
              libdir [file join $root libs.ref hapcel lib] out [file join $root build block] force 0]
-if {[llength $argv] % 2} { error "usage: tclsh block/run.tcl ?-views DIR? ?-libdir DIR? ?-out DIR? ?-force 1?" }
+if {[llength $argv] % 2} { error "usage: tclsh block/run.tcl ?-views DIR? ?-libdir DIR? ?-netlist FILE? ?-out DIR? ?-force 1?" }
 foreach {k v} $argv {
     switch -- $k {
-        -views - -libdir - -out { dict set opt [string range $k 1 end] [file normalize $v] }
+        -views - -libdir - -netlist - -out { dict set opt [string range $k 1 end] [file normalize $v] }
         -force { dict set opt force $v }
         default { error "unknown option $k" }
     }
@@ -32,16 +37,20 @@ set kit [file join $env(PDK_ROOT) [dict get $::hapspec kit] libs.ref sg13g2_stdc
 set rcxdir [file join $env(PDK_ROOT) [dict get $::hapspec kit] libs.tech librelane openrcx]
 set corners [dict keys [dict get $::hapspec corners]]
 set seed 42   ;# OR_SEED: detailed routing's only random choice
+set cells [hap::cell_list all]
 
 # Inputs, all of which must exist; their sizes and times decide reuse.
 set in [dict create \
-    netlist [file join $here hap_ring.v] \
-    lef [file join $views hap_c2_1.lef] gds [file join $views hap_c2_1.gds] \
-    hapcdl [file join $root cells hap_c2_1 hap_c2_1.cdl] \
+    netlist [dict get $opt netlist] \
     kitcdl [file join $kit cdl sg13g2_stdcell.cdl] \
     kitgds [file join $kit gds sg13g2_stdcell.gds] \
     kitlef [file join $kit lef sg13g2_stdcell.lef] \
     drc [file join $root scripts kit_drc.py] lvs [file join $root scripts kit_lvs.py]]
+foreach cell $cells {
+    dict set in lef_$cell [file join $views $cell $cell.lef]
+    dict set in gds_$cell [file join $views $cell $cell.gds]
+    dict set in cdl_$cell [file join $root cells $cell $cell.cdl]
+}
 foreach c $corners {
     dict set in lib_$c [file join $libdir [dict get $::hapspec corners $c lib]]
     dict set in kitlib_$c [file join $kit lib [dict get $::hapspec corners $c kitlib]]
@@ -50,8 +59,24 @@ foreach c $corners {
 foreach {k f} $in {
     if {![file exists $f]} { puts stderr "hap block: missing input $k: $f"; exit 2 }
 }
+proc slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
+proc inputs {kind} {
+    global in cells
+    lmap cell $cells { dict get $in ${kind}_$cell }
+}
+# The block shows every cell of the catalogue, and no hap cell besides.
+set used [lsort -unique [regexp -all -inline {\mhap_\w+(?=\s+\w+\s*\()} \
+    [regsub -all {//[^\n]*} [slurp [dict get $in netlist]] {}]]]
+set unused [lmap cell $cells { if {$cell in $used} continue; set cell }]
+set unknown [lmap cell $used { if {$cell in $cells} continue; set cell }]
+if {[llength $unused] || [llength $unknown]} {
+    puts stderr "hap block: [dict get $in netlist] must use every catalogue cell:\
+        missing {$unused}, not in the catalogue {$unknown}"
+    exit 2
+}
 set fingerprint {}
-foreach f [lsort [concat [dict values $in] [glob -directory $here *] [file join $root spec.tcl]]] {
+foreach f [lsort [concat [dict values $in] [glob -directory $here *] [file join $root spec.tcl] \
+                      [glob -directory [file join $root tcl hap] catalogue.tcl logic.tcl]]] {
     lappend fingerprint [list $f [file size $f] [file mtime $f]]
 }
 set summary_file [file join $out summary.tcl]
@@ -93,18 +118,18 @@ proc step {name args} {
     }
     return $code
 }
-proc slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
-
 set env(PDK) [dict get $::hapspec kit]
+set env(HAP_DESIGN) $design
 set env(HAP_ROOT) $root
 set env(HAP_BLOCK_DIR) $here
 
 # 1. SDC from spec.tcl
-set sdc [file join $out hap_ring.sdc]
+set sdc [file join $out $design.sdc]
 step sdc tclsh [file join $here sdc.tcl] $sdc
 
 # 2. ORFS, from the netlist to the merged GDS
-set env(HAP_VIEWS) $views
+set env(HAP_LEFS) [inputs lef]
+set env(HAP_GDS) [inputs gds]
 set env(HAP_NETLIST) [dict get $in netlist]
 set env(HAP_SDC) $sdc
 set env(HAP_SEED) $seed
@@ -116,14 +141,14 @@ set work [file join $out flow]
 step flow make -f [file join $env(FLOW_HOME) Makefile] \
     DESIGN_CONFIG=[file join $here config.mk] WORK_HOME=$work FLOW_VARIANT=base \
     NUM_CORES=$cores finish
-set res [file join $work results ihp-sg13g2 hap_ring base]
-set flowlogs [file join $work logs ihp-sg13g2 hap_ring base]
+set res [file join $work results ihp-sg13g2 $design base]
+set flowlogs [file join $work logs ihp-sg13g2 $design base]
 set gds [file join $res 6_final.gds]
 
 # 3. CDL and areas from the routed database
 set env(HAP_ODB) [file join $res 6_final.odb]
-set env(HAP_CDL_MASTERS) [list [dict get $in kitcdl] [dict get $in hapcdl]]
-set env(HAP_CDL) [file join $out hap_ring_top.cdl]
+set env(HAP_CDL_MASTERS) [list [dict get $in kitcdl] {*}[inputs cdl]]
+set env(HAP_CDL) [file join $out ${design}_top.cdl]
 set env(HAP_AREA) [file join $out area.tcl]
 step post openroad -no_init -no_splash -threads 1 -exit [file join $here post.tcl]
 set area [slurp $env(HAP_AREA)]
@@ -138,10 +163,10 @@ dict for {m d} [dict get $area cells] {
         error "physical-only cell $m holds devices: it must be written into the CDL"
     }
 }
-set lvs_cdl [file join $out hap_ring_lvs.cdl]
+set lvs_cdl [file join $out ${design}_lvs.cdl]
 set h [open $lvs_cdl w]
 puts $h [slurp $env(HAP_CDL)]
-puts $h [slurp [dict get $in hapcdl]]
+foreach f [inputs cdl] { puts $h [slurp $f] }
 puts $h $kitcdl_text
 close $h
 
@@ -160,8 +185,8 @@ set env(HAP_RESULT) [file join $out sta result.tcl]
 step sta sta -no_init -no_splash -exit [file join $here sta.tcl]
 
 # 5. kit DRC and LVS of the merged GDS
-set drc_rc [step drc -ok {0 1} $env(PYTHON_EXE) [dict get $in drc] $gds hap_ring [file join $out drc]]
-set lvs_rc [step lvs -ok {0 1} $env(PYTHON_EXE) [file join $root scripts kit_lvs.py] --deep $gds $lvs_cdl hap_ring [file join $out lvs]]
+set drc_rc [step drc -ok {0 1} $env(PYTHON_EXE) [dict get $in drc] $gds $design [file join $out drc]]
+set lvs_rc [step lvs -ok {0 1} $env(PYTHON_EXE) [file join $root scripts kit_lvs.py] --deep $gds $lvs_cdl $design [file join $out lvs]]
 regexp -line {^total (\d+)} [slurp [file join $out drc drc_summary.txt]] -> drc_total
 
 # where the flow's time goes, from its own logs
@@ -174,7 +199,8 @@ foreach f [lsort [glob -directory $flowlogs *.log]] {
 }
 
 set summary [dict create \
-    cores $cores seed $seed views $views libdir $libdir \
+    design $design cores $cores seed $seed cells $cells views $views libdir $libdir \
+    lefs [inputs lef] gdss [inputs gds] cdls [inputs cdl] \
     results $res flowlogs $flowlogs gds $gds sdc $sdc \
     netlist_in [dict get $in netlist] netlist_out [file join $res 6_final.v] \
     lvs_cdl $lvs_cdl drc_total $drc_total drc_rc $drc_rc lvs_rc $lvs_rc \

@@ -1,9 +1,13 @@
-# Step 12: the routed block.  block/run.tcl places and routes hap_ring (four
-# hap_c2_1 stages with kit cells) with ORFS on ihp-sg13g2, then signs it off:
-# OpenSTA on every corner, kit DRC and kit LVS of the merged GDS.  The run is
-# reused while its inputs are unchanged (tests/92_spec may have made it).
+# Step 12: the routed block.  block/run.tcl places and routes hap_fifo (a
+# four-stage two-phase FIFO control using every cell of the catalogue, with
+# kit cells) with ORFS on ihp-sg13g2, then signs it off: OpenSTA on every
+# corner, kit DRC and kit LVS of the merged GDS.  The run is reused while its
+# inputs are unchanged (tests/92_spec may have made it).
 source [file join $::t::root block checks.tcl]
 set ::env(PDK) ihp-sg13g2
+set ::blk_cells [hap::cell_list all]
+# the corners, slowest first: every arc's delays fall along this order
+set ::blk_order {slow typ fast}
 # fill cells are physical only: left out when netlists are compared
 set ::blk_ignore {sg13g2_fill_* sg13g2_decap_*}
 
@@ -42,35 +46,126 @@ proc ::t::blk_variant {from to} {
 ::t::must_fail "block gate: DRC count 1 fails" { ::hapblock::at_most "DRC errors" 1 0 }
 ::t::must_fail "block gate: no DRC count fails" { ::hapblock::at_most "DRC errors" "" 0 }
 
+# every catalogue cell in the netlist
+proc ::t::blk_cells_net {cells} {
+    set insts {}
+    foreach c $cells { dict set insts u_$c [dict create cell $c pins {}] }
+    dict set insts u_inv [dict create cell sg13g2_inv_1 pins {}]
+    return [dict create ports {} insts $insts]
+}
+::t::check "block gate: a netlist with every catalogue cell passes" {
+    ::hapblock::uses_catalogue [::t::blk_cells_net $::blk_cells] $::blk_cells
+}
+::t::must_fail "block gate: a netlist without one catalogue cell fails" {
+    ::hapblock::uses_catalogue [::t::blk_cells_net [lrange $::blk_cells 0 end-1]] $::blk_cells
+} "*missing {[lindex $::blk_cells end]}*"
+::t::must_fail "block gate: a hap cell outside the catalogue fails" {
+    ::hapblock::uses_catalogue [::t::blk_cells_net [concat $::blk_cells hap_c9_1]] $::blk_cells
+} "*not in the catalogue {hap_c9_1}*"
+
+# paths through every cell and pin, slack met (>= 0)
+proc ::t::blk_paths {slack {drop {}}} {
+    set insts {}; set through {}
+    foreach cell $::blk_cells {
+        set ins [dict get [hap::cell_info $cell] inputs]
+        dict set insts u_$cell [dict create cell $cell output [dict get [hap::cell_info $cell] output] inputs $ins]
+        foreach c $::blk_order {
+            foreach pin $ins {
+                foreach kind {max min} {
+                    set p [dict create slack $slack]
+                    if {"$cell/$pin" in $drop} { set p {} }
+                    dict set through $c u_$cell $pin $kind $p
+                }
+            }
+        }
+    }
+    return [list $insts $through]
+}
+::t::check "block gate: paths with slack 0 pass" {
+    ::hapblock::paths_cover {*}[::t::blk_paths 0.0] $::blk_cells
+}
+::t::must_fail "block gate: a path with slack -0.0001 fails" {
+    ::hapblock::paths_cover {*}[::t::blk_paths -0.0001] $::blk_cells
+} "*slack -0.0001*"
+::t::must_fail "block gate: no path through one input of a cell fails" {
+    set c [lindex $::blk_cells end]
+    ::hapblock::paths_cover {*}[::t::blk_paths 1.0 [list $c/[lindex [dict get [hap::cell_info $c] inputs] 0]]] $::blk_cells
+} "*no path through*"
+
+# every catalogue arc on every corner, slow > typ > fast, strictly
+proc ::t::blk_arcs {map {drop {}} {extra {}}} {
+    set insts {}; set arcs {}
+    foreach cell $::blk_cells {
+        dict set insts u_$cell [dict create cell $cell]
+        foreach c $::blk_order {
+            foreach arc [concat [::hapblock::catalogue_arcs $cell] $extra] {
+                if {$arc in $drop} continue
+                dict set arcs $c u_$cell {*}$arc [dict get $map $c]
+            }
+        }
+    }
+    return [list $insts $arcs]
+}
+set ::blk_d {slow 0.30001 typ 0.3 fast 0.29999}
+::t::check "block gate: delays 10 fs apart, slow > typ > fast, pass" {
+    ::hapblock::arcs_ranked {*}[::t::blk_arcs $::blk_d] $::blk_order
+}
+::t::must_fail "block gate: slow equal to typ fails" {
+    ::hapblock::arcs_ranked {*}[::t::blk_arcs [dict replace $::blk_d slow 0.3]] $::blk_order
+} "*slow 0.3 not above typ 0.3*"
+::t::must_fail "block gate: fast equal to typ fails" {
+    ::hapblock::arcs_ranked {*}[::t::blk_arcs [dict replace $::blk_d fast 0.3]] $::blk_order
+} "*typ 0.3 not above fast 0.3*"
+::t::must_fail "block gate: a zero delay fails" {
+    ::hapblock::arcs_ranked {*}[::t::blk_arcs {slow 0.1 typ 0.05 fast 0}] $::blk_order
+} "*delay '0'*"
+::t::must_fail "block gate: a catalogue arc missing fails" {
+    ::hapblock::arcs_ranked {*}[::t::blk_arcs $::blk_d {{A rise}}] $::blk_order
+} "*arcs {*}, the catalogue's*"
+::t::must_fail "block gate: an arc the catalogue does not have fails" {
+    ::hapblock::arcs_ranked {*}[::t::blk_arcs $::blk_d {} {{Q rise}}] $::blk_order
+} "*arcs {*}, the catalogue's*"
+
+::t::views
 ::t::must_fail "block gate: a missing view stops run.tcl before the flow" {
     ::t::run tclsh block/run.tcl -views [file join $::t::build no_such_views] -out [file join $::t::build block_missing]
-}
+} "*missing input*"
+::t::must_fail "block gate: a netlist without a catalogue cell stops run.tcl before the flow" {
+    set f [file join $::t::build block_cases no_dly2.v]
+    file mkdir [file dirname $f]
+    set h [open $f w]
+    puts $h [string map {hap_dly2_1 sg13g2_dlygate4sd3_1} [::hapblock::slurp [file join $::t::root block hap_fifo.v]]]
+    close $h
+    ::t::run tclsh block/run.tcl -netlist $f -out [file join $::t::build block_nocell]
+} "*must use every catalogue cell*missing {hap_dly2_1}*"
 
 # --- the run -----------------------------------------------------------------
-::t::check "block: run.tcl places, routes and signs off hap_ring" {
+::t::check "block: run.tcl places, routes and signs off hap_fifo" {
     set ::blk [::hapblock::ensure_run]
     expr 1
 }
 if {![info exists ::blk]} { return }
 set ::blk_res [dict get $::blk results]
 
-::t::check "block: the flow used the real hap_c2_1 views and Liberty" {
-    set want [file join $::t::build views hap_c2_1]
-    if {[dict get $::blk views] ne $want} { error "views [dict get $::blk views], want $want" }
+::t::check "block: the flow used every catalogue cell's real views and the Liberty" {
+    set views [file join $::t::build views]
+    if {[dict get $::blk views] ne $views} { error "views [dict get $::blk views], want $views" }
+    if {[dict get $::blk cells] ne $::blk_cells} { error "cells [dict get $::blk cells], the catalogue's $::blk_cells" }
     if {[dict get $::blk libdir] ne [file join $::t::root libs.ref hapcel lib]} { error "Liberty from [dict get $::blk libdir]" }
     set synth [::hapblock::slurp [file join [dict get $::blk flowlogs] 1_synth.log]]
-    if {[string first "LEF file: $want/hap_c2_1.lef," $synth] < 0} { error "the flow did not read $want/hap_c2_1.lef" }
     set merge [::hapblock::slurp [file join [dict get $::blk flowlogs] 6_1_merge.log]]
-    if {[string first $want/hap_c2_1.gds $merge] < 0} { error "merge did not read $want/hap_c2_1.gds" }
+    foreach cell $::blk_cells {
+        set want [file join $views $cell]
+        if {[string first "LEF file: $want/$cell.lef," $synth] < 0} { error "the flow did not read $want/$cell.lef" }
+        if {[string first $want/$cell.gds $merge] < 0} { error "merge did not read $want/$cell.gds" }
+    }
     expr 1
 }
 
 ::t::check "block: the routed netlist is the input netlist (instances and connections)" {
     set a [::hapblock::parse_verilog [::hapblock::slurp [dict get $::blk netlist_in]]]
     set b [::hapblock::parse_verilog [::hapblock::slurp [dict get $::blk netlist_out]]]
-    if {[llength [lsearch -all -inline [dict values [dict get $a insts]] {cell hap_c2_1 *}]] != 4} {
-        error "the input netlist should hold four hap_c2_1"
-    }
+    ::hapblock::uses_catalogue $a $::blk_cells
     ::hapblock::same_netlist $a $b $::blk_ignore
 }
 
@@ -86,41 +181,39 @@ set ::blk_res [dict get $::blk results]
     ::hapblock::at_most "antenna net violations" [lindex $ant end] 0
 }
 
-::t::check "block: OpenSTA reports a path through hap_c2_1 on every corner, slack met" {
-    dict for {c r} [dict get $::blk sta corners] {
-        foreach kind {max min} {
-            if {![llength [dict get $r $kind hap]]} { error "$c $kind path avoids hap_c2_1: [dict get $r $kind pins]" }
-            if {[dict get $r $kind slack] < 0} { error "$c $kind slack [dict get $r $kind slack]" }
-        }
-    }
-    set log [::hapblock::slurp [dict get $::blk sta_log]]
-    if {![regexp {u_stage\d/Z \(hap_c2_1\)} $log]} { error "no hap_c2_1 output pin in the path reports" }
+::t::check "block: OpenSTA read every corner, and broke no loop itself (the cuts are on kit cells)" {
+    set sta [dict get $::blk sta]
+    if {[lsort [dict keys [dict get $sta corners]]] ne [lsort $::blk_order]} { error "corners [dict keys [dict get $sta corners]]" }
+    set loops [lsearch -all -inline [dict get $sta disabled] {* loop*}]
+    if {[llength $loops]} { error "OpenSTA broke loops at: [join $loops {; }]" }
     expr 1
 }
 
-::t::check "block: every C-element arc has a delay on every corner, slow above typ" {
-    set arcs [dict create]
-    dict for {c r} [dict get $::blk sta corners] {
-        dict for {inst pins} [dict get $r arcs] {
-            foreach pin {A B} {
-                foreach tr {rise fall} {
-                    if {![dict exists $pins $pin $tr] || [dict get $pins $pin $tr] <= 0} {
-                        error "$c $inst $pin->Z $tr: no delay"
-                    }
-                    dict set arcs $inst $pin $tr $c [dict get $pins $pin $tr]
-                }
-            }
+::t::check "block: OpenSTA times a path through every input of every catalogue cell on every corner, slack met" {
+    set sta [dict get $::blk sta]
+    set through [dict create]
+    dict for {c r} [dict get $sta corners] {
+        foreach kind {max min} {
+            if {![llength [dict get $r $kind hap]]} { error "$c $kind path avoids the hap cells: [dict get $r $kind pins]" }
+            if {[dict get $r $kind slack] < 0} { error "$c $kind slack [dict get $r $kind slack]" }
         }
+        dict set through $c [dict get $r through]
     }
-    if {[dict size $arcs] != 4} { error "arcs of [dict keys $arcs]" }
-    dict for {inst pins} $arcs {
-        dict for {pin trs} $pins {
-            dict for {tr d} $trs {
-                if {[dict get $d slow] <= [dict get $d typ]} { error "$inst $pin $tr: slow [dict get $d slow] <= typ [dict get $d typ]" }
-            }
-        }
+    ::hapblock::paths_cover [dict get $sta hap_insts] $through $::blk_cells
+    # the worst-path reports name each cell on an output pin
+    set log [::hapblock::slurp [dict get $::blk sta_log]]
+    foreach cell $::blk_cells {
+        set o [dict get [hap::cell_info $cell] output]
+        if {![regexp "u_\\w+/$o \\($cell\\)" $log]} { error "no $cell output pin in the path reports" }
     }
     expr 1
+}
+
+::t::check "block: every arc of every hap instance has a delay on every corner, slow > typ > fast" {
+    set sta [dict get $::blk sta]
+    set arcs [dict create]
+    dict for {c r} [dict get $sta corners] { dict set arcs $c [dict get $r arcs] }
+    ::hapblock::arcs_ranked [dict get $sta hap_insts] $arcs $::blk_order
 }
 
 ::t::check "block: kit DRC (run_drc.py --no_density) finds zero errors in the merged GDS" {
@@ -131,7 +224,9 @@ set ::blk_res [dict get $::blk results]
 ::t::check "block: kit LVS matches the merged GDS with the CDL of the routed database" {
     set s [::hapblock::slurp [dict get $::blk lvs_summary]]
     if {[dict get $::blk lvs_rc] != 0 || ![regexp -line {^kit_lvs: match$} $s]} { error "LVS:\n$s" }
-    if {![regexp -line {^circuit hap_c2_1 / HAP_C2_1: Match} $s]} { error "hap_c2_1 not compared as a cell:\n$s" }
+    foreach cell $::blk_cells {
+        if {![regexp -line "^circuit $cell / [string toupper $cell]: Match" $s]} { error "$cell not compared as a cell:\n$s" }
+    }
     expr 1
 }
 

@@ -6,7 +6,7 @@
 source [file join $::t::root block checks.tcl]
 source [file join $::t::root spec.tcl]
 set ::env(PDK) ihp-sg13g2
-set ::spec_ports {req_in input ack_out output req_out output ack_in input en input}
+set ::spec_ports {req_in input ack_out output req_out output ack_in input run input}
 
 # --- the gates themselves, on synthetic input ----------------------------------
 # an SDC as the spec wants it, then the same with one thing changed
@@ -61,6 +61,41 @@ set ::spec_s [dict get $::hapspec sdc]
     ::hapblock::within_rel derate "" 1.05 $::hapblock::derate_tol
 }
 
+# --- the corners: the kit's three, each with its own RC (no run needed) -----------
+# The kit characterizes its 1.2 V cells at three process corners (the corner's
+# name opens its Liberty files' names: typ, slow, fast) and ships three OpenRCX
+# rule sets; spec.tcl must name a corner for each and use each rule set once,
+# so a missing corner (say fast) cannot pass the checks below unnoticed.
+proc ::t::spec_kit_corners {corners} {
+    set kitlib [file join $::env(PDK_ROOT) [dict get $::hapspec kit] libs.ref sg13g2_stdcell lib]
+    set rcx [file join $::env(PDK_ROOT) [dict get $::hapspec kit] libs.tech librelane openrcx]
+    set names [lsort -unique [lmap f [glob -tails -directory $kitlib sg13g2_stdcell_*.lib] {
+        regsub {^sg13g2_stdcell_([a-z]+)_.*$} $f {\1}
+    }]]
+    set rcs [lsort [lmap f [glob -tails -directory $rcx ihp-sg13g2.*.magic.rules] {
+        regsub {^ihp-sg13g2\.(\w+)\.magic\.rules$} $f {\1}
+    }]]
+    set bad {}
+    foreach n $names {
+        set hit [dict filter $corners script {c cd} { string match sg13g2_stdcell_${n}_* [dict get $cd kitlib] }]
+        if {[dict size $hit] != 1} { lappend bad "kit corner $n: spec corners {[dict keys $hit]}" }
+    }
+    set used [lsort [lmap cd [dict values $corners] { dict get $cd rc }]]
+    if {$used ne $rcs} { lappend bad "RC rules used {$used}, the kit's {$rcs} once each" }
+    if {[llength $bad]} { error [join $bad {; }] }
+    return 1
+}
+::t::check "spec gate: the spec's corners cover the kit's corners and RC rule sets" {
+    ::t::spec_kit_corners [dict get $::hapspec corners]
+}
+::t::must_fail "spec gate: a spec without the fast corner fails" {
+    ::t::spec_kit_corners [dict remove [dict get $::hapspec corners] fast]
+} "*kit corner fast*"
+::t::must_fail "spec gate: two corners on one RC rule set fails" {
+    set cs [dict get $::hapspec corners]
+    ::t::spec_kit_corners [dict replace $cs fast [dict replace [dict get $cs fast] rc nom]]
+} "*RC rules used*"
+
 # --- Liberty the block reads (no run needed) ------------------------------------
 ::t::check "spec: Liberty headers carry the spec limits and each corner's PVT" {
     set l [dict get $::hapspec limits]
@@ -106,6 +141,8 @@ set ::spec_stalog [dict get $::spec_blk sta_log]
 
 ::t::check "spec: OpenSTA applied the spec derates, and they show in the delays" {
     set d [dict get $::hapspec derates]
+    set got [lsort [dict keys [dict get $::spec_blk sta corners]]]
+    if {$got ne [lsort [dict keys [dict get $::hapspec corners]]]} { error "OpenSTA timed corners {$got}" }
     foreach k {early late} {
         set got [::hapblock::grep_log [list $::spec_stalog] "^hap sta: set_timing_derate -$k (\\S+)\$"]
         if {[llength $got] != 1} { error "$k derate set [llength $got] times" }

@@ -1,0 +1,58 @@
+// hap_fifo: four-stage two-phase micropipeline control (a FIFO control from
+// the channel req_in/ack_out to the channel req_out/ack_in), with a
+// bundled-data matched delay and a pause input.  Every cell of the Hapcel
+// catalogue has a job in it.
+//
+// Stages (hap_c2_1): stage i is a Muller C-element joining the request from
+// stage i-1 with the inverted acknowledge from stage i+1: it takes a new
+// event (either edge) once its predecessor has one and its successor has
+// taken the last one; its output is stage i-1's acknowledge and stage i+1's
+// request, and would open and close stage i's latch.
+//
+// Matched delay (hap_dly2_1): the request from stage 1 to stage 2 passes the
+// delay element, standing for the logic between latch 1 and latch 2 (bundled
+// data: the request must not overtake the data it announces).  Two-phase:
+// both edges are requests, so both are delayed.  Stage 1's acknowledge comes
+// from stage 2 itself, not through the delay.
+//
+// Pause gates (hap_c2a_1 on the way in, hap_c2a_2 on the way out): a request
+// wire gated by the level run, A = the request, P = run.  Z follows a falling
+// request at once and a rising one only while run=1, and never takes back a
+// rise it has passed: run=0 holds the channels, at the latest from their next
+// rising request, and never makes or swallows an event (the sender waits for
+// the acknowledge before its next one).  An AND gate would make a falling
+// event when run drops under a high request; a symmetric C-element would
+// stop passing falls while run=1.  The gate on the way out is the drive-2
+// cell: req_out leaves the block for the consumer's wire and load.
+//
+// Hand-written structural netlist: the flow places and routes it as it is
+// (tests compare instances and connections of the routed netlist with this
+// file).  The acknowledge inverters close the handshake loops; block/sta.tcl
+// cuts them there and times the request paths.
+module hap_fifo (req_in, ack_out, req_out, ack_in, run);
+  input  req_in;   // request into the FIFO
+  output ack_out;  // stage 0's output: acknowledges req_in
+  output req_out;  // stage 3's output through the output pause gate
+  input  ack_in;   // acknowledge from the consumer to stage 3
+  input  run;      // 0 holds both channels
+
+  wire r0;              // req_in through the input pause gate: stage 0's request
+  wire c1, c2, c3;      // stage outputs (c0 is ack_out)
+  wire r2;              // stage 1's request to stage 2, through the matched delay
+  wire na0, na1, na2, na3;  // inverted acknowledges into stages 0..3
+
+  hap_c2a_1 u_pause_in  (.A(req_in), .P(run), .Z(r0));
+  hap_c2a_2 u_pause_out (.A(c3),     .P(run), .Z(req_out));
+
+  sg13g2_inv_1 u_ack_inv0 (.A(c1),     .Y(na0));
+  sg13g2_inv_1 u_ack_inv1 (.A(c2),     .Y(na1));
+  sg13g2_inv_1 u_ack_inv2 (.A(c3),     .Y(na2));
+  sg13g2_inv_1 u_ack_inv3 (.A(ack_in), .Y(na3));
+
+  hap_dly2_1 u_match12 (.A(c1), .X(r2));
+
+  hap_c2_1 u_stage0 (.A(r0),      .B(na0), .Z(ack_out));
+  hap_c2_1 u_stage1 (.A(ack_out), .B(na1), .Z(c1));
+  hap_c2_1 u_stage2 (.A(r2),      .B(na2), .Z(c2));
+  hap_c2_1 u_stage3 (.A(c2),      .B(na3), .Z(c3));
+endmodule
