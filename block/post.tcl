@@ -1,5 +1,5 @@
 # OpenROAD: what sign-off needs from the routed block.
-#   env HAP_ODB (routed database), HAP_CDL_MASTERS (kit + hap_c2_1 CDL),
+#   env HAP_ODB (routed database), HAP_CDL_MASTERS (kit + every hap cell CDL),
 #       HAP_CDL (out: the block's top subcircuit), HAP_AREA (out: Tcl dict)
 # Physical-only cells (fillers) are left out of the CDL: run.tcl checks that
 # none of them holds a device, so the layout has nothing the CDL lacks.
