@@ -11,7 +11,7 @@
 # set_disable_timing says; so the loops are cut here, on the kit side: each
 # acknowledge inverter's output is taken off its net after the parasitics are
 # read (every net keeps its extracted load; the stage's acknowledge input is
-# left undriven).  What is left is loop-free and timed port to port: the
+# left undriven, so its arcs below are at zero input slew).  What is left is loop-free and timed port to port: the
 # request paths through every stage, the matched delay and both pause gates,
 # and the consumer's acknowledge into stage 3; the result records any loop
 # OpenSTA still had to break.  Every hap arc, on a path or not, is also
