@@ -1,4 +1,4 @@
-# Step 6, for every cell of the catalogue whose generator exists
+# Step 6, for every cell of the stage
 # (tcl/hap/FAMILY.tcl): the extracted netlist behaves as the cell's Verilog
 # model at typ and slow on the catalogue's tour, sample by sample, and so does
 # its kit neighbour; the model itself follows the catalogue; node cuts and
@@ -20,13 +20,9 @@ if {[::t::once]} {
     }
 }
 
-# The stage's cells (tests/run.tcl; every cell when this file runs alone).
-proc ::t::stage_or_all {} {
-    return [expr {$::t::stage eq "" ? [hap::cell_list] : $::t::stage_cells}]
-}
 # The model the bench makes from the catalogue while cells/CELL/CELL.v is
 # missing follows the catalogue (the bench holds any model to it).
-foreach cell [::t::stage_or_all] {
+foreach cell [::t::cells] {
     ::t::check "sim: $cell: the Verilog model made from the catalogue follows it" {
         set d [file join $::t::build sim $cell tests model]
         file mkdir $d
@@ -35,20 +31,8 @@ foreach cell [::t::stage_or_all] {
     }
 }
 
-# The stage's cells whose generator is there: a cell whose generator is not
-# there yet is skipped with a note (its views cannot be made).
-proc ::t::sim_cells {} {
-    set out {}
-    foreach cell [::t::stage_or_all] {
-        set fam [dict get [hap::cell_info $cell] family]
-        if {![file exists [file join $::t::root tcl hap $fam.tcl]]} {
-            puts "note $cell: skipped, no generator tcl/hap/$fam.tcl yet"
-            continue
-        }
-        lappend out $cell
-    }
-    return $out
-}
+# The stage's cells (a missing generator is an error, tests/lib.tcl).
+proc ::t::sim_cells {} { return [::t::cells] }
 
 # A Verilog model of CELL that is NOT its function: the inputs' OR, or the
 # first input inverted where the OR is the function (a buffer).

@@ -1,4 +1,4 @@
-# Step 7, for every cell of the catalogue whose generator exists
+# Step 7, for every cell of the stage
 # (tcl/hap/FAMILY.tcl): supply energy per output edge and per full cycle
 # (hap::cycle, leakage removed) at typ and slow, cross-checked against the sum
 # of C*V^2 over the switched nodes; the summary table holds each cell and its
@@ -36,14 +36,8 @@ if {[::t::once]} {
 }
 
 set e_cells {}
-# the stage's cells (tests/run.tcl; every cell when this file runs alone); a
-# cell whose generator is not there yet is skipped with a note
-foreach cell [expr {$::t::stage eq "" ? [hap::cell_list] : $::t::stage_cells}] {
-    set fam [dict get [hap::cell_info $cell] family]
-    if {![file exists [file join $::t::root tcl hap $fam.tcl]]} {
-        puts "note $cell: skipped, no generator tcl/hap/$fam.tcl yet"
-        continue
-    }
+# the stage's cells (tests/run.tcl; every cell when this file runs alone)
+foreach cell [::t::cells] {
     ::t::check "energy: $cell views are made" {
         ::t::cell_views $cell
         expr 1
