@@ -130,6 +130,19 @@ a cell library: the C-elements have a statetable and no `function`, so they
 come in as black boxes that synthesis never maps logic onto (a C-element is
 not a Boolean function).
 
+## The routed block
+
+`make block` places and routes `block/hap_fifo.v` in ORFS on ihp-sg13g2: the
+control of a four-stage two-phase FIFO using every catalogue cell (four
+hap_c2_1 stages; hap_dly2_1 as the matched delay between stages 1 and 2;
+hap_c2a_1 and hap_c2a_2 as pause gates on the request in and out, P tied to
+`run`: a falling request passes at once, a rising one only while `run` is 1,
+so stopping neither makes nor loses an event).  Its merged GDS passes the kit's
+DRC and LVS (each hap cell compared as a cell), and OpenSTA times a path
+through every input of every cell at typ, slow and fast with the corner's
+Liberty and RC extraction.  The handshake loops are cut at the acknowledge
+inverters in STA (see `block/sta.tcl`).
+
 ## Layout of the repository
 
 | path | what |
