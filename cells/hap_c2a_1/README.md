@@ -1,0 +1,71 @@
+# hap_c2a_1 — asymmetric C-element, drive 1
+
+Z rises when A = P = 1, falls when A = 0 whatever P is, and holds otherwise:
+A is the symmetric input, P acts on Z's rising edge only.  Pins Z A P VDD VSS
+(Metal1), one sg13g2_stdcell row, 6 sites (2.88 x 3.78 um).  Its nearest kit
+neighbour is the same function from kit gates, sg13g2_o21ai_1 + sg13g2_inv_1 (8 sites), Z = A.(P + Z) with
+o21ai's output fed through the inverter back to its A2.
+
+| view | file |
+|---|---|
+| circuit, by hand | hap_c2a_1.cdl |
+| abstract (from Magic) | hap_c2a_1.lef |
+| behaviour + specify (delays from the Liberty) | hap_c2a_1.v |
+| timing and power | ../../libs.ref/hapcel/lib/hapcel_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib |
+| layout | drawn by `hap::cell c2a -drive 1` (tcl/hap/c2a.tcl); GDS from `hap::views` |
+
+## Circuit
+
+    zb = NOT( A.(P + Z) )      Z = NOT zb
+
+A static core: pull-down nA in series with (nP ∥ nZ), pull-up pA ∥ (pP in
+series with pZ), then the output inverter.  The state is held by
+full-strength stacks, so no input edge fights a keeper.  nA sits at the rail
+so the core shares its VSS contact with the inverter; nP is next to zb, so
+when P is the last input up it discharges zb alone.  Sizes: core n 0.64 / p 0.64 um (the least its strips take with a wire beside a contact); output inverter n 0.74 / p 1.12 um, the kit's sg13g2_inv_1; L = 0.13 um.
+
+In the Liberty, A→Z has a rising and a falling arc (the fall under P low and
+under P high, each a `when` group, and a default group), P→Z a rising arc
+only: P's falling edge never moves Z, and its energy is the input pin's.
+
+## Figures
+
+<!-- BEGIN FIGURES: scripts/datasheet.tcl writes this part; do not edit -->
+| | hap_c2a_1 | kit: o21ai_1 + inv_1 |
+|---|---|---|
+| sites, area (um²) | 6, 10.89 | 8, 14.52 |
+| typ (1.20 V, 25 C): worst delay (ps), energy per cycle (fJ) | 133, 39.6 | 133, 39.9 |
+| slow (1.08 V, 125 C): worst delay (ps), energy per cycle (fJ) | 210, 31.7 | 210, 32.0 |
+
+Energy bench (sim/energy.tcl): extracted netlists (pre_layout=1; the kit cells extracted alone, ideal wires between them), input slew 0.0186 ns, load 10 fF; worst delay 50 %-50 % over the arcs of the cycle, energy per full cycle (each input completes the output's rise once) from the supply, leakage removed.  The comparison in full: reports/hap_c2a_1_compare.txt.
+
+From the Liberty (libs.ref/hapcel/lib), at the kit's second index point (slew 0.0966 ns, load 23.4 fF):
+
+| corner | arc | delay rise / fall (ns) | transition rise / fall (ns) | internal energy rise / fall (fJ) |
+|---|---|---|---|---|
+| typ | A→Z | 0.203 / 0.196 | 0.120 / 0.098 | 9.67 / 15.16 |
+| typ | P→Z | 0.197 / - | 0.120 / - | 9.32 / - |
+| slow | A→Z | 0.306 / 0.289 | 0.185 / 0.160 | 7.79 / 12.11 |
+| slow | P→Z | 0.295 / - | 0.185 / - | 7.57 / - |
+| fast | A→Z | 0.142 / 0.140 | 0.078 / 0.066 | 11.82 / 18.81 |
+| fast | P→Z | 0.141 / - | 0.078 / - | 11.40 / - |
+
+| corner | C(A) fF | C(P) fF | leakage (pW) | max_capacitance (pF) |
+|---|---|---|---|---|
+| typ | 2.94 | 2.74 | 140 | 0.3 |
+| slow | 2.82 | 2.65 | 602 | 0.3 |
+| fast | 3.09 | 2.84 | 322 | 0.3 |
+<!-- END FIGURES -->
+
+## Layout
+
+Gate columns P, Z, A, then the inverter, the n and p strips sharing them:
+
+    n:  m |P| zb |Z| m  |A| VSS |I| Z
+    p: VDD|P| k  |Z| zb |A| VDD |I| Z
+
+Metal1 only.  Z reaches its gate between zb's n and p contacts, so zb's
+halves meet in a ring round the left end of the cell and come down to a flag
+on the inverter's gate.  P and A are bars of Metal1 as tall as what is free, so
+a router's Via1 lands anywhere on them.  Taps in the cell under both rails;
+pSD and NWell bands as the kit's cells draw them, so it abuts them either way.

@@ -1,0 +1,71 @@
+# hap_c2a_2 — asymmetric C-element, drive 2
+
+Z rises when A = P = 1, falls when A = 0 whatever P is, and holds otherwise:
+A is the symmetric input, P acts on Z's rising edge only.  Pins Z A P VDD VSS
+(Metal1), one sg13g2_stdcell row, 7 sites (3.36 x 3.78 um).  Its nearest kit
+neighbour is the same function from kit gates, sg13g2_o21ai_1 + sg13g2_inv_2 (9 sites), Z = A.(P + Z) with
+o21ai's output fed through the inverter back to its A2.
+
+| view | file |
+|---|---|
+| circuit, by hand | hap_c2a_2.cdl |
+| abstract (from Magic) | hap_c2a_2.lef |
+| behaviour + specify (delays from the Liberty) | hap_c2a_2.v |
+| timing and power | ../../libs.ref/hapcel/lib/hapcel_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib |
+| layout | drawn by `hap::cell c2a -drive 2` (tcl/hap/c2a.tcl); GDS from `hap::views` |
+
+## Circuit
+
+    zb = NOT( A.(P + Z) )      Z = NOT zb
+
+A static core: pull-down nA in series with (nP ∥ nZ), pull-up pA ∥ (pP in
+series with pZ), then the output inverter.  The state is held by
+full-strength stacks, so no input edge fights a keeper.  nA sits at the rail
+so the core shares its VSS contact with the inverter; nP is next to zb, so
+when P is the last input up it discharges zb alone.  Sizes: core n 0.80 / p 0.80 um; output inverter two fingers of n 0.96 / p 1.24 um, 2.6x drive 1's pull-down and 2.2x its pull-up, so its delay grows with load under half as fast as drive 1's (spec.tcl targets: at most 0.55x); L = 0.13 um.
+
+In the Liberty, A→Z has a rising and a falling arc (the fall under P low and
+under P high, each a `when` group, and a default group), P→Z a rising arc
+only: P's falling edge never moves Z, and its energy is the input pin's.
+
+## Figures
+
+<!-- BEGIN FIGURES: scripts/datasheet.tcl writes this part; do not edit -->
+| | hap_c2a_2 | kit: o21ai_1 + inv_2 |
+|---|---|---|
+| sites, area (um²) | 7, 12.70 | 9, 16.33 |
+| typ (1.20 V, 25 C): worst delay (ps), energy per cycle (fJ) | 124, 52.4 | 129, 47.8 |
+| slow (1.08 V, 125 C): worst delay (ps), energy per cycle (fJ) | 195, 41.7 | 205, 38.1 |
+
+Energy bench (sim/energy.tcl): extracted netlists (pre_layout=1; the kit cells extracted alone, ideal wires between them), input slew 0.0186 ns, load 10 fF; worst delay 50 %-50 % over the arcs of the cycle, energy per full cycle (each input completes the output's rise once) from the supply, leakage removed.  The comparison in full: reports/hap_c2a_2_compare.txt.
+
+From the Liberty (libs.ref/hapcel/lib), at the kit's second index point (slew 0.0966 ns, load 46.8 fF):
+
+| corner | arc | delay rise / fall (ns) | transition rise / fall (ns) | internal energy rise / fall (fJ) |
+|---|---|---|---|---|
+| typ | A→Z | 0.207 / 0.196 | 0.110 / 0.081 | 16.09 / 23.01 |
+| typ | P→Z | 0.202 / - | 0.110 / - | 15.76 / - |
+| slow | A→Z | 0.312 / 0.286 | 0.170 / 0.131 | 12.83 / 18.28 |
+| slow | P→Z | 0.301 / - | 0.170 / - | 12.63 / - |
+| fast | A→Z | 0.147 / 0.141 | 0.072 / 0.055 | 19.85 / 28.67 |
+| fast | P→Z | 0.146 / - | 0.072 / - | 19.47 / - |
+
+| corner | C(A) fF | C(P) fF | leakage (pW) | max_capacitance (pF) |
+|---|---|---|---|---|
+| typ | 3.47 | 3.07 | 250 | 0.6 |
+| slow | 3.31 | 2.96 | 1120 | 0.6 |
+| fast | 3.65 | 3.19 | 576 | 0.6 |
+<!-- END FIGURES -->
+
+## Layout
+
+Gate columns P, Z, A, then the inverter, the n and p strips sharing them:
+
+    n:  m |P| zb |Z| m  |A| VSS |I| Z
+    p: VDD|P| k  |Z| zb |A| VDD |I| Z
+
+Metal1 only.  Z reaches its gate between zb's n and p contacts, so zb's
+halves meet in a ring round the left end of the cell and come down to a flag
+on the inverter's gate.  P and A are bars of Metal1 as tall as what is free, so
+a router's Via1 lands anywhere on them.  Taps in the cell under both rails;
+pSD and NWell bands as the kit's cells draw them, so it abuts them either way.
