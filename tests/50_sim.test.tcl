@@ -50,22 +50,11 @@ proc ::t::wrong_model {cell file} {
     return $file
 }
 
-# The cell's damaged layouts (scripts/damage.py), newer than its views: the
-# shared helper's when it makes them per cell, else made here into
-# build/damage/CELL/.
+# The cell's damaged layouts (scripts/damage.py through ::t::damage, made
+# once a run from the current views): dict name -> GDS.
 proc ::t::sim_damage {cell} {
-    set gds [dict get [hapsim::cell_paths $cell] gds]
-    if {[llength [info commands ::t::damage]] && [llength [info args ::t::damage]]} {
-        if {[catch {::t::damage $cell} msg]} { puts "note $cell: ::t::damage: $msg" }
-    }
-    set fresh [dict filter [damage_gds $cell] script {n g} {expr {[file mtime $g] >= [file mtime $gds]}}]
-    if {![dict exists $fresh ${cell}_cut]} {
-        ::t::run $::env(PYTHON_EXE) scripts/damage.py $gds $cell [file join $::t::build damage $cell]
-        set fresh [dict filter [damage_gds $cell] script {n g} {expr {[file mtime $g] >= [file mtime $gds]}}]
-    }
-    # damaged copies only another script makes (swapped pins) count even when older
-    dict for {n g} [damage_gds $cell] { if {![dict exists $fresh $n]} { dict set fresh $n $g } }
-    return $fresh
+    ::t::damage $cell
+    return [damage_gds $cell]
 }
 
 foreach cell [::t::sim_cells] {
@@ -120,13 +109,11 @@ foreach cell [::t::sim_cells] {
     # bench that could not run).  Hand cuts of the extraction: a cut leaves a
     # gate floating; the netlist check names it, and with that check off the
     # simulation itself shows the wrong output.
-    foreach kind {core feedback} {
+    # (a cell that holds no state has no feedback to cut)
+    set kinds [expr {[dict get [hapsim::cell_pins $cell] sequential] ? {core feedback} : {core}}]
+    foreach kind $kinds {
         set dst [file join $::t::build sim $cell damage handcut_$kind.spice]
-        if {[catch {cut_netlist $sim_netlist $dst $kind $out} nl]} {
-            # a cell with no device gated by its output has no feedback to cut
-            puts "note $cell: hand cut $kind: $nl"
-            continue
-        }
+        set nl [cut_netlist $sim_netlist $dst $kind $out]
         ::t::check "sim: $cell hand-cut $kind node is refused as a floating gate" {
             lassign [damage_case $cell cut_$kind $nl] verdict msg
             string match "floating gate*" $msg
@@ -153,7 +140,10 @@ foreach cell [::t::sim_cells] {
             expr 1
         }
     }
-    if {$cell eq "hap_c2a_1" && ![dict exists $dmg hap_c2a_1_swapAP]} {
-        puts "note hap_c2a_1: no damaged layout hap_c2a_1_swapAP.gds (A and P swapped) under build/damage yet"
+    # a cell with pins A and P must have its A/P-swapped copy, and the bench catches it (above)
+    if {[llength [lsearch -all -inline -regexp [dict get [hapsim::cell_pins $cell] inputs] {^(A|P)$}]] == 2} {
+        ::t::check "sim: $cell has a damaged layout with A and P swapped" {
+            dict exists [::t::sim_damage $cell] ${cell}_swapAP
+        }
     }
 }
