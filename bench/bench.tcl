@@ -1,33 +1,67 @@
-# Hapcel independent bench for hap_c2_1's Liberty: re-simulates the cell with
-# the hand-written decks bench/c2_arc.sp and bench/c2_leak.sp (.measure only,
-# no code shared with char/) and checks every kind of Liberty figure against
-# them.  Delays and transitions of the Liberty are read through OpenSTA's
-# own table lookup (report_dcalc), the rest through char/liberty_read.tcl.
+# Hapcel independent Liberty bench: re-simulates every cell of a Liberty with
+# the hand-written decks bench/arc.sp, passive.sp (both on edge.sp) and
+# leak.sp (.measure only, no code shared with char/) and checks every kind of
+# Liberty figure against them.  What a cell's arcs and states are comes from
+# the catalogue (tcl/hap/logic.tcl); what the cell does on each of them comes
+# from the simulation.  Delays and transitions of the Liberty are read through
+# OpenSTA's own table lookup (report_dcalc, per timing group with its `when`),
+# the rest through char/liberty_read.tcl.
 #
-#   tclsh bench/bench.tcl -lib FILE -corner typ|slow ?-netlist FILE? ?-work DIR?
+#   tclsh bench/bench.tcl ?-lib FILE? ?-corner typ|slow|fast? ?-cells {...}?
+#                         ?-views DIR? ?-work DIR? ?-jobs N?
 #
 # or, from Tcl: source it, then
-#   set m [bench::measure CORNER NETLIST WORKDIR]   ;# simulate once
-#   bench::check LIBFILE CORNER $m WORKDIR          ;# raises on any miss
+#   set m [bench::measure CORNERS {CELL NETLIST ...} WORK JOBS]  ;# simulate once
+#   bench::check LIBFILE CORNER [dict get $m CORNER] WORK       ;# raises on any miss
+#
+# Points: each table's four corners and its centre, the simulation at those
+# exact index points: arcs (slew, load) index (0,0) (0,6) (6,0) (6,6) (3,3);
+# passive edges (1-D tables at the first load) slew index 0, 3, 6.
 namespace eval bench {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
-    variable cell hap_c2_1
-    # the tight gate: delays and transitions at the mid point
-    variable tight {rel 0.05 abs 0.002}
+    # the gates, {rel abs} in the Liberty's units (ns, pJ, pF, pW, um2):
+    #   timing  delays and transitions at every point (a far-corner value
+    #           doubled or halved is 50% off; 5% still covers a DC-settled
+    #           start against char's walked one)
+    #   power   internal energy per edge, every point
+    #   cap     pin capacitance: the bench's mean of every edge's charge / VDD
+    #   range   every edge's charge / VDD inside the stated range, widened (rel)
+    #   leak    leakage per state and the cell's mean
+    #   area    Liberty area against the LEF's SIZE (6 significant digits)
+    #   maxtr   the worst output transition at max_capacitance: within
+    #           max_transition, and near it where max_capacitance is below the
+    #           drive's ceiling (rel)
+    #   order   rise/fall order must agree where the bench parts them by more (rel)
+    variable tol {
+        timing {0.05 0.002}
+        power  {0.10 2e-4}
+        cap    {0.10 0}
+        range  0.05
+        leak   {0.05 0}
+        area   {1e-5 0}
+        maxtr  0.05
+        order  0.1
+    }
 }
 source [file join $bench::root spec.tcl]
 source [file join $bench::root char liberty_read.tcl]
+source [file join $bench::root tcl hap logic.tcl]
 
+# ---- the gates ---------------------------------------------------------------
 # within NAME MEAS REF REL ABS: MEAS must lie within max(REL*|REF|, ABS) of
-# REF; raises otherwise.  The one tolerance gate of the bench.
+# REF; raises otherwise.  MEAS may be a band {LO HI} (an edge run from both
+# of its starts, edge.sp): then REF must lie within that of the band.
 proc bench::within {name meas ref rel abs} {
     variable seen
+    set lo [tcl::mathfunc::min {*}$meas]; set hi [tcl::mathfunc::max {*}$meas]
     set lim [expr {max($rel * abs($ref), $abs)}]
-    set d [expr {abs($meas - $ref)}]
-    lappend seen [list $name $meas $ref $d $lim]
+    set d [expr {$ref < $lo ? $lo - $ref : ($ref > $hi ? $ref - $hi : 0.0)}]
+    set m [expr {($lo + $hi) / 2.0}]
+    lappend seen [list $name $m $ref $d $lim]
     if {$d > $lim} {
-        error [format "%s: bench %.6g vs Liberty %.6g (off %.3g, limit %.3g)" $name $meas $ref $d $lim]
+        set b [expr {$lo == $hi ? [format %.6g $lo] : [format "%.6g..%.6g" $lo $hi]}]
+        error [format "%s: bench %s vs Liberty %.6g (off %.3g, limit %.3g)" $name $b $ref $d $lim]
     }
     return 1
 }
@@ -50,42 +84,99 @@ proc bench::same_order {name br bf lr lf gap} {
     return 1
 }
 
-# The bench points, none on a table edge or index: "mid" halfway between the
-# second and third index of each axis (every figure is checked there), and
-# "heavy" at the same slew, halfway between the last two loads, where rise
-# and fall part (at mid they are within a few % of each other, so a swap of
-# cell_rise and cell_fall would hide there).  Values: {slew_ns load_pF tmax}.
-proc bench::points {} {
-    set s [dict get $::hapspec char slews]
-    set l [dict get $::hapspec char loads]
-    set slew [expr {([lindex $s 1] + [lindex $s 2]) / 2.0}]
-    return [dict create \
-        mid   [list $slew [expr {([lindex $l 1] + [lindex $l 2]) / 2.0}] 2p] \
-        heavy [list $slew [expr {([lindex $l end-1] + [lindex $l end]) / 2.0}] 5p]]
+# at_most NAME V LIMIT REL: V no more than LIMIT widened by REL
+proc bench::at_most {name v limit rel} {
+    if {$v > $limit * (1.0 + $rel)} {
+        error [format "%s: bench %.6g above the limit %.6g (+%g%%)" $name $v $limit [expr {100 * $rel}]]
+    }
+    return 1
 }
 
-# ---- running ngspice -------------------------------------------------------
-proc bench::rundir {dir inc} {
+# grows NAME ROWS: every row of a delay or transition table must not fall as
+# the load grows (a value doubled or halved inside a table breaks it)
+proc bench::grows {name rows} {
+    set r 0
+    foreach row $rows {
+        for {set j 1} {$j < [llength $row]} {incr j} {
+            if {[lindex $row $j] < [lindex $row $j-1]} {
+                error [format "%s: row %d falls with load: %.6g then %.6g" $name $r [lindex $row $j-1] [lindex $row $j]]
+            }
+        }
+        incr r
+    }
+    return 1
+}
+
+# ---- the axes and points -----------------------------------------------------
+# the kit's index values: slews, and loads for DRIVE (every load but the
+# first DRIVE times the drive-1 one); values in ns and pF
+proc bench::slews {} { return [dict get $::hapspec char slews] }
+proc bench::loads {drive} {
+    set l [dict get $::hapspec char loads]
+    return [concat [list [lindex $l 0]] [lmap x [lrange $l 1 end] {expr {$x * $drive}}]]
+}
+# points KIND -> dict name -> {slew_index load_index}
+proc bench::points {kind} {
+    set n [llength [slews]]
+    set e [expr {$n - 1}]; set c [expr {$n / 2}]
+    if {$kind eq "arc"} {
+        return [dict create c00 [list 0 0] c0e [list 0 $e] ce0 [list $e 0] cee [list $e $e] mid [list $c $c]]
+    }
+    return [dict create p0 [list 0 0] pc [list $c 0] pe [list $e 0]]
+}
+
+# edges CELL: the catalogue's arcs and passive edges of the cell, each a dict
+# pin in from to out others kind id
+proc bench::edges {cell} {
+    set f [dict get [hap::cell_info $cell] family]
+    set out {}
+    foreach kind {arc passive} list [list [hap::arcs $f] [hap::passive_edges $f]] {
+        foreach e $list {
+            dict set e kind $kind
+            dict set e id [join [concat [list [dict get $e pin] [dict get $e in]] [lmap {p v} [dict get $e others] {string cat $p $v}]] _]
+            lappend out $e
+        }
+    }
+    return $out
+}
+
+# ---- running ngspice ---------------------------------------------------------
+# jobs REQ: REQ, or make's -j, or the free cores; never more than the cores
+# free (nproc less the load average), at least one
+proc bench::jobs {{req ""}} {
+    set n 1
+    catch { set n [exec nproc] }
+    set load 0.0
+    catch { set f [open /proc/loadavg]; set load [lindex [read $f] 0]; close $f }
+    set free [expr {max(1, $n - int($load))}]
+    set j $req
+    if {$j eq "" && [info exists ::env(MAKEFLAGS)] && [regexp {(?:^|\s)-j\s*(\d+)} $::env(MAKEFLAGS) -> mj]} {
+        set j $mj
+    }
+    if {$j eq ""} { set j $free }
+    return [expr {max(1, min($j, $free, $n))}]
+}
+
+proc bench::rundir {dir inc deck} {
+    variable here
     file mkdir $dir
     set init [file join $::env(PDK_ROOT) $::env(PDK) libs.tech ngspice .spiceinit]
     file copy -force $init [file join $dir .spiceinit]
     set f [open [file join $dir .spiceinit] a]; puts $f "set num_threads=1"; close $f
     set f [open [file join $dir bench.inc] w]; puts $f $inc; close $f
+    foreach d [list $deck edge.sp] { file copy -force [file join $here $d] [file join $dir $d] }
+    return [list $dir $deck]
 }
 
-# the `dut` wrapper: deck port order z a b vdd vss, whatever the netlist's
-proc bench::wrapper {netlist text {related A}} {
-    variable cell
+# netlist TEXT NETLIST CELL -> {body ports}: the cell's subcircuit made
+# includable (kit MOS cards are subcircuits in ngspice; an extraction's get
+# spec.tcl's `extracted pre_layout`, as char/ and sim/ do) and its port order
+proc bench::netlist {netlist cell} {
+    set f [open $netlist]; set text [read $f]; close $f
     regsub -all {\n\+} $text " " text
     if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s+(\[^=\\n\]*?)\\s*(\\S+=.*)?$" $text -> ports]} {
         error "no .subckt $cell in $netlist"
     }
-    # the deck's related pin p sits on the wrapper's port a
-    set map [dict create z z a a b b vdd vdd vss vss]
-    if {$related eq "B"} { dict set map a b; dict set map b a }
-    set conn [lmap p $ports {dict get $map [string tolower $p]}]
-    # CDL M cards are kit subcircuits in ngspice; an extraction's MOS cards
-    # take spec.tcl's `extracted pre_layout` (as char/ and sim/ do)
     set extracted [expr {![string match -nocase *.cdl $netlist]}]
     set pl [expr {$extracted && [dict exists $::hapspec extracted pre_layout]
         ? [dict get $::hapspec extracted pre_layout] : ""}]
@@ -104,42 +195,124 @@ proc bench::wrapper {netlist text {related A}} {
         }
         lappend body $line
     }
-    return [list [join $body \n] ".subckt dut z a b vdd vss\nXc $conn $cell\n.ends"]
+    return [list [join $body \n] [regexp -all -inline {\S+} $ports]]
 }
 
-proc bench::corner_inc {corner netlist text params {related A}} {
+# wrapper CELL PORTS PORTS_OF_DUT CONN EXTRA: `.subckt dut PORTS_OF_DUT`
+# around the cell, CONN a dict cell pin (any case) -> wrapper node
+proc bench::wrapper {cell ports dutports conn {extra {}}} {
+    set nets {}
+    foreach p $ports {
+        set hit ""
+        dict for {k v} $conn { if {[string equal -nocase $k $p]} { set hit $v } }
+        if {$hit eq ""} { error "port $p of $cell is not connected" }
+        lappend nets $hit
+    }
+    return [join [concat [list ".subckt dut $dutports" "Xc $nets $cell"] $extra [list .ends]] \n]
+}
+
+proc bench::inc {corner body wrap params} {
     set c [dict get $::hapspec corners $corner]
-    lassign [wrapper $netlist $text $related] body wrap
     set inc ".lib cornerMOSlv.lib [dict get $c mos]\n.temp [dict get $c temp]\n$body\n$wrap\n"
     dict for {k v} $params { append inc ".param $k = $v\n" }
     return $inc
 }
 
-# run every deck at once, -jobs at a time; returns dict dir -> stdout
+# lead_in CELL EDGE: the sharp input edge the cell is driven into EDGE's
+# state with (edge.sp): {pin state} of a stable state from which one edge
+# of pin lands in it, the related pin's own first, then the others in
+# catalogue order; "" when no single edge leads there
+proc bench::lead_in {cell edge} {
+    set info [hap::cell_info $cell]
+    set f [dict get $info family]
+    set o [dict get $info output]
+    set to [dict get $edge from]
+    set pins [concat [list [dict get $edge pin]] [lsearch -all -inline -not -exact [dict get $info inputs] [dict get $edge pin]]]
+    foreach q $pins {
+        foreach z {0 1} {
+            set s [dict replace $to $q [expr {![dict get $to $q]}] $o $z]
+            if {$s ni [hap::stable_states $f]} continue
+            if {[dict get [hap::step $f $s $q] to] eq $to} { return [list $q $s] }
+        }
+    }
+    return ""
+}
+
+# edge_run: the run folder of one edge of CELL at one point, VARIANT
+# driven (after its lead-in) or idle (edge.sp)
+proc bench::edge_run {dir corner cell nl edge slew load {variant driven}} {
+    set info [hap::cell_info $cell]
+    set c [dict get $::hapspec corners $corner]
+    set ch [dict get $::hapspec char]
+    set vdd [dict get $c vdd]
+    lassign $nl body ports
+    set pin [dict get $edge pin]
+    set o [dict get $info output]
+    set from [dict get $edge from]
+    lassign [expr {$variant eq "driven" ? [lead_in $cell $edge] : ""}] q start
+    if {$q eq ""} { set start $from }
+    set conn [dict create $o z $pin p VDD vdd VSS vss]
+    set extra {}
+    dict for {other v} [dict get $edge others] {
+        dict set conn $other n_$other
+        set v0 [expr {[dict get $start $other] * $vdd}]
+        set v1 [expr {$v * $vdd}]
+        lappend extra "V_$other n_$other vss pwl(0 $v0 {tpre} $v0 {tpre+rpre} $v1)"
+    }
+    set wrap [wrapper $cell $ports "z p vdd vss" $conn $extra]
+    set p0 [expr {[dict get $from $pin] * $vdd}]
+    set params [dict create vdd $vdd slew ${slew}n spre [lindex [slews] 0]n lead [expr {$q ne ""}] cl ${load}p \
+        drive [dict get $info drive] pp [expr {[dict get $start $pin] * $vdd}] p0 $p0 p1 [expr {$vdd - $p0}] \
+        z0 [expr {[dict get $start $o] * $vdd}] \
+        slew_lo [dict get $ch slew_lo] slew_hi [dict get $ch slew_hi] th [dict get $ch delay_th]]
+    return [rundir $dir [inc $corner $body $wrap $params] [expr {[dict get $edge kind] eq "arc" ? "arc.sp" : "passive.sp"}]]
+}
+
+proc bench::leak_run {dir corner cell nl state} {
+    set info [hap::cell_info $cell]
+    set vdd [dict get $::hapspec corners $corner vdd]
+    lassign $nl body ports
+    set conn [dict create [dict get $info output] z VDD vdd VSS vss]
+    foreach p [dict get $info inputs] { dict set conn $p [expr {[dict get $state $p] ? "hi" : "vss"}] }
+    set wrap [wrapper $cell $ports "z hi vdd vss" $conn]
+    set params [dict create vdd $vdd z0 [expr {[dict get $state [dict get $info output]] * $vdd}]]
+    return [rundir $dir [inc $corner $body $wrap $params] leak.sp]
+}
+
+# run_all RUNS JOBS: every {dir deck}, JOBS at a time, each ngspice
+# single-threaded in its own folder; returns dict dir -> stdout
 proc bench::run_all {runs jobs} {
-    set out {}
+    variable out {}
+    variable active 0
+    variable failed {}
     set pending $runs
-    set active {}
-    while {[llength $pending] || [dict size $active]} {
-        while {[dict size $active] < $jobs && [llength $pending]} {
+    while {[llength $pending] || $active} {
+        while {$active < $jobs && [llength $pending]} {
             lassign [lindex $pending 0] dir deck
             set pending [lrange $pending 1 end]
             set cwd [pwd]; cd $dir
             set ch [open "|ngspice -b [list $deck] 2>@1" r]
             cd $cwd
-            dict set active $ch $dir
+            fconfigure $ch -blocking 0
+            fileevent $ch readable [list bench::drain $ch $dir ""]
+            dict set out $dir ""
+            incr active
         }
-        # ngspice -b output is small: read each to its end in turn
-        set ch [lindex [dict keys $active] 0]
-        set text [read $ch]
-        if {[catch {close $ch} err]} { error "ngspice in [dict get $active $ch]: $err\n$text" }
-        foreach line [split $text \n] {
-            if {[regexp -nocase {warning|error} $line]} { error "ngspice in [dict get $active $ch]: $line" }
-        }
-        dict set out [dict get $active $ch] $text
-        dict unset active $ch
+        vwait bench::active
     }
+    if {[llength $failed]} { error "bench: ngspice failed:\n[join $failed \n]" }
     return $out
+}
+proc bench::drain {ch dir -} {
+    variable out; variable active; variable failed
+    dict append out $dir [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    if {[catch {close $ch} err]} { lappend failed "$dir: $err" }
+    foreach line [split [dict get $out $dir] \n] {
+        if {[regexp -nocase {warning|error} $line]} { lappend failed "$dir: $line"; break }
+    }
+    incr active -1
 }
 
 proc bench::measures {text} {
@@ -152,81 +325,144 @@ proc bench::measures {text} {
     return $m
 }
 
-# measure CORNER NETLIST WORK -> dict of bench results in SI units
-proc bench::measure {corner netlist work {jobs 2}} {
-    variable here
+# ---- measuring ---------------------------------------------------------------
+# measure CORNERS CELLS WORK JOBS: CELLS a dict cell -> netlist.  Simulates
+# every edge of every cell at its points and every stable state, all in one
+# pool of JOBS; returns dict corner -> cell -> results (SI units):
+#   cell corner vdd drive nl (netlist text and ports) work
+#   edges: id -> the edge dict plus pts: point -> variant (driven, idle;
+#          driven alone where no lead-in exists) -> dict
+#          z0 z1 zmin zmax (V), dir (rise|fall|none: what the output did),
+#          e (J: internal energy), c (F: the pin's charge / VDD),
+#          and for arcs d tr (s)
+#   leak: state -> W
+proc bench::measure {corners cells work {jobs ""}} {
     set ::env(PDK) [dict get $::hapspec kit]
     if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
-    set c [dict get $::hapspec corners $corner]
-    set ch [dict get $::hapspec char]
-    set vdd [dict get $c vdd]
-    # one read: every deck of this run sees the same netlist
-    set f [open $netlist]; set text [read $f]; close $f
+    set jobs [jobs $jobs]
     set runs {}
-    dict for {pt p} [points] {
-    lassign $p slew load tmax
-    foreach pin {A B} {
-        set dir [file join $work $corner arc_${pt}_$pin]
-        # A related: p drives A; B related: p drives B (wrapper order z a b)
-        set inc [corner_inc $corner $netlist $text [dict create vdd $vdd slew ${slew}n cl ${load}p \
-            derate 1 slew_lo [dict get $ch slew_lo] slew_hi [dict get $ch slew_hi] \
-            in_r [dict get $ch delay_th] in_f [dict get $ch delay_th] \
-            out_r [dict get $ch delay_th] out_f [dict get $ch delay_th] tmax $tmax] $pin]
-        rundir $dir $inc
-        file copy -force [file join $here c2_arc.sp] [file join $dir c2_arc.sp]
-        lappend runs [list $dir c2_arc.sp]
+    set res {}
+    set nls {}
+    dict for {cell netlist} $cells {
+        # one read: every deck sees the same netlist
+        dict set nls $cell [netlist $netlist $cell]
     }
-    }
-    set states {{0 0 0} {1 0 0} {1 1 1} {0 1 1} {0 1 0} {1 0 1}}
-    foreach s $states {
-        lassign $s a b z
-        set dir [file join $work $corner leak_$a$b$z]
-        rundir $dir [corner_inc $corner $netlist $text [dict create vdd $vdd va [expr {$a * $vdd}] \
-            vb [expr {$b * $vdd}] vz [expr {$z * $vdd}]]]
-        file copy -force [file join $here c2_leak.sp] [file join $dir c2_leak.sp]
-        lappend runs [list $dir c2_leak.sp]
+    foreach corner $corners {
+        dict for {cell netlist} $cells {
+            set info [hap::cell_info $cell]
+            set nl [dict get $nls $cell]
+            set d [file join $work $corner $cell]
+            file delete -force $d
+            foreach e [edges $cell] {
+                dict for {pt ij} [points [dict get $e kind]] {
+                    lassign $ij i j
+                    foreach v [variants $cell $e] {
+                        lappend runs [edge_run [file join $d [dict get $e id]_${pt}_$v] $corner $cell $nl $e \
+                            [lindex [slews] $i] [lindex [loads [dict get $info drive]] $j] $v]
+                    }
+                }
+            }
+            foreach s [hap::stable_states [dict get $info family]] {
+                lappend runs [leak_run [file join $d leak_[join [dict values $s] {}]] $corner $cell $nl $s]
+            }
+        }
     }
     set outs [run_all $runs $jobs]
-    set res [dict create corner $corner vdd $vdd points [points]]
-    dict for {pt p} [points] {
-        foreach pin {A B} {
-            set m [measures [dict get $outs [file join $work $corner arc_${pt}_$pin]]]
-            foreach k {d_rise t_rise d_fall t_fall z2a z2b z4a z4b z5max z7min slotlen} {
-                if {![dict exists $m $k]} { error "bench $corner $pt $pin: measure $k missing" }
+    foreach corner $corners {
+        set vdd [dict get $::hapspec corners $corner vdd]
+        dict for {cell netlist} $cells {
+            set info [hap::cell_info $cell]
+            set o [dict get $info output]
+            set d [file join $work $corner $cell]
+            set r [dict create cell $cell corner $corner vdd $vdd drive [dict get $info drive] \
+                nl [dict get $nls $cell] work $work edges {} leak {}]
+            foreach e [edges $cell] {
+                set id [dict get $e id]
+                dict for {pt ij} [points [dict get $e kind]] {
+                    foreach v [variants $cell $e] {
+                        set m [measures [dict get $outs [file join $d ${id}_${pt}_$v]]]
+                        dict set e pts $pt $v [derive $m $vdd $e "$corner $cell $id $pt $v"]
+                    }
+                }
+                dict set r edges $id $e
             }
-            dict set res arc $pt $pin $m
+            foreach s [hap::stable_states [dict get $info family]] {
+                set m [measures [dict get $outs [file join $d leak_[join [dict values $s] {}]]]]
+                foreach k {idd ihi zop} {
+                    if {![dict exists $m $k]} { error "bench $corner $cell leak $s: measure $k missing" }
+                }
+                if {abs([dict get $m zop] - [dict get $s $o] * $vdd) > 0.05 * $vdd} {
+                    error "bench $corner $cell leak state $s: $o settled at [dict get $m zop]"
+                }
+                dict set r leak $s [expr {-$vdd * ([dict get $m idd] + [dict get $m ihi])}]
+            }
+            dict set res $corner $cell $r
         }
-    }
-    foreach s $states {
-        lassign $s a b z
-        set m [measures [dict get $outs [file join $work $corner leak_$a$b$z]]]
-        if {abs([dict get $m zop] - $z * $vdd) > 0.05 * $vdd} {
-            error "bench leak state $s: Z settled at [dict get $m zop]"
-        }
-        dict set res leak $s [expr {-$vdd * [dict get $m idd]}]
     }
     return $res
 }
 
-# derived bench figures for pin PIN at the mid point (SI): internal
-# energies (J) and pin capacitances (F) of slots 2, 4, 5, 7
-proc bench::derive {m pin} {
-    set a [dict get $m arc mid $pin]
-    set vdd [dict get $m vdd]
-    set S [dict get $a slotlen]
-    set d {}
-    foreach {k next} {2 3 4 5 5 6 7 8} {
-        set e [expr {-$vdd * [dict get $a qd$k]}]
-        set leak [expr {-$vdd * 0.5 * ([dict get $a iq$k] + [dict get $a iq$next]) * $S}]
-        # the load's charge came from VDD on the rising edge only
-        set ql [expr {$k == 2 ? [dict get $a ql2] : 0.0}]
-        dict set d e$k [expr {$e - $leak - $vdd * $ql}]
-        dict set d c$k [expr {abs([dict get $a qp$k]) / $vdd}]
+# variants CELL EDGE: the starts an edge is run from (edge.sp): driven,
+# and for a passive edge idle too
+proc bench::variants {cell edge} {
+    return [expr {[dict get $edge kind] eq "arc" || [lead_in $cell $edge] eq "" ? {driven} : {driven idle}}]
+}
+# band E PT KEY: {lo hi} of figure KEY of edge E at point PT over its variants
+proc bench::band {e pt key} {
+    set xs [lmap {v f} [dict get $e pts $pt] {dict get $f $key}]
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+
+# derive M VDD EDGE NAME: one run's measures -> the bench's figures (SI)
+proc bench::derive {m vdd edge name} {
+    set keys {zpre zend zmax zmin qdd qload qp}
+    if {[dict get $edge kind] eq "arc"} { lappend keys tin tout tlo thi }
+    foreach k $keys {
+        if {![dict exists $m $k]} { error "bench $name: measure $k missing" }
     }
+    set z0 [dict get $m zpre]; set z1 [dict get $m zend]
+    set dir [expr {$z0 < 0.1 * $vdd && $z1 > 0.9 * $vdd ? "rise" :
+        $z0 > 0.9 * $vdd && $z1 < 0.1 * $vdd ? "fall" : "none"}]
+    set d [dict create z0 $z0 z1 $z1 zmin [dict get $m zmin] zmax [dict get $m zmax] dir $dir]
+    if {[dict get $edge kind] eq "arc"} {
+        dict set d d [expr {[dict get $m tout] - [dict get $m tin]}]
+        dict set d tr [expr {abs([dict get $m thi] - [dict get $m tlo])}]
+    }
+    # internal energy: the supply's, less the share that charged the load
+    # from VDD (on a rising output)
+    set eload [expr {$vdd * max(0.0, [dict get $m qload])}]
+    dict set d e [expr {-$vdd * [dict get $m qdd] - $eload}]
+    dict set d c [expr {abs([dict get $m qp]) / $vdd}]
     return $d
 }
 
-# ---- reading the Liberty ---------------------------------------------------
+# maxcap R CAP JOBS: every arc of R's cell at the largest slew and load CAP
+# (pF), from the idle start (only the transition is wanted), once per value
+# (cached); returns dict id -> derived figures
+proc bench::maxcap {r cap jobs} {
+    variable maxcap_cache
+    set cell [dict get $r cell]; set corner [dict get $r corner]
+    set key [list $cell $corner $cap]
+    if {[info exists maxcap_cache] && [dict exists $maxcap_cache $key]} { return [dict get $maxcap_cache $key] }
+    set d [file join [dict get $r work] $corner $cell maxcap_$cap]
+    file delete -force $d
+    set runs {}
+    dict for {id e} [dict get $r edges] {
+        if {[dict get $e kind] ne "arc"} continue
+        lappend runs [edge_run [file join $d $id] $corner $cell [dict get $r nl] $e [lindex [slews] end] $cap idle]
+    }
+    set outs [run_all $runs [jobs $jobs]]
+    set out {}
+    dict for {id e} [dict get $r edges] {
+        if {[dict get $e kind] ne "arc"} continue
+        dict set out $id [derive [measures [dict get $outs [file join $d $id]]] [dict get $r vdd] $e \
+            "$corner $cell $id at max_capacitance"]
+    }
+    dict set maxcap_cache $key $out
+    return $out
+}
+
+# ---- reading the Liberty -----------------------------------------------------
 proc bench::unit {s kind} {
     set s [string tolower [string map {" " "" "," ""} $s]]
     set mult {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1}
@@ -237,8 +473,8 @@ proc bench::unit {s kind} {
     return [expr {$num * [dict get $mult $pre]}]
 }
 
-# bilinear lookup in a lib::table dict at (slew, load), honouring the
-# template's variable order; extrapolates linearly past the ends
+# bilinear lookup in a table dict at (slew, load), honouring the template's
+# variable order; extrapolates linearly past the ends
 proc bench::lookup {tab slew load} {
     set vars [dict get $tab variables]
     set v [dict get $tab values]
@@ -255,6 +491,7 @@ proc bench::lookup {tab slew load} {
 }
 proc bench::interp1 {xs ys x} {
     set n [llength $xs]
+    if {$n == 1} { return [lindex $ys 0] }
     set i 0
     while {$i < $n - 2 && $x > [lindex $xs $i+1]} { incr i }
     set x0 [lindex $xs $i]; set x1 [lindex $xs $i+1]
@@ -262,74 +499,211 @@ proc bench::interp1 {xs ys x} {
     return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
 }
 
-# OpenSTA's reading of the Liberty at the bench point: dict
-# "A rise" -> {delay D slew S sense X type T} (ns), every arc it finds
-proc bench::sta_arcs {libfile slew load work} {
-    variable cell
+# when_state W: a `when` string (a conjunction of pins and !pins) as a dict
+# pin -> 0|1; "" is the empty dict (the default group)
+proc bench::when_state {w} {
+    set d {}
+    foreach lit [split [string map {" " ""} $w] &] {
+        if {$lit eq ""} continue
+        if {![regexp {^(!?)([A-Za-z_]\w*)$} $lit -> neg p]} { error "when \"$w\" is not a conjunction of pins" }
+        dict set d $p [expr {$neg eq "" ? 1 : 0}]
+    }
+    return $d
+}
+# matches STATE WHEN: every pin WHEN names has its value in STATE
+proc bench::matches {state when} {
+    dict for {p v} $when {
+        if {![dict exists $state $p] || [dict get $state $p] != $v} { return 0 }
+    }
+    return 1
+}
+
+# cell_groups TREE CELL: the cell's figures as the bench walks them:
+#   attrs (the cell's simple attributes), leak: list of {when value},
+#   pins: pin -> dict attrs, complex (name -> rows), timing, power: lists of
+#   dicts related when attrs tables (kind -> table dict)
+proc bench::cell_groups {tree cell} {
+    set libbody [lindex $tree 0 3]
+    set templates {}
+    foreach it $libbody {
+        if {[lindex $it 0] eq "group" && [lindex $it 1] in {lu_table_template power_lut_template}} {
+            dict set templates [lindex $it 2 0] [list [lib::attr [lindex $it 3] variable_1] [lib::attr [lindex $it 3] variable_2]]
+        }
+    }
+    set body ""
+    foreach it $libbody {
+        if {[lindex $it 0] eq "group" && [lindex $it 1] eq "cell" && [lindex $it 2 0] eq $cell} { set body [lindex $it 3] }
+    }
+    if {$body eq ""} { error "the Liberty has no cell $cell" }
+    set out [dict create attrs {} leak {} pins {}]
+    foreach it $body {
+        lassign $it t name args items
+        if {$t eq "attr"} { dict set out attrs $name $args; continue }
+        if {$t ne "group"} continue
+        if {$name eq "leakage_power"} {
+            dict lappend out leak [list [lib::attr $items when] [lib::attr $items value]]
+        } elseif {$name eq "pin"} {
+            set pin [dict create attrs {} complex {} timing {} power {}]
+            foreach pit $items {
+                lassign $pit pt pname pargs pitems
+                switch $pt {
+                    attr { dict set pin attrs $pname $pargs }
+                    complex { dict set pin complex $pname [lib::rows $pargs] }
+                    group {
+                        if {$pname ni {timing internal_power}} continue
+                        set g [dict create related [lib::attr $pitems related_pin] when [lib::attr $pitems when] \
+                            attrs {} tables {}]
+                        foreach x $pitems {
+                            lassign $x xt xn xa xi
+                            if {$xt eq "attr"} { dict set g attrs $xn $xa }
+                            if {$xt ne "group"} continue
+                            set tab [dict create template [lindex $xa 0] variables [expr {
+                                [dict exists $templates [lindex $xa 0]] ? [dict get $templates [lindex $xa 0]] : {}}]]
+                            foreach c $xi {
+                                if {[lindex $c 0] eq "complex"} { dict set tab [lindex $c 1] [lib::rows [lindex $c 2]] }
+                            }
+                            foreach ax {index_1 index_2} {
+                                if {[dict exists $tab $ax]} { dict set tab $ax [lindex [dict get $tab $ax] 0] }
+                            }
+                            dict set g tables $xn $tab
+                        }
+                        dict lappend pin [expr {$pname eq "timing" ? "timing" : "power"}] $g
+                    }
+                }
+            }
+            dict set out pins [lindex $args 0] $pin
+        }
+    }
+    return $out
+}
+
+proc bench::lef_area {lef cell} {
+    set f [open $lef]; set t [read $f]; close $f
+    if {![regexp "MACRO\\s+$cell\\M.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)" $t -> w h]} { error "no SIZE for $cell in $lef" }
+    return [expr {$w * $h}]
+}
+
+# OpenSTA's reading of the Liberty at every arc point: dict {point cell}
+# -> list of timing edges {pin cond sense type arcs}, arcs a dict
+# "in out" (rise|fall) -> {delay slew} (ns)
+proc bench::sta_arcs {libfile cells work} {
     file mkdir $work
     set v [file join $work top.v]
+    set ports {}; set insts {}
+    set k 0
+    foreach cell $cells {
+        set info [hap::cell_info $cell]
+        set o [dict get $info output]
+        set conn [list ".$o\(o$k\)"]
+        lappend ports o$k
+        foreach p [dict get $info inputs] { lappend conn ".$p\(i${k}_$p\)"; lappend ports i${k}_$p }
+        lappend insts "  $cell u$k ([join $conn {, }]);"
+        incr k
+    }
     set f [open $v w]
-    puts $f "module top (a, b, z);\n  input a, b;\n  output z;\n  $cell u0 (.Z(z), .A(a), .B(b));\nendmodule"
+    puts $f "module top ([join $ports {, }]);"
+    foreach p $ports { puts $f "  [expr {[string match o* $p] ? "output" : "input"}] $p;" }
+    puts $f [join $insts \n]
+    puts $f "endmodule"
     close $f
     set s [file join $work sta.tcl]
     set f [open $s w]
     puts $f "read_liberty [list [file normalize $libfile]]"
     puts $f "read_verilog [list $v]\nlink_design top"
     puts $f "set_cmd_units -time ns -capacitance pF"
-    puts $f "set_input_transition $slew \[get_ports {a b}\]"
-    puts $f "set_load $load \[get_ports z\]"
-    puts $f "report_dcalc -from u0/A -to u0/Z -digits 6"
-    puts $f "report_dcalc -from u0/B -to u0/Z -digits 6"
-    close $f
-    set out [exec sta -no_init -exit $s 2>@1]
-    set arcs {}
-    set cur ""
-    foreach line [split $out \n] {
-        if {[regexp {^([AB]) ([\^v]) -> Z ([\^v])} $line -> pin ie oe]} {
-            set cur "$pin [expr {$oe eq "^" ? "rise" : "fall"}]"
-            dict set arcs $cur in [expr {$ie eq "^" ? "rise" : "fall"}]
-            dict set arcs $cur sense $sense
-            dict set arcs $cur type $type
-        }
-        regexp {^Arc sense: (\S+)} $line -> sense
-        regexp {^Arc type: (\S+)} $line -> type
-        if {$cur ne ""} {
-            if {[regexp {^Delay = (\S+)} $line -> x]} { dict set arcs $cur delay $x }
-            if {[regexp {^Slew = (\S+)} $line -> x]} { dict set arcs $cur slew $x }
+    # each timing edge on its own, named with its `when`
+    puts $f {proc bench_edges {inst pin out} {
+    foreach fv [[get_pins $inst/$pin] vertices] {
+        foreach tv [[get_pins $inst/$out] vertices] {
+            set it [$fv out_edge_iterator]
+            while {[$it has_next]} {
+                set e [$it next]
+                if {[$e to] != $tv} continue
+                puts "BENCH-EDGE $inst $pin {[$e cond]}"
+                sta::report_edge_dcalc $e [sta::cmd_scene] max 6
+            }
+            $it finish
         }
     }
-    if {![dict size $arcs]} { error "OpenSTA found no arcs in $libfile:\n$out" }
-    return $arcs
+}}
+    dict for {pt ij} [points arc] {
+        lassign $ij i j
+        puts $f "puts {BENCH-POINT $pt}"
+        puts $f "set_input_transition [lindex [slews] $i] \[all_inputs\]"
+        set k 0
+        foreach cell $cells {
+            set info [hap::cell_info $cell]
+            puts $f "set_load [lindex [loads [dict get $info drive]] $j] \[get_ports o$k\]"
+            incr k
+        }
+        set k 0
+        foreach cell $cells {
+            set info [hap::cell_info $cell]
+            foreach p [dict get $info inputs] { puts $f "bench_edges u$k $p [dict get $info output]" }
+            incr k
+        }
+    }
+    close $f
+    set out [exec sta -no_init -exit $s 2>@1]
+    foreach line [split $out \n] {
+        if {[regexp -nocase {^(warning|error)} $line]} { error "OpenSTA on [file tail $libfile]: $line" }
+    }
+    set res {}
+    set pt ""; set cur ""; set arc ""
+    foreach line [split $out \n] {
+        if {[regexp {^BENCH-(POINT|EDGE)} $line] && $cur ne ""} {
+            dict lappend res [list $pt $ccell] $cur
+            set cur ""
+        }
+        if {[regexp {^BENCH-POINT (\S+)} $line -> pt]} continue
+        if {[regexp {^BENCH-EDGE u(\d+) (\S+) \{(.*)\}$} $line -> k pin cond]} {
+            set ccell [lindex $cells $k]
+            set cur [dict create pin $pin cond $cond sense "" type "" arcs {}]
+            set arc ""
+            continue
+        }
+        if {$cur eq ""} continue
+        if {[regexp {^Arc sense: (\S+)} $line -> x]} { dict set cur sense $x }
+        if {[regexp {^Arc type: (\S+)} $line -> x]} { dict set cur type $x }
+        if {[regexp {^\S+ ([\^v]) -> \S+ ([\^v])$} $line -> ie oe]} {
+            set arc [list [expr {$ie eq "^" ? "rise" : "fall"}] [expr {$oe eq "^" ? "rise" : "fall"}]]
+        }
+        if {$arc ne "" && [regexp {^Delay = (\S+)} $line -> x]} { dict set cur arcs $arc delay $x }
+        if {$arc ne "" && [regexp {^Slew = (\S+)} $line -> x]} { dict set cur arcs $arc slew $x }
+    }
+    if {$cur ne ""} { dict lappend res [list $pt $ccell] $cur }
+    if {![dict size $res]} { error "OpenSTA found no arcs in $libfile:\n$out" }
+    return $res
 }
 
-# ---- the check -------------------------------------------------------------
+# ---- the check ---------------------------------------------------------------
 # attempt SCRIPT: run SCRIPT in the caller's frame; a failure is noted in
 # bench::miss and the check goes on, so one run reports every miss
 proc bench::attempt {script} {
     variable miss
     if {[catch {uplevel 1 $script} err]} { lappend miss $err }
 }
-# need FL KEY: the one figure at KEY (a glob pattern when it holds a *)
+# need FL KEY: the one figure at KEY
 proc bench::need {fl key} {
-    set hits [expr {[string first * $key] >= 0 ? [dict keys $fl $key] : [dict exists $fl $key] ? [list $key] : {}}]
-    if {[llength $hits] != 1} { error "Liberty has no (single) [lindex [split $key /] end] at $key" }
-    return [dict get $fl [lindex $hits 0]]
+    if {![dict exists $fl $key]} { error "Liberty has no [lindex [split $key /] end] at $key" }
+    return [dict get $fl $key]
 }
+proc bench::mean {xs} { return [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}] }
+proc bench::wname {w} { return [expr {$w eq "" ? "" : " when $w"}] }
 
-# check LIBFILE CORNER M WORK: every kind of Liberty figure against the bench
-# results M; collects every miss, then raises with all of them.
-proc bench::check {libfile corner m work} {
-    variable cell
-    variable tight
+# check LIBFILE CORNER M WORK ?JOBS?: every figure of every cell in M (a dict
+# cell -> measure results at CORNER) against the Liberty; collects every
+# miss, then raises with all of them.  Returns the cells of the Liberty the
+# bench did not simulate (none is an error).
+proc bench::check {libfile corner m work {jobs ""}} {
+    variable tol
     variable miss {}
     set c [dict get $::hapspec corners $corner]
     set ch [dict get $::hapspec char]
     set tree [lib::parse $libfile]
     set fl [lib::flatten $tree]
     set L "library([file rootname [dict get $c lib]])"
-    set C "$L/cell($cell)"
-    lassign [dict get $m points mid] slew load
-    set vdd [dict get $m vdd]
+    set tt [dict get $tol timing]; set tp [dict get $tol power]
 
     # units: the bench converts its SI figures into the Liberty's units
     attempt {
@@ -355,166 +729,397 @@ proc bench::check {libfile corner m work} {
             if {abs([need $fl $L/$key] - $want) > 1e-9} { error "$key is [dict get $fl $L/$key], not $want" }
         }
     }
-    # the axes: slew x load, at the spec's index points (in seconds, farads)
-    set spec_s [lmap x [dict get $ch slews] {expr {$x * 1e-9}}]
-    set spec_l [lmap x [dict get $ch loads] {expr {$x * 1e-12}}]
-    foreach pin {A B} {
-        foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-            attempt {
-                set t [lib::table $tree $cell Z $pin $kind]
-                set vars [dict get $t variables]
-                if {[lindex $vars 0] ni {input_net_transition input_transition_time}
-                        || [lindex $vars 1] ne "total_output_net_capacitance"} {
-                    error "$pin->Z $kind: template variables $vars"
-                }
-                foreach ax {index_1 index_2} want [list $spec_s $spec_l] scale [list $tu $cu] {
-                    if {[llength [dict get $t $ax]] != [llength $want]} { error "$pin->Z $kind $ax: [dict get $t $ax]" }
-                    foreach x [dict get $t $ax] y $want {
-                        if {abs($x * $scale - $y) > 1e-6 * $y} { error "$pin->Z $kind $ax [dict get $t $ax] is not the spec's" }
+    set libcells [lmap it [lindex $tree 0 3] {
+        if {[lindex $it 0] ne "group" || [lindex $it 1] ne "cell"} continue
+        lindex $it 2 0
+    }]
+    set sta {}
+    attempt { set sta [sta_arcs $libfile [dict keys $m] [file join $work sta_$corner]] }
+
+    dict for {cell r} $m {
+        if {$cell ni $libcells} { lappend miss "$cell: not in [file tail $libfile]"; continue }
+        set info [hap::cell_info $cell]
+        set o [dict get $info output]
+        set g [cell_groups $tree $cell]
+        set vdd [dict get $r vdd]
+        set drive [dict get $info drive]
+        set spec_s [lmap x [slews] {expr {$x * 1e-9}}]
+        set spec_l [lmap x [loads $drive] {expr {$x * 1e-12}}]
+        set edges [dict values [dict get $r edges]]
+        set opin [dict get $g pins $o]
+
+        # area against the LEF
+        attempt {
+            set lef [file join $::bench::root cells $cell $cell.lef]
+            within "$cell area" [lef_area $lef $cell] [dict get $g attrs area] {*}[dict get $tol area]
+        }
+
+        # what the simulation did on each edge: arcs move the output their
+        # way, passive edges leave it alone (no glitch past 10% of VDD)
+        foreach e $edges {
+            dict for {pt vs} [dict get $e pts] {
+                dict for {v p} $vs {
+                    attempt {
+                        set want [dict get $e out]
+                        if {[dict get $p dir] ne $want} {
+                            error "$cell [dict get $e id] $pt $v: bench output [dict get $p dir], the catalogue says $want"
+                        }
+                        if {$want eq "none" && [dict get $p zmax] - [dict get $p zmin] > 0.1 * $vdd} {
+                            error "$cell [dict get $e id] $pt $v: output glitched [format %.3g [expr {[dict get $p zmax] - [dict get $p zmin]}]] V on a passive edge"
+                        }
                     }
                 }
             }
         }
-    }
 
-    # delays and transitions: OpenSTA's lookup vs the bench, the tight gate
-    dict for {pt p} [dict get $m points] {
-        lassign $p pslew pload
-        set arcs {}
-        attempt { set arcs [sta_arcs $libfile $pslew $pload [file join $work sta_${corner}_$pt]] }
-        foreach pin {A B} {
-            set a [dict get $m arc $pt $pin]
-            # the sense from the simulation: Z follows the input's own edge
-            # and stays put on the edges that leave the inputs disagreeing
-            set zr [expr {[dict get $a z2b] - [dict get $a z2a]}]
-            set zf [expr {[dict get $a z4b] - [dict get $a z4a]}]
-            set sense [expr {$zr > 0.5 * $vdd && $zf < -0.5 * $vdd ? "positive_unate" : "negative_unate"}]
-            if {[dict get $a z5max] > 0.1 * $vdd || [dict get $a z7min] < 0.9 * $vdd} { set sense non_unate }
-            attempt {
-                set ls [need $fl "$C/pin(Z)/timing($pin)/timing_sense"]
-                if {$ls ne $sense} { error "$pin->Z timing_sense $ls, bench $sense" }
+        # every table's axes: the kit's index values for the drive
+        foreach {kind groups} [list timing [dict get $opin timing] power [dict get $opin power]] {
+            foreach gr $groups {
+                dict for {tk tab} [dict get $gr tables] {
+                    attempt { axes "$cell $o $kind\([dict get $gr related][wname [dict get $gr when]]\) $tk" $tab $spec_s $spec_l $tu $cu }
+                    if {$kind eq "timing"} {
+                        attempt { grows "$cell [dict get $gr related]->$o[wname [dict get $gr when]] $tk" [dict get $tab values] }
+                    }
+                }
             }
-            attempt {
-                set lt [need $fl "$C/pin(Z)/timing($pin)/timing_type"]
-                if {$lt ne "combinational"} { error "$pin->Z timing_type $lt, bench: combinational" }
+        }
+        foreach pin [dict get $info inputs] {
+            if {![dict exists $g pins $pin]} { lappend miss "$cell: no pin $pin"; continue }
+            foreach gr [dict get $g pins $pin power] {
+                dict for {tk tab} [dict get $gr tables] {
+                    attempt { axes "$cell pin $pin power[wname [dict get $gr when]] $tk" $tab $spec_s {} $tu $cu }
+                }
             }
+        }
+
+        # timing groups: each against the simulated arcs of its pin under its
+        # `when` (every state for the default group): that they exist, which
+        # edges the tables hold, the sense, the values at every point
+        set arcs [lmap e $edges { if {[dict get $e kind] ne "arc"} continue; set e }]
+        foreach pin [dict get $info inputs] {
+            # the states under which the simulation saw PIN move the output
+            set states [lsort -unique [lmap e $arcs { if {[dict get $e pin] ne $pin} continue; dict get $e others }]]
+            set gs [lmap gr [dict get $opin timing] { if {[dict get $gr related] ne $pin} continue; set gr }]
+            set ps [lmap gr [dict get $opin power] { if {[dict get $gr related] ne $pin} continue; set gr }]
+            attempt {
+                if {[llength $states] && ![llength $gs]} { error "$cell: no timing group for $pin->$o (the bench sees $pin move $o)" }
+                if {![llength $states] && [llength $gs]} { error "$cell: timing groups for $pin->$o, but the bench never sees $pin move $o" }
+                if {[llength $states] > 1} {
+                    foreach s $states {
+                        set hits [lmap gr $gs { if {[when_state [dict get $gr when]] ne $s} continue; set gr }]
+                        if {[llength $hits] != 1} { error "$cell $pin->$o: [llength $hits] timing groups when [hap::when $s] (the bench sees $pin move $o under it)" }
+                    }
+                }
+                if {[llength [lmap gr $gs { if {[dict get $gr when] ne ""} continue; set gr }]] != 1} {
+                    error "$cell $pin->$o: not one default timing group"
+                }
+            }
+            foreach gr $gs {
+                set w [dict get $gr when]
+                set name "$cell $pin->$o[wname $w]"
+                set sel {}
+                attempt {
+                    set ws [when_state $w]
+                    set sel [lmap e $arcs { if {[dict get $e pin] ne $pin || ![matches [dict get $e others] $ws]} continue; set e }]
+                    if {![llength $sel]} { error "$name: under it the bench never sees $pin move $o" }
+                }
+                if {![llength $sel]} continue
+                # the simulation's own edges and sense
+                set pos 0; set neg 0
+                set dirs {}
+                foreach e $sel {
+                    set out [dict get $e pts c00 driven dir]
+                    if {$out eq [dict get $e in]} { set pos 1 } else { set neg 1 }
+                    dict lappend dirs $out $e
+                }
+                set sense [expr {$pos && $neg ? "non_unate" : ($pos ? "positive_unate" : "negative_unate")}]
+                attempt {
+                    set ls [dict get $gr attrs timing_sense]
+                    if {$ls ne $sense} { error "$name timing_sense $ls, bench $sense" }
+                }
+                attempt {
+                    set lt [expr {[dict exists $gr attrs timing_type] ? [dict get $gr attrs timing_type] : "combinational"}]
+                    if {$lt ne "combinational"} { error "$name timing_type $lt, bench: combinational" }
+                }
+                foreach dir {rise fall} {
+                    foreach tk [list cell_$dir ${dir}_transition] {
+                        attempt {
+                            set has [dict exists $gr tables $tk]
+                            if {$has && ![dict exists $dirs $dir]} {
+                                error "$name holds $tk, but there the bench sees $pin only make $o [dict keys $dirs]"
+                            }
+                            if {!$has && [dict exists $dirs $dir]} { error "$name has no $tk, the bench sees $o $dir" }
+                        }
+                    }
+                }
+                # the sdf_cond names the same state as the when
+                if {$w ne ""} {
+                    attempt {
+                        if {![dict exists $gr attrs sdf_cond]} { error "$name: no sdf_cond" }
+                        set sc {}
+                        foreach t [split [dict get $gr attrs sdf_cond] &] {
+                            if {$t eq ""} continue
+                            if {![regexp {^\s*(\w+)\s*==\s*1'b([01])\s*$} $t -> p v]} { error "$name sdf_cond [dict get $gr attrs sdf_cond]" }
+                            dict set sc $p $v
+                        }
+                        if {$sc ne [when_state $w]} { error "$name: sdf_cond [dict get $gr attrs sdf_cond] is not the when" }
+                    }
+                }
+                # OpenSTA's reading of this group at every point vs the bench
+                # (the worst over the group's simulated edges)
+                dict for {pt ij} [points arc] {
+                    attempt {
+                        set hits {}
+                        if {[dict exists $sta [list $pt $cell]]} {
+                            foreach se [dict get $sta [list $pt $cell]] {
+                                if {[dict get $se pin] eq $pin && [when_state [dict get $se cond]] eq [when_state $w]} { lappend hits $se }
+                            }
+                        }
+                        if {[llength $hits] != 1} { error "OpenSTA: [llength $hits] timing edges for $name" }
+                        set se [lindex $hits 0]
+                        if {[dict get $se sense] ne $sense} { error "OpenSTA: $name sense [dict get $se sense], bench $sense" }
+                        set got {}
+                        dict for {io v} [dict get $se arcs] {
+                            lassign $io ie oe
+                            dict set got $oe $v
+                            set ok 0
+                            foreach e [dict get $dirs $oe] { if {[dict get $e in] eq $ie} { set ok 1 } }
+                            if {!$ok} { error "OpenSTA: $name has $pin $ie -> $o $oe, the bench does not see it" }
+                        }
+                        # the group's figure: the worst of its edges, a band
+                        # from each edge's two starts
+                        set b {}
+                        dict for {dir es} $dirs {
+                            foreach k {d tr} {
+                                set bands [lmap e $es {band $e $pt $k}]
+                                dict set b $dir $k [lmap i {0 1} {expr {[tcl::mathfunc::max {*}[lmap x $bands {lindex $x $i}]] / $tu}}]
+                            }
+                            if {![dict exists $got $dir]} { error "OpenSTA: $name has no $pin -> $o $dir" }
+                            set a [dict get $got $dir]
+                            within "$corner $pt $name cell_$dir" [dict get $b $dir d] [dict get $a delay] {*}$tt
+                            within "$corner $pt $name ${dir}_transition" [dict get $b $dir tr] [dict get $a slew] {*}$tt
+                        }
+                        # which edge is slower must agree where the bench sees a clear gap
+                        if {[dict size $b] == 2} {
+                            same_order "$corner $pt $name delay" [mean [dict get $b rise d]] [mean [dict get $b fall d]] \
+                                [dict get $got rise delay] [dict get $got fall delay] [dict get $tol order]
+                            same_order "$corner $pt $name transition" [mean [dict get $b rise tr]] [mean [dict get $b fall tr]] \
+                                [dict get $got rise slew] [dict get $got fall slew] [dict get $tol order]
+                        }
+                    }
+                }
+            }
+
+            # internal power of the arcs, per state and the default (mean)
+            attempt {
+                if {[llength $states] > 1} {
+                    foreach s $states {
+                        set hits [lmap gr $ps { if {[when_state [dict get $gr when]] ne $s} continue; set gr }]
+                        if {[llength $hits] != 1} { error "$cell $pin->$o: [llength $hits] internal_power groups when [hap::when $s]" }
+                    }
+                }
+                if {[llength $states] && [llength [lmap gr $ps { if {[dict get $gr when] ne ""} continue; set gr }]] != 1} {
+                    error "$cell $pin->$o: not one default internal_power group"
+                }
+            }
+            foreach gr $ps {
+                set w [dict get $gr when]
+                set name "$cell $pin->$o power[wname $w]"
+                attempt {
+                    set ws [when_state $w]
+                    set sel [lmap e $arcs { if {[dict get $e pin] ne $pin || ![matches [dict get $e others] $ws]} continue; set e }]
+                    if {![llength $sel]} { error "$name: under it the bench never sees $pin move $o" }
+                }
+                power_tables $name $gr $sel arc $eu $tu $cu $tp $corner $drive
+            }
+        }
+
+        # input pins: capacitance, and the internal power of the edges that
+        # leave the output alone
+        foreach pin [dict get $info inputs] {
+            if {![dict exists $g pins $pin]} continue
+            set pg [dict get $g pins $pin]
+            set mine [lmap e $edges { if {[dict get $e pin] ne $pin} continue; set e }]
+            # each start's mean over every edge and point: a band
+            set all {driven {} idle {}}
             foreach dir {rise fall} {
-                attempt {
-                    if {![dict exists $arcs "$pin $dir"]} { error "OpenSTA has no $pin->Z $dir arc" }
-                    set s [dict get $arcs "$pin $dir"]
-                    if {[dict get $s in] ne $dir || [dict get $s sense] ne $sense} {
-                        error "OpenSTA: $pin [dict get $s in] -> Z $dir ([dict get $s sense]), bench: $pin $dir -> Z $dir ($sense)"
+                set cs {}
+                set means {driven {} idle {}}
+                foreach e $mine {
+                    if {[dict get $e in] ne $dir} continue
+                    dict for {pt vs} [dict get $e pts] {
+                        foreach v {driven idle} {
+                            set x [expr {[dict get [expr {[dict exists $vs $v] ? [dict get $vs $v] : [dict get $vs driven]}] c] / $cu}]
+                            lappend cs $x
+                            dict lappend means $v $x
+                            dict lappend all $v $x
+                        }
                     }
                 }
                 attempt {
-                    within "$corner $pt $pin->Z cell_$dir" [expr {[dict get $a d_$dir] / 1e-9}] \
-                        [dict get $arcs "$pin $dir" delay] [dict get $tight rel] [dict get $tight abs]
+                    set cap [need [dict get $pg attrs] ${dir}_capacitance]
+                    if {![dict exists $pg complex ${dir}_capacitance_range]} { error "$cell pin $pin: no ${dir}_capacitance_range" }
+                    lassign [concat {*}[dict get $pg complex ${dir}_capacitance_range]] rlo rhi
+                    if {!($rlo <= $cap && $cap <= $rhi)} { error "$cell pin $pin ${dir}_capacitance $cap outside its range $rlo..$rhi" }
+                    foreach b $cs { in_range "$corner $cell pin $pin ${dir}_capacitance_range" $b $rlo $rhi [dict get $tol range] }
+                    within "$corner $cell pin $pin ${dir}_capacitance" [lmap v {driven idle} {mean [dict get $means $v]}] \
+                        $cap {*}[dict get $tol cap]
                 }
+            }
+            attempt {
+                within "$corner $cell pin $pin capacitance" [lmap v {driven idle} {mean [dict get $all $v]}] \
+                    [need [dict get $pg attrs] capacitance] {*}[dict get $tol cap]
+            }
+            set passive [lmap e $mine { if {[dict get $e kind] ne "passive"} continue; set e }]
+            set pstates [lsort -unique [lmap e $passive {dict get $e others}]]
+            set pps [dict get $pg power]
+            attempt {
+                if {[llength $pstates] > 1} {
+                    foreach s $pstates {
+                        set hits [lmap gr $pps { if {[when_state [dict get $gr when]] ne $s} continue; set gr }]
+                        if {[llength $hits] != 1} { error "$cell pin $pin: [llength $hits] internal_power groups when [hap::when $s]" }
+                    }
+                }
+                if {[llength $pstates] && [llength [lmap gr $pps { if {[dict get $gr when] ne ""} continue; set gr }]] != 1} {
+                    error "$cell pin $pin: not one default internal_power group"
+                }
+                if {![llength $pstates] && [llength $pps]} { error "$cell pin $pin: internal_power, but the bench sees every edge of $pin move $o" }
+            }
+            foreach gr $pps {
+                set w [dict get $gr when]
+                set name "$cell pin $pin power[wname $w]"
+                set sel {}
                 attempt {
-                    within "$corner $pt $pin->Z ${dir}_transition" [expr {[dict get $a t_$dir] / 1e-9}] \
-                        [dict get $arcs "$pin $dir" slew] [dict get $tight rel] [dict get $tight abs]
+                    set ws [when_state $w]
+                    set sel [lmap e $passive { if {![matches [dict get $e others] $ws]} continue; set e }]
+                    if {![llength $sel]} { error "$name: under it the bench sees no edge of $pin that leaves $o alone" }
                 }
-            }
-            # which edge is slower must agree where the bench sees a clear gap
-            attempt {
-                same_order "$corner $pt $pin->Z delay" [dict get $a d_rise] [dict get $a d_fall] \
-                    [dict get $arcs "$pin rise" delay] [dict get $arcs "$pin fall" delay] 0.1
-            }
-            attempt {
-                same_order "$corner $pt $pin->Z transition" [dict get $a t_rise] [dict get $a t_fall] \
-                    [dict get $arcs "$pin rise" slew] [dict get $arcs "$pin fall" slew] 0.1
-            }
-        }
-    }
-
-    foreach pin {A B} {
-        # internal power of the switching edges (the Liberty's own lookup,
-        # not OpenSTA's) and of the edges that leave Z alone
-        set d [derive $m $pin]
-        foreach {k kind} {2 rise_power 4 fall_power} {
-            attempt {
-                within "$corner mid $pin->Z $kind" [expr {[dict get $d e$k] / $eu}] \
-                    [lookup [lib::table $tree $cell Z $pin $kind] [expr {$slew * 1e-9 / $tu}] \
-                        [expr {$load * 1e-12 / $cu}]] 0.1 2e-4
-            }
-        }
-        set other [expr {$pin eq "A" ? "B" : "A"}]
-        foreach {k kind when} [list 5 rise_power "!$other" 7 fall_power $other] {
-            attempt {
-                set key "$C/pin($pin)/internal_power($when)/$kind\(*\)/values"
-                set ix [lindex [need $fl [string map {values index_1} $key]] 0]
-                set lv [interp1 $ix [lindex [need $fl $key] 0] [expr {$slew * 1e-9 / $tu}]]
-                within "$corner mid pin $pin $kind when $when" [expr {[dict get $d e$k] / $eu}] $lv 0.1 2e-4
+                power_tables $name $gr $sel passive $eu $tu $cu $tp $corner $drive
             }
         }
 
-        # pin capacitance: each edge's charge inside the stated range (+-5%),
-        # the rise and fall means near the stated values
-        foreach dir {rise fall} ks {{2 5} {4 7}} {
-            attempt {
-                set cap [need $fl "$C/pin($pin)/${dir}_capacitance"]
-                lassign [need $fl "$C/pin($pin)/${dir}_capacitance_range"] rlo rhi
-                if {!($rlo <= $cap && $cap <= $rhi)} { error "pin $pin ${dir}_capacitance $cap outside its range $rlo..$rhi" }
-                set sum 0.0
-                foreach k $ks {
-                    set b [expr {[dict get $d c$k] / $cu}]
-                    in_range "$corner mid pin $pin ${dir}_capacitance_range" $b $rlo $rhi 0.05
-                    set sum [expr {$sum + $b}]
+        # leakage: every state the cell can hold, by DC operating point
+        attempt {
+            set lib_states {}
+            foreach lv [dict get $g leak] {
+                lassign $lv w v
+                set s [when_state $w]
+                set full {}
+                foreach p [dict get $info pins] {
+                    if {![dict exists $s $p]} { error "$cell leakage when \"$w\" does not name $p" }
                 }
-                within "$corner mid pin $pin ${dir}_capacitance" [expr {$sum / 2.0}] $cap 0.1 0
+                foreach p [concat [dict get $info inputs] [list $o]] { dict set full $p [dict get $s $p] }
+                dict set lib_states $full $v
+            }
+            if {[lsort [dict keys $lib_states]] ne [lsort [dict keys [dict get $r leak]]]} {
+                error "$cell leakage states [lmap s [dict keys $lib_states] {hap::when $s}], bench [lmap s [dict keys [dict get $r leak]] {hap::when $s}]"
             }
         }
-    }
+        set sum 0.0
+        dict for {s b} [dict get $r leak] {
+            set sum [expr {$sum + $b / $pu}]
+            attempt { within "$corner $cell leakage [hap::when $s]" [expr {$b / $pu}] [dict get $lib_states $s] {*}[dict get $tol leak] }
+        }
+        attempt {
+            within "$corner $cell cell_leakage_power" [expr {$sum / [dict size [dict get $r leak]]}] \
+                [need [dict get $g attrs] cell_leakage_power] {*}[dict get $tol leak]
+        }
 
-    # leakage: every state the cell can hold, by DC operating point
-    attempt {
-        set lib_states {}
-        foreach k [dict keys $fl "$C/leakage_power(*)/value"] {
-            regexp {leakage_power\(([^)]*)\)} $k -> when
-            set s {}
-            foreach n {A B Z} {
-                if {[regexp "(^|&)!${n}(&|\$)" $when]} { lappend s 0 } elseif {[regexp "(^|&)${n}(&|\$)" $when]} { lappend s 1 } else { error "leakage when $when lacks $n" }
+        # max_capacitance: at most the drive's share of the spec's limit;
+        # there, at the largest slew, every output transition within
+        # max_transition, and near it where the transition is what limits
+        attempt {
+            set mc [need [dict get $opin attrs] max_capacitance]
+            set ceiling [expr {$drive * [dict get $::hapspec limits max_capacitance] * 1e-12 / $cu}]
+            if {$mc > $ceiling * (1 + 1e-6)} { error "$cell max_capacitance $mc above the drive's ceiling $ceiling" }
+            set mtr [expr {[dict get $::hapspec limits max_transition] * 1e-9 / $tu}]
+            set worst 0.0
+            dict for {id p} [maxcap $r [expr {$mc * $cu / 1e-12}] $jobs] {
+                set worst [expr {max($worst, [dict get $p tr] / $tu)}]
             }
-            dict set lib_states $s [dict get $fl $k]
+            at_most "$corner $cell output transition at max_capacitance $mc" $worst $mtr [dict get $tol maxtr]
+            if {$mc < $ceiling * (1 - 1e-3)} {
+                within "$corner $cell output transition at max_capacitance $mc (below the ceiling)" $worst $mtr [dict get $tol maxtr] 0
+            }
         }
-        if {[lsort [dict keys $lib_states]] ne [lsort [dict keys [dict get $m leak]]]} {
-            error "leakage states (A B Z) [dict keys $lib_states], bench [dict keys [dict get $m leak]]"
-        }
-    }
-    set sum 0.0
-    dict for {s b} [dict get $m leak] {
-        set sum [expr {$sum + $b / $pu}]
-        attempt { within "$corner leakage A B Z = $s" [expr {$b / $pu}] [dict get $lib_states $s] 0.05 0 }
-    }
-    attempt {
-        within "$corner cell_leakage_power" [expr {$sum / [dict size [dict get $m leak]]}] \
-            [need $fl $C/cell_leakage_power] 0.05 0
     }
     if {[llength $miss]} { error "bench $corner [file tail $libfile]:\n  [join $miss "\n  "]" }
-    return 1
+    return [lmap x $libcells { if {[dict exists $m $x]} continue; set x }]
+}
+
+# axes NAME TAB SLEWS LOADS TU CU: the template variables and index values
+# (SI) of one table
+proc bench::axes {name tab slews loads tu cu} {
+    set vars [dict get $tab variables]
+    if {[lindex $vars 0] ni {input_net_transition input_transition_time}
+            || ([llength $loads] && [lindex $vars 1] ne "total_output_net_capacitance")
+            || (![llength $loads] && [lindex $vars 1] ne "")} {
+        error "$name: template variables $vars"
+    }
+    set axes [list index_1 $slews $tu]
+    if {[llength $loads]} { lappend axes index_2 $loads $cu }
+    foreach {ax want scale} $axes {
+        if {![dict exists $tab $ax] || [llength [dict get $tab $ax]] != [llength $want]} { error "$name $ax: not the kit's [llength $want] values" }
+        foreach x [dict get $tab $ax] y $want {
+            if {abs($x * $scale - $y) > 1e-6 * $y} { error "$name $ax [dict get $tab $ax] is not the kit's" }
+        }
+    }
+}
+
+# power_tables: a group's rise_power/fall_power against the mean of its
+# simulated edges (by output edge for arcs, input edge for passive ones)
+proc bench::power_tables {name gr sel kind eu tu cu tp corner drive} {
+    set by {}
+    foreach e $sel {
+        dict lappend by [dict get $e [expr {$kind eq "arc" ? "out" : "in"}]] $e
+    }
+    foreach dir {rise fall} {
+        attempt {
+            set has [dict exists $gr tables ${dir}_power]
+            if {$has && ![dict exists $by $dir]} { error "$name holds ${dir}_power, the bench sees no such edge under it" }
+            if {!$has && [dict exists $by $dir]} { error "$name has no ${dir}_power, the bench sees the edge" }
+        }
+        if {![dict exists $by $dir] || ![dict exists $gr tables ${dir}_power]} continue
+        set tab [dict get $gr tables ${dir}_power]
+        dict for {pt ij} [points $kind] {
+            lassign $ij i j
+            attempt {
+                set bands [lmap e [dict get $by $dir] {band $e $pt e}]
+                set b [lmap k {0 1} {expr {[mean [lmap x $bands {lindex $x $k}]] / $eu}}]
+                set lv [lookup $tab [expr {[lindex [slews] $i] * 1e-9 / $tu}] [expr {[lindex [loads $drive] $j] * 1e-12 / $cu}]]
+                within "$corner $pt $name ${dir}_power" $b $lv {*}$tp
+            }
+        }
+    }
 }
 
 # ---- command line ----------------------------------------------------------
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set opt [dict create -lib "" -corner typ -netlist "" -work [file join $bench::root build bench]]
-    foreach {k v} $argv { dict set opt $k $v }
-    set nl [dict get $opt -netlist]
-    if {$nl eq ""} {
-        set nl [file join $bench::root build views $bench::cell $bench::cell.pex.spice]
-        if {![file exists $nl]} { set nl [file join $bench::root cells $bench::cell $bench::cell.cdl] }
+    set opt [dict create -lib "" -corner typ -cells "" -views [file join $bench::root build views] \
+        -work [file join $bench::root build bench] -jobs ""]
+    foreach {k v} $argv {
+        if {![dict exists $opt $k]} { puts stderr "bench: unknown option $k (options: [dict keys $opt])"; exit 2 }
+        dict set opt $k $v
     }
     set corner [dict get $opt -corner]
     set lib [dict get $opt -lib]
     if {$lib eq ""} { set lib [file join $bench::root libs.ref hapcel lib [dict get $::hapspec corners $corner lib]] }
+    set cells {}
+    foreach cell [expr {[dict get $opt -cells] eq "" ? [hap::cell_list] : [dict get $opt -cells]}] {
+        set nl [file join [dict get $opt -views] $cell $cell.pex.spice]
+        if {[file exists $nl]} { dict set cells $cell [file normalize $nl] } else { puts "bench: $cell: no $nl, skipped" }
+    }
+    set work [file normalize [dict get $opt -work]]
     set t0 [clock milliseconds]
-    set m [bench::measure $corner [file normalize $nl] [file normalize [dict get $opt -work]]]
-    puts "bench: simulated $corner in [expr {([clock milliseconds] - $t0) / 1000.0}] s"
+    set m [bench::measure [list $corner] $cells $work [dict get $opt -jobs]]
+    puts "bench: simulated [dict keys $cells] at $corner in [expr {([clock milliseconds] - $t0) / 1000.0}] s"
     set bench::seen {}
-    set rc [catch {bench::check $lib $corner $m [dict get $opt -work]} err]
+    set rc [catch {bench::check $lib $corner [dict get $m $corner] $work [dict get $opt -jobs]} err]
     foreach r $bench::seen {
         lassign $r name meas ref d lim
-        puts [format "  %-44s bench %-11.5g Liberty %-11.5g off %5.1f%% of its limit" $name $meas $ref [expr {100.0 * $d / $lim}]]
+        puts [format "  %-60s bench %-11.5g Liberty %-11.5g off %5.1f%% of its limit" $name $meas $ref [expr {100.0 * $d / $lim}]]
     }
     if {$rc} { puts stderr $err; exit 1 }
+    if {[llength $err]} { puts "bench: not simulated (no extraction): [join $err {, }]" }
     puts "bench: $lib agrees with the bench"
 }

@@ -1,40 +1,89 @@
-# Steps 8-10 (Liberty half): hap_c2_1's Liberty files lib/hapcel_{typ,slow}_*.lib
-# from ngspice (char/char.tcl), checked against an independent re-simulation
-# (bench/bench.tcl), read by OpenSTA and Yosys, regenerated from the current
-# extraction to within 1% / 0.5 ps; the Verilog specify delays
-# (char/specify.tcl) match the typ Liberty and iverilog compiles the model.
+# Steps 8-10 (Liberty half): one Liberty per corner holding every cell of the
+# catalogue (libs.ref/hapcel/lib/, char/char.tcl), checked for every cell at
+# every corner against an independent re-simulation (bench/bench.tcl), read
+# by Yosys and OpenSTA, regenerated from the current extractions to within
+# 1% / 0.5 ps; the Verilog models (char/specify.tcl) carry the typ Liberty's
+# delays, are current, compile, and Icarus applies their delays.
+#
+# Cells: every cell of the catalogue whose generator (tcl/hap/<family>.tcl) is
+# there, after `make views-<cell>`; a cell without one is skipped with a note.
+# Parallel runs (bench and characterizer): make's -j, else the free cores,
+# never more than nproc; each ngspice single-threaded in its own folder.
 source [file join $::t::root char liberty_compare.tcl]
 source [file join $::t::root char specify.tcl]
 source [file join $::t::root bench bench.tcl]
 
 namespace eval ::t70 {
-    variable cell hap_c2_1
-    variable views [file join $::t::build views hap_c2_1]
     variable work [file join $::t::build char tests]
+    variable corners [dict keys [dict get $::hapspec corners]]
     variable libs {}
-    foreach c {typ slow} {
+    foreach c $corners {
         dict set libs $c [file join $::t::root libs.ref hapcel lib [dict get $::hapspec corners $c lib]]
     }
-    variable netlist [file join $views hap_c2_1.pex.spice]
+    variable jobs [bench::jobs]
+    # cell -> extraction, for every cell the tests cover
+    variable cells {}
+    variable skipped {}
+    foreach cell [hap::cell_list] {
+        set f [dict get [hap::cell_info $cell] family]
+        if {![file exists [file join $::t::root tcl hap $f.tcl]]} { lappend skipped $cell; continue }
+        dict set cells $cell [file join $::t::build views $cell $cell.pex.spice]
+    }
+    # the central cell: the damaged copies are made of its figures
+    variable dcell hap_c2_1
+    variable timing {}
+}
+if {[llength $::t70::skipped]} {
+    puts "     note: no generator yet, skipped: [join $::t70::skipped {, }]"
+}
+puts "     cells: [join [dict keys $::t70::cells] {, }]; corners: $::t70::corners; $::t70::jobs ngspice at a time"
+# part NAME SCRIPT: time a part of this file, printed at the end
+proc ::t70::part {name script} {
+    variable timing
+    set t0 [clock milliseconds]
+    set rc [catch {uplevel 1 $script} res opts]
+    dict incr timing $name [expr {[clock milliseconds] - $t0}]
+    return -options $opts $res
 }
 
 # ---- the gates themselves, on synthetic numbers ------------------------------
-# bench::within: 5% relative or 2 ps absolute, whichever is larger
-foreach {meas ref want} {
-    1.0499 1.0 pass  1.0501 1.0 fail  0.9501 1.0 pass  0.9499 1.0 fail
-    0.02199 0.02 pass  0.02201 0.02 fail  0.01801 0.02 pass  0.01799 0.02 fail
-} {
-    set kind [expr {$ref == 1.0 ? "relative 5%" : "absolute 2 ps"}]
-    set script [list bench::within synthetic $meas $ref 0.05 0.002]
-    if {$want eq "pass"} {
-        ::t::check "liberty: bench gate ($kind) passes $meas against $ref" $script
-    } else {
-        ::t::must_fail "liberty: bench gate ($kind) fails $meas against $ref" $script "synthetic: bench*"
+# bench::within at each of the bench's tolerances, relative and absolute,
+# both sides, just inside and just past; and against a band {lo hi}
+foreach {kind rel abs} [concat {*}[lmap k {timing power cap leak area} {
+        list $k {*}[dict get $bench::tol $k]}]] {
+    set cases {}
+    # relative: a reference where the relative limit rules
+    set ref [expr {$abs > 0 ? 100.0 * $abs / $rel : 1.0}]
+    foreach s {1 -1} {
+        lappend cases [expr {$ref * (1 + $s * 0.99 * $rel)}] $ref pass "relative [expr {$rel * 100}]%"
+        lappend cases [expr {$ref * (1 + $s * 1.01 * $rel)}] $ref fail "relative [expr {$rel * 100}]%"
+    }
+    # absolute: a reference where the absolute floor rules
+    if {$abs > 0} {
+        set ref [expr {0.5 * $abs / $rel}]
+        foreach s {1 -1} {
+            lappend cases [expr {$ref + $s * 0.99 * $abs}] $ref pass "absolute $abs"
+            lappend cases [expr {$ref + $s * 1.01 * $abs}] $ref fail "absolute $abs"
+        }
+    }
+    foreach {meas ref want what} $cases {
+        set script [list bench::within synthetic $meas $ref $rel $abs]
+        set name [format "liberty: bench gate %s (%s) %s %.6g against %.6g" $kind $what $want $meas $ref]
+        if {$want eq "pass"} { ::t::check $name $script } else { ::t::must_fail $name $script "synthetic: bench*" }
     }
 }
+foreach {band ref want} {
+    {0.9 1.1} 1.0 pass  {0.9 1.1} 1.1578 pass  {0.9 1.1} 1.1580 fail
+    {1.1 0.9} 0.8572 pass  {1.1 0.9} 0.8571 fail
+} {
+    set script [list bench::within synthetic $band $ref 0.05 0.0]
+    set name "liberty: bench gate against a band $band (5%) $want $ref"
+    if {$want eq "pass"} { ::t::check $name $script } else { ::t::must_fail $name $script "synthetic: bench*" }
+}
 # bench::in_range: pin capacitance inside the stated range, widened 5%
+set t70_m [dict get $bench::tol range]
 foreach {v want} {0.00951 pass 0.00949 fail 0.02099 pass 0.02101 fail} {
-    set script [list bench::in_range synthetic $v 0.01 0.02 0.05]
+    set script [list bench::in_range synthetic $v 0.01 0.02 $t70_m]
     if {$want eq "pass"} {
         ::t::check "liberty: capacitance range gate passes $v in 0.01..0.02 +-5%" $script
     } else {
@@ -46,11 +95,29 @@ foreach {br bf lr lf want} {
     1.0 0.906 0.8 1.0 pass   1.0 0.904 0.8 1.0 fail   1.0 0.904 1.0 0.8 pass
     0.906 1.0 1.0 0.8 pass   0.904 1.0 1.0 0.8 fail   0.904 1.0 0.8 1.0 pass
 } {
-    set script [list bench::same_order synthetic $br $bf $lr $lf 0.1]
+    set script [list bench::same_order synthetic $br $bf $lr $lf [dict get $bench::tol order]]
     if {$want eq "pass"} {
         ::t::check "liberty: rise/fall order gate passes bench $br/$bf, Liberty $lr/$lf" $script
     } else {
         ::t::must_fail "liberty: rise/fall order gate fails bench $br/$bf, Liberty $lr/$lf" $script "synthetic: bench*"
+    }
+}
+# bench::at_most: the transition at max_capacitance within max_transition +5%
+foreach {v want} {2.6327 pass 2.6329 fail 1.0 pass} {
+    set script [list bench::at_most synthetic $v 2.5074 [dict get $bench::tol maxtr]]
+    if {$want eq "pass"} {
+        ::t::check "liberty: max_capacitance gate passes a transition of $v ns against 2.5074 +5%" $script
+    } else {
+        ::t::must_fail "liberty: max_capacitance gate fails a transition of $v ns against 2.5074 +5%" $script "synthetic: bench*"
+    }
+}
+# bench::grows: delay and transition rows must not fall with load
+foreach {rows want} {{{0.1 0.2 0.2 0.3}} pass {{0.1 0.2 0.19999 0.3}} fail {{0.1 0.2} {0.3 0.2}} fail} {
+    set script [list bench::grows synthetic $rows]
+    if {$want eq "pass"} {
+        ::t::check "liberty: table rows grow with load: $rows passes" $script
+    } else {
+        ::t::must_fail "liberty: table rows grow with load: $rows fails" $script "synthetic: row*"
     }
 }
 # lib::near: regeneration within 1%, or 0.5 ps for times
@@ -87,96 +154,216 @@ foreach {v l want} {0.1234 0.1238 pass 0.1234 0.1240 fail 0.1242 0.1238 pass 0.1
     }
 }
 
-# ---- the committed files ---------------------------------------------------
-foreach c {typ slow} {
-    ::t::check "liberty: $c Liberty is committed, made from the extracted netlist" {
-        set f [open [dict get $::t70::libs $c]]; set head [read $f 2000]; close $f
-        expr {[regexp {Netlist: hap_c2_1\.pex\.spice sha256 [0-9a-f]{64}} $head]
-              && ![string match *pre-layout* $head]}
+# ---- the cells' extractions ----------------------------------------------------
+dict for {cell nl} $::t70::cells {
+    ::t::check "liberty: $cell extracted (make views-$cell)" {
+        ::t70::part views { ::t::run make views-$cell }
+        file exists $nl
     }
-    ::t::check "liberty: Yosys reads the $c Liberty (read_liberty -lib) and links a netlist on it" {
+}
+
+# ---- the committed files ---------------------------------------------------
+foreach c $::t70::corners {
+    ::t::check "liberty: $c Liberty is committed and holds every cell, each made from its extraction" {
+        set lib [dict get $::t70::libs $c]
+        set f [open $lib]; set text [read $f]; close $f
+        set cs [lmap it [lindex [lib::parse $lib] 0 3] {
+            if {[lindex $it 0] ne "group" || [lindex $it 1] ne "cell"} continue; lindex $it 2 0 }]
+        foreach cell [dict keys $::t70::cells] {
+            if {$cell ni $cs} { error "no cell $cell in [file tail $lib]" }
+            if {![regexp "/\\* $cell: \[^\n\]*Netlist: $cell\\.pex\\.spice sha256 \[0-9a-f\]{64},\\s+extracted" $text]} {
+                error "$cell's netlist note (an extraction, with its sha256) is missing"
+            }
+        }
+        expr {![string match *pre-layout* $text]}
+    }
+}
+# a netlist with one instance of every cell of the Liberty, in a chain: each
+# cell's first input from the previous cell's output, the others from ports
+proc ::t70::chain {lib file} {
+    set cs [lmap it [lindex [lib::parse $lib] 0 3] {
+        if {[lindex $it 0] ne "group" || [lindex $it 1] ne "cell"} continue; lindex $it 2 0 }]
+    set ports {in}; set decl {"  input in;"}; set insts {}
+    set prev in
+    set k 0
+    foreach cell $cs {
+        set info [hap::cell_info $cell]
+        set conn {}
+        set first 1
+        foreach p [dict get $info inputs] {
+            if {$first} { lappend conn ".$p\($prev\)"; set first 0; continue }
+            lappend ports i${k}_$p; lappend decl "  input i${k}_$p;"
+            lappend conn ".$p\(i${k}_$p\)"
+        }
+        lappend conn ".[dict get $info output](n$k)"
+        lappend decl "  wire n$k;"
+        lappend insts "  $cell u$k ([join $conn {, }]);"
+        set prev n$k
+        incr k
+    }
+    lappend ports out
+    lappend decl "  output out;"
+    set f [open $file w]
+    puts $f "module top ([join $ports {, }]);\n[join $decl \n]\n[join $insts \n]\n  assign out = $prev;\nendmodule"
+    close $f
+    return [list $cs [lmap i [lrange $cs 0 end] {lindex [dict get [hap::cell_info $i] output]}]]
+}
+foreach c $::t70::corners {
+    ::t::check "liberty: Yosys reads the $c Liberty (read_liberty -lib) and links a netlist using every cell" {
         file mkdir $::t70::work
-        set v [file join $::t70::work top.v]
-        set f [open $v w]
-        puts $f "module top (input a, input b, output z);\n  hap_c2_1 u0 (.Z(z), .A(a), .B(b));\nendmodule"
-        close $f
+        set v [file join $::t70::work chain_$c.v]
+        lassign [::t70::chain [dict get $::t70::libs $c] $v] cs
         set out [::t::run yosys -p "read_liberty -lib [dict get $::t70::libs $c]; read_verilog $v; hierarchy -check -top top"]
         if {[regexp -nocase -line {^.*(warning|error).*$} $out line]} { error $line }
-        string match "*Imported 1 cell types*" $out
+        string match "*Imported [llength $cs] cell types*" $out
     }
-    ::t::check "liberty: OpenSTA reads the $c Liberty and times a path through hap_c2_1" {
+    ::t::check "liberty: OpenSTA reads the $c Liberty and times a path through every cell" {
+        set v [file join $::t70::work chain_$c.v]
+        lassign [::t70::chain [dict get $::t70::libs $c] $v] cs outs
         set s [file join $::t70::work sta_$c.tcl]
         set sdc [dict get $::hapspec sdc]
         set f [open $s w]
-        puts $f "read_liberty [dict get $::t70::libs $c]\nread_verilog [file join $::t70::work top.v]\nlink_design top"
+        puts $f "read_liberty [dict get $::t70::libs $c]\nread_verilog $v\nlink_design top"
         puts $f "create_clock -name [dict get $sdc clock_name] -period [dict get $sdc clock_period]"
-        puts $f "set_input_delay [dict get $sdc input_delay] -clock [dict get $sdc clock_name] \[get_ports {a b}\]"
-        puts $f "set_output_delay [dict get $sdc output_delay] -clock [dict get $sdc clock_name] \[get_ports z\]"
-        puts $f "set_input_transition [dict get $sdc input_transition] \[get_ports {a b}\]"
-        puts $f "set_load [dict get $sdc load] \[get_ports z\]"
-        puts $f "report_checks -through u0/Z -digits 4"
+        puts $f "set_input_delay [dict get $sdc input_delay] -clock [dict get $sdc clock_name] \[all_inputs\]"
+        puts $f "set_output_delay [dict get $sdc output_delay] -clock [dict get $sdc clock_name] \[all_outputs\]"
+        puts $f "set_input_transition [dict get $sdc input_transition] \[all_inputs\]"
+        puts $f "set_load [dict get $sdc load] \[all_outputs\]"
+        set k 0
+        foreach cell $cs o $outs { puts $f "report_checks -through u$k/$o -digits 4"; incr k }
         close $f
         set out [::t::run sta -no_init -exit $s]
         if {[regexp -nocase -line {^.*(warning|error).*$} $out line]} { error $line }
-        expr {[regexp {\n\s+[0-9.]+\s+[0-9.]+ [\^v] u0/Z \(hap_c2_1\)} $out] && [string match "*slack (MET)*" $out]}
+        set k 0
+        foreach cell $cs o $outs {
+            if {![regexp "\\n\\s+\[0-9.\]+\\s+\[0-9.\]+ \[\\^v\] u$k/$o \\($cell\\)" $out]} { error "no path through u$k ($cell)" }
+            incr k
+        }
+        expr {[regexp -all {slack \(MET\)} $out] == [llength $cs]}
     }
 }
 
-# ---- step 9: the Verilog model's specify delays ------------------------------
-::t::check "liberty: hap_c2_1.v specify delays are the typ Liberty's first index point" {
-    specify::check [file join $::t::root cells hap_c2_1 hap_c2_1.v] [dict get $::t70::libs typ]
+# ---- step 9: the Verilog models ------------------------------------------------
+::t::check "liberty: the committed models and merged views are current (scripts/libviews.tcl -check 1)" {
+    ::t::run tclsh scripts/libviews.tcl -check 1
+    expr 1
 }
-::t::check "liberty: iverilog compiles hap_c2_1.v (with specify paths)" {
-    set d [file join $::t70::work iverilog]
+# specify_sim CELL VFILE: from all inputs low, walk (single input edges, 5 ns
+# apart) into each arc's state and take the arc; the output must change
+# exactly the specify delay after it (the typ Liberty's, to 1 ps)
+proc ::t70::specify_sim {cell vfile} {
+    variable work
+    set info [hap::cell_info $cell]
+    set f [dict get $info family]
+    set o [dict get $info output]
+    set ins [dict get $info inputs]
+    set del [specify::delays [dict get $::t70::libs typ] $cell]
+    set state {}
+    foreach p $ins { dict set state $p 0 }
+    dict set state $o [hap::settle $f $state 0]
+    set t 5
+    set steps {}
+    set want {}
+    foreach a [hap::arcs $f] {
+        # breadth first to the arc's state
+        set queue [list [list $state {}]]
+        set seen [dict create $state 1]
+        set path ""
+        while {[llength $queue]} {
+            lassign [lindex $queue 0] s p
+            set queue [lrange $queue 1 end]
+            if {$s eq [dict get $a from]} { set path $p; break }
+            foreach q $ins {
+                set to [dict get [hap::step $f $s $q] to]
+                if {[dict exists $seen $to]} continue
+                dict set seen $to 1
+                lappend queue [list $to [concat $p [list $q]]]
+            }
+        }
+        if {$state ne [dict get $a from] && $path eq ""} { error "$cell: no way to [dict get $a from]" }
+        foreach q [concat $path [list [dict get $a pin]]] {
+            set e [hap::step $f $state $q]
+            set state [dict get $e to]
+            incr t 5
+            lappend steps [list $t $q [dict get $state $q]]
+        }
+        lassign [dict get $del [dict get $a pin]] r fl
+        lappend want [list [expr {$t + ([dict get $a out] eq "rise" ? $r : $fl)}] [dict get $state $o] \
+            "[dict get $a pin] [dict get $a in] ([hap::when [dict get $a others]])"]
+    }
+    set d [file join $work iverilog $cell]
     file mkdir $d
-    ::t::run iverilog -g2005 -gspecify -Wall -o [file join $d hap_c2_1.vvp] \
-        [file join $::t::root cells hap_c2_1 hap_c2_1.v]
-    file exists [file join $d hap_c2_1.vvp]
-}
-::t::check "liberty: iverilog applies the specify delays (A then B rising, Z after B=>Z rise)" {
-    set d [file join $::t70::work iverilog]
     set tb [file join $d tb_specify.v]
-    set f [open $tb w]
-    puts $f {`timescale 1ns/1ps
-module tb;
-  reg a = 0, b = 0;
-  wire z;
-  hap_c2_1 u0 (.Z(z), .A(a), .B(b));
-  initial begin
-    #5 a = 1;
-    #5 b = 1;
-    #5 $display("Z=%b", z);
-  end
-  always @(z) $display("T %0.3f %b", $realtime, z);
-endmodule}
-    close $f
-    ::t::run iverilog -g2005 -gspecify -o [file join $d tb.vvp] $tb [file join $::t::root cells hap_c2_1 hap_c2_1.v]
+    set h [open $tb w]
+    puts $h "`timescale 1ns/1ps\nmodule tb;"
+    puts $h "  reg [join [lmap p $ins {string tolower $p}] {, }];\n  wire z;"
+    puts $h "  $cell u0 (.$o\(z\), [join [lmap p $ins {string cat .$p ( [string tolower $p] )}] {, }]);"
+    puts $h "  initial begin"
+    puts $h "    #1 [join [lmap p $ins {string cat [string tolower $p] " = 0;"}] { }]"
+    set now 1
+    foreach s $steps {
+        lassign $s at q v
+        puts $h "    #[expr {$at - $now}] [string tolower $q] = $v;"
+        set now $at
+    }
+    puts $h "    #5 \$finish;\n  end"
+    puts $h "  always @(z) \$display(\"T %0.3f %b\", \$realtime, z);\nendmodule"
+    close $h
+    ::t::run iverilog -g2005 -gspecify -o [file join $d tb.vvp] $tb $vfile
     set out [::t::run vvp -n [file join $d tb.vvp]]
-    set want [expr {10.0 + [lindex [dict get [specify::delays [dict get $::t70::libs typ]] B] 0]}]
-    if {![regexp {T ([0-9.]+) 1} $out -> t]} { error "Z never rose:\n$out" }
-    expr {abs($t - $want) <= 0.0015 && [string match "*Z=1*" $out]}
+    set events [regexp -all -inline {T ([0-9.]+) ([01x])} $out]
+    foreach w $want {
+        lassign $w at v what
+        set hit 0
+        foreach {- et ev} $events {
+            if {abs($et - $at) <= 0.0015 && $ev eq $v} { set hit 1 }
+        }
+        if {!$hit} { error "$cell: after $what, $o should be $v at [format %.3f $at] ns:\n$out" }
+    }
+    return 1
 }
 
+dict for {cell nl} $::t70::cells {
+    set t70_v [file join $::t::root cells $cell $cell.v]
+    ::t::check "liberty: $cell.v specify delays are the typ Liberty's first index point" {
+        specify::check $t70_v [dict get $::t70::libs typ] $cell
+    }
+    ::t::check "liberty: iverilog compiles $cell.v (with specify paths)" {
+        set d [file join $::t70::work iverilog $cell]
+        file mkdir $d
+        ::t::run iverilog -g2005 -gspecify -Wall -o [file join $d $cell.vvp] $t70_v
+        file exists [file join $d $cell.vvp]
+    }
+    ::t::check "liberty: iverilog applies $cell's specify delay on every arc" {
+        ::t70::specify_sim $cell $t70_v
+    }
+}
 # ---- the independent bench on the committed Libertys -------------------------
 set t70_bench {}
-foreach c {typ slow} {
-    ::t::check "liberty: bench re-simulates hap_c2_1 at $c (mid and heavy points, 6 leakage states)" {
-        dict set t70_bench $c [bench::measure $c $::t70::netlist [file join $::t70::work bench]]
-        expr 1
+::t::check "liberty: bench re-simulates every cell at every corner (table corners and centre, both starts, every stable state)" {
+    set t0 [clock milliseconds]
+    ::t70::part bench {
+        set t70_bench [bench::measure $::t70::corners $::t70::cells [file join $::t70::work bench] $::t70::jobs]
     }
-    ::t::check "liberty: $c Liberty agrees with the bench (delay, transition 5%/2 ps; sense, power, caps, leakage, units, axes)" {
-        bench::check [dict get $::t70::libs $c] $c [dict get $t70_bench $c] [file join $::t70::work bench]
+    puts "     bench: [dict size $::t70::cells] cells x [llength $::t70::corners] corners simulated in\
+        [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s, $::t70::jobs at a time"
+    expr 1
+}
+foreach c $::t70::corners {
+    ::t::check "liberty: $c Liberty agrees with the bench, every cell (timing 5%/2 ps, sense, when, power, caps, leakage, max_capacitance, area, units, axes)" {
+        ::t70::part check {
+            set rest [bench::check [dict get $::t70::libs $c] $c [dict get $t70_bench $c] [file join $::t70::work bench] $::t70::jobs]
+        }
+        if {[llength $rest]} { puts "     note: in the $c Liberty, not benched (no generator): [join $rest {, }]" }
+        expr 1
     }
 }
 
 # ---- damage: copies of the Liberty with one kind of figure wrong -------------
-# scale TEXT PATTERN FACTOR: multiply the numbers of every values row and
-# numeric attribute whose group path (as lib::flatten names it, plus the
-# attribute) matches PATTERN; raises if nothing matched
-proc ::t70::scale {text pattern factor} {
-    set lines [split $text \n]
-    # each group's label: its args, or for `name ()` its related_pin/when
-    # (which may come after the figures, as `when` does in leakage_power)
+# labels PATH of each line of TEXT: the group path as lib::flatten names it
+# (a group's args, or for `name ()` its related_pin and when, which may come
+# after the figures, as `when` does in leakage_power)
+proc ::t70::paths {lines} {
     set path {}
     set stack {}
     set n [llength $lines]
@@ -185,12 +372,17 @@ proc ::t70::scale {text pattern factor} {
         if {[regexp {^\s*(\w+) \(([^)]*)\) \{\s*$} $line -> g args]} {
             if {$args eq ""} {
                 set depth 0
+                set rp ""; set w ""
                 for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
                     set l [lindex $lines $j]
                     if {[string match "*\{" [string trim $l]]} { incr depth }
                     if {[string trim $l] eq "\}"} { if {$depth == 0} break; incr depth -1 }
-                    if {$depth == 0 && [regexp {^\s*(related_pin|when) : "([^"]*)";} $l -> - v]} { set args $v; break }
+                    if {$depth == 0} {
+                        regexp {^\s*related_pin : "([^"]*)";} $l -> rp
+                        regexp {^\s*when : "([^"]*)";} $l -> w
+                    }
                 }
+                set args [string trim "$rp $w"]
             }
             lappend stack "$g\($args\)"
         } elseif {[regexp {^\s*\}\s*$} $line]} {
@@ -198,17 +390,34 @@ proc ::t70::scale {text pattern factor} {
         }
         lappend path [join $stack /]
     }
+    return $path
+}
+# scale TEXT PATTERN FACTOR ?AT?: multiply the numbers of every values row
+# and numeric attribute whose group path (as lib::flatten names it, plus the
+# attribute) matches PATTERN; with AT {row col} only that one value of each
+# matching table.  Raises if nothing matched.
+proc ::t70::scale {text pattern factor {at ""}} {
+    set lines [split $text \n]
     set out {}
     set hits 0
-    foreach line $lines p $path {
+    set rows {}
+    foreach line $lines p [paths $lines] {
         if {[regexp {^(\s*)"([^"]*)"(.*)$} $line -> ind nums rest] && [string match $pattern $p/values]} {
-            set nums [join [lmap x [split $nums ,] {format %.6g [expr {[string trim $x] * $factor}]}] ", "]
-            set line "$ind\"$nums\"$rest"
-            incr hits
-        } elseif {[regexp {^(\s*)(\w+) : ([-0-9.eE+]+);$} $line -> ind name v] && [string match $pattern $p/$name]} {
+            dict incr rows $p
+            set r [dict get $rows $p]
+            set xs [lmap x [split $nums ,] {string trim $x}]
+            if {$at eq ""} {
+                set xs [lmap x $xs {format %.6g [expr {$x * $factor}]}]
+                incr hits
+            } elseif {$r - 1 == [lindex $at 0]} {
+                lset xs [lindex $at 1] [format %.6g [expr {[lindex $xs [lindex $at 1]] * $factor}]]
+                incr hits
+            }
+            set line "$ind\"[join $xs {, }]\"$rest"
+        } elseif {$at eq "" && [regexp {^(\s*)(\w+) : ([-0-9.eE+]+);$} $line -> ind name v] && [string match $pattern $p/$name]} {
             set line "$ind$name : [format %.6g [expr {$v * $factor}]];"
             incr hits
-        } elseif {[regexp {^(\s*)(\w+_range) \(([^)]*)\);$} $line -> ind name v] && [string match $pattern $p/$name]} {
+        } elseif {$at eq "" && [regexp {^(\s*)(\w+_range) \(([^)]*)\);$} $line -> ind name v] && [string match $pattern $p/$name]} {
             set v [join [lmap x [split $v ,] {format %.6g [expr {[string trim $x] * $factor}]}] ", "]
             set line "$ind$name ($v);"
             incr hits
@@ -222,10 +431,11 @@ proc ::t70::swap {text a b} {
     if {[string first $a $text] < 0 || [string first $b $text] < 0} { error "damage: no $a or $b" }
     return [string map [list $a $b $b $a] $text]
 }
-# damaged CORNER NAME SCRIPT: a copy of CORNER's Liberty edited by SCRIPT
-# (which gets the text in $text), checked by the bench; raises as the bench does
+# damaged CORNER NAME SCRIPT ?FROM?: a copy of FROM's (default CORNER's)
+# Liberty edited by SCRIPT (which gets the text in $text), checked by the
+# bench as CORNER's, for the central cell; raises as the bench does
 proc ::t70::damaged {corner name script {from ""}} {
-    variable libs; variable work
+    variable libs; variable work; variable dcell; variable jobs
     if {$from eq ""} { set from $corner }
     set f [open [dict get $libs $from]]; set text [read $f]; close $f
     set new [apply [list text $script ::t70] $text]
@@ -234,36 +444,58 @@ proc ::t70::damaged {corner name script {from ""}} {
     file mkdir $d
     set out [file join $d ${corner}_$name.lib]
     set f [open $out w]; puts -nonewline $f $new; close $f
-    bench::check $out $corner [dict get $::t70_bench $corner] [file join $work bench]
+    part damage {
+        bench::check $out $corner [dict create $dcell [dict get $::t70_bench $corner $dcell]] [file join $work bench] $jobs
+    }
 }
 
 ::t::check "liberty: an unedited copy of the typ Liberty passes the bench (the damage harness itself)" {
     ::t70::damaged typ copy {string map {"comment : \"Hapcel" "comment : \"hapcel"} $text}
 }
-set t70_zt "*cell(hap_c2_1)/pin(Z)/timing"
+set t70_c "*cell($::t70::dcell)"
+set t70_z "$t70_c/pin(Z)"
+set t70_far [list [expr {[llength [bench::slews]] - 1}] [expr {[llength [bench::slews]] - 1}]]
 foreach {c name pattern script} [list \
-    typ  delay_halved  "*typ mid A->Z cell_rise*" \
-         "scale \$text [list ${t70_zt}(A)/cell_rise(*)/values] 0.5" \
-    slow delay_halved  "*slow mid B->Z cell_fall*" \
-         "scale \$text [list ${t70_zt}(B)/cell_fall(*)/values] 0.5" \
-    typ  delay_doubled "*typ mid B->Z cell_rise*" \
-         "scale \$text [list ${t70_zt}(B)/cell_rise(*)/values] 2.0" \
-    typ  transition_halved "*typ mid A->Z fall_transition*" \
-         "scale \$text [list ${t70_zt}(A)/fall_transition(*)/values] 0.5" \
-    typ  rise_fall_swapped "*typ heavy A->Z cell_*" \
+    typ  delay_halved  "*typ c00 hap_c2_1 A->Z when B cell_rise*" \
+         "scale \$text [list "$t70_z/timing(A B)/cell_rise(*)/values"] 0.5" \
+    slow delay_halved  "*slow mid hap_c2_1 B->Z cell_fall*" \
+         "scale \$text [list $t70_z/timing(B)/cell_fall(*)/values] 0.5" \
+    typ  delay_doubled "*typ c00 hap_c2_1 B->Z when A cell_rise*" \
+         "scale \$text [list "$t70_z/timing(B A)/cell_rise(*)/values"] 2.0" \
+    typ  delay_far_corner_doubled "*typ cee hap_c2_1 A->Z when B cell_rise*" \
+         "scale \$text [list "$t70_z/timing(A B)/cell_rise(*)/values"] 2.0 [list $t70_far]" \
+    fast delay_far_corner_halved "*fast cee hap_c2_1 B->Z cell_fall*" \
+         "scale \$text [list $t70_z/timing(B)/cell_fall(*)/values] 0.5 [list $t70_far]" \
+    typ  transition_halved "*typ c00 hap_c2_1 A->Z when !B fall_transition*" \
+         "scale \$text [list "$t70_z/timing(A !B)/fall_transition(*)/values"] 0.5" \
+    typ  transition_far_corner_doubled "*typ cee hap_c2_1 A->Z when !B fall_transition*" \
+         "scale \$text [list "$t70_z/timing(A !B)/fall_transition(*)/values"] 2.0 [list $t70_far]" \
+    typ  rise_fall_swapped "*hap_c2_1 A->Z when B holds cell_fall, but there the bench sees A only make Z rise*" \
          {swap $text "cell_rise (" "cell_fall ("} \
     typ  sense_negative "*timing_sense negative_unate, bench positive_unate*" \
          {string map {"timing_sense : positive_unate" "timing_sense : negative_unate"} $text} \
     typ  not_combinational "*timing_type*" \
          {string map {"timing_type : combinational" "timing_type : rising_edge"} $text} \
-    typ  pin_cap_doubled "*pin A *capacitance*" \
-         "scale \$text [list *cell(hap_c2_1)/pin(A)/*capacitance*] 2.0" \
-    typ  internal_power_doubled "*typ mid B->Z fall_power*" \
-         "scale \$text [list *pin(Z)/internal_power(B)/fall_power(*)/values] 2.0" \
-    typ  passive_power_doubled "*pin A rise_power when !B*" \
-         "scale \$text [list *pin(A)/internal_power(!B)/rise_power(*)/values] 2.0" \
-    typ  leakage_halved "*leakage A B Z = 1 0 1*" \
-         "scale \$text [list *leakage_power(A&!B&Z)/value] 0.5" \
+    typ  when_swapped "*hap_c2_1 A->Z when B holds cell_fall, but there the bench sees A only make Z rise*" \
+         {swap $text {when : "B";} {when : "!B";}} \
+    typ  pin_cap_doubled "*hap_c2_1 pin A *capacitance*" \
+         "scale \$text [list $t70_c/pin(A)/*capacitance*] 2.0" \
+    typ  capacitance_doubled "*typ hap_c2_1 pin A capacitance: bench*" \
+         "scale \$text [list $t70_c/pin(A)/capacitance] 2.0" \
+    typ  internal_power_doubled "*typ c00 hap_c2_1 B->Z power when !A fall_power*" \
+         "scale \$text [list "$t70_z/internal_power(B !A)/fall_power(*)/values"] 2.0" \
+    typ  power_far_corner_doubled "*typ cee hap_c2_1 A->Z power when B rise_power*" \
+         "scale \$text [list "$t70_z/internal_power(A B)/rise_power(*)/values"] 2.0 [list $t70_far]" \
+    slow power_far_corner_halved "*slow cee hap_c2_1 B->Z power fall_power*" \
+         "scale \$text [list $t70_z/internal_power(B)/fall_power(*)/values] 0.5 [list $t70_far]" \
+    typ  passive_power_doubled "*hap_c2_1 pin A power when !B rise_power*" \
+         "scale \$text [list $t70_c/pin(A)/internal_power(!B)/rise_power(*)/values] 2.0" \
+    typ  leakage_halved "*leakage A&!B&Z*" \
+         "scale \$text [list $t70_c/leakage_power(A&!B&Z)/value] 0.5" \
+    typ  max_capacitance_doubled "*hap_c2_1 max_capacitance * above the drive's ceiling*" \
+         "scale \$text [list $t70_z/max_capacitance] 2.0" \
+    typ  area_doubled "*hap_c2_1 area*" \
+         "scale \$text [list $t70_c/area] 2.0" \
     typ  time_unit_ps "*cell_rise*" \
          {string map {{time_unit : "1ns"} {time_unit : "1ps"}} $text} \
     typ  axes_swapped "*template variables*" \
@@ -274,27 +506,32 @@ foreach {c name pattern script} [list \
     ::t::must_fail "liberty: bench catches the $c Liberty with $name" \
         [list ::t70::damaged $c $name $script] $pattern
 }
-# the min-for-max (fast-for-slow) mix-up: the typ tables labelled slow
+# min for max: one corner's tables labelled as another's
+proc ::t70::relabel {text from to} {
+    set c [dict get $::hapspec corners]
+    string map [list [file rootname [dict get $c $from lib]] [file rootname [dict get $c $to lib]] \
+        "nom_voltage : [dict get $c $from vdd]" "nom_voltage : [dict get $c $to vdd]" \
+        "nom_temperature : [dict get $c $from temp]" "nom_temperature : [dict get $c $to temp]" \
+        "voltage : [dict get $c $from vdd]" "voltage : [dict get $c $to vdd]" \
+        "temperature : [dict get $c $from temp]" "temperature : [dict get $c $to temp]"] $text
+}
 ::t::must_fail "liberty: bench catches the typ figures passed off as the slow Liberty" {
-    ::t70::damaged slow typ_as_slow {
-        set c [dict get $::hapspec corners]
-        string map [list [file rootname [dict get $c typ lib]] [file rootname [dict get $c slow lib]] \
-            "nom_voltage : [dict get $c typ vdd]" "nom_voltage : [dict get $c slow vdd]" \
-            "nom_temperature : [dict get $c typ temp]" "nom_temperature : [dict get $c slow temp]" \
-            "voltage : [dict get $c typ vdd]" "voltage : [dict get $c slow vdd]" \
-            "temperature : [dict get $c typ temp]" "temperature : [dict get $c slow temp]"] $text
-    } typ
-} "*slow mid A->Z cell_rise*"
+    ::t70::damaged slow typ_as_slow {relabel $text typ slow} typ
+} "*slow c00 hap_c2_1 A->Z when B cell_rise*"
+::t::must_fail "liberty: bench catches the fast figures passed off as the typ Liberty" {
+    ::t70::damaged typ fast_as_typ {relabel $text fast typ} fast
+} "*typ c00 hap_c2_1 A->Z when B cell_rise*"
 
 # ---- step 10 (Liberty half): regenerate and compare --------------------------
-::t::check "liberty: characterizer regenerates both corners from the extraction" {
-    if {![file exists $::t70::netlist]} { error "no extraction at $::t70::netlist" }
-    set out [::t::run tclsh char/char.tcl -netlist $::t70::netlist \
-        -outdir [file join $::t::build char regen] -work [file join $::t::build char run]]
-    puts "     [join [lsearch -all -inline [split $out \n] {char: *runs*}]]"
+::t::check "liberty: characterizer regenerates every corner from the extractions" {
+    set out [::t70::part char {
+        ::t::run tclsh char/char.tcl -cells [dict keys $::t70::cells] -jobs $::t70::jobs \
+            -outdir [file join $::t::build char regen] -work [file join $::t::build char run]
+    }]
+    puts "     [join [lsearch -all -inline [split $out \n] {char: *runs, *}]]"
     expr 1
 }
-foreach c {typ slow} {
+foreach c $::t70::corners {
     ::t::check "liberty: every committed $c figure within 1% (0.5 ps) of the regenerated one" {
         set lib [dict get $::hapspec corners $c lib]
         lib::compare [file join $::t::build char regen $lib] [dict get $::t70::libs $c]
@@ -303,7 +540,7 @@ foreach c {typ slow} {
 # the compare on whole files: a regenerated copy with one table 1.5% off, one leakage
 # state 1.5% off, one word changed
 foreach {name script pattern} {
-    power_table {scale $text {*pin(Z)/internal_power(A)/rise_power(*)/values} 1.015} "*internal_power(A)/rise_power*"
+    power_table {scale $text {*pin(Z)/internal_power(A B)/rise_power(*)/values} 1.015} "*internal_power(A B)/rise_power*"
     leakage {scale $text {*leakage_power(!A&B&Z)/value} 0.985} "*leakage_power(!A&B&Z)/value*"
     sense {string map {"timing_sense : positive_unate" "timing_sense : non_unate"} $text} "*timing_sense*"
 } {
@@ -317,3 +554,4 @@ foreach {name script pattern} {
         lib::compare $out $lib
     }} $script] $pattern
 }
+puts "     time: [join [lmap {k v} $::t70::timing {format "%s %.0f s" $k [expr {$v / 1000.0}]}] {, }]"
