@@ -5,7 +5,15 @@ namespace eval ::t {
     variable fail 0
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable build [file join $root build]
+    variable failed {}
+    # the cells of the stage running now, and of every stage so far (tests/run.tcl
+    # sets them; a file run alone gets every cell of the catalogue)
+    variable stage_cells {}
+    variable stage_cells_so_far {}
+    variable stage ""
 }
+source [file join $::t::root tcl hap logic.tcl]
+source [file join $::t::root spec.tcl]
 # The kit and the tools the tests reach for, as the Makefile sets them.
 set ::env(PDK) ihp-sg13g2
 if {![info exists ::env(PDK_ROOT)]}   { set ::env(PDK_ROOT) /opt/pdk }
@@ -20,7 +28,8 @@ proc ::t::check {name script} {
     if {$rc == 0 && ([string is boolean -strict $res] ? $res : 1)} {
         incr pass; puts "ok   $name (${dt}s)"
     } else {
-        incr fail; puts "FAIL $name (${dt}s): [string range $res 0 2000]"
+        incr fail; lappend ::t::failed $name
+        puts "FAIL $name (${dt}s): [string range $res 0 2000]"
     }
     flush stdout
 }
@@ -64,4 +73,33 @@ proc ::t::damage {} {
     puts [::t::run $::env(PYTHON_EXE) scripts/damage.py \
               [file join $::t::build views hap_c2_1 hap_c2_1.gds] hap_c2_1 [file join $::t::build damage]]
     set damage_done 1
+}
+
+# The cells a per-cell test file works on: the stage's (tests/run.tcl), or,
+# for a file run alone, every cell of the catalogue.  Every catalogue cell
+# must have its generator (tcl/hap/<family>.tcl): a missing one is an error,
+# not a skip.
+proc ::t::cells {{which stage}} {
+    variable root
+    set list [expr {$which eq "so_far" ? $::t::stage_cells_so_far : $::t::stage_cells}]
+    if {$::t::stage eq ""} { set list [hap::cell_list] }
+    foreach cell $list {
+        set family [dict get [hap::cell_info $cell] family]
+        if {![file exists [file join $root tcl hap $family.tcl]]} {
+            error "$cell: its generator tcl/hap/$family.tcl is missing"
+        }
+    }
+    return $list
+}
+proc ::t::cells_so_far {} { return [::t::cells so_far] }
+# once: true in the first stage (or a file run alone): checks that name no
+# cell (gates on synthetic numbers, bad input) run there and only there
+proc ::t::once {} { return [expr {$::t::stage in {"" central}}] }
+
+# One cell's views (`make views-CELL`), made once per test run.
+proc ::t::cell_views {cell} {
+    variable cell_views_done
+    if {[info exists cell_views_done($cell)]} return
+    ::t::run make views-$cell
+    set cell_views_done($cell) 1
 }
