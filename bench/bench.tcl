@@ -16,14 +16,17 @@
 #
 # Points: each table's four corners and its centre, the simulation at those
 # exact index points: arcs (slew, load) index (0,0) (0,6) (6,0) (6,6) (3,3);
-# passive edges (1-D tables at the first load) slew index 0, 3, 6.
+# passive edges (1-D tables at the first load) slew index 0, 3, 6.  Each
+# edge starts from a state the cell was just driven into; a passive edge
+# also from its state after a long idle (edge.sp: floating nodes), and its
+# figures are then a band the Liberty must lie in, widened by the gate.
 namespace eval bench {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
     # the gates, {rel abs} in the Liberty's units (ns, pJ, pF, pW, um2):
     #   timing  delays and transitions at every point (a far-corner value
-    #           doubled or halved is 50% off; 5% still covers a DC-settled
-    #           start against char's walked one)
+    #           doubled or halved is 50% off; the bench and char agree
+    #           within 1.5% on every cell)
     #   power   internal energy per edge, every point
     #   cap     pin capacitance: the bench's mean of every edge's charge / VDD
     #   range   every edge's charge / VDD inside the stated range, widened (rel)
@@ -294,7 +297,7 @@ proc bench::run_all {runs jobs} {
             set ch [open "|ngspice -b [list $deck] 2>@1" r]
             cd $cwd
             fconfigure $ch -blocking 0
-            fileevent $ch readable [list bench::drain $ch $dir ""]
+            fileevent $ch readable [list bench::drain $ch $dir]
             dict set out $dir ""
             incr active
         }
@@ -303,7 +306,7 @@ proc bench::run_all {runs jobs} {
     if {[llength $failed]} { error "bench: ngspice failed:\n[join $failed \n]" }
     return $out
 }
-proc bench::drain {ch dir -} {
+proc bench::drain {ch dir} {
     variable out; variable active; variable failed
     dict append out $dir [read $ch]
     if {![eof $ch]} return
@@ -1120,6 +1123,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts [format "  %-60s bench %-11.5g Liberty %-11.5g off %5.1f%% of its limit" $name $meas $ref [expr {100.0 * $d / $lim}]]
     }
     if {$rc} { puts stderr $err; exit 1 }
-    if {[llength $err]} { puts "bench: not simulated (no extraction): [join $err {, }]" }
+    if {[llength $err]} { puts "bench: in the Liberty, not simulated here: [join $err {, }]" }
     puts "bench: $lib agrees with the bench"
 }

@@ -5,8 +5,11 @@
 # 1% / 0.5 ps; the Verilog models (char/specify.tcl) carry the typ Liberty's
 # delays, are current, compile, and Icarus applies their delays.
 #
-# Cells: every cell of the catalogue whose generator (tcl/hap/<family>.tcl) is
-# there, after `make views-<cell>`; a cell without one is skipped with a note.
+# Cells: the stage's (tests/run.tcl; every cell of the catalogue for this file
+# run alone) whose generator (tcl/hap/<family>.tcl) is there, after `make
+# views-<cell>`; a cell without one is skipped with a note.  What names no
+# cell (the gates on synthetic numbers, Yosys and OpenSTA on the whole
+# Liberty, the merged views, the damaged copies of hap_c2_1) runs once.
 # Parallel runs (bench and characterizer): make's -j, else the free cores,
 # never more than nproc; each ngspice single-threaded in its own folder.
 source [file join $::t::root char liberty_compare.tcl]
@@ -24,7 +27,7 @@ namespace eval ::t70 {
     # cell -> extraction, for every cell the tests cover
     variable cells {}
     variable skipped {}
-    foreach cell [hap::cell_list] {
+    foreach cell [expr {$::t::stage eq "" ? [hap::cell_list] : $::t::stage_cells}] {
         set f [dict get [hap::cell_info $cell] family]
         if {![file exists [file join $::t::root tcl hap $f.tcl]]} { lappend skipped $cell; continue }
         dict set cells $cell [file join $::t::build views $cell $cell.pex.spice]
@@ -32,6 +35,7 @@ namespace eval ::t70 {
     # the central cell: the damaged copies are made of its figures
     variable dcell hap_c2_1
     variable timing {}
+    variable once [::t::once]
 }
 if {[llength $::t70::skipped]} {
     puts "     note: no generator yet, skipped: [join $::t70::skipped {, }]"
@@ -47,6 +51,7 @@ proc ::t70::part {name script} {
 }
 
 # ---- the gates themselves, on synthetic numbers ------------------------------
+if {$::t70::once} {
 # bench::within at each of the bench's tolerances, relative and absolute,
 # both sides, just inside and just past; and against a band {lo hi}
 foreach {kind rel abs} [concat {*}[lmap k {timing power cap leak area} {
@@ -154,17 +159,19 @@ foreach {v l want} {0.1234 0.1238 pass 0.1234 0.1240 fail 0.1242 0.1238 pass 0.1
     }
 }
 
+}
+
 # ---- the cells' extractions ----------------------------------------------------
 dict for {cell nl} $::t70::cells {
     ::t::check "liberty: $cell extracted (make views-$cell)" {
-        ::t70::part views { ::t::run make views-$cell }
+        ::t70::part views { ::t::cell_views $cell }
         file exists $nl
     }
 }
 
 # ---- the committed files ---------------------------------------------------
 foreach c $::t70::corners {
-    ::t::check "liberty: $c Liberty is committed and holds every cell, each made from its extraction" {
+    ::t::check "liberty: $c Liberty is committed and holds [join [dict keys $::t70::cells] {, }], each made from its extraction" {
         set lib [dict get $::t70::libs $c]
         set f [open $lib]; set text [read $f]; close $f
         set cs [lmap it [lindex [lib::parse $lib] 0 3] {
@@ -208,7 +215,7 @@ proc ::t70::chain {lib file} {
     close $f
     return [list $cs [lmap i [lrange $cs 0 end] {lindex [dict get [hap::cell_info $i] output]}]]
 }
-foreach c $::t70::corners {
+foreach c [expr {$::t70::once ? $::t70::corners : {}}] {
     ::t::check "liberty: Yosys reads the $c Liberty (read_liberty -lib) and links a netlist using every cell" {
         file mkdir $::t70::work
         set v [file join $::t70::work chain_$c.v]
@@ -244,9 +251,11 @@ foreach c $::t70::corners {
 }
 
 # ---- step 9: the Verilog models ------------------------------------------------
-::t::check "liberty: the committed models and merged views are current (scripts/libviews.tcl -check 1)" {
-    ::t::run tclsh scripts/libviews.tcl -check 1
-    expr 1
+if {$::t70::once} {
+    ::t::check "liberty: the committed models and merged views are current (scripts/libviews.tcl -check 1)" {
+        ::t::run tclsh scripts/libviews.tcl -check 1
+        expr 1
+    }
 }
 # specify_sim CELL VFILE: from all inputs low, walk (single input edges, 5 ns
 # apart) into each arc's state and take the arc; the output must change
@@ -338,9 +347,26 @@ dict for {cell nl} $::t70::cells {
         ::t70::specify_sim $cell $t70_v
     }
 }
+# the simulation shows a wrong delay: a copy of the central cell's model with
+# one specify delay 10 ps off
+if {$::t70::once && [dict exists $::t70::cells $::t70::dcell]} {
+    ::t::must_fail "liberty: the specify simulation catches a $::t70::dcell model with a delay 10 ps off" {
+        set cell $::t70::dcell
+        set f [open [file join $::t::root cells $cell $cell.v]]; set text [read $f]; close $f
+        set pin [lindex [dict get [hap::cell_info $cell] inputs] 0]
+        if {![regexp "\\($pin => \\w+\\) = \\((\[0-9.\]+)," $text -> r]} { error "no ($pin => ...) in $cell.v" }
+        set text [string map [list "= ($r," "= ([format %.3f [expr {$r + 0.010}]],"] $text]
+        set d [file join $::t70::work damaged]
+        file mkdir $d
+        set v [file join $d $cell.v]
+        set f [open $v w]; puts -nonewline $f $text; close $f
+        ::t70::specify_sim $cell $v
+    } "*$::t70::dcell: after * should be *"
+}
+
 # ---- the independent bench on the committed Libertys -------------------------
 set t70_bench {}
-::t::check "liberty: bench re-simulates every cell at every corner (table corners and centre, both starts, every stable state)" {
+::t::check "liberty: bench re-simulates [join [dict keys $::t70::cells] {, }] at every corner (table corners and centre, every stable state)" {
     set t0 [clock milliseconds]
     ::t70::part bench {
         set t70_bench [bench::measure $::t70::corners $::t70::cells [file join $::t70::work bench] $::t70::jobs]
@@ -350,11 +376,11 @@ set t70_bench {}
     expr 1
 }
 foreach c $::t70::corners {
-    ::t::check "liberty: $c Liberty agrees with the bench, every cell (timing 5%/2 ps, sense, when, power, caps, leakage, max_capacitance, area, units, axes)" {
+    ::t::check "liberty: $c Liberty agrees with the bench on [join [dict keys $::t70::cells] {, }] (timing 5%/2 ps, sense, when, power, caps, leakage, max_capacitance, area, units, axes)" {
         ::t70::part check {
             set rest [bench::check [dict get $::t70::libs $c] $c [dict get $t70_bench $c] [file join $::t70::work bench] $::t70::jobs]
         }
-        if {[llength $rest]} { puts "     note: in the $c Liberty, not benched (no generator): [join $rest {, }]" }
+        if {[llength $rest]} { puts "     note: in the $c Liberty, not benched here: [join $rest {, }]" }
         expr 1
     }
 }
@@ -449,6 +475,7 @@ proc ::t70::damaged {corner name script {from ""}} {
     }
 }
 
+if {$::t70::once && [dict exists $::t70::cells $::t70::dcell]} {
 ::t::check "liberty: an unedited copy of the typ Liberty passes the bench (the damage harness itself)" {
     ::t70::damaged typ copy {string map {"comment : \"Hapcel" "comment : \"hapcel"} $text}
 }
@@ -494,6 +521,8 @@ foreach {c name pattern script} [list \
          "scale \$text [list $t70_c/leakage_power(A&!B&Z)/value] 0.5" \
     typ  max_capacitance_doubled "*hap_c2_1 max_capacitance * above the drive's ceiling*" \
          "scale \$text [list $t70_z/max_capacitance] 2.0" \
+    typ  max_capacitance_halved "*hap_c2_1 output transition at max_capacitance 0.15 (below the ceiling)*" \
+         "scale \$text [list $t70_z/max_capacitance] 0.5" \
     typ  area_doubled "*hap_c2_1 area*" \
          "scale \$text [list $t70_c/area] 2.0" \
     typ  time_unit_ps "*cell_rise*" \
@@ -521,6 +550,7 @@ proc ::t70::relabel {text from to} {
 ::t::must_fail "liberty: bench catches the fast figures passed off as the typ Liberty" {
     ::t70::damaged typ fast_as_typ {relabel $text fast typ} fast
 } "*typ c00 hap_c2_1 A->Z when B cell_rise*"
+}
 
 # ---- step 10 (Liberty half): regenerate and compare --------------------------
 ::t::check "liberty: characterizer regenerates every corner from the extractions" {
@@ -531,19 +561,32 @@ proc ::t70::relabel {text from to} {
     puts "     [join [lsearch -all -inline [split $out \n] {char: *runs, *}]]"
     expr 1
 }
+# cells_of CELLS FLAT ?ONLY?: the figures of CELLS and the library's own
+# (with ONLY, a flattened Liberty of CELLS alone: those of the library's own
+# it has; the others, templates of other cells' drives, are not theirs)
+proc ::t70::cells_of {cells flat {only ""}} {
+    dict filter $flat script {k v} {
+        expr {[regexp {^library\([^)]*\)/cell\(([^)]*)\)/} $k -> c] ? $c in $cells
+            : ($only eq "" || [dict exists $only $k])}
+    }
+}
 foreach c $::t70::corners {
-    ::t::check "liberty: every committed $c figure within 1% (0.5 ps) of the regenerated one" {
+    ::t::check "liberty: every committed $c figure of [join [dict keys $::t70::cells] {, }] within 1% (0.5 ps) of the regenerated one" {
         set lib [dict get $::hapspec corners $c lib]
-        lib::compare [file join $::t::build char regen $lib] [dict get $::t70::libs $c]
+        set cs [dict keys $::t70::cells]
+        set new [::t70::cells_of $cs [lib::flatten [lib::parse [file join $::t::build char regen $lib]]]]
+        set d [lib::compare_flat $new [::t70::cells_of $cs [lib::flatten [lib::parse [dict get $::t70::libs $c]]] $new]]
+        if {[llength $d]} { error "[llength $d] differences\n  [join [lrange $d 0 30] "\n  "]" }
+        expr 1
     }
 }
 # the compare on whole files: a regenerated copy with one table 1.5% off, one leakage
 # state 1.5% off, one word changed
-foreach {name script pattern} {
+foreach {name script pattern} [expr {$::t70::once && [dict exists $::t70::cells $::t70::dcell] ? {
     power_table {scale $text {*pin(Z)/internal_power(A B)/rise_power(*)/values} 1.015} "*internal_power(A B)/rise_power*"
     leakage {scale $text {*leakage_power(!A&B&Z)/value} 0.985} "*leakage_power(!A&B&Z)/value*"
     sense {string map {"timing_sense : positive_unate" "timing_sense : non_unate"} $text} "*timing_sense*"
-} {
+} : {}}] {
     ::t::must_fail "liberty: regeneration compare catches a typ Liberty with $name changed" [list apply {{script} {
         set lib [file join $::t::build char regen [dict get $::hapspec corners typ lib]]
         set f [open $lib]; set text [read $f]; close $f
