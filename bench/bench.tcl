@@ -737,7 +737,10 @@ proc bench::check {libfile corner m work {jobs ""}} {
         lindex $it 2 0
     }]
     set sta {}
-    attempt { set sta [sta_arcs $libfile [dict keys $m] [file join $work sta_$corner]] }
+    attempt {
+        set here [lmap x [dict keys $m] { if {$x ni $libcells} continue; set x }]
+        if {[llength $here]} { set sta [sta_arcs $libfile $here [file join $work sta_$corner]] }
+    }
 
     dict for {cell r} $m {
         if {$cell ni $libcells} { lappend miss "$cell: not in [file tail $libfile]"; continue }

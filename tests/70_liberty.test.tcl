@@ -262,6 +262,7 @@ if {$::t70::once} {
 # exactly the specify delay after it (the typ Liberty's, to 1 ps)
 proc ::t70::specify_sim {cell vfile} {
     variable work
+    if {![file exists $vfile]} { error "no $vfile" }
     set info [hap::cell_info $cell]
     set f [dict get $info family]
     set o [dict get $info output]
