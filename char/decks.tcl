@@ -48,7 +48,7 @@ proc char::load_name {cl} { return [format %.6ge-12 $cl] }
 # ---------------------------------------------------------------- slot plan
 # plan FAMILY PIN: the walk one arc deck takes for related pin PIN.  From all
 # inputs low, one input edge a slot; target slots are PIN's arcs and passive
-# edges (each once), setup slots the shortest ways between them.  Returns a
+# edges (each once), setup slots a lead-in and the shortest ways between them.  Returns a
 # list of slots {pin dir kind from to out}, kind target|setup, out the
 # output's edge (rise|fall|none).
 proc char::plan {family pin} {
@@ -60,7 +60,16 @@ proc char::plan {family pin} {
     set state {}
     foreach p [hap::fam $family inputs] { dict set state $p 0 }
     dict set state $o [hap::settle $family $state 0]
+    # lead-in: PIN up and down once, so that no measured edge starts from the
+    # DC operating point (an edge's energy depends on what came before it: a
+    # passive edge right after the pin's own opposite edge is how it happens
+    # in use, and a toggle's two passive edges then sum to the charge it moves)
     set slots {}
+    foreach k {1 2} {
+        set e [hap::step $family $state $pin]
+        lappend slots [dict merge $e {kind setup}]
+        set state [dict get $e to]
+    }
     while {[dict size $targets]} {
         if {[dict exists $targets $state]} {
             set e [hap::step $family $state $pin]
