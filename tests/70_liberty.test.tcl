@@ -6,8 +6,7 @@
 # delays, are current, compile, and Icarus applies their delays.
 #
 # Cells: the stage's (tests/run.tcl; every cell of the catalogue for this file
-# run alone) whose generator (tcl/hap/<family>.tcl) is there, after `make
-# views-<cell>`; a cell without one is skipped with a note.  What names no
+# run alone), after `make views-<cell>`.  What names no
 # cell (the gates on synthetic numbers, Yosys and OpenSTA on the whole
 # Liberty, the merged views, the damaged copies of hap_c2_1) runs once.
 # Parallel runs (bench and characterizer): make's -j, else the free cores,
@@ -26,19 +25,13 @@ namespace eval ::t70 {
     variable jobs [bench::jobs]
     # cell -> extraction, for every cell the tests cover
     variable cells {}
-    variable skipped {}
-    foreach cell [expr {$::t::stage eq "" ? [hap::cell_list] : $::t::stage_cells}] {
-        set f [dict get [hap::cell_info $cell] family]
-        if {![file exists [file join $::t::root tcl hap $f.tcl]]} { lappend skipped $cell; continue }
+    foreach cell [::t::cells] {
         dict set cells $cell [file join $::t::build views $cell $cell.pex.spice]
     }
     # the central cell: the damaged copies are made of its figures
     variable dcell hap_c2_1
     variable timing {}
     variable once [::t::once]
-}
-if {[llength $::t70::skipped]} {
-    puts "     note: no generator yet, skipped: [join $::t70::skipped {, }]"
 }
 puts "     cells: [join [dict keys $::t70::cells] {, }]; corners: $::t70::corners; $::t70::jobs ngspice at a time"
 # part NAME SCRIPT: time a part of this file, printed at the end
@@ -381,7 +374,7 @@ foreach c $::t70::corners {
         ::t70::part check {
             set rest [bench::check [dict get $::t70::libs $c] $c [dict get $t70_bench $c] [file join $::t70::work bench] $::t70::jobs]
         }
-        if {[llength $rest]} { puts "     note: in the $c Liberty, not benched here: [join $rest {, }]" }
+        if {[llength $rest]} { puts "     in the $c Liberty, benched in another stage: [join $rest {, }]" }
         expr 1
     }
 }

@@ -43,18 +43,18 @@ From the Liberty (libs.ref/hapcel/lib), at the kit's second index point (slew 0.
 
 | corner | arc | delay rise / fall (ns) | transition rise / fall (ns) | internal energy rise / fall (fJ) |
 |---|---|---|---|---|
-| typ | A→Z | 0.203 / 0.196 | 0.120 / 0.098 | 9.67 / 15.16 |
-| typ | P→Z | 0.197 / - | 0.120 / - | 9.32 / - |
+| typ | A→Z | 0.203 / 0.196 | 0.120 / 0.098 | 9.67 / 15.15 |
+| typ | P→Z | 0.198 / - | 0.120 / - | 9.32 / - |
 | slow | A→Z | 0.306 / 0.289 | 0.185 / 0.160 | 7.79 / 12.11 |
-| slow | P→Z | 0.295 / - | 0.185 / - | 7.57 / - |
+| slow | P→Z | 0.294 / - | 0.186 / - | 7.57 / - |
 | fast | A→Z | 0.142 / 0.140 | 0.078 / 0.066 | 11.82 / 18.81 |
-| fast | P→Z | 0.141 / - | 0.078 / - | 11.40 / - |
+| fast | P→Z | 0.141 / - | 0.078 / - | 11.39 / - |
 
 | corner | C(A) fF | C(P) fF | leakage (pW) | max_capacitance (pF) |
 |---|---|---|---|---|
-| typ | 2.94 | 2.74 | 140 | 0.3 |
-| slow | 2.82 | 2.65 | 602 | 0.3 |
-| fast | 3.09 | 2.84 | 322 | 0.3 |
+| typ | 2.93 | 2.78 | 140 | 0.3 |
+| slow | 2.80 | 2.69 | 602 | 0.3 |
+| fast | 3.07 | 2.88 | 322 | 0.3 |
 <!-- END FIGURES -->
 
 ## Layout

@@ -43,18 +43,18 @@ From the Liberty (libs.ref/hapcel/lib), at the kit's second index point (slew 0.
 
 | corner | arc | delay rise / fall (ns) | transition rise / fall (ns) | internal energy rise / fall (fJ) |
 |---|---|---|---|---|
-| typ | A→Z | 0.207 / 0.196 | 0.110 / 0.081 | 16.09 / 23.01 |
-| typ | P→Z | 0.202 / - | 0.110 / - | 15.76 / - |
+| typ | A→Z | 0.207 / 0.196 | 0.110 / 0.081 | 16.09 / 23.02 |
+| typ | P→Z | 0.202 / - | 0.110 / - | 15.77 / - |
 | slow | A→Z | 0.312 / 0.286 | 0.170 / 0.131 | 12.83 / 18.28 |
-| slow | P→Z | 0.301 / - | 0.170 / - | 12.63 / - |
+| slow | P→Z | 0.300 / - | 0.170 / - | 12.63 / - |
 | fast | A→Z | 0.147 / 0.141 | 0.072 / 0.055 | 19.85 / 28.67 |
-| fast | P→Z | 0.146 / - | 0.072 / - | 19.47 / - |
+| fast | P→Z | 0.146 / - | 0.072 / - | 19.46 / - |
 
 | corner | C(A) fF | C(P) fF | leakage (pW) | max_capacitance (pF) |
 |---|---|---|---|---|
-| typ | 3.47 | 3.07 | 250 | 0.6 |
-| slow | 3.31 | 2.96 | 1120 | 0.6 |
-| fast | 3.65 | 3.19 | 576 | 0.6 |
+| typ | 3.45 | 3.12 | 250 | 0.6 |
+| slow | 3.29 | 3.01 | 1120 | 0.6 |
+| fast | 3.63 | 3.25 | 576 | 0.6 |
 <!-- END FIGURES -->
 
 ## Layout
