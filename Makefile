@@ -68,6 +68,12 @@ energy-$(1): views-$(1)
 endef
 $(foreach c,$(ALL_CELLS),$(eval $(call CELL_RULES,$(c))))
 
+# a step of a cell the catalogue does not hold: say so, naming the catalogue
+# (the real cells' step targets are phony, so these never apply to them)
+STEPS := views drc lvs likeness sim energy
+$(addsuffix -%,$(STEPS)):
+	@$(CATALOGUE) check $* >/dev/null
+
 views:    $(addprefix views-,$(CELLS))
 drc:      $(addprefix drc-,$(CELLS))
 lvs:      $(addprefix lvs-,$(CELLS))

@@ -203,6 +203,15 @@ if {[::t::once]} {
         expr {$kind eq "ERROR" && [string match "*no hap_c2_1.mag*" $msg]}
     }
 
+    # make: an unknown cell is an error naming the catalogue, not make's "No rule"
+    foreach args {{CELL=hap_c2_3 views} {views-hap_c2_3} {CELL=hap_zz_1 lvs}} {
+        ::t::check "views: make [join $args] is an error naming the catalogue" [list apply {{args} {
+            set rc [catch {exec make -C $::t::root {*}$args 2>@1} out]
+            expr {$rc && [string match "*unknown cell 'hap_*' (the catalogue: [join [hap::cell_list] {, }])*" $out]
+                  && ![string match "*No rule to make target*" $out] ? 1 : [error "rc=$rc: $out"]}
+        }} $args]
+    }
+
     # ---------------------------------------------------------------- exit status
     ::t::check "views: the batch driver exits 1 on an error, 0 when the command passes" {
         ::t::magic_eval $::t::build/bad ihp-sg13g2 {hap::cell c9 -drive 1}
