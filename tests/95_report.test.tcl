@@ -100,4 +100,17 @@ if {$::t::stage in {"" other}} {
         if {$old ne $new} { error "README.md library table is not current (tclsh scripts/datasheet.tcl)" }
         expr 1
     }
+    ::t::check "report: make's summary has a row per cell above its kit neighbour, at most 100 columns" {
+        set out [::t::run tclsh scripts/summary.tcl]
+        foreach l [split $out \n] {
+            if {[string length $l] > 100} { error "[string length $l] columns: $l" }
+        }
+        foreach cell [hap::cell_list] {
+            set i [lsearch -regexp [split $out \n] "^$cell "]
+            if {$i < 0} { error "no row for $cell" }
+            set next [lindex [split $out \n] $i+1]
+            if {![string match "  [dict get [hap::cell_info $cell] kitref name] *" $next]} { error "no kit row under $cell: $next" }
+        }
+        expr 1
+    }
 }
