@@ -83,6 +83,17 @@ proc char::by_state {targets pin kind} {
     }
     return $out
 }
+# groups STATES (as by_state returns them): the Liberty groups to write, a
+# list of {when targets}: one a state where there are two or more, and the
+# default group (when "") holding them all, as the kit writes its cells
+proc char::groups {states} {
+    set out {}
+    if {[dict size $states] > 1} {
+        dict for {w ts} $states { lappend out [list $w $ts] }
+    }
+    lappend out [list "" [concat {*}[dict values $states]]]
+    return $out
+}
 proc char::others_of {t} {
     set s [dict get $t slot]
     set o [lindex [dict keys [dict get $s from]] end]
@@ -272,11 +283,7 @@ proc char::write_cell {f cell data} {
     foreach pin [dict get $info inputs] {
         set states [by_state $targets $pin arc]
         if {![dict size $states]} continue
-        set groups {}
-        if {[dict size $states] > 1} {
-            dict for {w ts} $states { lappend groups [list $w $ts] }
-        }
-        lappend groups [list "" [concat {*}[dict values $states]]]
+        set groups [groups $states]
         foreach g $groups {
             lassign $g w ts
             set pos 0; set neg 0
@@ -303,11 +310,7 @@ proc char::write_cell {f cell data} {
     foreach pin [dict get $info inputs] {
         set states [by_state $targets $pin arc]
         if {![dict size $states]} continue
-        set groups {}
-        if {[dict size $states] > 1} {
-            dict for {w ts} $states { lappend groups [list $w $ts] }
-        }
-        lappend groups [list "" [concat {*}[dict values $states]]]
+        set groups [groups $states]
         foreach g $groups {
             lassign $g w ts
             puts $f "      internal_power () \{"
@@ -344,11 +347,7 @@ proc char::write_cell {f cell data} {
         # or more, and a default group
         set states [by_state $targets $pin passive]
         if {[dict size $states]} {
-            set groups {}
-            if {[dict size $states] > 1} {
-                dict for {w ts} $states { lappend groups [list $w $ts] }
-            }
-            lappend groups [list "" [concat {*}[dict values $states]]]
+            set groups [groups $states]
             foreach g $groups {
                 lassign $g w ts
                 puts $f "      internal_power () \{"
