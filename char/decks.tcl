@@ -64,10 +64,13 @@ proc char::plan {family pin} {
     # DC operating point (an edge's energy depends on what came before it: a
     # passive edge right after the pin's own opposite edge is how it happens
     # in use, and a toggle's two passive edges then sum to the charge it moves)
+    # The lead-in's first edge, from the DC point (a long idle), is measured
+    # too, for the pin's capacitance range only: an idle cell's floating
+    # stack nodes sit elsewhere and the pin sees another charge.
     set slots {}
-    foreach k {1 2} {
+    foreach kind {idle setup} {
         set e [hap::step $family $state $pin]
-        lappend slots [dict merge $e {kind setup}]
+        lappend slots [dict merge $e [list kind $kind]]
         set state [dict get $e to]
     }
     while {[dict size $targets]} {
@@ -152,7 +155,7 @@ proc char::arc_deck {netlist cell ports corner pin slew} {
     foreach p [dict get $info inputs] { dict set edges $p {} }
     set k 1
     foreach s $slots {
-        set ramp [expr {[dict get $s kind] eq "target" ? $r : $rs}]
+        set ramp [expr {[dict get $s kind] in {target idle} ? $r : $rs}]
         dict lappend edges [dict get $s pin] [list [expr {$k * $S + $edge0}] [dict get $s in] $ramp]
         incr k
     }
@@ -194,8 +197,8 @@ proc char::charge {t v a b} {
     return [expr {1e-15 * ([wave::at $t $v $b] - [wave::at $t $v $a]) + [wave::integ $t $v $a $b] / 1e14}]
 }
 
-# arc_results RUNDIR PLAN -> list (one per load) of lists (one per target
-# slot, in plan order) of dicts, Liberty units:
+# arc_results RUNDIR PLAN -> list (one per load) of lists (one per target or
+# idle slot, in plan order) of dicts, Liberty units (an idle slot: cap only):
 #   delay tr (ns, arcs only); energy (pJ, internal: supply energy less
 #   leakage, less the charge the load took from VDD); cap (pF, the pin's
 #   charge over the edge / VDD)
@@ -226,8 +229,10 @@ proc char::arc_results {rundir plan} {
             if {abs($v - $want * $vdd) > 0.02 * $vdd} {
                 error "[file tail $rundir] $file: $o=$v at the end of slot $k ([dict get $s pin] [dict get $s in]), expected $want"
             }
-            if {[dict get $s kind] eq "target"} {
-                set e [dict create slot $s]
+            if {[dict get $s kind] eq "idle"} {
+                lappend res [dict create slot $s idle 1 cap [expr {abs([charge $t $qin $a $b]) / $vdd * 1e12}]]
+            } elseif {[dict get $s kind] eq "target"} {
+                set e [dict create slot $s idle 0]
                 set dir [dict get $s out]
                 if {$dir ne "none"} {
                     set tin [wave::cross $t $vin $vth [dict get $s in] $a]

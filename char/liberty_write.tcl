@@ -18,7 +18,8 @@ proc char::tables {raw inputs} {
         set nslew [dict size $bys]
         set ntarget [llength [lindex [dict get $bys 0] 0]]
         for {set k 0} {$k < $ntarget} {incr k} {
-            set t [dict create slot [dict get [lindex [dict get $bys 0] 0 $k] slot]]
+            set first [lindex [dict get $bys 0] 0 $k]
+            set t [dict create slot [dict get $first slot] idle [dict get $first idle]]
             foreach key {delay tr energy cap} {
                 if {![dict exists [lindex [dict get $bys 0] 0 $k] $key]} continue
                 set rows {}
@@ -74,7 +75,7 @@ proc char::by_state {targets pin kind} {
     set out {}
     foreach t $targets {
         set s [dict get $t slot]
-        if {[dict get $s pin] ne $pin} continue
+        if {[dict get $s pin] ne $pin || [dict get $t idle]} continue
         set moves [expr {[dict get $s out] ne "none"}]
         if {($kind eq "arc") != $moves} continue
         set o [lindex [dict keys [dict get $s from]] end]
@@ -169,12 +170,14 @@ proc char::write_liberty {file corner cells} {
  slew_derate 1.  Internal power (pJ per edge): supply energy of the edge
  less leakage, less VDD times the charge the load took from VDD (that share
  is switching power); passive (input-pin) power at the first load index.
- Pin capacitance: charge the input source delivered per edge / VDD, mean
- over every slew, load and state of the edge; the range is min..max of
- those.  Leakage: power from the supply and from every input held high
- (as the kit counts it) in each state the cell can hold, each held 200 us
- (stack nodes creep for tens of us through leakage); cell_leakage_power is
- the plain mean.  max_capacitance: the largest load at which the output
+ Every measured edge follows another (a toggle of the pin leads in), as in
+ use.  Pin capacitance: charge the input source delivered per edge / VDD,
+ mean over every slew, load and state of the edge; the range is min..max of
+ those and of the pin's first edge after a long idle (the DC point).
+ Leakage: power from the supply and from every input held high (as the kit
+ counts it) in each state the cell can hold, each held 200 us (stack nodes
+ creep for tens of us through leakage); cell_leakage_power is the plain
+ mean.  max_capacitance: the largest load at which the output
  transition stays within max_transition at every slew, at most the
  drive's share of spec.tcl's limit.
 ************************************************************************/
@@ -327,11 +330,14 @@ proc char::write_cell {f cell data} {
     }
     puts $f "    \}"
     foreach pin [dict get $info inputs] {
-        set rise {}; set fall {}
+        # means over the measured edges; ranges also over the idle start
+        set rise {}; set fall {}; set rise_all {}; set fall_all {}
         foreach t $targets {
             if {[dict get $t slot pin] ne $pin} continue
             foreach row [dict get $t cap] {
-                if {[dict get $t slot in] eq "rise"} { lappend rise {*}$row } else { lappend fall {*}$row }
+                set dir [dict get $t slot in]
+                lappend ${dir}_all {*}$row
+                if {![dict get $t idle]} { lappend $dir {*}$row }
             }
         }
         puts $f "    pin ($pin) \{"
@@ -339,9 +345,9 @@ proc char::write_cell {f cell data} {
         puts $f "      max_transition : [dict get $lim max_transition];"
         puts $f "      capacitance : [num [mean [concat $rise $fall]]];"
         puts $f "      rise_capacitance : [num [mean $rise]];"
-        puts $f "      rise_capacitance_range ([num [tcl::mathfunc::min {*}$rise]], [num [tcl::mathfunc::max {*}$rise]]);"
+        puts $f "      rise_capacitance_range ([num [tcl::mathfunc::min {*}$rise_all]], [num [tcl::mathfunc::max {*}$rise_all]]);"
         puts $f "      fall_capacitance : [num [mean $fall]];"
-        puts $f "      fall_capacitance_range ([num [tcl::mathfunc::min {*}$fall]], [num [tcl::mathfunc::max {*}$fall]]);"
+        puts $f "      fall_capacitance_range ([num [tcl::mathfunc::min {*}$fall_all]], [num [tcl::mathfunc::max {*}$fall_all]]);"
         # edges of this pin that leave the output alone: passive power, at
         # the first load index, per state of the others where there are two
         # or more, and a default group

@@ -41,12 +41,12 @@ From the Liberty (libs.ref/hapcel/lib), at the kit's second index point (slew 0.
 
 | corner | arc | delay rise / fall (ns) | transition rise / fall (ns) | internal energy rise / fall (fJ) |
 |---|---|---|---|---|
-| typ | A→Z | 0.244 / 0.239 | 0.140 / 0.103 | 8.01 / 18.37 |
+| typ | A→Z | 0.244 / 0.239 | 0.140 / 0.103 | 8.01 / 18.38 |
 | typ | B→Z | 0.244 / 0.239 | 0.140 / 0.103 | 9.10 / 17.15 |
 | slow | A→Z | 0.375 / 0.365 | 0.217 / 0.168 | 6.64 / 14.57 |
 | slow | B→Z | 0.372 / 0.362 | 0.217 / 0.168 | 7.50 / 13.67 |
 | fast | A→Z | 0.170 / 0.162 | 0.091 / 0.070 | 9.47 / 22.84 |
-| fast | B→Z | 0.173 / 0.165 | 0.091 / 0.070 | 10.85 / 21.31 |
+| fast | B→Z | 0.173 / 0.165 | 0.091 / 0.070 | 10.86 / 21.30 |
 
 | corner | C(A) fF | C(B) fF | leakage (pW) | max_capacitance (pF) |
 |---|---|---|---|---|

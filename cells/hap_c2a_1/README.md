@@ -43,8 +43,8 @@ From the Liberty (libs.ref/hapcel/lib), at the kit's second index point (slew 0.
 
 | corner | arc | delay rise / fall (ns) | transition rise / fall (ns) | internal energy rise / fall (fJ) |
 |---|---|---|---|---|
-| typ | A→Z | 0.203 / 0.196 | 0.120 / 0.098 | 9.67 / 15.15 |
-| typ | P→Z | 0.198 / - | 0.120 / - | 9.32 / - |
+| typ | A→Z | 0.203 / 0.196 | 0.120 / 0.098 | 9.67 / 15.16 |
+| typ | P→Z | 0.197 / - | 0.120 / - | 9.32 / - |
 | slow | A→Z | 0.306 / 0.289 | 0.185 / 0.160 | 7.79 / 12.11 |
 | slow | P→Z | 0.294 / - | 0.186 / - | 7.57 / - |
 | fast | A→Z | 0.142 / 0.140 | 0.078 / 0.066 | 11.82 / 18.81 |
