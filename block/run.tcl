@@ -138,6 +138,9 @@ foreach c $corners {
     set env(HAP_[string toupper $c]_LIBS) [list [dict get $in kitlib_$c] [dict get $in lib_$c]]
 }
 set work [file join $out flow]
+# The flow is a make run of its own: nothing of a calling make (its jobserver,
+# -j, level) may leak into it (ORFS misses rules under another make's flags).
+foreach v {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES MAKE_TERMOUT MAKE_TERMERR} { unset -nocomplain env($v) }
 step flow make -f [file join $env(FLOW_HOME) Makefile] \
     DESIGN_CONFIG=[file join $here config.mk] WORK_HOME=$work FLOW_VARIANT=base \
     NUM_CORES=$cores finish
