@@ -39,7 +39,7 @@ TCL_SRC := $(wildcard tcl/hap/*.tcl) hapcel.magicrc scripts/views.tcl
 
 .PHONY: setup all views drc lvs likeness sim energy lib abut block summary cells times test clean
 all: views drc lvs likeness sim energy abut
-	@$(MAKE) --no-print-directory -j1 summary
+	@tclsh scripts/summary.tcl $(CELLS)
 
 setup:
 	bash scripts/setup.sh
