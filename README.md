@@ -23,12 +23,12 @@ iverilog, yosys, openroad, sta, `$PYTHON_EXE` with the klayout module, the kit
 under `$PDK_ROOT` and ORFS under `$FLOW_HOME` are there.  Every package the
 mission names is served here; nothing was substituted.
 
-Wall times (this repository, an empty `build/`):
+Wall times (a clean clone, an empty `build/`; 2 cores by `taskset -c 0,1`):
 
 | command | 2 cores | 8 cores |
 |---|---|---|
-| `make` | @T_MAKE_2@ | @T_MAKE_8@ |
-| `make test` | @T_TEST_2@ | @T_TEST_8@ |
+| `make` | 1 min 42 s | 39 s |
+| `make test` | 13 min (`.ci/run`, set-up included) | 6 min 24 s |
 
 ## The catalogue
 
