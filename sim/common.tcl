@@ -924,3 +924,16 @@ proc hapsim::magic_extract {gds cell outdir {rcfile ""}} {
     }
     return $out
 }
+
+# bench_netlist CELL OPTS: the netlist a bench script runs for CELL: -netlist
+# when given (kit, kit_pex or a file), else the extraction or the hand CDL.
+# Returns {kind netlist name}; kind "none" when the cell has neither.
+proc hapsim::bench_netlist {cell opts} {
+    lassign [dut_netlist $cell] kind netlist
+    if {[dict get $opts -netlist] ne ""} {
+        set netlist [dict get $opts -netlist]
+        set kind [expr {$netlist in {kit kit_pex} ? $netlist : "netlist"}]
+    }
+    set name [expr {[dict get $opts -name] ne "" ? [dict get $opts -name] : $kind}]
+    return [list $kind $netlist $name]
+}

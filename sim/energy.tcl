@@ -56,16 +56,11 @@ proc energy_print {r} {
 
 # energy_cell CELL OPTS: the benches of one cell; returns the number of gate misses.
 proc energy_cell {cell opts} {
-    lassign [hapsim::dut_netlist $cell] kind netlist
-    if {[dict get $opts -netlist] ne ""} {
-        set netlist [dict get $opts -netlist]
-        set kind [expr {$netlist in {kit kit_pex} ? $netlist : "netlist"}]
-    }
+    lassign [hapsim::bench_netlist $cell $opts] kind netlist name
     if {$kind eq "none"} {
         puts "FAIL energy $cell: no netlist (no [dict get [hapsim::cell_paths $cell] cdl], no extraction)"
         return 1
     }
-    set name [expr {[dict get $opts -name] ne "" ? [dict get $opts -name] : $kind}]
     set pl [dict get $opts -pre_layout]
     if {$pl eq "" && ($netlist eq "kit_pex" || [string match *.pex.spice $netlist])} {
         set pl [hapsim::spec extracted pre_layout]

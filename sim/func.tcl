@@ -17,16 +17,11 @@ source [file join [file dirname [info script]] common.tcl]
 
 # func_cell CELL OPTS: the benches of one cell; returns the number of failures.
 proc func_cell {cell opts} {
-    lassign [hapsim::dut_netlist $cell] kind netlist
-    if {[dict get $opts -netlist] ne ""} {
-        set netlist [dict get $opts -netlist]
-        set kind [expr {$netlist in {kit kit_pex} ? $netlist : "netlist"}]
-    }
+    lassign [hapsim::bench_netlist $cell $opts] kind netlist name
     if {$kind eq "none"} {
         puts "FAIL function $cell: no netlist (no [dict get [hapsim::cell_paths $cell] cdl], no extraction)"
         return 1
     }
-    set name [expr {[dict get $opts -name] ne "" ? [dict get $opts -name] : $kind}]
     set pl [dict get $opts -pre_layout]
     if {$pl eq ""} {
         # extracted netlists get the spec's choice; schematic ones keep the kit default
