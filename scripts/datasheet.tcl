@@ -8,7 +8,7 @@
 # what the benches and the Liberty give now.  Energy bench results are
 # sim/kitref.tcl's cache (simulated when missing or stale).
 source [file join [file dirname [file normalize [info script]]] .. sim kitref.tcl]
-source [file join $hapsim::root char liberty_read.tcl]
+source [file join $hapsim::root bench bench.tcl]   ;# bench::lookup (and the Liberty reader)
 namespace eval ds {
     variable root $hapsim::root
     variable begin "<!-- BEGIN FIGURES: scripts/datasheet.tcl writes this part; do not edit -->"
@@ -24,16 +24,6 @@ proc ds::tree {corner} {
         dict set trees $corner [lib::parse [file join $root libs.ref hapcel lib [hapsim::spec corners $corner lib]]]
     }
     return [dict get $trees $corner]
-}
-proc ds::interp1 {xs ys x} {
-    set i 0
-    while {$i < [llength $xs] - 2 && $x > [lindex $xs $i+1]} { incr i }
-    set x0 [lindex $xs $i]; set x1 [lindex $xs $i+1]
-    return [expr {[lindex $ys $i] + ([lindex $ys $i+1] - [lindex $ys $i]) * ($x - $x0) / double($x1 - $x0)}]
-}
-proc ds::at {tab slew load} {
-    set col [lmap row [dict get $tab values] {interp1 [dict get $tab index_2] $row $load}]
-    return [interp1 [dict get $tab index_1] $col $slew]
 }
 proc ds::attr {tree path} {
     set items [lindex $tree 0 3]
@@ -90,7 +80,7 @@ proc ds::figures {cell} {
             set cells {}
             foreach k {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
                 if {[catch {lib::table $t $cell $o $pin $k} tab]} { lappend cells - ; continue }
-                set v [at $tab $slew $load]
+                set v [bench::lookup $tab $slew $load]
                 # (not through expr: it would read "0.970" back as 0.97)
                 if {[string match *power $k]} { lappend cells [format %.2f [expr {$v * 1e3}]] } else { lappend cells [format %.3f $v] }
             }

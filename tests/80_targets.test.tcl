@@ -5,7 +5,7 @@
 #   delay_element  hap_dly2_1's delay at the kit's second slew and load index is
 #                  at least sg13g2_dlygate4sd3_1's there, for both edges, in less
 #                  area and less internal energy per transition
-source [file join $::t::root char liberty_read.tcl]
+source [file join $::t::root bench bench.tcl]   ;# bench::lookup (and the Liberty reader)
 
 namespace eval ::t80 {
     variable typ [file join $::t::root libs.ref hapcel lib [dict get $::hapspec corners typ lib]]
@@ -36,18 +36,6 @@ if {[::t::once]} {
     }
 }
 
-# bilinear lookup in a lib::table dict (slew on index_1, load on index_2)
-proc ::t80::interp1 {xs ys x} {
-    set i 0
-    while {$i < [llength $xs] - 2 && $x > [lindex $xs $i+1]} { incr i }
-    set x0 [lindex $xs $i]; set x1 [lindex $xs $i+1]
-    set y0 [lindex $ys $i]; set y1 [lindex $ys $i+1]
-    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
-}
-proc ::t80::at {tab slew load} {
-    set col [lmap row [dict get $tab values] {interp1 [dict get $tab index_2] $row $load}]
-    return [interp1 [dict get $tab index_1] $col $slew]
-}
 # delay growth per pF of an arc's table at the second slew index, over the
 # cell's own load index (second to last point)
 proc ::t80::slope {tab} {
@@ -94,11 +82,11 @@ dict for {cell t} [dict get $::hapspec targets delay_element] {
         set in [lindex [dict get $info inputs] 0]
         set s [dict get $t slew]; set l [dict get $t load]
         foreach dir {rise fall} {
-            set mine [::t80::at [lib::table $::t80_tree $cell $o $in cell_$dir] $s $l]
-            set ref  [::t80::at [lib::table $ktree $kc X A cell_$dir] $s $l]
+            set mine [bench::lookup [lib::table $::t80_tree $cell $o $in cell_$dir] $s $l]
+            set ref  [bench::lookup [lib::table $ktree $kc X A cell_$dir] $s $l]
             ::t80::at_least "$cell cell_$dir at ($s ns, $l pF) vs $kc" $mine $ref
-            set mine [::t80::at [lib::table $::t80_tree $cell $o $in ${dir}_power] $s $l]
-            set ref  [::t80::at [lib::table $ktree $kc X A ${dir}_power] $s $l]
+            set mine [bench::lookup [lib::table $::t80_tree $cell $o $in ${dir}_power] $s $l]
+            set ref  [bench::lookup [lib::table $ktree $kc X A ${dir}_power] $s $l]
             ::t80::at_most "$cell ${dir}_power at ($s ns, $l pF) vs $kc" $mine $ref
         }
         ::t80::at_most "$cell area vs $kc" [::t80::area $::t80_tree $cell] [expr {[::t80::area $ktree $kc] - 1e-6}]
