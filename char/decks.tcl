@@ -81,7 +81,7 @@ proc char::plan {family pin} {
             set state [dict get $e to]
             continue
         }
-        set path [path_to $family $state [dict keys $targets]]
+        set path [hap::path $family $state [dict keys $targets]]
         if {$path eq ""} { error "char: $family: no way to the states [dict keys $targets]" }
         foreach p $path {
             set e [hap::step $family $state $p]
@@ -91,24 +91,6 @@ proc char::plan {family pin} {
     }
     return $slots
 }
-# shortest list of input edges from STATE to any of GOALS (breadth first)
-proc char::path_to {family state goals} {
-    set queue [list [list $state {}]]
-    set seen [dict create $state 1]
-    while {[llength $queue]} {
-        lassign [lindex $queue 0] s path
-        set queue [lrange $queue 1 end]
-        foreach p [hap::fam $family inputs] {
-            set to [dict get [hap::step $family $s $p] to]
-            if {$to in $goals} { return [concat $path [list $p]] }
-            if {[dict exists $seen $to]} continue
-            dict set seen $to 1
-            lappend queue [list $to [concat $path [list $p]]]
-        }
-    }
-    return ""
-}
-
 # Slot length: the slowest ramp plus the output settling at the largest load
 # (tau ~ R_on * C, R_on of a drive-1 output ~10 kohm at slow: 3 ns at 0.3 pF;
 # a drive-n cell has n times the load and 1/n of the resistance) plus the
@@ -285,7 +267,7 @@ proc char::leak_walk {family} {
     set out [list [list $state 1]]
     set left [lsearch -all -inline -not -exact $want $state]
     while {[llength $left]} {
-        set path [path_to $family $state $left]
+        set path [hap::path $family $state $left]
         if {$path eq ""} { error "char: $family: states [join $left {, }] cannot be reached" }
         foreach p $path {
             set state [dict get [hap::step $family $state $p] to]

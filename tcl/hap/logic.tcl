@@ -224,7 +224,7 @@ proc hap::tour {family} {
         set pick ""
         foreach p $ins { if {[dict exists $todo [list $state $p]]} { set pick $p; break } }
         if {$pick eq ""} {
-            set path [path_to_todo $family $state $todo]
+            set path [path $family $state [lsort -unique [lmap k [dict keys $todo] {lindex $k 0}]]]
             if {$path eq ""} break
             set pick [lindex $path 0]
         }
@@ -262,18 +262,17 @@ proc hap::row_of {family e} {
     append note [expr {[dict get $e out] eq "none" ? "$o=[dict get $to $o] holds" : "$o [dict get $e out]s"}]
     return [concat [dict values [dict remove $to $o]] [list $note]]
 }
-proc hap::path_to_todo {family state todo} {
-    set ins [fam $family inputs]
+# path FAMILY STATE GOALS: the shortest list of single-input edges (the pins,
+# in order) from STATE to any of the states GOALS, breadth first; "" if none.
+proc hap::path {family state goals} {
     set queue [list [list $state {}]]
     set seen [dict create $state 1]
     while {[llength $queue]} {
         lassign [lindex $queue 0] s path
         set queue [lrange $queue 1 end]
-        foreach p $ins {
-            if {[dict exists $todo [list $s $p]]} { return [expr {[llength $path] ? $path : [list $p]}] }
-        }
-        foreach p $ins {
+        foreach p [fam $family inputs] {
             set to [dict get [step $family $s $p] to]
+            if {$to in $goals} { return [concat $path [list $p]] }
             if {[dict exists $seen $to]} continue
             dict set seen $to 1
             lappend queue [list $to [concat $path [list $p]]]
