@@ -95,6 +95,15 @@ proc char::groups {states} {
     lappend out [list "" [concat {*}[dict values $states]]]
     return $out
 }
+# on_edge TS EDGE_KEY DIR KEY: KEY's table of each target in TS whose slot's
+# EDGE_KEY (in: the input's edge, out: the output's) is DIR
+proc char::on_edge {ts edge_key dir key} {
+    set out {}
+    foreach t $ts {
+        if {[dict get $t slot $edge_key] eq $dir} { lappend out [dict get $t $key] }
+    }
+    return $out
+}
 proc char::others_of {t} {
     set s [dict get $t slot]
     set o [lindex [dict keys [dict get $s from]] end]
@@ -283,10 +292,13 @@ proc char::write_cell {f cell data} {
     }
     puts $f "      min_capacitance : [num [lindex $loads 0]];"
     puts $f "      max_capacitance : [max_cap $data];"
+    # each pin's arc groups: its timing and its internal power come in the same groups
+    set arc_groups {}
     foreach pin [dict get $info inputs] {
         set states [by_state $targets $pin arc]
-        if {![dict size $states]} continue
-        set groups [groups $states]
+        if {[dict size $states]} { dict set arc_groups $pin [groups $states] }
+    }
+    dict for {pin groups} $arc_groups {
         foreach g $groups {
             lassign $g w ts
             set pos 0; set neg 0
@@ -301,27 +313,22 @@ proc char::write_cell {f cell data} {
             puts $f "        timing_type : combinational;"
             if {$w ne ""} { puts $f "        when : \"$w\";" }
             foreach dir {rise fall} {
-                set sel [lsearch -all -inline -index 1 -exact [lmap t $ts {list $t [dict get $t slot out]}] $dir]
-                if {![llength $sel]} continue
-                set sel [lmap x $sel {lindex $x 0}]
-                emit_table $f 8 cell_$dir $dly $slews $loads [table_op max [lmap t $sel {dict get $t delay}]]
-                emit_table $f 8 ${dir}_transition $dly $slews $loads [table_op max [lmap t $sel {dict get $t tr}]]
+                set delays [on_edge $ts out $dir delay]
+                if {![llength $delays]} continue
+                emit_table $f 8 cell_$dir $dly $slews $loads [table_op max $delays]
+                emit_table $f 8 ${dir}_transition $dly $slews $loads [table_op max [on_edge $ts out $dir tr]]
             }
             puts $f "      \}"
         }
     }
-    foreach pin [dict get $info inputs] {
-        set states [by_state $targets $pin arc]
-        if {![dict size $states]} continue
-        set groups [groups $states]
+    dict for {pin groups} $arc_groups {
         foreach g $groups {
             lassign $g w ts
             puts $f "      internal_power () \{"
             puts $f "        related_pin : \"$pin\";"
             if {$w ne ""} { puts $f "        when : \"$w\";" }
             foreach dir {rise fall} {
-                set sel {}
-                foreach t $ts { if {[dict get $t slot out] eq $dir} { lappend sel [dict get $t energy] } }
+                set sel [on_edge $ts out $dir energy]
                 if {![llength $sel]} continue
                 emit_table $f 8 ${dir}_power $pwr $slews $loads [table_op mean $sel]
             }
@@ -353,18 +360,13 @@ proc char::write_cell {f cell data} {
         # or more, and a default group
         set states [by_state $targets $pin passive]
         if {[dict size $states]} {
-            set groups [groups $states]
-            foreach g $groups {
+            foreach g [groups $states] {
                 lassign $g w ts
                 puts $f "      internal_power () \{"
                 if {$w ne ""} { puts $f "        when : \"$w\";" }
                 foreach dir {rise fall} {
-                    set sel {}
-                    foreach t $ts {
-                        if {[dict get $t slot in] eq $dir} {
-                            lappend sel [list [lmap row [dict get $t energy] {lindex $row 0}]]
-                        }
-                    }
+                    # the first load's column, as a one-row table
+                    set sel [lmap e [on_edge $ts in $dir energy] {list [lmap row $e {lindex $row 0}]}]
                     if {![llength $sel]} continue
                     emit_table $f 8 ${dir}_power $pas $slews {} [table_op mean $sel]
                 }
