@@ -937,3 +937,16 @@ proc hapsim::bench_netlist {cell opts} {
     set name [expr {[dict get $opts -name] ne "" ? [dict get $opts -name] : $kind}]
     return [list $kind $netlist $name]
 }
+
+# bench_cells TOOL OPTS: the cells a bench script runs: -cell, or every cell
+# of the catalogue (then -netlist makes no sense).  A cell without a netlist
+# is the bench's failure to report, never a skip.
+proc hapsim::bench_cells {tool opts} {
+    set cells [dict get $opts -cell]
+    if {$cells eq ""} {
+        if {[dict get $opts -netlist] ne ""} { error "$tool: -netlist needs -cell" }
+        return [hap::cell_list]
+    }
+    hap::cell_info $cells
+    return $cells
+}

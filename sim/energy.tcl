@@ -9,7 +9,7 @@
 #   tclsh sim/energy.tcl ?-cell CELL? ?-netlist F? ?-name TAG? ?-corners {typ slow}?
 #                        ?-slew NS? ?-pre_layout N? ?-kit 1|0?
 # -cell: one cell (default: every cell of the catalogue; a cell with no
-# netlist yet is skipped with a note).  Default netlist: the extraction
+# netlist at all fails).  Default netlist: the extraction
 # (pre_layout from spec.tcl `extracted`), or the hand CDL until it exists;
 # -kit 1 (default) adds the kit neighbour, extracted when the cell is.
 # Slew: the spec's smallest; load: spec `sim load`.  Run folders:
@@ -94,20 +94,8 @@ proc energy_main {argv} {
         if {![dict exists $opts $k]} { error "energy.tcl: unknown option $k (options: [dict keys $opts])" }
         dict set opts $k $v
     }
-    set cells [dict get $opts -cell]
-    set all [expr {$cells eq ""}]
-    if {$all} {
-        if {[dict get $opts -netlist] ne ""} { error "energy.tcl: -netlist needs -cell" }
-        set cells [hap::cell_list]
-    } else {
-        hap::cell_info $cells
-    }
     set bad 0
-    foreach cell $cells {
-        if {$all && [lindex [hapsim::dut_netlist $cell] 0] eq "none"} {
-            puts "note energy $cell: skipped, no netlist yet (make views-$cell)"
-            continue
-        }
+    foreach cell [hapsim::bench_cells energy.tcl $opts] {
         incr bad [energy_cell $cell $opts]
     }
     return $bad

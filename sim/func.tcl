@@ -6,7 +6,7 @@
 #   tclsh sim/func.tcl ?-cell CELL? ?-netlist F? ?-name TAG? ?-corners {typ slow}?
 #                      ?-pre_layout N|schematic? ?-model V? ?-kit 1|0?
 # -cell: one cell (default: every cell of the catalogue; a cell with no
-# netlist yet is skipped with a note).  Default netlist: the extraction
+# netlist at all fails).  Default netlist: the extraction
 # build/views/CELL/CELL.pex.spice (pre_layout from spec.tcl `extracted`), or
 # the hand CDL until it exists; -netlist kit (kit_pex) runs the kit neighbour
 # alone, schematic (extracted).  -kit 1 (default) adds the kit neighbour,
@@ -60,21 +60,8 @@ proc func_main {argv} {
         if {![dict exists $opts $k]} { error "func.tcl: unknown option $k (options: [dict keys $opts])" }
         dict set opts $k $v
     }
-    set cells [dict get $opts -cell]
-    if {$cells eq ""} {
-        if {[dict get $opts -netlist] ne ""} { error "func.tcl: -netlist needs -cell" }
-        set cells [hap::cell_list]
-        set all 1
-    } else {
-        hap::cell_info $cells
-        set all 0
-    }
     set fails 0
-    foreach cell $cells {
-        if {$all && [lindex [hapsim::dut_netlist $cell] 0] eq "none"} {
-            puts "note function $cell: skipped, no netlist yet (make views-$cell)"
-            continue
-        }
+    foreach cell [hapsim::bench_cells func.tcl $opts] {
         incr fails [func_cell $cell $opts]
     }
     return $fails
