@@ -54,6 +54,35 @@ namespace eval hap {
             }
             stage central
         }
+        pgen {
+            doc "XOR-loopback pulse generator: GC from an event and its loopback"
+            drives {1}
+            inputs {A B}
+            output Z
+            next "A^B"
+            rule "Z = A xor B', B' being B through the cell's inner delay chain: an event on A raises Z until B's answering event has passed the chain"
+            kit {
+                1 {name "xor2_1 + dlygate4sd3_1" net {
+                    Xdly sg13g2_dlygate4sd3_1 {X bd A B}
+                    Xxor sg13g2_xor2_1        {X Z A A B bd}}}
+            }
+            stage central
+        }
+        arrdet4 {
+            doc "four-input arrival detector: all high while S = 0, all low while S = 1"
+            drives {1}
+            inputs {A B C D S}
+            output Z
+            next "!S&A&B&C&D | S&!A&!B&!C&!D"
+            rule "Z = AND(A,B,C,D) while S = 0, NOR(A,B,C,D) while S = 1"
+            kit {
+                1 {name "and4_1 + nor4_1 + mux2_1" net {
+                    Xand sg13g2_and4_1 {X hi A A B B C C D D}
+                    Xnor sg13g2_nor4_1 {Y lo A A B B C C D D}
+                    Xmux sg13g2_mux2_1 {X Z A0 hi A1 lo S S}}}
+            }
+            stage central
+        }
         dly2 {
             doc "non-inverting delay element for loopback and select paths"
             drives {1}
