@@ -25,21 +25,36 @@
 // stop passing falls while run=1.  The gate on the way out is the drive-2
 // cell: req_out leaves the block for the consumer's wire and load.
 //
+// Pulse generator (hap_pgen_1): gc1, stage 1's latch pulse as wrapper A
+// makes it, with the stage's output fed back directly (A = B = c1; the
+// letter notes that the C-element's output may serve as Cout): each event on
+// c1 raises gc1 until the same event has passed the cell's inner chain.
+//
+// Arrival detector (hap_arrdet4_1): wave, a wrapper-C pulse over the four
+// stage outputs: it rises when one phase has reached all four stages (all
+// high while its select is 0, all low while it is 1), and falls when the
+// select, c3 through a second hap_dly2_1 (the letter's non-inverting delay
+// in the select path), has followed stage 3: a pulse as wide as the delay
+// element whenever the FIFO holds four events of one phase.
+//
 // Hand-written structural netlist: the flow places and routes it as it is
 // (tests compare instances and connections of the routed netlist with this
 // file).  The acknowledge inverters close the handshake loops; block/sta.tcl
 // cuts them there and times the request paths.
-module hap_fifo (req_in, ack_out, req_out, ack_in, run);
+module hap_fifo (req_in, ack_out, req_out, ack_in, run, gc1, wave);
   input  req_in;   // request into the FIFO
   output ack_out;  // stage 0's output: acknowledges req_in
   output req_out;  // stage 3's output through the output pause gate
   input  ack_in;   // acknowledge from the consumer to stage 3
   input  run;      // 0 holds both channels
+  output gc1;      // stage 1's latch pulse (wrapper A's GC)
+  output wave;     // all four stages hold one phase (wrapper C's GC)
 
   wire r0;              // req_in through the input pause gate: stage 0's request
   wire c1, c2, c3;      // stage outputs (c0 is ack_out)
   wire r2;              // stage 1's request to stage 2, through the matched delay
   wire na0, na1, na2, na3;  // inverted acknowledges into stages 0..3
+  wire ph3;             // stage 3's phase through the select delay
 
   hap_c2a_1 u_pause_in  (.A(req_in), .P(run), .Z(r0));
   hap_c2a_2 u_pause_out (.A(c3),     .P(run), .Z(req_out));
@@ -55,4 +70,9 @@ module hap_fifo (req_in, ack_out, req_out, ack_in, run);
   hap_c2_1 u_stage1 (.A(ack_out), .B(na1), .Z(c1));
   hap_c2_1 u_stage2 (.A(r2),      .B(na2), .Z(c2));
   hap_c2_1 u_stage3 (.A(c2),      .B(na3), .Z(c3));
+
+  hap_pgen_1 u_gc1 (.A(c1), .B(c1), .Z(gc1));
+
+  hap_dly2_1    u_phase3 (.A(c3), .X(ph3));
+  hap_arrdet4_1 u_wave   (.A(ack_out), .B(c1), .C(c2), .D(c3), .S(ph3), .Z(wave));
 endmodule
