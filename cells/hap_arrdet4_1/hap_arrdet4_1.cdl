@@ -6,10 +6,14 @@
 * Four-input arrival detector, drive 1: Z = AND(A,B,C,D) while S = 0,
 * NOR(A,B,C,D) while S = 1.  One tree sees all inputs high (hb = NAND4),
 * one sees them all low (lo = NOR4, then o = NOT lo); the phase S selects
-* through an AOI22:  Z = NOT( Sb.hb + S.o ).  With S = 0, Z = NOT hb, the
-* AND; with S = 1, Z = NOT o = lo, the NOR.  Each tree's output moves only
-* when the last input arrives, so Z cannot glitch before it.  Sizes here are
-* the circuit's; tcl/hap/arrdet4.tcl explains them.
+* through an OAI22:  Z = NOT( (S + hb).(sb + o) ).  With S = 0, Z = NOT hb,
+* the AND; with S = 1, Z = NOT o = lo, the NOR.  Each tree's output moves
+* only when the last input arrives, so Z cannot glitch before it.  The OAI
+* form, not the AOI22 Z = NOT(sb.hb + S.o): while the inputs are mixed,
+* hb = o = 1 holds Z low whatever S and sb do, so the moment S has fallen
+* and sb not yet risen (both 0) passes no glitch; the AOI form lets Z up
+* for that moment.  Sizes here are the circuit's; tcl/hap/arrdet4.tcl
+* explains them.
 ************************************************************************
 .SUBCKT hap_arrdet4_1 Z A B C D S VDD VSS
 *.PININFO A:I B:I C:I D:I S:I Z:O VDD:B VSS:B
@@ -36,13 +40,13 @@ MNO  o   lo  VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MPO  o   lo  VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
 MNS  sb  S   VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MPS  sb  S   VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
-* Z = NOT( sb.hb + S.o )
-MN1  Z   sb  x1  VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN2  x1  hb  VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN3  Z   S   x2  VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN4  x2  o   VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MP1  y   sb  VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP2  y   hb  VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP3  Z   S   y   VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP4  Z   o   y   VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+* Z = NOT( (S + hb).(sb + o) )
+MN1  Z   S   x   VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN2  Z   hb  x   VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN3  x   sb  VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN4  x   o   VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP1  y1  S   VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP2  Z   hb  y1  VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP3  y2  sb  VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP4  Z   o   y2  VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 .ENDS
