@@ -56,11 +56,20 @@ foreach cell [::t::cells] {
             hapsim::cv2_gate $r
         }
         if {$r eq ""} continue
-        ::t::check "energy: $cell $corner cycle moves the output once up and once down per input" {
+        # one cycle per input; in it the output moves at every edge the
+        # function gives (once up and once down for a C-element, twice each
+        # for an XOR, whose every input edge moves it)
+        ::t::check "energy: $cell $corner cycle moves the output at each edge its function gives" {
             set n [llength [dict get [hapsim::cell_pins $cell] inputs]]
+            set exp [hapsim::expected $cell [hapsim::cycle_table $cell]]
+            set want_up 0; set want_down 0
+            foreach a [lrange $exp 0 end-1] b [lrange $exp 1 end] {
+                if {$b > $a} { incr want_up } elseif {$b < $a} { incr want_down }
+            }
             set ups [lsearch -all [lmap a [dict get $r arcs] {dict get $a out}] rise]
             set downs [lsearch -all [lmap a [dict get $r arcs] {dict get $a out}] fall]
-            expr {[llength $ups] == $n && [llength $downs] == $n && [llength [dict get $r cycles]] == $n
+            expr {$want_up >= $n && [llength $ups] == $want_up && [llength $downs] == $want_down
+                  && [llength [dict get $r cycles]] == $n
                   ? 1 : [error "arcs [dict get $r arcs], cycles [dict get $r cycles]"]}
         }
         ::t::check "energy: $cell $corner output rise costs at least the load's C*V^2" {

@@ -13,15 +13,15 @@
 .SUBCKT hap_pgen_1 Z A B VDD VSS
 *.PININFO A:I B:I Z:O VDD:B VSS:B
 * the delay chain: a slow first stage (long channels), then a clean edge
-MN1  n1  B   VSS VSS sg13_lv_nmos m=1 w=150.00n l=400.00n ng=1
-MP1  n1  B   VDD VDD sg13_lv_pmos m=1 w=300.00n l=400.00n ng=1
+MN1  n1  B   VSS VSS sg13_lv_nmos m=1 w=300.00n l=300.00n ng=1
+MP1  n1  B   VDD VDD sg13_lv_pmos m=1 w=400.00n l=300.00n ng=1
 MN2  bd  n1  VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-MP2  bd  n1  VDD VDD sg13_lv_pmos m=1 w=450.00n l=130.00n ng=1
+MP2  bd  n1  VDD VDD sg13_lv_pmos m=1 w=400.00n l=130.00n ng=1
 * nr = NOR(A, bd)
-MN3  nr  A   VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MN4  nr  bd  VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MP3  k   A   VDD VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
-MP4  nr  bd  k   VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
+MN3  nr  A   VSS VSS sg13_lv_nmos m=1 w=580.00n l=130.00n ng=1
+MN4  nr  bd  VSS VSS sg13_lv_nmos m=1 w=580.00n l=130.00n ng=1
+MP3  k   A   VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP4  nr  bd  k   VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 * Z = NOT(A.bd + nr)
 MN5  Z   A   m   VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MN6  m   bd  VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
