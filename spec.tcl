@@ -26,6 +26,11 @@ set ::hapspec {
     sim {load 0.01 phase 2.0 cv2_rel_tol 0.35 cv2_abs_fj 0.5}
     extracted {pre_layout 1}
     likeness {twin_limit 0.05}
+    pulse {
+        settings {0 1 2 3 4} events 8 in_slew 0.0966
+        width_rel 0.003 width_abs 0.012 ripple_rel 0.15 ripple_abs 0.025
+        swing 0.1 glitch 0.1 arr_spacing {0.15 0.8} arr_wait {1.0 1.2}
+    }
     targets {
         drive_slope {hap_c2a_2 {of hap_c2a_1 max 0.55}}
         delay_element {hap_dly2_1 {kit sg13g2_dlygate4sd3_1 slew 0.0966 load 0.0234}}
@@ -47,3 +52,30 @@ set ::hapspec {
 #   drive_slope: a cell's delay grows with load at most `max` times as fast as `of`'s;
 #   delay_element: at (slew, load) the cell's delay is at least the kit cell's, its
 #   area and internal energy per transition less.
+# pulse: GC pulse benches (sim/pulse.tcl, tests/65_pulse, reports/gc_pulse.md).  settings:
+#   hap_dly2_1 in the loopback (Cout -> B); events per setting (A rising and falling in
+#   turn); in_slew (ns, 20-80 %) of A and of the arrival detector's inputs, the kit's second
+#   slew index, about a drive-1 cell's edge at the 10-20 fF a control net carries.
+#   width_rel/width_abs (ns): GC width vs the sum of its parts simulated alone, |w - sum| <=
+#   max(rel*sum, abs); the parts see linear ramps of the loop's 20-80 % slews into linear
+#   caps of its charge/VDD, not the loop's own edges and loads.  Most of it is CLK -> Q
+#   (typ, no added delay: +3.5 / -4.3 ps, Q rising / falling): Z's real edge is not a
+#   straight ramp (+6.9 / -1.2 ps when the part is fed the loop's recorded edge) and the
+#   gate Q drives is not a linear capacitor (-3.5 ps with that gate as the load).  The sum
+#   is off by +1..+6 / -4..-9.5 ps (A rising / falling, typ..slow) whatever the added delay,
+#   and the same with a 1 ps time step: 12 ps covers that; 0.3 % keeps long loops on the
+#   same footing (13 ps at the longest pulse here, 4.3 ns).  ripple_rel/ripple_abs (ns): max
+#   - min width over the events <= max(rel*mean, abs); the XOR's B -> Z is one gate when B
+#   rises and two when it falls, 72 / 107 ps apart (typ / slow; 12.0 / 10.9 % of the mean
+#   width with no added delay): 15 % holds the cell to that and little more; 25 ps a floor
+#   for pulses under 170 ps.  swing: GC within this fraction of VDD of both rails at the
+#   flop's CLK; glitch: the arrival detector's Z stays under this fraction of VDD until its
+#   last input moves and after a phase change; the width vs the flop's Liberty
+#   min_pulse_width takes the derates above (width*early >= mpw*late).  arr_spacing (ns):
+#   the inputs' 50 % crossings apart, every case run at each: 0.15, about one gate of the
+#   library (hap_c2_1 180 ps typ), each input's edge landing as the one before ends (charge
+#   sharing in the stacks); 0.8, longer than Z's slowest answer (0.65 ns, extraction, slow),
+#   so a Z that rose before its last input shows as such (at 0.15 a Z ignoring D would still cross 50 %
+#   after D's 50 %); arr_wait (ns): from S's toggle to the next case's first input (Z
+#   falls within 0.3 ns), and from the last input to S's toggle (Z up within 0.65 ns on
+#   the extraction at slow, full swing before S moves).

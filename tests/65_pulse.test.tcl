@@ -1,0 +1,293 @@
+# The client's GC pulse acceptance, for the cells of the stage that are the
+# pulse's cells (hap_pgen_1, hap_arrdet4_1).  Bench: sim/pulse.tcl (its
+# header says what each bench does); report: reports/gc_pulse.md.
+#   hap_pgen_1    fed as wrapper A feeds it (a kit sg13g2_dfrbp_1 clocked by
+#                 GC, Cout back to B through 0..4 hap_dly2_1), extracted, at
+#                 typ and slow: GC width = CLK->Q + added delay + B->Z, each
+#                 simulated alone; ripple over A rising and falling; width over
+#                 the flop's Liberty min_pulse_width with the spec's derates;
+#                 full swing at CLK.  Its layout with the chain's inner node
+#                 n1 cut (scripts/damage.py) loses the pulse's end: the bench
+#                 fails on it (LVS rejects the same copy in tests/40_lvs).
+#   hap_arrdet4_1 every arrival order of A..D (and two, and four, together)
+#                 in both phases at typ and slow: Z only after the last input,
+#                 no glitch over 10 % of VDD before it; the phase change brings
+#                 Z down with no glitch.  On the extraction only: the test fails
+#                 while it cannot be made.
+# Every gate has synthetic cases just past and just inside each limit, and the
+# glitch gate two fixture waveforms (tests/cases/arrdet_glitch_{above,below}.dat).
+source [file join $::t::root sim pulse.tcl]
+
+namespace eval ::pu {
+    variable jobs 2
+    variable tag test
+}
+proc ::pu::says {verdict} { return [expr {$verdict eq "fail" ? "fails" : "passes"}] }
+
+# ---------------------------------------------------------------- the gates themselves
+if {[::t::once]} {
+    set pu_rel [pulse::spec width_rel]; set pu_abs [pulse::spec width_abs]
+    # width vs sum: |w - sum| <= max(rel*sum, abs), both sides, both kinds
+    set pu_big [expr {2.0*$pu_abs/$pu_rel}]      ;# rel*sum is the larger limit
+    set pu_small [expr {0.5*$pu_abs/$pu_rel}]    ;# abs is the larger limit
+    foreach {kind r lim} [list relative $pu_big [expr {$pu_rel*$pu_big}] absolute $pu_small $pu_abs] {
+        foreach {side sgn} {over 1 under -1} {
+            foreach {verdict eps} {fail 1e-5 pass -1e-5} {
+                set w [format %.6f [expr {$r + $sgn*($lim + $eps)}]]
+                set script [list pulse::width_gate $w $r]
+                set name "pulse gate: width $w ns vs sum $r ns [::pu::says $verdict] ($kind limit, $side)"
+                if {$verdict eq "fail"} { ::t::must_fail $name $script "*differs by*limit*" } else { ::t::check $name $script }
+            }
+        }
+    }
+    # ripple: max - min <= max(rel*mean, abs), both kinds
+    set pu_rrel [pulse::spec ripple_rel]; set pu_rabs [pulse::spec ripple_abs]
+    foreach {kind m lim} [list relative [expr {2.0*$pu_rabs/$pu_rrel}] [expr {$pu_rrel*2.0*$pu_rabs/$pu_rrel}] \
+                              absolute [expr {0.5*$pu_rabs/$pu_rrel}] $pu_rabs] {
+        foreach {verdict eps} {fail 1e-5 pass -1e-5} {
+            set d [expr {$lim + $eps}]
+            set ws {}
+            for {set i 0} {$i < [pulse::spec events]} {incr i} { lappend ws [format %.6f [expr {$m + ($i % 2 ? 0.5 : -0.5)*$d}]] }
+            set script [list pulse::ripple_gate $ws]
+            set name "pulse gate: ripple [format %.5f $d] ns on a [format %.4f $m] ns pulse [::pu::says $verdict] ($kind limit)"
+            if {$verdict eq "fail"} { ::t::must_fail $name $script "GC ripple*limit*" } else { ::t::check $name $script }
+        }
+    }
+    # the flop's min_pulse_width with the derates: w*early >= mpw*late
+    set pu_need [expr {0.3*[hapsim::spec derates late]/[hapsim::spec derates early]}]
+    foreach {verdict eps} {fail -1e-5 pass 1e-5} {
+        set w [format %.6f [expr {$pu_need + $eps}]]
+        set name "pulse gate: width $w ns over min_pulse_width 0.3 ns (needs [format %.5f $pu_need]) [::pu::says $verdict]"
+        if {$verdict eq "fail"} {
+            ::t::must_fail $name [list pulse::mpw_gate $w 0.3] "*under the flop's min_pulse_width*"
+        } else { ::t::check $name [list pulse::mpw_gate $w 0.3] }
+    }
+    # swing at CLK: within spec swing of VDD of each rail
+    set pu_s [pulse::spec swing]
+    foreach {rail verdict vmax vmin} [list \
+            high fail [expr {(1-$pu_s)*1.2 - 1e-4}] 0.0  high pass [expr {(1-$pu_s)*1.2 + 1e-4}] 0.0 \
+            low  fail 1.2 [expr {$pu_s*1.2 + 1e-4}]      low  pass 1.2 [expr {$pu_s*1.2 - 1e-4}]] {
+        set name "pulse gate: GC [format %.4f $vmax]..[format %.4f $vmin] V at VDD 1.2 [::pu::says $verdict] (swing, $rail rail)"
+        if {$verdict eq "fail"} {
+            ::t::must_fail $name [list pulse::swing_gate $vmax $vmin 1.2] "GC swing*"
+        } else { ::t::check $name [list pulse::swing_gate $vmax $vmin 1.2] }
+    }
+    # glitch on the arrival detector's Z: at most spec glitch of VDD
+    set pu_g [pulse::spec glitch]
+    foreach {verdict eps} {fail 1e-4 pass -1e-4} {
+        set v [format %.4f [expr {$pu_g*1.2 + $eps}]]
+        set name "pulse gate: a $v V bump on Z at VDD 1.2 [::pu::says $verdict] the glitch gate"
+        if {$verdict eq "fail"} {
+            ::t::must_fail $name [list pulse::glitch_gate $v 1.2 synthetic] "glitch on Z*"
+        } else { ::t::check $name [list pulse::glitch_gate $v 1.2 synthetic] }
+    }
+    # the same gate through the bench's own waveform analysis, on fixture
+    # waveforms: one case (S = 0, A B C D rising), a glitch on Z before D moves
+    set pu_sched [list [dict create phase 0 groups {A B C D} tstart 1.0 tg {1.5 1.65 1.8 1.95} ts 2.95]]
+    foreach {which peak} {above 0.122 below 0.118} {
+        set f [file join $::t::root tests cases arrdet_glitch_$which.dat]
+        set script [list apply {{f sched} {
+            lassign [pulse::arr_analyse [pulse::wave_read $f] $sched 1.2] cases bad
+            if {[llength $bad]} { error [join $bad \n] }
+            expr 1
+        }} $f $pu_sched]
+        if {$which eq "above"} {
+            ::t::must_fail "pulse gate: fixture Z with a $peak V glitch before the last input fails the arrival bench" \
+                $script "glitch on Z before the last input*"
+        } else {
+            ::t::check "pulse gate: fixture Z with a $peak V glitch before the last input passes the arrival bench" $script
+        }
+    }
+    # and on a real simulation: a copy of the hand CDL whose all-high tree
+    # ignores D (MND1 and MPD1, D's devices in the NAND4, gated by VDD), so Z
+    # rises on C with S = 0; with the inputs spec arr_spacing's wide spacing
+    # apart and D last the bench must see Z up before D (at 150 ps apart Z
+    # would still cross 50 % after D's 50 %: why the wide spacing is there)
+    ::t::must_fail "pulse gate: an arrival detector that ignores D fails the arrival bench (Z before the last input)" {
+        set f [open [file join $::t::root cells hap_arrdet4_1 hap_arrdet4_1.cdl]]; set txt [read $f]; close $f
+        set n [regsub -all -line {^(M[NP]D1\s+\S+\s+)D(\s)} $txt {\1VDD\2} txt]
+        if {$n != 2} { error "mutation: MND1/MPD1 gated by D not found in the hand CDL ($n)" }
+        set d [file join $::t::build sim pulse $::pu::tag ignores_d]
+        file mkdir $d
+        set f [open [file join $d hap_arrdet4_1.cdl] w]; puts $f $txt; close $f
+        set rr [pulse::arr_runs ${::pu::tag}_ignores_d typ [file join $d hap_arrdet4_1.cdl] $::pu::jobs \
+                    [pulse::arr_schedule [list {A B C D} {B C A D}] [lindex [pulse::spec arr_spacing] end]]]
+        set bad [dict get $rr typ bad]
+        if {[llength $bad]} { error [join $bad \n] }
+    } "*before the last input*"
+    # min_pulse_width is parsed from the kit's Liberty: at the first index the
+    # first value of CLK's min_pulse_width rise_constraint, read here by regexp
+    foreach corner {typ slow} {
+        ::t::check "pulse: sg13g2_dfrbp_1 CLK min_pulse_width at $corner comes from the kit Liberty" {
+            set f [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
+                       [dict get [hapsim::corner $corner] kitlib]]
+            set fh [open $f]; set txt [read $fh]; close $fh
+            set i [string first "cell (sg13g2_dfrbp_1)" $txt]
+            set j [string first "timing_type : min_pulse_width" $txt $i]
+            if {$i < 0 || $j < 0} { error "no min_pulse_width for sg13g2_dfrbp_1 in $f" }
+            regexp {rise_constraint[^\{]*\{\s*index_1\s*\("([^"]*)"\);\s*values\s*\(\s*\\?\s*"([^"]*)"} \
+                [string range $txt $j end] -> idx vals
+            set x0 [string trim [lindex [split $idx ,] 0]]; set y0 [string trim [lindex [split $vals ,] 0]]
+            set got [pulse::kit_mpw $corner $x0]
+            expr {abs($got - $y0) < 1e-9 ? 1 : [error "kit_mpw $corner $x0 = $got, Liberty $y0"]}
+        }
+    }
+}
+
+# ---------------------------------------------------------------- the stage's cells
+# A catalogue cell without its generator is the stage's failure (tests/lib.tcl);
+# it is reported here and the cells that have theirs still run.
+if {[catch {::t::cells} pu_cells]} {
+    ::t::check "pulse: every cell of the stage has its generator" [list error $pu_cells]
+    set pu_cells [expr {$::t::stage eq "" ? [hap::cell_list] : $::t::stage_cells}]
+}
+
+# n1, the chain's inner node in a prepared netlist: what the devices gated by
+# B drive; returns {n1 devices-gated-by-n1}.
+proc ::pu::chain_node {info} {
+    set n1 ""
+    foreach m [dict get $info mos] {
+        lassign $m inst d g s
+        if {[string equal -nocase $g B]} {
+            foreach x [list $d $s] { if {![regexp -nocase {^(vdd|vss|0)$} $x]} { set n1 $x } }
+        }
+    }
+    set gated [lmap m [dict get $info mos] {expr {[string equal -nocase [lindex $m 2] $n1] ? [lindex $m 0] : [continue]}}]
+    return [list $n1 $gated]
+}
+
+if {"hap_pgen_1" in $pu_cells} {
+    set pu_ok 0
+    ::t::check "pulse: hap_pgen_1 and hap_dly2_1 (the added delay) views are made" {
+        ::t::cell_views hap_pgen_1
+        ::t::cell_views hap_dly2_1
+        expr 1
+    }
+    lassign [hapsim::dut_netlist hap_pgen_1] pu_kind pu_pgen
+    ::t::check "pulse: hap_pgen_1: the netlist under test is the extraction" {
+        expr {$pu_kind eq "pex" ? [set pu_ok 1] : [error "got the $pu_kind netlist"]}
+    }
+    set pu_loops {}
+    if {$pu_ok} {
+        ::t::check "pulse: hap_pgen_1 loop benches run at typ and slow, N = [pulse::spec settings]" {
+            set pu_loops [pulse::loop_runs $::pu::tag {typ slow} [pulse::spec settings] $pu_pgen $::pu::jobs]
+            expr 1
+        }
+    }
+    dict for {corner byn} $pu_loops {
+        set vdd [dict get [hapsim::corner $corner] vdd]
+        dict for {n r} $byn {
+            pulse::loop_print $r $corner $n
+            set what "hap_pgen_1 $corner N=$n"
+            ::t::check "pulse: $what: every GC pulse ends (no stuck GC)" {
+                expr {[dict exists $r error] ? [error [dict get $r error]] : 1}
+            }
+            if {[dict exists $r error]} continue
+            ::t::check "pulse: $what: each GC width = CLK->Q + added delay + B->Z (parts alone)" {
+                foreach e [dict get $r events] {
+                    pulse::width_gate [dict get $e width] [dict get $r sum [dict get $e edge]] \
+                        "event [dict get $e k] (A [dict get $e edge]): GC width vs sum of the loop's parts (ns)"
+                }
+                expr 1
+            }
+            ::t::check "pulse: $what: ripple over [llength [dict get $r events]] events (A rising and falling) within bound" {
+                pulse::ripple_gate [lmap e [dict get $r events] {dict get $e width}]
+            }
+            ::t::check "pulse: $what: GC width covers the flop's Liberty min_pulse_width with the derates" {
+                foreach e [dict get $r events] { pulse::mpw_gate [dict get $e width] [dict get $r mpw [dict get $e edge]] }
+                expr 1
+            }
+            ::t::check "pulse: $what: GC swings to within [pulse::spec swing] of VDD of both rails at CLK" {
+                foreach e [dict get $r events] { pulse::swing_gate [dict get $e zmax] [dict get $e zmin] $vdd }
+                expr {[dict get $r zpre] <= [pulse::spec swing]*$vdd ? 1 : [error "GC at [dict get $r zpre] V before the first event"]}
+            }
+            ::t::check "pulse: $what: the loop reacts as wrapper A's (Cout follows A, D set up before CLK)" {
+                foreach e [dict get $r events] {
+                    if {!([dict get $e ta] < [dict get $e tzr] && [dict get $e tzr] < [dict get $e tq]
+                          && [dict get $e tq] <= [dict get $e tb] && [dict get $e tb] < [dict get $e tzf])} {
+                        error "event [dict get $e k]: A [dict get $e ta], Z up [dict get $e tzr],\
+                               Q [dict get $e tq], B [dict get $e tb], Z down [dict get $e tzf] ns"
+                    }
+                }
+                expr 1
+            }
+        }
+    }
+    # the committed report holds these figures
+    if {[llength $pu_loops] && ![catch {dict get $pu_loops slow}]} {
+        ::t::check "pulse: reports/gc_pulse.md's loop table is what the bench gives now" {
+            set fresh [file join $::t::build sim pulse $::pu::tag gc_pulse_loop.md]
+            pulse::report $fresh $pu_loops {} $pu_pgen ""
+            set rows {}
+            foreach f [list $fresh [file join $::t::root reports gc_pulse.md]] {
+                set fh [open $f]; set txt [read $fh]; close $fh
+                lappend rows [lsearch -all -inline -regexp [split $txt \n] {^\| (typ|slow) \| \d+ \| (rise|fall) \|}]
+            }
+            lassign $rows now committed
+            if {$now ne $committed} {
+                error "reports/gc_pulse.md differs from a fresh run\
+                       (tclsh sim/pulse.tcl -report reports/gc_pulse.md):\n[join $now \n]"
+            }
+            expr 1
+        }
+    }
+
+    # the planted fault: the chain's inner node cut in the layout
+    set pu_cut [file join $::t::build damage hap_pgen_1_cut.gds]
+    set pu_cutnl ""
+    ::t::check "pulse: hap_pgen_1 damage: scripts/damage.py's inner-node cut is n1, the chain's inner node" {
+        ::t::damage hap_pgen_1
+        set pu_cutnl [hapsim::magic_extract $pu_cut hap_pgen_1 [file join $::t::build sim pulse $::pu::tag damage_cut]]
+        set d [file join $::t::build sim pulse $::pu::tag damage_cut]
+        lassign [::pu::chain_node [hapsim::prep_netlist $pu_pgen $d/healthy.spice]] n1 g1
+        lassign [::pu::chain_node [hapsim::prep_netlist $pu_cutnl $d/cut.spice]] n1c g1c
+        # healthy: B's inverter drives the second stage's two gates; cut: it drives none
+        expr {[llength $g1] == 2 && [llength $g1c] == 0 ? 1
+              : [error "n1 ($n1) gates [join $g1 ,]; in the cut copy n1 ($n1c) gates [join $g1c ,]"]}
+    }
+    if {$pu_cutnl ne ""} {
+        foreach corner {typ slow} {
+            ::t::must_fail "pulse: hap_pgen_1 damage: n1 cut loses the GC pulse's end at $corner (bench fails)" {
+                set rr [dict get [pulse::loop_runs ${::pu::tag}_cut $corner 0 $pu_cutnl $::pu::jobs] $corner 0]
+                set m [pulse::loop_gates $rr $corner]
+                if {[llength $m]} { error [join $m \n] }
+            } "*no pulse end*"
+        }
+    }
+}
+
+if {"hap_arrdet4_1" in $pu_cells} {
+    set pu_ok 0
+    ::t::check "pulse: hap_arrdet4_1 views are made (the extraction the arrival bench needs)" {
+        ::t::cell_views hap_arrdet4_1
+        expr 1
+    }
+    lassign [hapsim::dut_netlist hap_arrdet4_1] pu_kind pu_arr
+    ::t::check "pulse: hap_arrdet4_1: the netlist under test is the extraction" {
+        expr {$pu_kind eq "pex" ? [set pu_ok 1] : [error "got the $pu_kind netlist ($pu_arr)"]}
+    }
+    set pu_arrs {}
+    if {$pu_ok} {
+        ::t::check "pulse: hap_arrdet4_1 arrival benches run at typ and slow" {
+            set pu_arrs [pulse::arr_runs $::pu::tag {typ slow} $pu_arr $::pu::jobs]
+            expr 1
+        }
+    }
+    dict for {corner r} $pu_arrs {
+        pulse::arr_print $r $corner
+        set bad [dict get $r bad]
+        set n [llength [dict get $r cases]]
+        ::t::check "pulse: hap_arrdet4_1 $corner: over $n cases (every order, both phases, inputs together) Z rises only after the last input" {
+            set m [lsearch -all -inline -regexp $bad {never rose|rose \(|never arrived|when S toggled}]
+            expr {[llength $m] ? [error [join $m \n]] : 1}
+        }
+        ::t::check "pulse: hap_arrdet4_1 $corner: no glitch over [pulse::spec glitch] of VDD on Z before the last input" {
+            set m [lsearch -all -inline -glob $bad {glitch on Z before*}]
+            expr {[llength $m] ? [error [join $m \n]] : 1}
+        }
+        ::t::check "pulse: hap_arrdet4_1 $corner: each phase change brings Z down with no glitch" {
+            set m [lsearch -all -inline -regexp $bad {after the phase change|did not fall|bounced}]
+            expr {[llength $m] ? [error [join $m \n]] : 1}
+        }
+    }
+}
