@@ -9,6 +9,21 @@
 # delay of a lightly loaded cell driven by a sharp edge, in ns to 1 ps.  A pin
 # that moves the output one way only gets that edge's delay twice (the other
 # edge of the pin never reaches the output).
+#
+# The models go into flows as they are (recipes/librelane/config.yaml lists
+# libs.ref/hapcel/verilog/hapcel.v as EXTRA_VERILOG_MODELS), so two rules of
+# LibreLane's (3.0.12) hold for every line written here:
+#   - before its linter and synthesis read a model, LibreLane's clean-up
+#     (common/toolbox.py, create_blackbox_model) turns each specify block
+#     into a comment and DROPS every other line that starts with white space,
+#     a name and `(` and has a `;` after a `)`: it takes such a line for a
+#     cell instance.  `  if (A === B) z_r = A;` is such a line: dropped, it
+#     left a dangling `else` that stopped the lint step.  The state-holding
+#     cells' next value is therefore one `always @(...)` line (`@` follows the
+#     keyword), and specify::cleanup checks each model before it is written.
+#   - its OpenSTA steps read every model with read_verilog, which takes
+#     structural Verilog only, unless the file holds the mark `/// sta-blackbox`:
+#     each model carries it, and OpenSTA times the cells from the Liberty.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root spec.tcl]
@@ -52,6 +67,7 @@ proc specify::model {cell libfile {tree ""}} {
     lappend v "// [dict get $info rule]."
     lappend v "// Written by char/specify.tcl from the catalogue (tcl/hap/catalogue.tcl,"
     lappend v "// next: [dict get $info next]) and [file tail $libfile]; do not edit, `make lib`."
+    lappend v "/// sta-blackbox: timing from the Liberty (OpenSTA reads no behavioural Verilog)"
     lappend v "`timescale 1ns/1ps" "`celldefine"
     lappend v "module $cell ([join [concat [list $o] $ins] {, }]);"
     lappend v "  output $o;"
@@ -79,7 +95,35 @@ proc specify::model {cell libfile {tree ""}} {
         lappend v [format "    (%s => %s) = (%.3f, %.3f);%s" $pin $o $r $f $note]
     }
     lappend v "  endspecify" "endmodule" "`endcelldefine"
-    return [join $v \n]\n
+    set text [join $v \n]\n
+    cleanup $cell $text
+    return $text
+}
+
+# cleanup NAME TEXT: what LibreLane's model clean-up (librelane 3.0.12,
+# common/toolbox.py, create_blackbox_model) does to TEXT, line by line: a
+# specify (or primitive) block becomes one comment line, and any other line
+# matching its "cell instance" pattern is dropped.  Returns the cleaned text;
+# an error names every line of TEXT outside those blocks that it would drop.
+proc specify::cleanup {name text} {
+    set out {}; set dropped {}; set block ""
+    foreach line [split [string trimright $text \n] \n] {
+        set s [string trim $line]
+        if {$block eq ""} {
+            if {[string match specify* $s]} { set block specify } \
+            elseif {[string match primitive* $s]} { set block primitive } \
+            elseif {[regexp {^\s+(\w+|\\\S+?)\s*\(.*\).*;} $line]} { lappend dropped $line } \
+            else { lappend out $line }
+        } elseif {[string match end$block* $s]} {
+            lappend out "/* removed $block */"
+            set block ""
+        }
+    }
+    if {$block ne ""} { error "$name: $block block without end$block" }
+    if {[llength $dropped]} {
+        error "$name: LibreLane's model clean-up would drop [llength $dropped] line(s):\n[join $dropped \n]"
+    }
+    return [join $out \n]\n
 }
 
 # near NAME V L: a delay in the .v (ps-rounded ns) against the Liberty's

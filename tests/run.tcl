@@ -2,7 +2,7 @@
 # Test driver, in CI order, failing fast:
 #   1. central  the central cells (catalogue stage `central`: c2, c2a) through
 #               every per-cell test file
-#   2. block    the routed block (90_block, 92_spec)
+#   2. block    the routed block (90_block, 92_spec) and the recipes (93_recipes)
 #   3. other    every other cell through every per-cell test file
 # A stage with a failure ends the run there, naming the failed checks (each
 # names its cell and step).  Within a stage the files run in name order; a
@@ -14,7 +14,7 @@ source [file join [file dirname [info script]] lib.tcl]
 # level (uplevel #0), where they may use any name without touching it.
 proc ::t::main {only only_stage} {
     set files [lsort [glob -directory [file dirname [info script]] *.test.tcl]]
-    set block_files {90_block 92_spec}
+    set block_files {90_block 92_spec 93_recipes}
     set so_far {}
     foreach stage {central block other} {
         if {$only_stage ne "" && $stage ne $only_stage} continue

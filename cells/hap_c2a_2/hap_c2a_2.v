@@ -2,6 +2,7 @@
 // Z rises when A = P = 1, falls when A = 0 whatever P is, holds otherwise.
 // Written by char/specify.tcl from the catalogue (tcl/hap/catalogue.tcl,
 // next: A&(P|Z)) and hapcel_typ_1p20V_25C.lib; do not edit, `make lib`.
+/// sta-blackbox: timing from the Liberty (OpenSTA reads no behavioural Verilog)
 `timescale 1ns/1ps
 `celldefine
 module hap_c2a_2 (Z, A, P);

@@ -2,6 +2,7 @@
 // X follows A after the element's delay.
 // Written by char/specify.tcl from the catalogue (tcl/hap/catalogue.tcl,
 // next: A) and hapcel_typ_1p20V_25C.lib; do not edit, `make lib`.
+/// sta-blackbox: timing from the Liberty (OpenSTA reads no behavioural Verilog)
 `timescale 1ns/1ps
 `celldefine
 module hap_dly2_1 (X, A);

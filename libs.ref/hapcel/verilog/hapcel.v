@@ -6,6 +6,7 @@
 // Z rises when A = B = 1, falls when A = B = 0, holds otherwise.
 // Written by char/specify.tcl from the catalogue (tcl/hap/catalogue.tcl,
 // next: A&B | Z&(A|B)) and hapcel_typ_1p20V_25C.lib; do not edit, `make lib`.
+/// sta-blackbox: timing from the Liberty (OpenSTA reads no behavioural Verilog)
 `timescale 1ns/1ps
 `celldefine
 module hap_c2_1 (Z, A, B);
@@ -30,6 +31,7 @@ endmodule
 // Z rises when A = P = 1, falls when A = 0 whatever P is, holds otherwise.
 // Written by char/specify.tcl from the catalogue (tcl/hap/catalogue.tcl,
 // next: A&(P|Z)) and hapcel_typ_1p20V_25C.lib; do not edit, `make lib`.
+/// sta-blackbox: timing from the Liberty (OpenSTA reads no behavioural Verilog)
 `timescale 1ns/1ps
 `celldefine
 module hap_c2a_1 (Z, A, P);
@@ -54,6 +56,7 @@ endmodule
 // Z rises when A = P = 1, falls when A = 0 whatever P is, holds otherwise.
 // Written by char/specify.tcl from the catalogue (tcl/hap/catalogue.tcl,
 // next: A&(P|Z)) and hapcel_typ_1p20V_25C.lib; do not edit, `make lib`.
+/// sta-blackbox: timing from the Liberty (OpenSTA reads no behavioural Verilog)
 `timescale 1ns/1ps
 `celldefine
 module hap_c2a_2 (Z, A, P);
@@ -78,6 +81,7 @@ endmodule
 // X follows A after the element's delay.
 // Written by char/specify.tcl from the catalogue (tcl/hap/catalogue.tcl,
 // next: A) and hapcel_typ_1p20V_25C.lib; do not edit, `make lib`.
+/// sta-blackbox: timing from the Liberty (OpenSTA reads no behavioural Verilog)
 `timescale 1ns/1ps
 `celldefine
 module hap_dly2_1 (X, A);
