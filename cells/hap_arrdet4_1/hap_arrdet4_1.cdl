@@ -31,15 +31,15 @@ MNA2 lo  A   VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MNB2 lo  B   VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MNC2 lo  C   VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MND2 lo  D   VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-MPA2 lo  A   l1  VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
-MPB2 l1  B   l2  VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
-MPC2 l2  C   l3  VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
-MPD2 l3  D   VDD VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
+MPA2 lo  A   l1  VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MPB2 l1  B   l2  VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MPC2 l2  C   l3  VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MPD2 l3  D   VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
 * o = NOT lo, Sb = NOT S
-MNO  o   lo  VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MNO  o   lo  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 MPO  o   lo  VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
 MNS  sb  S   VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-MPS  sb  S   VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
+MPS  sb  S   VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
 * Z = NOT( (S + hb).(sb + o) )
 MN1  Z   S   x   VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MN2  Z   hb  x   VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
