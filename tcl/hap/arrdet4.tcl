@@ -1,7 +1,7 @@
 # arrdet4: four-input arrival detector (hap_arrdet4_<drive>), Z = AND(A,B,C,D)
 # while S = 0, NOR(A,B,C,D) while S = 1 (the phase S picks which arrival counts).
 #
-# Circuit (cells/hap_arrdet4_1/hap_arrdet4_1.cdl), 26 devices:
+# Circuit (cells/hap_arrdet4_1/hap_arrdet4_1.cdl), 28 devices:
 #   hb = NAND4(A..D)  n in series, p in parallel     (all high)
 #   lo = NOR4(A..D)   n in parallel, p in series     (all low), o = NOT lo
 #   sb = NOT S;  Z = NOT((S + hb).(sb + o)), an OAI22 (the CDL's header says

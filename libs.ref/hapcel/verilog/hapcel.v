@@ -1,5 +1,5 @@
 // Hapcel asynchronous cells for IHP SG13G2 (ihp-sg13g2), Apache-2.0.
-// Cells: hap_c2_1, hap_c2a_1, hap_c2a_2, hap_dly2_1.
+// Cells: hap_c2_1, hap_c2a_1, hap_c2a_2, hap_pgen_1, hap_arrdet4_1, hap_dly2_1.
 // Written by scripts/libviews.tcl from each cell's model; do not edit.
 
 // hap_c2_1: symmetric 2-input Muller C-element, drive 1.
@@ -73,6 +73,49 @@ module hap_c2a_2 (Z, A, P);
     // point (input slew 0.0186 ns, load 0.001 pF)
     (A => Z) = (0.107, 0.108);
     (P => Z) = (0.101, 0.101);  // P moves Z one way only
+  endspecify
+endmodule
+`endcelldefine
+
+// hap_pgen_1: XOR-loopback pulse generator: GC from an event and its loopback, drive 1.
+// Z = A xor B', B' being B through the cell's inner delay chain: an event on A raises Z until B's answering event has passed the chain.
+// Written by char/specify.tcl from the catalogue (tcl/hap/catalogue.tcl,
+// next: A^B) and hapcel_typ_1p20V_25C.lib; do not edit, `make lib`.
+/// sta-blackbox: timing from the Liberty (OpenSTA reads no behavioural Verilog)
+`timescale 1ns/1ps
+`celldefine
+module hap_pgen_1 (Z, A, B);
+  output Z;
+  input  A, B;
+  assign Z = A^B;
+  specify
+    // (rise, fall) = the default arc's cell_rise, cell_fall at the first index
+    // point (input slew 0.0186 ns, load 0.001 pF)
+    (A => Z) = (0.089, 0.105);
+    (B => Z) = (0.255, 0.295);
+  endspecify
+endmodule
+`endcelldefine
+
+// hap_arrdet4_1: four-input arrival detector: all high while S = 0, all low while S = 1, drive 1.
+// Z = AND(A,B,C,D) while S = 0, NOR(A,B,C,D) while S = 1.
+// Written by char/specify.tcl from the catalogue (tcl/hap/catalogue.tcl,
+// next: !S&A&B&C&D | S&!A&!B&!C&!D) and hapcel_typ_1p20V_25C.lib; do not edit, `make lib`.
+/// sta-blackbox: timing from the Liberty (OpenSTA reads no behavioural Verilog)
+`timescale 1ns/1ps
+`celldefine
+module hap_arrdet4_1 (Z, A, B, C, D, S);
+  output Z;
+  input  A, B, C, D, S;
+  assign Z = ~S&A&B&C&D | S&~A&~B&~C&~D;
+  specify
+    // (rise, fall) = the default arc's cell_rise, cell_fall at the first index
+    // point (input slew 0.0186 ns, load 0.001 pF)
+    (A => Z) = (0.221, 0.174);
+    (B => Z) = (0.250, 0.189);
+    (C => Z) = (0.250, 0.193);
+    (D => Z) = (0.252, 0.198);
+    (S => Z) = (0.122, 0.090);
   endspecify
 endmodule
 `endcelldefine
