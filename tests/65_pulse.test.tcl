@@ -290,4 +290,22 @@ if {"hap_arrdet4_1" in $pu_cells} {
             expr {[llength $m] ? [error [join $m \n]] : 1}
         }
     }
+    # the committed report holds these figures
+    if {[dict exists $pu_arrs typ] && [dict exists $pu_arrs slow]} {
+        ::t::check "pulse: reports/gc_pulse.md's arrival table is what the bench gives now" {
+            set fresh [file join $::t::build sim pulse $::pu::tag gc_pulse_arrival.md]
+            pulse::report $fresh {} $pu_arrs "" $pu_arr
+            set rows {}
+            foreach f [list $fresh [file join $::t::root reports gc_pulse.md]] {
+                set fh [open $f]; set txt [read $fh]; close $fh
+                lappend rows [lsearch -all -inline -regexp [split $txt \n] {^\| (typ|slow) \| \d+ \| \d+ / \d+ \|}]
+            }
+            lassign $rows now committed
+            if {![llength $now] || $now ne $committed} {
+                error "reports/gc_pulse.md's arrival table differs from a fresh run\
+                       (tclsh sim/pulse.tcl -report reports/gc_pulse.md):\n[join $now \n]"
+            }
+            expr 1
+        }
+    }
 }
