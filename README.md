@@ -6,11 +6,15 @@ drawn by Magic Tcl generators from the kit's own device generators, signed off
 with the kit's DRC and LVS decks, extracted, simulated and characterized at the
 kit's three 1.2 V corners.
 
-This release carries four cells on one road: **hap_c2_1** (symmetric Muller
-C-element), **hap_c2a_1** and **hap_c2a_2** (asymmetric C-element, drives 1
-and 2) and **hap_dly2_1** (delay element for the wrappers' loopback and
-select paths).  What is not built yet is listed in [UNMET.md](UNMET.md) (CI
-prints it on every run).
+This release carries the first five cells on one road, six cells in all:
+**hap_c2_1** (symmetric Muller C-element), **hap_c2a_1** and **hap_c2a_2**
+(asymmetric C-element, drives 1 and 2), **hap_pgen_1** (wrapper A's XOR-loopback
+pulse generator), **hap_arrdet4_1** (wrapper C's four-input arrival detector)
+and **hap_dly2_1** (delay element for the wrappers' loopback and select
+paths), each at the kit's three 1.2 V corners.  The client's two GC pulse
+checks run in CI (`65_pulse`, [reports/gc_pulse.md](reports/gc_pulse.md)).
+What is not built yet is listed in [UNMET.md](UNMET.md) (CI prints it on every
+run).
 
 ## Two commands (a fresh `chip` machine, as root)
 
@@ -20,8 +24,11 @@ prints it on every run).
 `make setup` installs the Debian packages the project uses beyond the machine's
 EDA tools (tcl, make) and checks that magic, netgen, klayout, ngspice,
 iverilog, yosys, openroad, sta, `$PYTHON_EXE` with the klayout module, the kit
-under `$PDK_ROOT` and ORFS under `$FLOW_HOME` are there.  Every package the
-mission names is served here; nothing was substituted.
+under `$PDK_ROOT` and ORFS under `$FLOW_HOME` are there; it installs LibreLane
+3.0.12 (PyPI) in `build/librelane-venv` for the LibreLane recipe.  Every
+package the mission names is served here; nothing was substituted (LibreLane
+is pinned to 3.0.12: 3.0.13 and newer stop at their first STA step on the
+installed OpenROAD).
 
 Wall times (a clean clone, an empty `build/`; 2 cores by `taskset -c 0,1`):
 
@@ -45,6 +52,8 @@ prints it:
 |---|---|---|---|---|
 | c2 | 1 | A, B → Z | Z rises when A = B = 1, falls when A = B = 0, holds otherwise | 2 sg13g2_a21oi_1 + 2 sg13g2_inv_1 |
 | c2a | 1, 2 | A, P → Z | Z rises when A = P = 1, falls when A = 0 whatever P is, holds otherwise | sg13g2_o21ai_1 + sg13g2_inv_1 (inv_2 for drive 2) |
+| pgen | 1 | A, B → Z | Z = A xor B', B' being B through the cell's inner delay chain: an event on A raises Z until B's answering event has passed the chain | sg13g2_xor2_1 + sg13g2_dlygate4sd3_1 |
+| arrdet4 | 1 | A, B, C, D, S → Z | Z = AND(A,B,C,D) while S = 0, NOR(A,B,C,D) while S = 1 | sg13g2_and4_1 + sg13g2_nor4_1 + sg13g2_mux2_1 |
 | dly2 | 1 | A → X | X follows A after the element's delay | sg13g2_dlygate4sd3_1 |
 
 ## The library at a glance
@@ -63,6 +72,8 @@ figures at all three corners.
 | hap_c2_1 | symmetric 2-input Muller C-element | 8 | 180 / 40.9 | 280 / 32.8 | 2 a21oi_1 + 2 inv_1: 16 | 161 / 61.3 | 251 / 49.2 |
 | hap_c2a_1 | asymmetric C-element, P acts on Z's rising edge only | 6 | 133 / 39.6 | 210 / 31.7 | o21ai_1 + inv_1: 8 | 133 / 39.9 | 210 / 32.0 |
 | hap_c2a_2 | asymmetric C-element, P acts on Z's rising edge only | 7 | 124 / 52.4 | 195 / 41.7 | o21ai_1 + inv_2: 9 | 129 / 47.8 | 205 / 38.1 |
+| hap_pgen_1 | XOR-loopback pulse generator: GC from an event and its loopback | 11 | 325 / 78.6 | 518 / 63.2 | xor2_1 + dlygate4sd3_1: 17 | 575 / 115.0 | 920 / 91.2 |
+| hap_arrdet4_1 | four-input arrival detector: all high while S = 0, all low while S = 1 | 18 | 307 / 49.7 | 479 / 40.1 | and4_1 + nor4_1 + mux2_1: 24 | 311 / 67.1 | 494 / 53.9 |
 | hap_dly2_1 | non-inverting delay element for loopback and select paths | 8 | 553 / 44.8 | 886 / 35.0 | dlygate4sd3_1: 9 | 454 / 64.1 | 727 / 50.6 |
 <!-- END LIBRARY -->
 
@@ -137,29 +148,107 @@ control of a four-stage two-phase FIFO using every catalogue cell (four
 hap_c2_1 stages; hap_dly2_1 as the matched delay between stages 1 and 2;
 hap_c2a_1 and hap_c2a_2 as pause gates on the request in and out, P tied to
 `run`: a falling request passes at once, a rising one only while `run` is 1,
-so stopping neither makes nor loses an event).  Its merged GDS passes the kit's
+so stopping neither makes nor loses an event; hap_pgen_1 making stage 1's
+latch pulse from its output, as wrapper A does; hap_arrdet4_1 over the four
+stage outputs, its select through a second hap_dly2_1, as wrapper C does).
+Its merged GDS passes the kit's
 DRC and LVS (each hap cell compared as a cell), and OpenSTA times a path
 through every input of every cell at typ, slow and fast with the corner's
 Liberty and RC extraction.  The handshake loops are cut at the acknowledge
 inverters in STA (see `block/sta.tcl`).
 
+## The GC pulse
+
+`tclsh sim/pulse.tcl -report reports/gc_pulse.md` runs the client's two pulse
+checks on the extracted cells (`tests/65_pulse` runs them in CI and compares
+the committed report):
+
+- **Wrapper A's loop.** hap_pgen_1's A toggles; its Z (GC) clocks a kit
+  sg13g2_dfrbp_1 whose D is A, and Q (Cout) returns to B through 0 to 4
+  hap_dly2_1.  At every setting and corner (typ, slow) the GC width equals the
+  sum of the loop's parts simulated alone (CLK→Q, the added delay, B→Z with
+  the inner chain), each fed the slew and load it sees in the loop; the ripple
+  over 8 events stays within its bound; GC is wider than the flop's
+  min_pulse_width in the kit's Liberty (with the spec's derates) and reaches
+  both rails within 10 % of VDD at CLK.  With n1, the chain's inner node, cut
+  in the layout, the pulse never ends and the bench fails (LVS fails too).
+- **Wrapper C's arrival detection.** hap_arrdet4_1 over every order of its
+  four inputs (and two or four together), both phases, at typ and slow: Z
+  rises only after the last input and shows no glitch above 10 % of VDD
+  before it, and each phase change brings Z down without a rebound.
+
+The tolerances and why they are what they are: `spec.tcl` (`pulse`).
+
+## In your design
+
+Two recipes bring Hapcel into a design on ihp-sg13g2; `tests/93_recipes` runs
+both on `recipes/hap_demo.v` (every catalogue cell, instantiated by name beside
+RTL that synthesis maps onto kit cells) with `tclsh recipes/run.tcl
+orfs|librelane` and checks that the flow finished, DRC (count), LVS (verdict)
+and antenna are clean, and every hap instance is in the final netlist.  Both
+take the Liberty, LEF, models and CDL from `libs.ref/hapcel/` and each cell's
+GDS from `build/views/` (`make views`).
+
+**ORFS** (`$FLOW_HOME`, platform ihp-sg13g2): in your design's config.mk, with
+`HAPCEL` set to your Hapcel checkout, add ([recipes/orfs/config.mk](recipes/orfs/config.mk)):
+
+<!-- BEGIN ORFS RECIPE -->
+
+    HAPCEL_CELLS := $(shell tclsh $(HAPCEL)/scripts/catalogue.tcl cells)
+    export ADDITIONAL_LEFS      += $(HAPCEL)/libs.ref/hapcel/lef/hapcel.lef
+    export ADDITIONAL_GDS       += $(foreach c,$(HAPCEL_CELLS),$(HAPCEL)/build/views/$(c)/$(c).gds)
+    export ADDITIONAL_TYP_LIBS  += $(HAPCEL)/libs.ref/hapcel/lib/hapcel_typ_1p20V_25C.lib
+    export ADDITIONAL_SLOW_LIBS += $(HAPCEL)/libs.ref/hapcel/lib/hapcel_slow_1p08V_125C.lib
+    export ADDITIONAL_FAST_LIBS += $(HAPCEL)/libs.ref/hapcel/lib/hapcel_fast_1p32V_m40C.lib
+    export CORNERS               = typ slow fast
+    export DONT_USE_CELLS       += $(HAPCEL_CELLS)
+    export POST_SYNTH_TCL        = $(HAPCEL)/recipes/orfs/hap_keep.tcl
+
+<!-- END ORFS RECIPE -->
+
+The platform builds each corner's Liberty list from ADDITIONAL_TYP/SLOW/FAST_LIBS
+(it ignores ADDITIONAL_LIBS); CORNERS has OpenROAD time all three.  The hap
+cells are dont_use, so synthesis maps no logic onto them (to ABC, hap_pgen_1 is
+an XOR and hap_dly2_1 a buffer), and `hap_keep.tcl`, run after synthesis,
+connects the supplies and then marks every hap instance dont_touch
+(global_connect skips dont_touch instances), so no step removes, resizes or
+swaps one.
+
+**LibreLane** 3.0.12 (`make setup` installs it in `build/librelane-venv`; 3.0.13
+and newer stop at their first STA step on this OpenROAD) runs on the installed
+tools: `build/librelane-venv/bin/librelane --manual-pdk --pdk-root $PDK_ROOT
+--pdk ihp-sg13g2 recipes/librelane/config.yaml`.  The config gives `LIB` one
+entry per corner with the kit's and that corner's Hapcel Liberty (`EXTRA_LIBS`
+would feed one file to every corner), `EXTRA_LEFS`, `EXTRA_GDS` (one a cell),
+`EXTRA_VERILOG_MODELS` (`hapcel.v`: the functional models with specify, which
+the linter and Yosys read as they are; each carries `/// sta-blackbox`, so
+OpenSTA times the cells from the Liberty), `EXTRA_SPICE_MODELS`/`EXTRA_CDLS`
+(`hapcel.cdl`, for LVS), `EXTRA_EXCLUDED_CELLS: ["hap_*"]` and
+`RSZ_DONT_TOUCH_RX: "^hap_"` (name your hap instances `hap_…`).  LibreLane
+signs off as usual: Magic and KLayout DRC, Netgen LVS, the antenna check.
+LibreLane's LVS compares the hap cells as black boxes (the top-level wiring);
+the transistor-level check of each cell is `40_lvs`, and the ORFS recipe's
+kit LVS compares every hap cell as a cell.
+
 ## Layout of the repository
 
 | path | what |
 |---|---|
-| `hapcel.magicrc`, `tcl/hap/` | the `hap` package: `catalogue.tcl`, `logic.tcl` (what derives from a function), `hap.tcl` (`hap::cell`, `hap::cells`, `hap::batch`), `row.tcl` (row template), `draw.tcl` (drawing procs), one generator a family (`c2.tcl`, `c2a.tcl`, `dly2.tcl`), `views.tcl` (`hap::views`, extraction, Magic DRC) |
+| `hapcel.magicrc`, `tcl/hap/` | the `hap` package: `catalogue.tcl`, `logic.tcl` (what derives from a function), `hap.tcl` (`hap::cell`, `hap::cells`, `hap::batch`), `row.tcl` (row template), `draw.tcl` (drawing procs), one generator a family (`c2.tcl`, `c2a.tcl`, `pgen.tcl`, `arrdet4.tcl`, `dly2.tcl`), `views.tcl` (`hap::views`, extraction, Magic DRC) |
 | `spec.tcl` | the one spec file: corners, limits, derates, characterization grid, targets, the block's SDC |
 | `scripts/` | kit-deck glue in KLayout Python (DRC, LVS, abutment array, damage, likeness, row measurement, LEF check), Magic/Tcl drivers, the summary, datasheets and library views |
-| `sim/`, `char/`, `bench/` | function and energy benches, the characterizer, the independent re-simulation bench |
+| `sim/`, `char/`, `bench/` | function, energy and GC pulse benches (`sim/pulse.tcl`: wrapper A's loop, wrapper C's arrival orders), the characterizer, the independent re-simulation bench |
+| `recipes/` | the ORFS and LibreLane recipes, their small design `hap_demo.v`, `run.tcl` (runs and signs off a recipe) |
 | `block/` | the routed block (OpenROAD flow) |
 | `tests/` | `NN_name.test.tcl`, run in CI order by `tests/run.tcl`; `tests/cases/` fixtures written here |
-| `reports/` | short committed reports: row measurement, pre_layout decision, each cell against its kit neighbour, the delay element's circuit choice |
+| `reports/` | short committed reports: row measurement, pre_layout decision, each cell against its kit neighbour, the delay element's circuit choice, the GC pulse |
 
 ## Sign-off steps (each a test that turns CI red)
 
-CI (`make test`) runs the central cells (c2, c2a) through every step first,
-then the routed block, then the other cells, and stops at the first stage that
-fails, naming each failed check with its cell and step.
+CI (`make test`) runs the central cells (c2, c2a, pgen, arrdet4) through
+every step first, then the routed block and the recipes, then the other
+cells, and stops at the first stage that fails, naming each failed check with
+its cell and step.
 
 | step | test |
 |---|---|
@@ -169,18 +258,23 @@ fails, naming each failed check with its cell and step.
 | kit LVS and Magic+netgen LVS vs the hand CDL | `40_lvs` |
 | extracted cell vs the Verilog model in Icarus, typ and slow | `50_sim` |
 | energy: supply integral vs Σ C·V² | `60_energy` |
+| GC pulse: width = CLK→Q + loopback + B→Z (each simulated alone), ripple, the flop's min_pulse_width, swing; hap_arrdet4_1 over every arrival order, both phases | `65_pulse` |
 | Liberty: independent bench at each table's corners and centre, caps, leakage, max_capacitance, area; Yosys and OpenSTA read it; specify delays; regeneration within 1 % or 0.5 ps | `70_liberty` |
 | committed LEF = regenerated; every pin and OBS shape on its layer | `75_lef` |
 | the catalogue's targets (drive-2 slope, delay element vs the kit's) | `80_targets` |
 | no kit cell is a twin (XOR of Activ, GatPoly, Metal1) | `85_likeness` |
 | routed block: DRC, LVS, netlist kept, STA through every cell at every corner | `90_block` |
 | spec file vs the SDC, derates, limits and corner/RC pairs the block and STA used | `92_spec` |
+| recipes on a small design: finished, DRC, LVS, antenna, hap instances kept, README block = config.mk, per-corner LIB, models survive LibreLane's clean-up | `93_recipes` |
 | the figures reported here and in the datasheets vs fresh benches and the Liberty | `95_report` |
 
 Damaged copies must each be caught by the step that owns them: for every cell
 a Metal1 space cut (DRC), the only contact of a node removed and an inner node
 cut (LVS, simulation); hap_c2a_1 with A and P swapped (LVS and simulation);
-hap_dly2_1 with an inner node of its chain cut (LVS and simulation); a LEF pin
+hap_dly2_1 with an inner node of its chain cut (LVS and simulation);
+hap_pgen_1 with n1, its chain's inner node, cut (LVS and the GC bench: the
+pulse never ends); an arrival detector that ignores one input (the arrival
+bench); a LEF pin
 moved, on a layer the layout has no metal on, or its OBS removed; Liberty
 copies with a delay halved, a far-corner value doubled, a capacitance or
 max_capacitance doubled, edges or senses swapped.  Every tolerance has cases

@@ -104,4 +104,28 @@ XOR makes both edges of a two-phase request into one pulse each.
 ## Figures
 
 <!-- BEGIN FIGURES: scripts/datasheet.tcl writes this part; do not edit -->
+| | hap_pgen_1 | kit: xor2_1 + dlygate4sd3_1 |
+|---|---|---|
+| sites, area (um²) | 11, 19.96 | 17, 30.84 |
+| typ (1.20 V, 25 C): worst delay (ps), energy per cycle (fJ) | 325, 78.6 | 575, 115.0 |
+| slow (1.08 V, 125 C): worst delay (ps), energy per cycle (fJ) | 518, 63.2 | 920, 91.2 |
+
+Energy bench (sim/energy.tcl): extracted netlists (pre_layout=1; the kit cells extracted alone, ideal wires between them), input slew 0.0186 ns, load 10 fF; worst delay 50 %-50 % over the arcs of the cycle, energy per full cycle (each input completes the output's rise once) from the supply, leakage removed.  The comparison in full: reports/hap_pgen_1_compare.txt.
+
+From the Liberty (libs.ref/hapcel/lib), at the kit's second index point (slew 0.0966 ns, load 23.4 fF):
+
+| corner | arc | delay rise / fall (ns) | transition rise / fall (ns) | internal energy rise / fall (fJ) |
+|---|---|---|---|---|
+| typ | A→Z | 0.249 / 0.192 | 0.226 / 0.157 | 7.79 / 7.51 |
+| typ | B→Z | 0.414 / 0.386 | 0.227 / 0.160 | 17.21 / 16.42 |
+| slow | A→Z | 0.372 / 0.293 | 0.350 / 0.258 | 6.31 / 6.11 |
+| slow | B→Z | 0.647 / 0.597 | 0.351 / 0.263 | 13.76 / 13.16 |
+| fast | A→Z | 0.170 / 0.130 | 0.145 / 0.111 | 9.60 / 9.25 |
+| fast | B→Z | 0.278 / 0.266 | 0.145 / 0.113 | 21.42 / 20.38 |
+
+| corner | C(A) fF | C(B) fF | leakage (pW) | max_capacitance (pF) |
+|---|---|---|---|---|
+| typ | 6.53 | 3.44 | 259 | 0.3 |
+| slow | 6.23 | 3.28 | 1264 | 0.1936 |
+| fast | 6.87 | 3.64 | 588 | 0.3 |
 <!-- END FIGURES -->
