@@ -841,6 +841,22 @@ proc hapsim::tol_gate {m r rel abs {what value}} {
     return 1
 }
 
+# static_gate LEAK_W ?LIMIT?: the static power at each phase end of a cycle
+# bench (W) is leakage-sized: |w| <= LIMIT (1 uW) at every phase, and the
+# cycle's mean is positive (the supply delivers power; a sign error in the
+# current's convention shows here).  One phase may read slightly negative: a
+# node left floating between two off devices of a series stack (an arrival
+# detector's NOR4 p stack with its middle inputs high) was kicked past the
+# rail by its gates and leaks back into the supply for nanoseconds.
+proc hapsim::static_gate {leak_w {limit 1e-6}} {
+    foreach w $leak_w {
+        if {abs($w) > $limit} { error "static $w W: more than $limit W" }
+    }
+    set mean [expr {[tcl::mathop::+ {*}$leak_w] / double([llength $leak_w])}]
+    if {$mean <= 0} { error "static power over the cycle $mean W: not positive" }
+    return 1
+}
+
 # Write/read a result dict under build/sim (summary.tcl reads these).
 proc hapsim::save_result {file d} {
     file mkdir [file dirname $file]

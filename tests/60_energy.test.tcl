@@ -35,6 +35,26 @@ if {[::t::once]} {
     }
 }
 
+if {[::t::once]} {
+    # the static-power gate: each phase within 1 uW either side, the cycle's mean positive
+    foreach {ws verdict what} {
+        {1.0e-9 0.9999e-6} pass "a phase just under 1 uW"
+        {1.0e-9 1.0001e-6} fail "a phase just over 1 uW"
+        {2.0e-8 -0.9999e-6 1.0e-6} pass "a phase just above -1 uW"
+        {2.0e-8 -1.0001e-6 0.9999e-6 1.0e-6} fail "a phase just below -1 uW"
+        {2.0e-8 -1.9e-8} pass "a mean just above 0"
+        {2.0e-8 -2.0e-8} fail "a mean of 0"
+        {-1.0e-9 -2.0e-9} fail "every phase negative"
+    } {
+        set script [list hapsim::static_gate $ws]
+        if {$verdict eq "fail"} {
+            ::t::must_fail "energy: static gate fails $what ($ws W)" $script "static*"
+        } else {
+            ::t::check "energy: static gate passes $what ($ws W)" $script
+        }
+    }
+}
+
 set e_cells {}
 # the stage's cells (tests/run.tcl; every cell when this file runs alone)
 foreach cell [::t::cells] {
@@ -81,9 +101,8 @@ foreach cell [::t::cells] {
             }
             expr {[dict get $r e_fall] > 0}
         }
-        ::t::check "energy: $cell $corner static power is leakage-sized (0..1 uW)" {
-            foreach w [dict get $r leak_w] { if {$w <= 0 || $w > 1e-6} { error "static $w W" } }
-            expr 1
+        ::t::check "energy: $cell $corner static power is leakage-sized (|w| <= 1 uW, mean over the cycle > 0)" {
+            hapsim::static_gate [dict get $r leak_w]
         }
         ::t::check "energy: $cell $corner delays and slews are positive and under a phase" {
             foreach a [dict get $r arcs] {

@@ -300,20 +300,31 @@ proc hap::expect {family rows} {
 
 # cycle FAMILY: the energy bench's rows: the shortest sequence of single-input
 # edges from all inputs low that moves the output up and down and returns,
-# once for each input as the one that completes the output's rise (so every
-# input's arc is paid for).  Rows as in `tour`.
+# once for each input whose rise can move the output as the one that moves
+# it (so every input's arc is paid for).  Rows as in `tour`.
+#   Raise: the others first, then LAST.  An input that would leave LAST's
+#   rise moving nothing if it rose first (the fewest such, first in input
+#   order: the phase S of an arrival detector, which turns the all-high
+#   tree off) rises right after LAST instead.  Fall: in the same order --
+#   the others, then LAST, then the late ones -- so LAST completes it too
+#   where it can.  A cell whose every input may rise first (a C-element, an
+#   XOR) gets just "others, LAST" both ways; an arrival detector gets its
+#   two-phase cycle: the inputs arrive high with LAST last, S rises, they
+#   arrive low with LAST last, S falls.
 proc hap::cycle {family} {
     set ins [fam $family inputs]
     set o [fam $family output]
     set rows {}
     foreach last $ins {
         set others [lsearch -all -inline -not -exact $ins $last]
-        # raise: the others first, then LAST (it completes the rise); fall:
-        # in the same order, so LAST completes it too where it can
+        set late [late_inputs $family $last $others]
+        if {$late eq "none"} continue
+        set early [lmap p $others {expr {$p in $late ? [continue] : $p}}]
+        set order [concat $early [list $last] $late]
         set in {}
         foreach p $ins { dict set in $p 0 }
         set z [settle $family $in 0]
-        foreach p [concat $others [list $last] $others [list $last]] {
+        foreach p [concat $order $order] {
             set e [step $family [dict merge $in [list $o $z]] $p]
             lappend rows [row_of $family $e]
             set in [dict remove [dict get $e to] $o]
@@ -321,4 +332,38 @@ proc hap::cycle {family} {
         }
     }
     return $rows
+}
+# late_inputs FAMILY LAST OTHERS: the fewest of OTHERS (first in input order)
+# that must rise after LAST for LAST's rise to move the output when the rest
+# have risen before it; "none" when no choice lets LAST's rise move it.
+proc hap::late_inputs {family last others} {
+    set o [fam $family output]
+    for {set k 0} {$k <= [llength $others]} {incr k} {
+        foreach late [subsets $others $k] {
+            set in {}
+            foreach p [fam $family inputs] { dict set in $p 0 }
+            set z [settle $family $in 0]
+            foreach p $others {
+                if {$p in $late} continue
+                set e [step $family [dict merge $in [list $o $z]] $p]
+                set in [dict remove [dict get $e to] $o]
+                set z [dict get $e to $o]
+            }
+            if {[dict get [step $family [dict merge $in [list $o $z]] $last] out] ne "none"} {
+                return $late
+            }
+        }
+    }
+    return none
+}
+# subsets LIST K: the K-element subsets of LIST, in list order (lexicographic).
+proc hap::subsets {list k} {
+    if {$k == 0} { return [list {}] }
+    set out {}
+    for {set i 0} {$i <= [llength $list] - $k} {incr i} {
+        foreach rest [subsets [lrange $list [expr {$i+1}] end] [expr {$k-1}]] {
+            lappend out [concat [list [lindex $list $i]] $rest]
+        }
+    }
+    return $out
 }
