@@ -34,7 +34,7 @@ if {![file exists $typlib]} { puts stderr "libviews: no $typlib (make lib)"; exi
 set tree [lib::parse $typlib]
 set head "Hapcel asynchronous cells for IHP SG13G2 (ihp-sg13g2), Apache-2.0.\nCells: [join [hap::cell_list] {, }]."
 
-set lef "# $head\n# Written by scripts/libviews.tcl from each cell's LEF; do not edit.\nVERSION 5.7 ;\n  NOWIREEXTENSIONATPIN ON ;\n  DIVIDERCHAR \"/\" ;\n  BUSBITCHARS \"\[\]\" ;\n"
+set lef "# [join [split $head \n] "\n# "]\n# Written by scripts/libviews.tcl from each cell's LEF; do not edit.\nVERSION 5.7 ;\n  DIVIDERCHAR \"/\" ;\n  BUSBITCHARS \"\[\]\" ;\n"
 set ver "// [join [split $head \n] "\n// "]\n// Written by scripts/libviews.tcl from each cell's model; do not edit.\n"
 set cdl "* [join [split $head \n] "\n* "]\n* Written by scripts/libviews.tcl from each cell's hand CDL; do not edit.\n"
 foreach cell [hap::cell_list] {

@@ -16,6 +16,7 @@ proc ::lef::check {cell lef} {
 
 proc ::lef::committed {cell} { return $::t::root/cells/$cell/$cell.lef }
 proc ::lef::text {cell} { set f [open [committed $cell]]; set t [read $f]; close $f; return $t }
+proc ::lef::text_of {file} { set f [open $file]; set t [read $f]; close $f; return $t }
 
 # Write a damaged copy of CELL's committed LEF and return its path.
 proc ::lef::write {cell name txt} {
@@ -128,4 +129,39 @@ foreach cell $cells {
         regsub {SIZE [0-9.]+ BY} $txt [format "SIZE %.3f BY" [expr {$w + 0.48}]] txt
         ::lef::check $cell [::lef::write $cell size $txt]
     } "*SIZE*GDS boundary*"
+}
+
+# The merged LEF (libs.ref/hapcel/lef/hapcel.lef, scripts/libviews.tcl) is what
+# a flow reads: OpenROAD must read it beside the kit's tech LEF with no parser
+# message and find every cell of the catalogue as a master.  A copy with one
+# header line left uncommented (how the header once went out) must fail.
+proc ::lef::openroad_reads {lef} {
+    set dir $::t::build/lef_read
+    file mkdir $dir
+    set tech [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+    set f [open $dir/read.tcl w]
+    puts $f "read_lef $tech"
+    puts $f "read_lef $lef"
+    puts $f {puts "masters: [lmap m [[lindex [[ord::get_db] getLibs] end] getMasters] {$m getName}]"}
+    puts $f "exit"
+    close $f
+    catch {exec openroad -no_init -no_splash -exit $dir/read.tcl 2>@1} out
+    if {[regexp -line {^.*(\[ERROR|LEFPARS|discarded|Error).*$} $out bad]} { error "OpenROAD on [file tail $lef]: $bad" }
+    if {![regexp -line {^masters: (.*)$} $out -> masters]} { error "OpenROAD read no library from $lef:\n$out" }
+    foreach cell [hap::cell_list] {
+        if {$cell ni $masters} { error "no master $cell in $lef (masters: $masters)" }
+    }
+    return 1
+}
+if {[::t::once]} {
+    set lef_merged [file join $::t::root libs.ref hapcel lef hapcel.lef]
+    ::t::check "lef: OpenROAD reads the merged hapcel.lef with no message, every catalogue cell a master" {
+        ::lef::openroad_reads $lef_merged
+    }
+    ::t::must_fail "lef: a merged LEF with a header line left uncommented is caught" {
+        set f [open $lef_merged]; set t [read $f]; close $f
+        set bad [::lef::write merged header_uncommented [regsub -line {^# (Cells: .*)$} $t {\1}]]
+        if {$bad eq "" || [string first "\nCells: " [::lef::text_of $bad]] < 0} { error "damage not applied" }
+        ::lef::openroad_reads $bad
+    } "OpenROAD on *"
 }
