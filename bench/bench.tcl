@@ -503,10 +503,15 @@ proc bench::interp1 {xs ys x} {
 }
 
 # when_state W: a `when` string (a conjunction of pins and !pins) as a dict
-# pin -> 0|1; "" is the empty dict (the default group)
+# pin -> 0|1; "" is the empty dict (the default group).  Liberty's & and
+# OpenSTA's * both mean AND; OpenSTA nests them in parentheses
+# ("((!B*!C)*!D)*S"), which an AND alone makes meaningless: they are dropped,
+# and anything but AND and NOT is an error.
 proc bench::when_state {w} {
     set d {}
-    foreach lit [split [string map {" " ""} $w] &] {
+    set w [string map {" " ""} $w]
+    if {[regexp {[|+^]|!\(} $w]} { error "when \"$w\" is not a conjunction of pins" }
+    foreach lit [split [string map {( "" ) "" * &} $w] &] {
         if {$lit eq ""} continue
         if {![regexp {^(!?)([A-Za-z_]\w*)$} $lit -> neg p]} { error "when \"$w\" is not a conjunction of pins" }
         dict set d $p [expr {$neg eq "" ? 1 : 0}]

@@ -78,6 +78,17 @@ foreach {band ref want} {
     set name "liberty: bench gate against a band $band (5%) $want $ref"
     if {$want eq "pass"} { ::t::check $name $script } else { ::t::must_fail $name $script "synthetic: bench*" }
 }
+# bench::when_state: a Liberty `when` or OpenSTA's form of it, an AND of pins
+foreach {w want} {
+    "!A&B" {A 0 B 1}  "((!B*!C)*!D)*S" {B 0 C 0 D 0 S 1}  "" {}
+    "A|B" error  "A+B" error  "A^B" error  "!(A&B)" error
+} {
+    if {$want eq "error"} {
+        ::t::must_fail "liberty: when \"$w\" is not read as an AND of pins" [list bench::when_state $w] "when*not a conjunction*"
+    } else {
+        ::t::check "liberty: when \"$w\" reads as $want" [list expr "\[bench::when_state {$w}\] eq {$want}"]
+    }
+}
 # bench::in_range: pin capacitance inside the stated range, widened 5%
 set t70_m [dict get $bench::tol range]
 foreach {v want} {0.00951 pass 0.00949 fail 0.02099 pass 0.02101 fail} {

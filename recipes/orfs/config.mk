@@ -15,7 +15,9 @@ export SDC_FILE        = $(HAPCEL)/recipes/hap_demo.sdc
 # the platform's power ring and TopMetal straps want a core of about 100 um
 export DIE_AREA        = 0 0 140 140
 export CORE_AREA       = 20 20 120 120
-# fill cells only: the kit's decap cells break rule M1.b beside some cells
+# fill cells only, as block/ does: the sign-off's LVS netlist (recipes/signoff.tcl)
+# then needs no decap cells.  (With the platform's default decap_4/decap_8 fill
+# this design routes and passes the kit DRC too.)
 export FILL_CELLS      = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 # detailed routing's only random choice
 export OR_SEED         = 42
