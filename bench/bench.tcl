@@ -128,12 +128,14 @@ proc bench::points {kind} {
     return [dict create p0 [list 0 0] pc [list $c 0] pe [list $e 0]]
 }
 
-# edges CELL: the catalogue's arcs and passive edges of the cell, each a dict
+# edges CELL: the catalogue's arcs and passive edges of the cell (those the
+# Liberty gives power for: hap::passive_power), each a dict
 # pin in from to out others kind id
 proc bench::edges {cell} {
     set f [dict get [hap::cell_info $cell] family]
     set out {}
-    foreach kind {arc passive} list [list [hap::arcs $f] [hap::passive_edges $f]] {
+    set passive [expr {[hap::passive_power $f] ? [hap::passive_edges $f] : {}}]
+    foreach kind {arc passive} list [list [hap::arcs $f] $passive] {
         foreach e $list {
             dict set e kind $kind
             dict set e id [join [concat [list [dict get $e pin] [dict get $e in]] [lmap {p v} [dict get $e others] {string cat $p $v}]] _]
@@ -242,7 +244,7 @@ proc bench::lead_in {cell edge} {
 }
 
 # edge_run: the run folder of one edge of CELL at one point, VARIANT
-# driven (after its lead-in) or idle (edge.sp)
+# driven (after its lead-in), idle (edge.sp) or walked (bench::walk)
 proc bench::edge_run {dir corner cell nl edge slew load {variant driven}} {
     set info [hap::cell_info $cell]
     set c [dict get $::hapspec corners $corner]
@@ -254,17 +256,39 @@ proc bench::edge_run {dir corner cell nl edge slew load {variant driven}} {
     set from [dict get $edge from]
     lassign [expr {$variant eq "driven" ? [lead_in $cell $edge] : ""}] q start
     if {$q eq ""} { set start $from }
+    set steps {}
+    if {$variant eq "walked"} {
+        lassign [walk $cell $edge] start steps
+        if {$start eq "none"} { error "bench $cell: no walk into [dict get $edge id]" }
+    }
     set conn [dict create $o z $pin p VDD vdd VSS vss]
     set extra {}
     dict for {other v} [dict get $edge others] {
         dict set conn $other n_$other
         set v0 [expr {[dict get $start $other] * $vdd}]
         set v1 [expr {$v * $vdd}]
-        lappend extra "V_$other n_$other vss pwl(0 $v0 {tpre} $v0 {tpre+rpre} $v1)"
+        if {$variant ne "walked"} {
+            lappend extra "V_$other n_$other vss pwl(0 $v0 {tpre} $v0 {tpre+rpre} $v1)"
+            continue
+        }
+        # walked: each step one sharp edge, lsettle after the one before
+        set pts [list 0 $v0]
+        set x $v0
+        set k 0
+        foreach p $steps {
+            if {$p eq $other} {
+                set y [expr {$vdd - $x}]
+                lappend pts "{tpre+$k*lsettle}" $x "{tpre+$k*lsettle+rpre}" $y
+                set x $y
+            }
+            incr k
+        }
+        lappend extra "V_$other n_$other vss pwl([join $pts])"
     }
     set wrap [wrapper $cell $ports "z p vdd vss" $conn $extra]
     set p0 [expr {[dict get $from $pin] * $vdd}]
-    set params [dict create vdd $vdd slew ${slew}n spre [lindex [slews] 0]n lead [expr {$q ne ""}] cl ${load}p \
+    set lead [expr {$variant eq "walked" ? [llength $steps] : ($q ne "")}]
+    set params [dict create vdd $vdd slew ${slew}n spre [lindex [slews] 0]n lead $lead cl ${load}p \
         drive [dict get $info drive] pp [expr {[dict get $start $pin] * $vdd}] p0 $p0 p1 [expr {$vdd - $p0}] \
         z0 [expr {[dict get $start $o] * $vdd}] \
         slew_lo [dict get $ch slew_lo] slew_hi [dict get $ch slew_hi] th [dict get $ch delay_th]]
@@ -333,7 +357,7 @@ proc bench::measures {text} {
 # every edge of every cell at its points and every stable state, all in one
 # pool of JOBS; returns dict corner -> cell -> results (SI units):
 #   cell corner vdd drive nl (netlist text and ports) work
-#   edges: id -> the edge dict plus pts: point -> variant (driven, idle;
+#   edges: id -> the edge dict plus pts: point -> variant (driven, idle, walked;
 #          driven alone where no lead-in exists) -> dict
 #          z0 z1 zmin zmax (V), dir (rise|fall|none: what the output did),
 #          e (J: internal energy), c (F: the pin's charge / VDD),
@@ -405,10 +429,49 @@ proc bench::measure {corners cells work {jobs ""}} {
     return $res
 }
 
-# variants CELL EDGE: the starts an edge is run from (edge.sp): driven,
-# and for a passive edge idle too
+# variants CELL EDGE: the starts an edge is run from (edge.sp): driven;
+# for a passive edge idle too; for an arc walked too where a walk exists
 proc bench::variants {cell edge} {
-    return [expr {[dict get $edge kind] eq "arc" || [lead_in $cell $edge] eq "" ? {driven} : {driven idle}}]
+    if {[dict get $edge kind] eq "arc"} {
+        return [expr {[walk $cell $edge] eq "none" ? {driven} : {driven walked}}]
+    }
+    return [expr {[lead_in $cell $edge] eq "" ? {driven} : {driven idle}}]
+}
+# walk CELL EDGE: the walked start of an arc: from the DC operating point
+# with the related pin at its value before the edge and every other input
+# low, the other inputs' shortest sequence of single edges (breadth first,
+# catalogue order) into the edge's state -- the related pin waits there as
+# the last arrival does in use.  Returns {start pins}, or "none".  It serves
+# the arc's energy and timing bands (the pin's capacitance keeps to the
+# driven and idle starts, the Liberty's range to char's edges).  An arc's
+# energy depends on what the cell's floating nodes hold, and a lead-in from
+# a neighbour's DC point leaves them where leakage put them: in
+# hap_arrdet4_1 the OAI's p-stack node between sb and o, left low by an
+# arrival and charged when S rises, costs 0.5 fJ in a 2 fJ edge.
+proc bench::walk {cell edge} {
+    set info [hap::cell_info $cell]
+    set f [dict get $info family]
+    set o [dict get $info output]
+    set pin [dict get $edge pin]
+    set to [dict get $edge from]
+    set in {}
+    foreach p [dict get $info inputs] { dict set in $p [expr {$p eq $pin ? [dict get $to $p] : 0}] }
+    set start [dict merge $in [list $o [hap::settle $f $in 0]]]
+    set queue [list [list $start {}]]
+    set seen [dict create $start 1]
+    while {[llength $queue]} {
+        lassign [lindex $queue 0] st path
+        set queue [lrange $queue 1 end]
+        if {$st eq $to} { return [list $start $path] }
+        foreach p [dict get $info inputs] {
+            if {$p eq $pin} continue
+            set nx [dict get [hap::step $f $st $p] to]
+            if {[dict exists $seen $nx]} continue
+            dict set seen $nx 1
+            lappend queue [list $nx [concat $path [list $p]]]
+        }
+    }
+    return none
 }
 # band E PT KEY: {lo hi} of figure KEY of edge E at point PT over its variants
 proc bench::band {e pt key} {

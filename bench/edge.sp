@@ -13,8 +13,11 @@
 * pin's own opposite edge where that leads into the edge's state, else
 * another input's) settles first; and a passive edge also `idle` (lead 0),
 * from the DC operating point of its own state, where leakage has settled
-* them.  (An arc's own swing sets those nodes: its two starts differ by
-* under 1% in hap_c2_1.)
+* them.  An arc is also run `walked` (lead K): from the DC operating point
+* with every other input low, the others walk into its state one sharp
+* edge each (K of them, lsettle apart), as arrivals come in use; its energy
+* is then a band too (hap_arrdet4_1's floating stack nodes: 0.5 fJ between
+* the two starts of a 2 fJ edge; under 1% in hap_c2_1).
 *
 * bench/bench.tcl writes bench.inc beside the deck: the model corner, the
 * cell netlist, a `dut` wrapper (ports z p vdd vss: p is the related pin,
@@ -23,7 +26,7 @@
 *   vdd         supply (V)
 *   slew        the edge's Liberty slew, its slew_lo..slew_hi time (s)
 *   spre        the lead-in edge's slew (s)
-*   lead        1 with the lead-in, 0 without (idle)
+*   lead        1 with the lead-in, 0 without (idle), K walked
 *   cl          output load (F)
 *   drive       the cell's drive (a drive-n output settles n times faster)
 *   pp p0 p1    p before the lead-in, before the edge, after it (V)

@@ -107,13 +107,26 @@ proc char::slot_len {slew drive} {
 }
 
 # pwl VDD EDGES: EDGES a list of {t_ns dir ramp_ns}; starts at V0.
+# A ramp longer than ramp_step is cut into pieces of at most ramp_step:
+# each corner is a breakpoint, so the solver steps along a slow ramp at
+# least that finely.  The deck's largest step (a fiftieth of a slot, 0.4 ns
+# at slow) would otherwise cross a 4 ns ramp in ten steps, and the
+# crossing current of a slow edge came out 0.1 - 0.3 fJ high (hap_pgen_1's
+# A rise with B high, against 2 ps steps).  Short ramps keep two points:
+# the solver's own step control resolves them.
+namespace eval char { variable ramp_step 0.05 }
 proc char::pwl {vdd edges {v0 0}} {
+    variable ramp_step
     set v [expr {$v0 * $vdd}]
     set pts [list 0 $v]
     foreach e [lsort -real -index 0 $edges] {
         lassign $e t dir ramp
         set v1 [expr {$dir eq "rise" ? $vdd : 0}]
-        lappend pts [ns $t] $v [ns [expr {$t + $ramp}]] $v1
+        set n [expr {max(1, int(ceil($ramp / $ramp_step - 1e-9)))}]
+        for {set i 0} {$i <= $n} {incr i} {
+            set f [expr {double($i) / $n}]
+            lappend pts [ns [expr {$t + $f * $ramp}]] [format %.6g [expr {$v + $f * ($v1 - $v)}]]
+        }
         set v $v1
     }
     return [join $pts " "]
@@ -181,8 +194,8 @@ proc char::charge {t v a b} {
 
 # arc_results RUNDIR PLAN -> list (one per load) of lists (one per target or
 # idle slot, in plan order) of dicts, Liberty units (an idle slot: cap only):
-#   delay tr (ns, arcs only); energy (pJ, internal: supply energy less
-#   leakage, less the charge the load took from VDD); cap (pF, the pin's
+#   delay tr (ns, arcs only); energy (pJ, internal: supply energy less the
+#   charge the load took from VDD); cap (pF, the pin's
 #   charge over the edge / VDD)
 proc char::arc_results {rundir plan} {
     variable edge0
@@ -200,7 +213,6 @@ proc char::arc_results {rundir plan} {
         set t [dict get $w time]
         set vin [dict get $w v([node [dict get $plan pin]])]; set vz [dict get $w v(z)]
         set qdd [dict get $w v(qdd)]; set qin [dict get $w v(qin)]
-        set idd [dict get $w i(vdd)]
         set res {}
         set k 1
         foreach s [dict get $plan slots] {
@@ -232,12 +244,16 @@ proc char::arc_results {rundir plan} {
                     }
                 }
                 set esrc [expr {$vdd * [charge $t $qdd $a $b]}]
-                set ilk0 [wave::at $t $idd [expr {$a + 0.5 * $e0}]]
-                set ilk1 [wave::at $t $idd [expr {$b + 0.5 * $e0}]]
-                set eleak [expr {-$vdd * 0.5 * ($ilk0 + $ilk1) * $S}]
+                # No leakage is taken off: the cell's leakage over a slot (a
+                # few nW for 15 ns at most, some hundredths of a fJ) is below
+                # the power tables' resolution, while the supply current at a
+                # slot's ends is not leakage yet wherever a node left floating
+                # by the edge is still settling (hap_pgen_1's AOI node p after
+                # A rises with B high: tens of nA at the slot's end, which
+                # times the slot made a 0.6 fJ error in a 1 fJ figure).
                 set dvz [expr {max(0.0, [wave::at $t $vz $b] - [wave::at $t $vz $a])}]
                 set eload [expr {$vdd * $cl * 1e-12 * $dvz}]
-                dict set e energy [expr {($esrc - $eleak - $eload) * 1e12}]
+                dict set e energy [expr {($esrc - $eload) * 1e12}]
                 dict set e cap [expr {abs([charge $t $qin $a $b]) / $vdd * 1e12}]
                 lappend res $e
             }

@@ -139,6 +139,27 @@ proc char::max_cap {data} {
     return [format %.4g $cap]
 }
 
+# What a Liberty is made by besides the netlists: the characterizer's code,
+# the catalogue's logic and the spec; their sha256 goes in every Liberty, so
+# a test can tell a file made by other code without making it again.
+proc char::code_files {} {
+    set root [file dirname $::char::dir]
+    return [concat [lmap f {char.tcl netlist.tcl decks.tcl liberty_write.tcl waves.tcl arc.sp.in leak.sp.in} {
+        file join $::char::dir $f}] [list [file join $root tcl hap logic.tcl] [file join $root tcl hap catalogue.tcl]]]
+}
+proc char::code_sha {} {
+    set all ""
+    foreach f [code_files] {
+        set h [open $f rb]; append all [file tail $f] \n [read $h]; close $h
+    }
+    foreach k {corners limits char extracted} { append all $k \n [dict get $::hapspec $k] \n }
+    set tmp [file join [pwd] .char_code_[pid]]
+    set h [open $tmp wb]; puts -nonewline $h $all; close $h
+    set sha [lindex [exec sha256sum $tmp] 0]
+    file delete $tmp
+    return $sha
+}
+
 proc char::write_liberty {file corner cells} {
     set c [dict get $::hapspec corners $corner]
     set ch [dict get $::hapspec char]
@@ -156,6 +177,8 @@ proc char::write_liberty {file corner cells} {
  Written by char/char.tcl ($ngv, kit models [dict get $c mos], [dict get $c vdd] V,
  [dict get $c temp] C); do not edit, regenerate: `make lib`.
  Netlists: each cell's Magic extraction, named with its sha256 in the cell.
+ Characterizer: sha256 [char::code_sha] (its code, the catalogue's logic,
+ the spec's corners, limits and grid).
 
  Functions.  A cell whose output holds state is a statetable (inputs -> IQ,
  IQ held where the function holds) with the output's state_function IQ, the
@@ -169,16 +192,20 @@ proc char::write_liberty {file corner cells} {
  internal_power() group per state (`when`, `sdf_cond`), holding the edges
  that state lets through, and a default group with no `when`: its delays and
  transitions are the worst over the states, its internal power their mean.
- A pin with one state has the default group alone.  Input pins carry the
- internal power of the edges that leave the output alone, the same way.
+ A pin with one state has the default group alone.  Input pins of a cell
+ that holds state carry the internal power of the edges that leave the
+ output alone, the same way; a cell without state has none, as the kit's
+ gates have none (its pins' capacitance still counts those edges).
 
  Method.  Linear input ramps, slew = the ${lo}-${hi}% time (index_1, ns);
  load = a capacitor on the output (index_2, pF); the kit's own index values
  (a drive-n cell's loads n times the kit's drive-1 loads, as the kit's
  inv_2 and inv_4 have).  Delays at ${th}%, transitions ${lo}-${hi}% of VDD,
  slew_derate 1.  Internal power (pJ per edge): supply energy of the edge
- less leakage, less VDD times the charge the load took from VDD (that share
- is switching power); passive (input-pin) power at the first load index.
+ less VDD times the charge the load took from VDD (that share is switching
+ power; the cell's leakage over the edge's slot is below the tables'
+ resolution and is not taken off); passive (input-pin) power at the first
+ load index.
  Every measured edge follows another (a toggle of the pin leads in), as in
  use.  Pin capacitance: charge the input source delivered per edge / VDD,
  mean over every slew, load and state of the edge; the range is min..max of
@@ -336,15 +363,19 @@ proc char::write_cell {f cell data} {
         }
     }
     puts $f "    \}"
+    # a cell without passive power (a gate) takes its pins' capacitance from
+    # its arcs, as its timing does; its passive edges widen the range
+    set passive [hap::passive_power $family]
     foreach pin [dict get $info inputs] {
         # means over the measured edges; ranges also over the idle start
         set rise {}; set fall {}; set rise_all {}; set fall_all {}
         foreach t $targets {
             if {[dict get $t slot pin] ne $pin} continue
+            set counts [expr {![dict get $t idle] && ($passive || [dict get $t slot out] ne "none")}]
             foreach row [dict get $t cap] {
                 set dir [dict get $t slot in]
                 lappend ${dir}_all {*}$row
-                if {![dict get $t idle]} { lappend $dir {*}$row }
+                if {$counts} { lappend $dir {*}$row }
             }
         }
         puts $f "    pin ($pin) \{"
@@ -359,7 +390,7 @@ proc char::write_cell {f cell data} {
         # the first load index, per state of the others where there are two
         # or more, and a default group
         set states [by_state $targets $pin passive]
-        if {[dict size $states]} {
+        if {[dict size $states] && [hap::passive_power [dict get $info family]]} {
             foreach g [groups $states] {
                 lassign $g w ts
                 puts $f "      internal_power () \{"

@@ -1,8 +1,9 @@
 # Steps 8-10 (Liberty half): one Liberty per corner holding every cell of the
 # catalogue (libs.ref/hapcel/lib/, char/char.tcl), checked for every cell at
 # every corner against an independent re-simulation (bench/bench.tcl), read
-# by Yosys and OpenSTA, regenerated from the current extractions to within
-# 1% / 0.5 ps; the Verilog models (char/specify.tcl) carry the typ Liberty's
+# by Yosys and OpenSTA, made at every corner from the current extractions by
+# the current characterizer (their sha256 in the file), the typ corner made
+# again to within 1% / 0.5 ps; the Verilog models (char/specify.tcl) carry the typ Liberty's
 # delays, are current, compile, and Icarus applies their delays.
 #
 # Cells: the stage's (tests/run.tcl; every cell of the catalogue for this file
@@ -13,6 +14,8 @@
 # never more than nproc; each ngspice single-threaded in its own folder.
 source [file join $::t::root char liberty_compare.tcl]
 source [file join $::t::root char specify.tcl]
+source [file join $::t::root char decks.tcl]           ;# char::dir
+source [file join $::t::root char liberty_write.tcl]   ;# char::code_sha
 source [file join $::t::root bench bench.tcl]
 
 namespace eval ::t70 {
@@ -558,9 +561,51 @@ proc ::t70::relabel {text from to} {
 }
 
 # ---- step 10 (Liberty half): regenerate and compare --------------------------
-::t::check "liberty: characterizer regenerates every corner from the extractions" {
+# Every corner's file names what made it: each cell's extraction (sha256) and
+# the characterizer (sha256 of its code, the catalogue's logic and the spec's
+# part): both must be what the tree holds now, so a file made from another
+# layout or by other code is caught at every corner without making it again.
+# The characterizer then makes the typ corner again (slow and fast come from
+# the same code with the corner's models, and the bench above re-simulates
+# all three): within 1% / 0.5 ps of the committed file.
+proc ::t70::made_by {lib cells} {
+    set f [open $lib]; set text [read $f]; close $f
+    if {![regexp {Characterizer: sha256 ([0-9a-f]{64})} $text -> sha]} { error "[file tail $lib] names no characterizer" }
+    set now [char::code_sha]
+    if {$sha ne $now} { error "[file tail $lib] was made by other characterizer code (sha256 $sha, now $now): make lib" }
+    dict for {cell nl} $cells {
+        if {![regexp "/\\* $cell: \[^\n\]*Netlist: $cell\\.pex\\.spice sha256 (\[0-9a-f\]{64})" $text -> nsha]} {
+            error "[file tail $lib]: no netlist sha256 for $cell"
+        }
+        set cur [lindex [exec sha256sum $nl] 0]
+        if {$nsha ne $cur} { error "[file tail $lib]: $cell was made from another extraction ($nsha, now $cur): make lib" }
+    }
+    return 1
+}
+foreach c $::t70::corners {
+    ::t::check "liberty: $c Liberty was made from today's extractions by today's characterizer" {
+        ::t70::made_by [dict get $::t70::libs $c] $::t70::cells
+    }
+}
+if {$::t70::once && [dict exists $::t70::cells $::t70::dcell]} {
+    foreach {what from to} [list characterizer {Characterizer: sha256 } {Characterizer: sha256 0} \
+                              extraction "$::t70::dcell.pex.spice sha256 " "$::t70::dcell.pex.spice sha256 0"] {
+        ::t::must_fail "liberty: a typ Liberty naming another $what is caught" [list apply {{from to} {
+            set lib [dict get $::t70::libs typ]
+            set f [open $lib]; set text [read $f]; close $f
+            set i [string first $from $text]
+            if {$i < 0} { error "no '$from' in the Liberty" }
+            set new [string replace $text $i [expr {$i + [string length $from]}] $to]
+            set out [file join $::t70::work damaged made_by_typ.lib]
+            file mkdir [file dirname $out]
+            set f [open $out w]; puts -nonewline $f $new; close $f
+            ::t70::made_by $out $::t70::cells
+        }} $from $to] "*made * other *"
+    }
+}
+::t::check "liberty: characterizer makes the typ corner again from the extractions" {
     set out [::t70::part char {
-        ::t::run tclsh char/char.tcl -cells [dict keys $::t70::cells] -jobs $::t70::jobs \
+        ::t::run tclsh char/char.tcl -cells [dict keys $::t70::cells] -corners typ -jobs $::t70::jobs \
             -outdir [file join $::t::build char regen] -work [file join $::t::build char run]
     }]
     puts "     [join [lsearch -all -inline [split $out \n] {char: *runs, *}]]"
@@ -575,7 +620,7 @@ proc ::t70::cells_of {cells flat {only ""}} {
             : ($only eq "" || [dict exists $only $k])}
     }
 }
-foreach c $::t70::corners {
+foreach c {typ} {
     ::t::check "liberty: every committed $c figure of [join [dict keys $::t70::cells] {, }] within 1% (0.5 ps) of the regenerated one" {
         set lib [dict get $::hapspec corners $c lib]
         set cs [dict keys $::t70::cells]

@@ -144,7 +144,9 @@ proc hap::arcs {family} {
     return $out
 }
 # Input edges that leave the output alone, one per (pin, edge, others) that
-# never moves it from any state (the Liberty's input-pin internal power).
+# never moves it from any state: every pin's input capacitance counts them,
+# and the Liberty's input-pin internal power is theirs where the cell
+# passive_power.
 proc hap::passive_edges {family} {
     set moving {}
     foreach a [arcs $family] { dict set moving [list [dict get $a pin] [dict get $a in] [dict get $a others]] 1 }
@@ -158,6 +160,16 @@ proc hap::passive_edges {family} {
     }
     return $out
 }
+
+# passive_power FAMILY: whether the Liberty carries the passive edges'
+# internal power on the input pins.  Only a cell that holds state, as in
+# the kit: its flops carry input-pin internal power, its and4/mux2 none.
+# Half of a C-element's input events leave its output alone, so their
+# energy belongs in its Liberty; a gate's passive energy depends on which
+# stack nodes the events before left charged (hap_arrdet4_1's 4-high
+# stacks: 0.5 fJ between two histories of one state), more than a per-state
+# table can say.
+proc hap::passive_power {family} { return [is_sequential $family] }
 
 # Liberty timing_sense of PIN from its arcs.
 proc hap::sense {family pin} {

@@ -73,7 +73,7 @@ figures at all three corners.
 | hap_c2a_1 | asymmetric C-element, P acts on Z's rising edge only | 6 | 133 / 39.6 | 210 / 31.7 | o21ai_1 + inv_1: 8 | 133 / 39.9 | 210 / 32.0 |
 | hap_c2a_2 | asymmetric C-element, P acts on Z's rising edge only | 7 | 124 / 52.4 | 195 / 41.7 | o21ai_1 + inv_2: 9 | 129 / 47.8 | 205 / 38.1 |
 | hap_pgen_1 | XOR-loopback pulse generator: GC from an event and its loopback | 11 | 325 / 78.6 | 518 / 63.2 | xor2_1 + dlygate4sd3_1: 17 | 575 / 115.0 | 920 / 91.2 |
-| hap_arrdet4_1 | four-input arrival detector: all high while S = 0, all low while S = 1 | 18 | 307 / 49.7 | 479 / 40.1 | and4_1 + nor4_1 + mux2_1: 24 | 311 / 67.1 | 494 / 53.9 |
+| hap_arrdet4_1 | four-input arrival detector: all high while S = 0, all low while S = 1 | 18 | 307 / 88.1 | 480 / 70.9 | and4_1 + nor4_1 + mux2_1: 24 | 346 / 125.7 | 544 / 100.9 |
 | hap_dly2_1 | non-inverting delay element for loopback and select paths | 8 | 553 / 44.8 | 886 / 35.0 | dlygate4sd3_1: 9 | 454 / 64.1 | 727 / 50.6 |
 <!-- END LIBRARY -->
 

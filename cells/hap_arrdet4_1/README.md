@@ -129,8 +129,8 @@ select through a second hap_dly2_1.
 | | hap_arrdet4_1 | kit: and4_1 + nor4_1 + mux2_1 |
 |---|---|---|
 | sites, area (um²) | 18, 32.66 | 24, 43.55 |
-| typ (1.20 V, 25 C): worst delay (ps), energy per cycle (fJ) | 307, 49.7 | 311, 67.1 |
-| slow (1.08 V, 125 C): worst delay (ps), energy per cycle (fJ) | 479, 40.1 | 494, 53.9 |
+| typ (1.20 V, 25 C): worst delay (ps), energy per cycle (fJ) | 307, 88.1 | 346, 125.7 |
+| slow (1.08 V, 125 C): worst delay (ps), energy per cycle (fJ) | 480, 70.9 | 544, 100.9 |
 
 Energy bench (sim/energy.tcl): extracted netlists (pre_layout=1; the kit cells extracted alone, ideal wires between them), input slew 0.0186 ns, load 10 fF; worst delay 50 %-50 % over the arcs of the cycle, energy per full cycle (each input completes the output's rise once) from the supply, leakage removed.  The comparison in full: reports/hap_arrdet4_1_compare.txt.
 
@@ -138,25 +138,25 @@ From the Liberty (libs.ref/hapcel/lib), at the kit's second index point (slew 0.
 
 | corner | arc | delay rise / fall (ns) | transition rise / fall (ns) | internal energy rise / fall (fJ) |
 |---|---|---|---|---|
-| typ | A→Z | 0.374 / 0.287 | 0.235 / 0.121 | 13.27 / 10.41 |
-| typ | B→Z | 0.404 / 0.301 | 0.234 / 0.122 | 13.92 / 11.46 |
-| typ | C→Z | 0.406 / 0.306 | 0.234 / 0.123 | 14.42 / 12.22 |
-| typ | D→Z | 0.409 / 0.311 | 0.235 / 0.124 | 14.48 / 13.54 |
-| typ | S→Z | 0.283 / 0.216 | 0.234 / 0.156 | 9.65 / 8.16 |
-| slow | A→Z | 0.578 / 0.445 | 0.362 / 0.198 | 10.62 / 8.40 |
-| slow | B→Z | 0.626 / 0.469 | 0.362 / 0.199 | 11.10 / 9.25 |
-| slow | C→Z | 0.628 / 0.476 | 0.362 / 0.201 | 11.43 / 9.83 |
-| slow | D→Z | 0.633 / 0.486 | 0.362 / 0.203 | 11.49 / 10.83 |
-| slow | S→Z | 0.428 / 0.329 | 0.361 / 0.257 | 7.72 / 6.67 |
-| fast | A→Z | 0.244 / 0.200 | 0.151 / 0.084 | 16.49 / 12.85 |
-| fast | B→Z | 0.261 / 0.210 | 0.151 / 0.084 | 17.27 / 14.11 |
-| fast | C→Z | 0.262 / 0.214 | 0.151 / 0.085 | 18.00 / 15.12 |
-| fast | D→Z | 0.263 / 0.218 | 0.151 / 0.086 | 18.06 / 16.88 |
-| fast | S→Z | 0.192 / 0.153 | 0.151 / 0.110 | 12.08 / 10.13 |
+| typ | A→Z | 0.374 / 0.287 | 0.235 / 0.121 | 13.30 / 10.43 |
+| typ | B→Z | 0.404 / 0.301 | 0.235 / 0.122 | 13.95 / 11.48 |
+| typ | C→Z | 0.406 / 0.306 | 0.235 / 0.123 | 14.46 / 12.26 |
+| typ | D→Z | 0.409 / 0.311 | 0.235 / 0.124 | 14.53 / 13.59 |
+| typ | S→Z | 0.283 / 0.216 | 0.234 / 0.156 | 9.68 / 8.19 |
+| slow | A→Z | 0.578 / 0.446 | 0.362 / 0.198 | 10.67 / 8.44 |
+| slow | B→Z | 0.626 / 0.470 | 0.362 / 0.199 | 11.15 / 9.30 |
+| slow | C→Z | 0.628 / 0.477 | 0.362 / 0.201 | 11.49 / 9.89 |
+| slow | D→Z | 0.633 / 0.486 | 0.362 / 0.203 | 11.56 / 10.90 |
+| slow | S→Z | 0.428 / 0.330 | 0.361 / 0.257 | 7.78 / 6.73 |
+| fast | A→Z | 0.245 / 0.200 | 0.151 / 0.084 | 16.52 / 12.85 |
+| fast | B→Z | 0.261 / 0.211 | 0.151 / 0.084 | 17.31 / 14.13 |
+| fast | C→Z | 0.262 / 0.214 | 0.151 / 0.085 | 18.04 / 15.15 |
+| fast | D→Z | 0.263 / 0.218 | 0.151 / 0.086 | 18.11 / 16.93 |
+| fast | S→Z | 0.192 / 0.153 | 0.151 / 0.110 | 12.11 / 10.17 |
 
 | corner | C(A) fF | C(B) fF | C(C) fF | C(D) fF | C(S) fF | leakage (pW) | max_capacitance (pF) |
 |---|---|---|---|---|---|---|---|
-| typ | 4.33 | 4.54 | 4.51 | 4.47 | 6.34 | 314 | 0.3 |
-| slow | 4.22 | 4.42 | 4.35 | 4.25 | 6.08 | 1471 | 0.193 |
-| fast | 4.45 | 4.68 | 4.69 | 4.72 | 6.64 | 811 | 0.3 |
+| typ | 5.26 | 5.32 | 4.85 | 4.86 | 6.21 | 314 | 0.3 |
+| slow | 5.09 | 5.16 | 4.68 | 4.64 | 5.97 | 1471 | 0.193 |
+| fast | 5.44 | 5.50 | 5.04 | 5.13 | 6.49 | 811 | 0.3 |
 <!-- END FIGURES -->

@@ -43,11 +43,11 @@ From the Liberty (libs.ref/hapcel/lib), at the kit's second index point (slew 0.
 
 | corner | arc | delay rise / fall (ns) | transition rise / fall (ns) | internal energy rise / fall (fJ) |
 |---|---|---|---|---|
-| typ | A→Z | 0.203 / 0.196 | 0.120 / 0.098 | 9.67 / 15.16 |
-| typ | P→Z | 0.197 / - | 0.120 / - | 9.32 / - |
-| slow | A→Z | 0.306 / 0.289 | 0.185 / 0.160 | 7.79 / 12.11 |
-| slow | P→Z | 0.294 / - | 0.186 / - | 7.57 / - |
-| fast | A→Z | 0.142 / 0.140 | 0.078 / 0.066 | 11.82 / 18.81 |
+| typ | A→Z | 0.203 / 0.196 | 0.120 / 0.098 | 9.70 / 15.16 |
+| typ | P→Z | 0.198 / - | 0.120 / - | 9.32 / - |
+| slow | A→Z | 0.306 / 0.290 | 0.185 / 0.160 | 7.83 / 12.13 |
+| slow | P→Z | 0.295 / - | 0.185 / - | 7.57 / - |
+| fast | A→Z | 0.142 / 0.140 | 0.078 / 0.066 | 11.85 / 18.82 |
 | fast | P→Z | 0.141 / - | 0.078 / - | 11.39 / - |
 
 | corner | C(A) fF | C(P) fF | leakage (pW) | max_capacitance (pF) |

@@ -43,11 +43,11 @@ From the Liberty (libs.ref/hapcel/lib), at the kit's second index point (slew 0.
 
 | corner | arc | delay rise / fall (ns) | transition rise / fall (ns) | internal energy rise / fall (fJ) |
 |---|---|---|---|---|
-| typ | A→Z | 0.207 / 0.196 | 0.110 / 0.081 | 16.09 / 23.02 |
+| typ | A→Z | 0.207 / 0.197 | 0.110 / 0.081 | 16.13 / 23.03 |
 | typ | P→Z | 0.202 / - | 0.110 / - | 15.76 / - |
-| slow | A→Z | 0.312 / 0.286 | 0.170 / 0.131 | 12.83 / 18.28 |
-| slow | P→Z | 0.301 / - | 0.170 / - | 12.63 / - |
-| fast | A→Z | 0.147 / 0.141 | 0.072 / 0.055 | 19.85 / 28.67 |
+| slow | A→Z | 0.312 / 0.286 | 0.170 / 0.131 | 12.89 / 18.31 |
+| slow | P→Z | 0.301 / - | 0.170 / - | 12.64 / - |
+| fast | A→Z | 0.147 / 0.141 | 0.072 / 0.055 | 19.89 / 28.68 |
 | fast | P→Z | 0.146 / - | 0.072 / - | 19.46 / - |
 
 | corner | C(A) fF | C(P) fF | leakage (pW) | max_capacitance (pF) |

@@ -44,9 +44,9 @@ From the Liberty (libs.ref/hapcel/lib), at the kit's second index point (slew 0.
 
 | corner | arc | delay rise / fall (ns) | transition rise / fall (ns) | internal energy rise / fall (fJ) |
 |---|---|---|---|---|
-| typ | A→X | 0.626 / 0.601 | 0.118 / 0.108 | 14.63 / 15.68 |
-| slow | A→X | 0.986 / 0.970 | 0.186 / 0.176 | 11.42 / 12.35 |
-| fast | A→X | 0.424 / 0.409 | 0.077 / 0.074 | 18.91 / 19.93 |
+| typ | A→X | 0.626 / 0.601 | 0.118 / 0.108 | 14.62 / 15.68 |
+| slow | A→X | 0.987 / 0.970 | 0.186 / 0.176 | 11.43 / 12.36 |
+| fast | A→X | 0.424 / 0.409 | 0.077 / 0.074 | 18.92 / 19.94 |
 
 | corner | C(A) fF | leakage (pW) | max_capacitance (pF) |
 |---|---|---|---|

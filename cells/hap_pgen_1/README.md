@@ -53,7 +53,7 @@ charges the AOI's inner node m; the kit puts B's nmos there instead (that
 order, simulated on this extraction, gives 134.9 ps on that arc and 89.4 /
 113.1 ps on the B = 1 arcs).  Slow corner: A → Z 130 – 217 ps (kit 135 –
 211), B → bd 199 / 264 ps.  Energy per full cycle 78.6 fJ at typ against the
-kit pair's 115.1 fJ: the chain is two small inverters, the kit's delay cell
+kit pair's 115.0 fJ: the chain is two small inverters, the kit's delay cell
 four stages of long, wide gates.
 
 ## Layout
@@ -116,12 +116,12 @@ From the Liberty (libs.ref/hapcel/lib), at the kit's second index point (slew 0.
 
 | corner | arc | delay rise / fall (ns) | transition rise / fall (ns) | internal energy rise / fall (fJ) |
 |---|---|---|---|---|
-| typ | A→Z | 0.249 / 0.192 | 0.226 / 0.157 | 7.79 / 7.51 |
-| typ | B→Z | 0.414 / 0.386 | 0.227 / 0.160 | 17.21 / 16.42 |
-| slow | A→Z | 0.372 / 0.293 | 0.350 / 0.258 | 6.31 / 6.11 |
-| slow | B→Z | 0.647 / 0.597 | 0.351 / 0.263 | 13.76 / 13.16 |
-| fast | A→Z | 0.170 / 0.130 | 0.145 / 0.111 | 9.60 / 9.25 |
-| fast | B→Z | 0.278 / 0.266 | 0.145 / 0.113 | 21.42 / 20.38 |
+| typ | A→Z | 0.249 / 0.192 | 0.226 / 0.157 | 7.82 / 7.55 |
+| typ | B→Z | 0.414 / 0.386 | 0.226 / 0.160 | 17.23 / 16.45 |
+| slow | A→Z | 0.372 / 0.293 | 0.350 / 0.258 | 6.36 / 6.16 |
+| slow | B→Z | 0.647 / 0.598 | 0.351 / 0.263 | 13.80 / 13.21 |
+| fast | A→Z | 0.170 / 0.130 | 0.145 / 0.111 | 9.64 / 9.28 |
+| fast | B→Z | 0.278 / 0.266 | 0.145 / 0.113 | 21.45 / 20.41 |
 
 | corner | C(A) fF | C(B) fF | leakage (pW) | max_capacitance (pF) |
 |---|---|---|---|---|
