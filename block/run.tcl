@@ -46,6 +46,8 @@ set in [dict create \
     kitgds [file join $kit gds sg13g2_stdcell.gds] \
     kitlef [file join $kit lef sg13g2_stdcell.lef] \
     drc [file join $root scripts kit_drc.py] lvs [file join $root scripts kit_lvs.py]]
+# the flow's own scripts and config: a changed report or step is a new run
+foreach f [lsort [glob -directory $here *.tcl config.mk]] { dict set in script_[file tail $f] $f }
 foreach cell $cells {
     dict set in lef_$cell [file join $views $cell $cell.lef]
     dict set in gds_$cell [file join $views $cell $cell.gds]

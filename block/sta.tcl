@@ -119,6 +119,11 @@ foreach c $corners {
     }
     puts "hap sta: corner $c worst max path:\n[captured report_checks -path_delay max -corner $c -fields {slew cap input_pins} -digits 4]"
     puts "hap sta: corner $c worst min path:\n[captured report_checks -path_delay min -corner $c -fields {slew cap input_pins} -digits 4]"
+    # and the worst path on through each hap instance's output: one path
+    # cannot pass every cell of the block, each cell is shown on its own
+    dict for {inst o} $::hap_out {
+        puts "hap sta: corner $c worst max path through $inst/$o:\n[captured report_checks -path_delay max -corner $c -through [get_pins $inst/$o] -fields {slew cap input_pins} -digits 4]"
+    }
     # port to port, where the broken loops leave a path
     set pp {}
     foreach i $ports_in {

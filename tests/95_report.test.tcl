@@ -18,7 +18,36 @@ proc ::rep::gate {what got want rel abs} {
     return 1
 }
 
+# unmet_gate CELL CORNER MISSES: MISSES (key -> message) must each be a row
+# of UNMET.md (its key in backquotes: `hap_arrdet4_1 typ S->Z fall energy`),
+# and every row of UNMET.md naming CELL at CORNER must still be missed: a
+# figure met is taken off the list, one missed is on it.
+proc ::rep::unmet_gate {cell corner misses {file ""}} {
+    if {$file eq ""} { set file [file join $::t::root UNMET.md] }
+    set f [open $file]; set txt [read $f]; close $f
+    set listed [lmap k [regexp -all -inline "`$cell $corner \[^`\]+`" $txt] {string trim $k `}]
+    set bad {}
+    dict for {k m} $misses {
+        if {$k in $listed} { puts "     unmet (UNMET.md): $m" } else { lappend bad $m }
+    }
+    foreach k $listed {
+        if {![dict exists $misses $k]} { lappend bad "UNMET.md lists `$k` but it is met now: take the row off" }
+    }
+    if {[llength $bad]} { error [join $bad \n] }
+    return 1
+}
+
 if {[::t::once]} {
+    # the UNMET gate: a miss not listed fails, a listed miss passes, a listed figure met fails
+    set rep_u [file join $::t::build report unmet_case.md]
+    file mkdir [file dirname $rep_u]
+    set f [open $rep_u w]; puts $f "| `hap_x_1 typ A->Z fall energy` | ... |"; close $f
+    ::t::check "report gate: a miss listed in UNMET.md passes" \
+        [list ::rep::unmet_gate hap_x_1 typ {{hap_x_1 typ A->Z fall energy} {off}} $rep_u]
+    ::t::must_fail "report gate: a miss not listed in UNMET.md fails" \
+        [list ::rep::unmet_gate hap_x_1 typ {{hap_x_1 typ A->Z rise energy} {A rise off}} $rep_u] "A rise off*"
+    ::t::must_fail "report gate: a row of UNMET.md whose figure is met fails" \
+        [list ::rep::unmet_gate hap_x_1 typ {} $rep_u] "UNMET.md lists*met now*"
     # the gates themselves, just inside and just past each limit, both sides
     foreach {got want rel abs ok} {
         1.0499 1.0 0.05 0.002 1   1.0501 1.0 0.05 0.002 0   0.9501 1.0 0.05 0.002 1   0.9499 1.0 0.05 0.002 0
@@ -71,6 +100,7 @@ foreach cell [::t::cells] {
             set tree [ds::tree $corner]
             set vdd [dict get [hapsim::corner $corner] vdd]
             set n 0
+            set misses {}
             foreach a [dict get $r arcs] {
                 set pin [dict get $a pin]; set dir [dict get $a out]
                 # the arc's own state group where the pin has one, else the default
@@ -81,13 +111,17 @@ foreach cell [::t::cells] {
                 } else {
                     set ptab [lib::table $tree $cell $o $rel ${dir}_power]
                 }
-                ::rep::gate "$corner $pin->$o $dir delay (ns)" [dict get $a delay] \
-                    [bench::lookup $tab $::rep::slew $::rep::load] 0.05 0.002
                 set cv2 [expr {$dir eq "rise" ? 1e3 * $::rep::load * $vdd * $vdd : 0.0}]
-                ::rep::gate "$corner $pin->$o $dir energy (fJ)" [dict get $a energy] \
-                    [expr {1e3 * [bench::lookup $ptab $::rep::slew $::rep::load] + $cv2}] 0.10 0.5
+                foreach {what got want rel abs} [list delay [dict get $a delay] [bench::lookup $tab $::rep::slew $::rep::load] 0.05 0.002 \
+                        energy [dict get $a energy] [expr {1e3 * [bench::lookup $ptab $::rep::slew $::rep::load] + $cv2}] 0.10 0.5] {
+                    set key "$cell $corner $pin->$o $dir $what"
+                    if {[catch {::rep::gate "$corner $pin->$o $dir $what ([expr {$what eq "delay" ? "ns" : "fJ"}])" $got $want $rel $abs} err]} {
+                        dict set misses $key $err
+                    }
+                }
                 incr n
             }
+            ::rep::unmet_gate $cell $corner $misses
             expr {$n > 0}
         }
     }

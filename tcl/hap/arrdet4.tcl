@@ -76,7 +76,7 @@
 #   D fall -> Z rise  (!A&!B&!C, S = 1)       306.5 / 310.7     479.5 / 494.3
 #   S rise -> Z fall  (A&B&C&D)                66.4 / 200.0     105.4 / 315.5
 #   S fall -> Z fall  (!A&!B&!C&!D)           127.5 / 153.2     201.3 / 239.0
-#   energy per full cycle                      49.7 /  67.1      40.1 /  53.9 fJ
+#   energy per two-phase cycle (two pulses)    88.1 / 125.7      70.9 / 100.9 fJ
 # sim/pulse.tcl -what arrival (every arrival order, pairs and all four
 # together, both phases, 150 and 800 ps apart): 74 of 74 cases clean at typ
 # and slow; Z's peak before the last input 45 mV (3.8 % of VDD), no rebound

@@ -75,7 +75,7 @@
 # Z (MN5), so Z also charges m through it when A rises with bd low; the kit
 # has B there.  The kit's order (MN5 and MN6 swapped, a change of topology)
 # gives 134.9 ps on that arc but 89.4 and 113.1 on the B = 1 arcs (same
-# extraction, gates swapped).  Energy per full cycle 78.6 fJ (kit pair: 115.1).
+# extraction, gates swapped).  Energy per full cycle 78.6 fJ (kit pair: 115.0).
 # Slow corner: A -> Z 130 - 217 ps (kit 135 - 211), B -> bd 199 / 264.
 namespace eval hap {
     variable pgen_sizes {

@@ -66,7 +66,7 @@ D completing the arrival, against the kit trio on the same bench
 | D fall → Z rise (A, B, C low, S = 1) | 306.5 / 310.7 ps | 479.5 / 494.3 ps |
 | S rise → Z fall (all high) | 66.4 / 200.0 ps | 105.4 / 315.5 ps |
 | S fall → Z fall (all low) | 127.5 / 153.2 ps | 201.3 / 239.0 ps |
-| energy per full cycle | 49.7 / 67.1 fJ | 40.1 / 53.9 fJ |
+| energy per full two-phase cycle (two pulses) | 88.1 / 125.7 fJ | 70.9 / 100.9 fJ |
 
 The detector's own path is two gates on the all-high side (NAND, OAI) and
 three on the all-low side (NOR, inverter, OAI), which is why the NOR arrival
