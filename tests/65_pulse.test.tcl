@@ -142,6 +142,22 @@ if {[catch {::t::cells} pu_cells]} {
     set pu_cells [expr {$::t::stage eq "" ? [hap::cell_list] : $::t::stage_cells}]
 }
 
+# same_rows WHAT FRESH RE: the table rows (matching RE) of a freshly written
+# report are those of reports/gc_pulse.md, and there are some
+proc ::pu::same_rows {what fresh re} {
+    set rows {}
+    foreach f [list $fresh [file join $::t::root reports gc_pulse.md]] {
+        set fh [open $f]; set txt [read $fh]; close $fh
+        lappend rows [lsearch -all -inline -regexp [split $txt \n] $re]
+    }
+    lassign $rows now committed
+    if {![llength $now] || $now ne $committed} {
+        error "reports/gc_pulse.md's $what table differs from a fresh run\
+               (tclsh sim/pulse.tcl -report reports/gc_pulse.md):\n[join $now \n]"
+    }
+    return 1
+}
+
 # n1, the chain's inner node in a prepared netlist: what the devices gated by
 # B drive; returns {n1 devices-gated-by-n1}.
 proc ::pu::chain_node {info} {
@@ -218,17 +234,7 @@ if {"hap_pgen_1" in $pu_cells} {
         ::t::check "pulse: reports/gc_pulse.md's loop table is what the bench gives now" {
             set fresh [file join $::t::build sim pulse $::pu::tag gc_pulse_loop.md]
             pulse::report $fresh $pu_loops {} $pu_pgen ""
-            set rows {}
-            foreach f [list $fresh [file join $::t::root reports gc_pulse.md]] {
-                set fh [open $f]; set txt [read $fh]; close $fh
-                lappend rows [lsearch -all -inline -regexp [split $txt \n] {^\| (typ|slow) \| \d+ \| (rise|fall) \|}]
-            }
-            lassign $rows now committed
-            if {$now ne $committed} {
-                error "reports/gc_pulse.md differs from a fresh run\
-                       (tclsh sim/pulse.tcl -report reports/gc_pulse.md):\n[join $now \n]"
-            }
-            expr 1
+            ::pu::same_rows loop $fresh {^\| (typ|slow) \| \d+ \| (rise|fall) \|}
         }
     }
 
@@ -295,17 +301,7 @@ if {"hap_arrdet4_1" in $pu_cells} {
         ::t::check "pulse: reports/gc_pulse.md's arrival table is what the bench gives now" {
             set fresh [file join $::t::build sim pulse $::pu::tag gc_pulse_arrival.md]
             pulse::report $fresh {} $pu_arrs "" $pu_arr
-            set rows {}
-            foreach f [list $fresh [file join $::t::root reports gc_pulse.md]] {
-                set fh [open $f]; set txt [read $fh]; close $fh
-                lappend rows [lsearch -all -inline -regexp [split $txt \n] {^\| (typ|slow) \| \d+ \| \d+ / \d+ \|}]
-            }
-            lassign $rows now committed
-            if {![llength $now] || $now ne $committed} {
-                error "reports/gc_pulse.md's arrival table differs from a fresh run\
-                       (tclsh sim/pulse.tcl -report reports/gc_pulse.md):\n[join $now \n]"
-            }
-            expr 1
+            ::pu::same_rows arrival $fresh {^\| (typ|slow) \| \d+ \| \d+ / \d+ \|}
         }
     }
 }

@@ -259,7 +259,7 @@ its cell and step.
 | extracted cell vs the Verilog model in Icarus, typ and slow | `50_sim` |
 | energy: supply integral vs Σ C·V² | `60_energy` |
 | GC pulse: width = CLK→Q + loopback + B→Z (each simulated alone), ripple, the flop's min_pulse_width, swing; hap_arrdet4_1 over every arrival order, both phases | `65_pulse` |
-| Liberty: independent bench at each table's corners and centre, caps, leakage, max_capacitance, area; Yosys and OpenSTA read it; specify delays; regeneration within 1 % or 0.5 ps | `70_liberty` |
+| Liberty: independent bench at each table's corners and centre (an arc run from two starts, its energy a band), caps, leakage, max_capacitance, area; Yosys and OpenSTA read it; specify delays; every corner made from today's extractions by today's characterizer (their sha256 in the file), typ made again within 1 % or 0.5 ps | `70_liberty` |
 | committed LEF = regenerated; every pin and OBS shape on its layer | `75_lef` |
 | the catalogue's targets (drive-2 slope, delay element vs the kit's) | `80_targets` |
 | no kit cell is a twin (XOR of Activ, GatPoly, Metal1) | `85_likeness` |
@@ -293,6 +293,19 @@ just past and just inside it.
   gets a timing group per state (`when`, `sdf_cond`) and a default group.
   P of hap_c2a has a rising arc only: its falling edge never moves Z.
 - **Leakage** counts the power delivered through the inputs, as the kit's does.
+- **Passive input power** (the energy of an input edge that leaves the output
+  alone) is in the Liberty of a cell that holds state, as the kit gives its
+  flops input-pin power: half of a C-element's input events are such edges.
+  A gate (hap_pgen_1, hap_arrdet4_1, hap_dly2_1) has none, as the kit's gates
+  have none; its pins' capacitance comes from its arcs, the range from every
+  edge.
+- **History.** A node left floating between two off devices holds what the
+  last events left there, and an edge's energy moves with it (hap_arrdet4_1's
+  4-high stacks and its OAI: up to 0.8 fJ in a 2 - 9 fJ arc).  The bench runs
+  each arc from two starts (a lead-in from a neighbouring state's DC point,
+  and walked in from all-others-low as arrivals come) and the Liberty must lie
+  in that band; the one figure that still depends on how far apart events
+  are stands in UNMET.md.
 - **pSD** is written as the kit's cells draw it (one band over the p devices)
   through Magic's mask hints; Magic's own bloat leaves notches against a
   neighbour.
