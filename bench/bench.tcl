@@ -158,8 +158,11 @@ proc bench::jobs {{req ""}} {
     if {$j eq "" && [info exists ::env(MAKEFLAGS)] && [regexp {(?:^|\s)-j\s*(\d+)} $::env(MAKEFLAGS) -> mj]} {
         set j $mj
     }
+    # a count given (or make's -j) is make's own share of the cores: the load
+    # average would count this very run's last jobs (under make test -j2 on
+    # two cores it left one ngspice at a time); the free cores only without one
     if {$j eq ""} { set j $free }
-    return [expr {max(1, min($j, $free, $n))}]
+    return [expr {max(1, min($j, $n))}]
 }
 
 proc bench::rundir {dir inc deck} {

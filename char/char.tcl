@@ -12,8 +12,8 @@
 # build/char/lib; the committed libs.ref/hapcel/lib/ files are this run with
 # -outdir libs.ref/hapcel/lib).  Every ngspice run is single-threaded in its
 # own folder under -work; -jobs of them at a time: by default make's -j when
-# run from make, else 1, and never more than the cores free (nproc less the
-# load average).  A progress line every tenth of the runs.
+# run from make, else 1, and never more than the cores there are (nproc).
+# A progress line every tenth of the runs.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root spec.tcl]
@@ -40,13 +40,6 @@ foreach c ${-corners} {
 }
 
 # ---- how many ngspice at a time ---------------------------------------------
-proc char::free_cores {} {
-    set n 1
-    catch { set n [exec nproc] }
-    set load 0.0
-    catch { set f [open /proc/loadavg]; set load [lindex [read $f] 0]; close $f }
-    return [expr {max(1, $n - int($load))}]
-}
 proc char::jobs {opt} {
     set j $opt
     if {$j eq "" && [info exists ::env(MAKEFLAGS)] && [regexp {(?:^|\s)-j\s*(\d+)} $::env(MAKEFLAGS) -> mj]} {
@@ -54,7 +47,11 @@ proc char::jobs {opt} {
     }
     if {$j eq ""} { set j 1 }
     if {![string is integer -strict $j] || $j < 1} { error "char: -jobs must be a whole number >= 1, not '$j'" }
-    return [expr {min($j, [free_cores])}]
+    # at most the cores there are; not fewer for the load average, which
+    # counts the caller's own last jobs (make test -j2 on two cores ran one)
+    set n 1
+    catch { set n [exec nproc] }
+    return [expr {min($j, $n)}]
 }
 set jobs [char::jobs ${-jobs}]
 

@@ -122,7 +122,8 @@ Each step is a target, for all cells or one (`make lvs`, `make lvs-hap_dly2_1`):
 
 Step logs are `build/logs/<cell>.<step>.log`.  The characterizer runs one
 single-threaded ngspice a job, as many as make's `-j` (or `-jobs N`), never
-more than the cores free.
+more than `nproc` (the independent bench the same; without a `-j` it takes
+the cores the load average leaves free).
 
 ## Library views
 
