@@ -34,8 +34,16 @@ Wall times (a clean clone, an empty `build/`; 2 cores by `taskset -c 0,1`):
 
 | command | 2 cores | 8 cores |
 |---|---|---|
-| `make` | 1 min 42 s | 39 s |
-| `make test` | 13 min (`.ci/run`, set-up included) | 6 min 24 s |
+| `make` | not measured for six cells (four cells: 1 min 42 s) | not measured (four cells: 39 s) |
+| `make lib` | not measured | 4 min 35 s - 9 min (depends on what else runs) |
+| `make test` | about an hour (`.ci/run`, set-up included; see below) | not measured for six cells |
+
+With six cells on 2 cores, `.ci/run` reached the Liberty tests in 16 minutes
+(set-up included); the Liberty bench and the typ characterization are the
+largest part after that (about 30 and 15 CPU-minutes).  The run that measured
+this still took one ngspice at a time (the job count was cut by a load
+average that counted the tests' own jobs, since fixed), so the full 2-core
+time of this release is not yet on record.
 
 ## The catalogue
 
