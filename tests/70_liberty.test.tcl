@@ -600,7 +600,7 @@ if {$::t70::once && [dict exists $::t70::cells $::t70::dcell]} {
             file mkdir [file dirname $out]
             set f [open $out w]; puts -nonewline $f $new; close $f
             ::t70::made_by $out $::t70::cells
-        }} $from $to] "*made * other *"
+        }} $from $to] "*made*other*"
     }
 }
 ::t::check "liberty: characterizer makes the typ corner again from the extractions" {
