@@ -235,11 +235,14 @@ proc hap::gen_arrdet4 {name drive} {
     # n: G1 (tall) + parallel group + o's inverter, one strip with a step after m
     set xs [expr {$m + 0.12}]                ;# the step: 0.07 clear of D2's gate
     set L [expr {$x0 - $ce}]
-    rect ndiff $L $yn [expr {$cA-$g}] $tG
-    rect ndiff [expr {$cA+$g}] $yn [expr {$cB-$g}] $tG
-    rect ndiff [expr {$cB+$g}] $yn [expr {$cC-$g}] $tG
-    rect ndiff [expr {$cC+$g}] $yn [expr {$cD-$g}] $tG
-    rect ndiff [expr {$cD+$g}] $yn $xs $tG
+    # G1's series stacks, n and p alike: from x0 between the gates to the step
+    foreach {diff y1 y2} [list ndiff $yn $tG pdiff $bG $ypt] {
+        rect $diff $L $y1 [expr {$cA-$g}] $y2
+        foreach a [list $cA $cB $cC] b [list $cB $cC $cD] {
+            rect $diff [expr {$a+$g}] $y1 [expr {$b-$g}] $y2
+        }
+        rect $diff [expr {$cD+$g}] $y1 $xs $y2
+    }
     rect ndiff [expr {$cD+$g}] $yn [expr {$cD2-$g}] $tP
     foreach {a b} [list $cD2 $cC2  $cC2 $cB2  $cB2 $cA2  $cA2 $cI] {
         rect ndiff [expr {$a+$g}] $yn [expr {$b-$g}] $tP
@@ -248,11 +251,6 @@ proc hap::gen_arrdet4 {name drive} {
     rect ndiff $xi $yn [expr {$cI-$g}] $tI
     rect ndiff [expr {$cI+$g}] $yn [expr {$xo+$ce}] $tI
     # p: the same; o's drain also runs down a tongue to its contact
-    rect pdiff $L $bG [expr {$cA-$g}] $ypt
-    rect pdiff [expr {$cA+$g}] $bG [expr {$cB-$g}] $ypt
-    rect pdiff [expr {$cB+$g}] $bG [expr {$cC-$g}] $ypt
-    rect pdiff [expr {$cC+$g}] $bG [expr {$cD-$g}] $ypt
-    rect pdiff [expr {$cD+$g}] $bG $xs $ypt
     rect pdiff [expr {$cD+$g}] $bP [expr {$cD2-$g}] $ypt
     foreach {a b} [list $cD2 $cC2  $cC2 $cB2  $cB2 $cA2] {
         rect pdiff [expr {$a+$g}] $bP [expr {$b-$g}] $ypt
