@@ -142,6 +142,20 @@ if {[catch {::t::cells} pu_cells]} {
     set pu_cells [expr {$::t::stage eq "" ? [hap::cell_list] : $::t::stage_cells}]
 }
 
+# extraction CELL VIEWS WHAT: VIEWS' views made, CELL's netlist under test
+# its extraction; returns {ok netlist}
+proc ::pu::extraction {cell views what} {
+    ::t::check "pulse: $what views are made" [list apply {{views} {
+        foreach c $views { ::t::cell_views $c }
+        expr 1
+    }} $views]
+    lassign [hapsim::dut_netlist $cell] kind nl
+    set ok [expr {$kind eq "pex"}]
+    ::t::check "pulse: $cell: the netlist under test is the extraction" \
+        [list expr [expr {$ok ? 1 : "\[error {got the $kind netlist ($nl)}\]"}]]
+    return [list $ok $nl]
+}
+
 # same_rows WHAT FRESH RE: the table rows (matching RE) of a freshly written
 # report are those of reports/gc_pulse.md, and there are some
 proc ::pu::same_rows {what fresh re} {
@@ -173,16 +187,7 @@ proc ::pu::chain_node {info} {
 }
 
 if {"hap_pgen_1" in $pu_cells} {
-    set pu_ok 0
-    ::t::check "pulse: hap_pgen_1 and hap_dly2_1 (the added delay) views are made" {
-        ::t::cell_views hap_pgen_1
-        ::t::cell_views hap_dly2_1
-        expr 1
-    }
-    lassign [hapsim::dut_netlist hap_pgen_1] pu_kind pu_pgen
-    ::t::check "pulse: hap_pgen_1: the netlist under test is the extraction" {
-        expr {$pu_kind eq "pex" ? [set pu_ok 1] : [error "got the $pu_kind netlist"]}
-    }
+    lassign [::pu::extraction hap_pgen_1 {hap_pgen_1 hap_dly2_1} "hap_pgen_1 and hap_dly2_1 (the added delay)"] pu_ok pu_pgen
     set pu_loops {}
     if {$pu_ok} {
         ::t::check "pulse: hap_pgen_1 loop benches run at typ and slow, N = [pulse::spec settings]" {
@@ -263,15 +268,7 @@ if {"hap_pgen_1" in $pu_cells} {
 }
 
 if {"hap_arrdet4_1" in $pu_cells} {
-    set pu_ok 0
-    ::t::check "pulse: hap_arrdet4_1 views are made (the extraction the arrival bench needs)" {
-        ::t::cell_views hap_arrdet4_1
-        expr 1
-    }
-    lassign [hapsim::dut_netlist hap_arrdet4_1] pu_kind pu_arr
-    ::t::check "pulse: hap_arrdet4_1: the netlist under test is the extraction" {
-        expr {$pu_kind eq "pex" ? [set pu_ok 1] : [error "got the $pu_kind netlist ($pu_arr)"]}
-    }
+    lassign [::pu::extraction hap_arrdet4_1 hap_arrdet4_1 "hap_arrdet4_1 (the extraction the arrival bench needs)"] pu_ok pu_arr
     set pu_arrs {}
     if {$pu_ok} {
         ::t::check "pulse: hap_arrdet4_1 arrival benches run at typ and slow" {
