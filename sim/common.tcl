@@ -8,6 +8,8 @@ namespace eval hapsim {
     variable kit [file join $pdk_root ihp-sg13g2]
     variable runtimes {}
     variable last_warnings {}
+    # a log line that marks an ngspice run failed, whatever its exit status
+    variable fail_re {^\s*(Error|.*[Ff]atal|.*[Tt]imestep too small|.*aborted)}
 }
 source [file join $hapsim::root spec.tcl]
 # the catalogue and what derives from it: pins, tours, cycles, expected outputs
@@ -383,7 +385,7 @@ proc hapsim::deck_head {title corner netlist info {load ""}} {
 # run_ngspice DIR DECK_TEXT: writes DIR/bench.sp, runs ngspice in batch mode
 # there, returns the log text; raises with the log's tail on an error.
 proc hapsim::run_ngspice {dir deck {tag bench}} {
-    variable runtimes
+    variable runtimes; variable fail_re
     set sp [file join $dir $tag.sp]
     set f [open $sp w]; puts $f $deck; close $f
     set cwd [pwd]; cd $dir
@@ -396,11 +398,67 @@ proc hapsim::run_ngspice {dir deck {tag bench}} {
     if {[file exists [file join $dir $tag.log]]} {
         set f [open [file join $dir $tag.log]]; set log [read $f]; close $f
     }
-    if {$rc || [regexp -line {^\s*(Error|.*[Ff]atal|.*[Tt]imestep too small|.*aborted)} $log]} {
+    if {$rc || [regexp -line $fail_re $log]} {
         error "ngspice failed in $dir ($tag):\n[string range $log end-2500 end]\n$out"
     }
     set f [open [file join $dir $tag.runtime] w]; puts $f $dt; close $f
     return $log
+}
+
+# pool RUNS JOBS: RUNS a list of {dir tag deck}; writes DIR/TAG.sp and runs
+# `ngspice -b TAG.sp -o TAG.log` in DIR, at most JOBS at a time (one thread
+# each when DIR's .spiceinit is rundir's); records each runtime (DIR/TAG.runtime,
+# hapsim::runtimes); returns dict DIR/TAG -> log text.  After every run has
+# ended, raises naming each failed one: non-zero exit, or the log matching
+# fail_re (as run_ngspice).
+proc hapsim::pool {runs jobs} {
+    variable fail_re
+    variable pool_active 0
+    set jobs [expr {max(1, $jobs)}]
+    set pending $runs
+    while {[llength $pending] || $pool_active} {
+        while {$pool_active < $jobs && [llength $pending]} {
+            set pending [lassign $pending run]
+            lassign $run dir tag deck
+            set f [open [file join $dir $tag.sp] w]; puts $f $deck; close $f
+            set cwd [pwd]; cd $dir
+            set ch [open [list |ngspice -b $tag.sp -o $tag.log 2>@1] r]
+            cd $cwd
+            fconfigure $ch -blocking 0
+            fileevent $ch readable [list hapsim::pool_ended $ch $dir $tag [clock milliseconds]]
+            incr pool_active
+        }
+        vwait hapsim::pool_active
+    }
+    set logs {}; set bad {}
+    foreach run $runs {
+        lassign $run dir tag
+        set lf [file join $dir $tag.log]
+        set log ""
+        if {[file exists $lf]} { set f [open $lf]; set log [read $f]; close $f }
+        if {[file exists [file join $dir $tag.failed]] || [regexp -line $fail_re $log]} {
+            lappend bad "ngspice failed in $dir ($tag):\n[string range $log end-1500 end]"
+        }
+        dict set logs $dir/$tag $log
+    }
+    if {[llength $bad]} { error [join $bad \n] }
+    return $logs
+}
+# A pool run's pipe is readable: at its end, the exit status (DIR/TAG.failed
+# holds a non-zero one) and the runtime.
+proc hapsim::pool_ended {ch dir tag t0} {
+    variable pool_active; variable runtimes
+    read $ch
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    file delete [file join $dir $tag.failed]
+    if {[catch {close $ch} err]} {
+        set f [open [file join $dir $tag.failed] w]; puts $f $err; close $f
+    }
+    set dt [expr {([clock milliseconds] - $t0)/1000.0}]
+    set f [open [file join $dir $tag.runtime] w]; puts $f $dt; close $f
+    lappend runtimes [list $dir/$tag $dt]
+    incr pool_active -1
 }
 
 # Warnings worth a look in a log that still ran to the end (a singular
@@ -421,6 +479,102 @@ proc hapsim::meas_values {log names} {
         if {![dict exists $res [string tolower $n]]} { error "measurement $n missing (failed?)" }
     }
     return $res
+}
+
+# ---------------------------------------------------------------- waveforms
+# wave_read FILE: an ngspice wrdata file (wr_singlescale, wr_vecnames; lines
+# starting with # are comments): dict t -> times, NAME -> values (names in
+# lower case as ngspice writes them, e.g. v(gc), i(vmz)).
+proc hapsim::wave_read {file} {
+    set f [open $file]; set text [read $f]; close $f
+    set names {}; set cols {}
+    foreach l [split $text \n] {
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] eq "#"} continue
+        if {![llength $names]} { set names [string tolower $l]; set cols [lrepeat [llength $names] {}]; continue }
+        set i 0
+        foreach x $l { lset cols $i end+1 $x; incr i }
+    }
+    set w [dict create]
+    foreach n $names c $cols { dict set w [expr {$n eq "time" ? "t" : $n}] $c }
+    return $w
+}
+# first index with time >= X
+proc hapsim::idx {t x} {
+    set lo 0; set hi [expr {[llength $t] - 1}]
+    if {$x <= [lindex $t 0]} { return 0 }
+    if {$x > [lindex $t $hi]} { return [llength $t] }
+    while {$lo < $hi} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $t $mid] < $x} { set lo [expr {$mid + 1}] } else { set hi $mid }
+    }
+    return $lo
+}
+# cross W VEC LEVEL EDGE FROM ?TO?: the first time in [FROM, TO] VEC crosses
+# LEVEL going EDGE (rise|fall), linearly interpolated; "" when it does not.
+proc hapsim::cross {w vec level edge from {to ""}} {
+    set t [dict get $w t]; set v [dict get $w $vec]
+    set i [idx $t $from]
+    if {$i == 0} { set i 1 }
+    set n [llength $t]
+    for {} {$i < $n} {incr i} {
+        set t1 [lindex $t $i]
+        if {$to ne "" && [lindex $t [expr {$i-1}]] > $to} break
+        set a [lindex $v [expr {$i-1}]]; set b [lindex $v $i]
+        if {($edge eq "rise" && $a < $level && $b >= $level) || ($edge eq "fall" && $a > $level && $b <= $level)} {
+            set t0 [lindex $t [expr {$i-1}]]
+            set tc [expr {$t0 + ($level - $a) * ($t1 - $t0) / ($b - $a)}]
+            if {$tc < $from} continue
+            if {$to ne "" && $tc > $to} break
+            return $tc
+        }
+    }
+    return ""
+}
+# extreme W VEC FROM TO max|min: over the samples in [FROM, TO] and the
+# interpolated end points.
+proc hapsim::extreme {w vec from to kind} {
+    set t [dict get $w t]; set v [dict get $w $vec]
+    set vals [list [at $w $vec $from] [at $w $vec $to]]
+    for {set i [idx $t $from]} {$i < [llength $t] && [lindex $t $i] <= $to} {incr i} { lappend vals [lindex $v $i] }
+    return [tcl::mathfunc::$kind {*}$vals]
+}
+# at W VEC T: the value at time T (linear)
+proc hapsim::at {w vec x} {
+    set t [dict get $w t]; set v [dict get $w $vec]
+    set i [idx $t $x]
+    if {$i <= 0} { return [lindex $v 0] }
+    if {$i >= [llength $t]} { return [lindex $v end] }
+    set t0 [lindex $t $i-1]; set t1 [lindex $t $i]
+    if {$t1 == $t0} { return [lindex $v $i] }
+    return [expr {[lindex $v $i-1] + ([lindex $v $i] - [lindex $v $i-1]) * ($x - $t0) / ($t1 - $t0)}]
+}
+# integ W VEC FROM TO: trapezoidal integral over [FROM, TO]
+proc hapsim::integ {w vec from to} {
+    set t [dict get $w t]; set v [dict get $w $vec]
+    set pt $from; set pv [at $w $vec $from]
+    set s 0.0
+    for {set i [idx $t $from]} {$i < [llength $t] && [lindex $t $i] < $to} {incr i} {
+        set x [lindex $t $i]; set y [lindex $v $i]
+        set s [expr {$s + 0.5*($y + $pv)*($x - $pt)}]
+        set pt $x; set pv $y
+    }
+    set y [at $w $vec $to]
+    return [expr {$s + 0.5*($y + $pv)*($to - $pt)}]
+}
+# slew W VEC EDGE FROM VDD: 20-80 % time of the first EDGE after FROM
+proc hapsim::slew {w vec edge from vdd} {
+    set lo [expr {[spec char slew_lo]*$vdd}]; set hi [expr {[spec char slew_hi]*$vdd}]
+    if {$edge eq "rise"} {
+        set a [cross $w $vec $lo rise $from]
+        if {$a eq ""} { return "" }
+        set b [cross $w $vec $hi rise $a]
+    } else {
+        set a [cross $w $vec $hi fall $from]
+        if {$a eq ""} { return "" }
+        set b [cross $w $vec $lo fall $a]
+    }
+    return [expr {$b eq "" ? "" : $b - $a}]
 }
 
 # ---------------------------------------------------------------- function

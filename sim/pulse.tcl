@@ -131,155 +131,9 @@ proc pulse::pwl {name node v0 edges vdd} {
 }
 
 # ---------------------------------------------------------------- runs
-# pool RUNS JOBS: RUNS a list of {dir tag deck}; writes DIR/TAG.sp and runs
-# ngspice there, JOBS at a time (at most 3, one thread each: hapsim::rundir's
-# .spiceinit); returns dict DIR/TAG -> log.  Raises on any failed run, as
-# hapsim::run_ngspice does.
-proc pulse::pool {runs jobs} {
-    variable active 0
-    set jobs [expr {max(1, min($jobs, 3))}]
-    set pending $runs
-    set t0 [dict create]
-    while {[llength $pending] || $active} {
-        while {$active < $jobs && [llength $pending]} {
-            set pending [lassign $pending run]
-            lassign $run dir tag deck
-            set f [open [file join $dir $tag.sp] w]; puts $f $deck; close $f
-            set cwd [pwd]; cd $dir
-            set ch [open [list |ngspice -b $tag.sp -o $tag.log 2>@1] r]
-            cd $cwd
-            dict set t0 $dir/$tag [clock milliseconds]
-            fconfigure $ch -blocking 0
-            fileevent $ch readable [list pulse::drain $ch $dir $tag [dict get $t0 $dir/$tag]]
-            incr active
-        }
-        vwait pulse::active
-    }
-    set logs {}; set bad {}
-    foreach run $runs {
-        lassign $run dir tag
-        set lf [file join $dir $tag.log]
-        set log ""
-        if {[file exists $lf]} { set f [open $lf]; set log [read $f]; close $f }
-        if {[file exists [file join $dir $tag.failed]]
-            || [regexp -line {^\s*(Error|.*[Ff]atal|.*[Tt]imestep too small|.*aborted)} $log]} {
-            lappend bad "ngspice failed in $dir ($tag):\n[string range $log end-1500 end]"
-        }
-        dict set logs $dir/$tag $log
-    }
-    if {[llength $bad]} { error [join $bad \n] }
-    return $logs
-}
-proc pulse::drain {ch dir tag t0} {
-    variable active
-    read $ch
-    if {![eof $ch]} return
-    fconfigure $ch -blocking 1
-    file delete [file join $dir $tag.failed]
-    if {[catch {close $ch} err]} {
-        set f [open [file join $dir $tag.failed] w]; puts $f $err; close $f
-    }
-    set f [open [file join $dir $tag.runtime] w]
-    puts $f [expr {([clock milliseconds] - $t0)/1000.0}]; close $f
-    lappend hapsim::runtimes [list $dir/$tag [expr {([clock milliseconds] - $t0)/1000.0}]]
-    incr active -1
-}
-
-# ---------------------------------------------------------------- waveforms
-# wave_read FILE: an ngspice wrdata file (wr_singlescale, wr_vecnames; lines
-# starting with # are comments): dict t -> times, NAME -> values (names in
-# lower case as ngspice writes them, e.g. v(gc), i(vmz)).
-proc pulse::wave_read {file} {
-    set f [open $file]; set text [read $f]; close $f
-    set names {}; set cols {}
-    foreach l [split $text \n] {
-        set l [string trim $l]
-        if {$l eq "" || [string index $l 0] eq "#"} continue
-        if {![llength $names]} { set names [string tolower $l]; set cols [lrepeat [llength $names] {}]; continue }
-        set i 0
-        foreach x $l { lset cols $i end+1 $x; incr i }
-    }
-    set w [dict create]
-    foreach n $names c $cols { dict set w [expr {$n eq "time" ? "t" : $n}] $c }
-    return $w
-}
-# first index with time >= X
-proc pulse::idx {t x} {
-    set lo 0; set hi [expr {[llength $t] - 1}]
-    if {$x <= [lindex $t 0]} { return 0 }
-    if {$x > [lindex $t $hi]} { return [llength $t] }
-    while {$lo < $hi} {
-        set mid [expr {($lo + $hi) / 2}]
-        if {[lindex $t $mid] < $x} { set lo [expr {$mid + 1}] } else { set hi $mid }
-    }
-    return $lo
-}
-# cross W VEC LEVEL EDGE FROM ?TO?: the first time in [FROM, TO] VEC crosses
-# LEVEL going EDGE (rise|fall), linearly interpolated; "" when it does not.
-proc pulse::cross {w vec level edge from {to ""}} {
-    set t [dict get $w t]; set v [dict get $w $vec]
-    set i [idx $t $from]
-    if {$i == 0} { set i 1 }
-    set n [llength $t]
-    for {} {$i < $n} {incr i} {
-        set t1 [lindex $t $i]
-        if {$to ne "" && [lindex $t [expr {$i-1}]] > $to} break
-        set a [lindex $v [expr {$i-1}]]; set b [lindex $v $i]
-        if {($edge eq "rise" && $a < $level && $b >= $level) || ($edge eq "fall" && $a > $level && $b <= $level)} {
-            set t0 [lindex $t [expr {$i-1}]]
-            set tc [expr {$t0 + ($level - $a) * ($t1 - $t0) / ($b - $a)}]
-            if {$tc < $from} continue
-            if {$to ne "" && $tc > $to} break
-            return $tc
-        }
-    }
-    return ""
-}
-# extreme W VEC FROM TO max|min: over the samples in [FROM, TO] and the
-# interpolated end points.
-proc pulse::extreme {w vec from to kind} {
-    set t [dict get $w t]; set v [dict get $w $vec]
-    set vals [list [at $w $vec $from] [at $w $vec $to]]
-    for {set i [idx $t $from]} {$i < [llength $t] && [lindex $t $i] <= $to} {incr i} { lappend vals [lindex $v $i] }
-    return [tcl::mathfunc::$kind {*}$vals]
-}
-# at W VEC T: the value at time T (linear)
-proc pulse::at {w vec x} {
-    set t [dict get $w t]; set v [dict get $w $vec]
-    set i [idx $t $x]
-    if {$i <= 0} { return [lindex $v 0] }
-    if {$i >= [llength $t]} { return [lindex $v end] }
-    set t0 [lindex $t $i-1]; set t1 [lindex $t $i]
-    if {$t1 == $t0} { return [lindex $v $i] }
-    return [expr {[lindex $v $i-1] + ([lindex $v $i] - [lindex $v $i-1]) * ($x - $t0) / ($t1 - $t0)}]
-}
-# integ W VEC FROM TO: trapezoidal integral over [FROM, TO]
-proc pulse::integ {w vec from to} {
-    set t [dict get $w t]; set v [dict get $w $vec]
-    set pt $from; set pv [at $w $vec $from]
-    set s 0.0
-    for {set i [idx $t $from]} {$i < [llength $t] && [lindex $t $i] < $to} {incr i} {
-        set x [lindex $t $i]; set y [lindex $v $i]
-        set s [expr {$s + 0.5*($y + $pv)*($x - $pt)}]
-        set pt $x; set pv $y
-    }
-    set y [at $w $vec $to]
-    return [expr {$s + 0.5*($y + $pv)*($to - $pt)}]
-}
-# slew W VEC EDGE FROM VDD: 20-80 % time of the first EDGE after FROM
-proc pulse::slew {w vec edge from vdd} {
-    set lo [expr {[hapsim::spec char slew_lo]*$vdd}]; set hi [expr {[hapsim::spec char slew_hi]*$vdd}]
-    if {$edge eq "rise"} {
-        set a [cross $w $vec $lo rise $from]
-        if {$a eq ""} { return "" }
-        set b [cross $w $vec $hi rise $a]
-    } else {
-        set a [cross $w $vec $hi fall $from]
-        if {$a eq ""} { return "" }
-        set b [cross $w $vec $lo fall $a]
-    }
-    return [expr {$b eq "" ? "" : $b - $a}]
-}
+# The pulse benches' runs go to hapsim::pool at most 3 at a time (the
+# header's -jobs).
+proc pulse::cap {jobs} { return [expr {max(1, min($jobs, 3))}] }
 
 # ---------------------------------------------------------------- gates
 # width_gate W SUM: |W - SUM| <= max(rel*SUM, abs) (spec pulse width_rel,
@@ -405,29 +259,29 @@ proc pulse::loop_measure {w corner n events} {
         set edge [expr {$k % 2 ? "fall" : "rise"}]
         set ts [expr {($t0 + $k*$P - 0.5*[ramp [spec in_slew]])*1e-9}]
         set te [expr {($t0 + ($k+1)*$P - 0.5*[ramp [spec in_slew]])*1e-9}]
-        set ta [cross $w v(a) $h $edge $ts $te]
-        set tzr [cross $w v(gc) $h rise $ts $te]
+        set ta [hapsim::cross $w v(a) $h $edge $ts $te]
+        set tzr [hapsim::cross $w v(gc) $h rise $ts $te]
         if {$tzr eq ""} { error "no GC pulse at event $k (A $edge): Z never crossed 50 % up" }
-        set tzf [cross $w v(gc) $h fall $tzr $te]
+        set tzf [hapsim::cross $w v(gc) $h fall $tzr $te]
         if {$tzf eq ""} { error "no pulse end at event $k (A $edge): Z still high [format %.3f [expr {($te-$tzr)*1e9}]] ns after it rose" }
-        set tq [cross $w v(q) $h $edge $ts $te]
-        set tb [cross $w v(b) $h $edge $ts $te]
+        set tq [hapsim::cross $w v(q) $h $edge $ts $te]
+        set tb [hapsim::cross $w v(b) $h $edge $ts $te]
         if {$tq eq "" || $tb eq ""} { error "event $k: Cout did not follow (Q or B never crossed 50 % $edge)" }
         set tmid [expr {0.5*($tzr + $tzf)}]
         set e [dict create k $k edge $edge ta [expr {$ta*1e9}] tzr [expr {$tzr*1e9}] tzf [expr {$tzf*1e9}] \
                    tq [expr {$tq*1e9}] tb [expr {$tb*1e9}] \
                    width [expr {($tzf - $tzr)*1e9}] d_off [expr {($tzr - $ta)*1e9}] \
-                   zmax [extreme $w v(gc) $ts $te max] zmin [extreme $w v(gc) $tzf $te min] \
-                   s_clk [expr {[slew $w v(gc) rise $ts $vdd]*1e9}] s_zf [expr {[slew $w v(gc) fall $tzr $vdd]*1e9}] \
-                   s_q [expr {[slew $w v(q) $edge $ts $vdd]*1e9}] s_b [expr {[slew $w v(b) $edge $ts $vdd]*1e9}] \
-                   c_zr [expr {abs([integ $w i(vmz) $ts $tmid])/$vdd*1e12}] \
-                   c_zf [expr {abs([integ $w i(vmz) $tmid $te])/$vdd*1e12}] \
-                   c_q [expr {abs([integ $w i(vmq) $ts $te])/$vdd*1e12}] \
-                   c_b [expr {abs([integ $w i(vmb) $ts $te])/$vdd*1e12}]]
+                   zmax [hapsim::extreme $w v(gc) $ts $te max] zmin [hapsim::extreme $w v(gc) $tzf $te min] \
+                   s_clk [expr {[hapsim::slew $w v(gc) rise $ts $vdd]*1e9}] s_zf [expr {[hapsim::slew $w v(gc) fall $tzr $vdd]*1e9}] \
+                   s_q [expr {[hapsim::slew $w v(q) $edge $ts $vdd]*1e9}] s_b [expr {[hapsim::slew $w v(b) $edge $ts $vdd]*1e9}] \
+                   c_zr [expr {abs([hapsim::integ $w i(vmz) $ts $tmid])/$vdd*1e12}] \
+                   c_zf [expr {abs([hapsim::integ $w i(vmz) $tmid $te])/$vdd*1e12}] \
+                   c_q [expr {abs([hapsim::integ $w i(vmq) $ts $te])/$vdd*1e12}] \
+                   c_b [expr {abs([hapsim::integ $w i(vmb) $ts $te])/$vdd*1e12}]]
         lappend ev $e
     }
     # before the first event Z sits low
-    set zpre [extreme $w v(gc) 0.6e-9 [expr {($t0 - 0.5*[ramp [spec in_slew]])*1e-9}] max]
+    set zpre [hapsim::extreme $w v(gc) 0.6e-9 [expr {($t0 - 0.5*[ramp [spec in_slew]])*1e-9}] max]
     return [list $ev $zpre]
 }
 
@@ -523,13 +377,13 @@ proc pulse::loop_runs {tag corners settings pgen jobs {events ""}} {
             lappend runs [list $dir loop [loop_deck $corner $n [dict get $nls $corner $n] $events]]
         }
     }
-    pool $runs $jobs
+    hapsim::pool $runs [cap $jobs]
     set res {}; set parts {}
     foreach corner $corners {
         foreach n $settings {
             set dir $hapsim::build/sim/pulse/$tag/$corner/loop_n$n
             set r [dict create dir $dir]
-            if {[catch {loop_measure [wave_read [file join $dir loop.dat]] $corner $n $events} m]} {
+            if {[catch {loop_measure [hapsim::wave_read [file join $dir loop.dat]] $corner $n $events} m]} {
                 dict set r error $m
                 dict set res $corner $n $r
                 continue
@@ -558,7 +412,7 @@ proc pulse::loop_runs {tag corners settings pgen jobs {events ""}} {
             }
         }
     }
-    set logs [pool $parts $jobs]
+    set logs [hapsim::pool $parts [cap $jobs]]
     foreach corner $corners {
         foreach n $settings {
             set r [dict get $res $corner $n]
@@ -726,15 +580,15 @@ proc pulse::arr_analyse {w sched vdd} {
         set tlast ""; set tmove ""
         foreach p [lindex [dict get $c groups] end] {
             set vec v([string tolower $p])
-            set x [cross $w $vec $h $edge $win0 $ts]
-            set m [cross $w $vec [expr {($phase ? 1 - [spec swing] : [spec swing])*$vdd}] $edge $win0 $ts]
+            set x [hapsim::cross $w $vec $h $edge $win0 $ts]
+            set m [hapsim::cross $w $vec [expr {($phase ? 1 - [spec swing] : [spec swing])*$vdd}] $edge $win0 $ts]
             if {$x eq "" || $m eq ""} { error "$name: input $p never arrived" }
             if {$tlast eq "" || $x > $tlast} { set tlast $x }
             if {$tmove eq "" || $m < $tmove} { set tmove $m }
         }
-        set tz [cross $w v(z) $h rise $t0 $ts]
-        set glitch [extreme $w v(z) $t0 $tmove max]
-        set zhigh [at $w v(z) $ts]
+        set tz [hapsim::cross $w v(z) $h rise $t0 $ts]
+        set glitch [hapsim::extreme $w v(z) $t0 $tmove max]
+        set zhigh [hapsim::at $w v(z) $ts]
         set r [dict create k $k phase $phase order $order tlast $tlast tz $tz glitch $glitch \
                    spacing [expr {[dict exists $c spacing] ? [dict get $c spacing] : ""}]]
         if {$tz eq ""} {
@@ -749,26 +603,26 @@ proc pulse::arr_analyse {w sched vdd} {
         # the phase change
         set tnext [expr {$k + 1 < [llength $sched] ? [dict get [lindex $sched $k+1] tg] : ""}]
         set tpost [expr {$tnext eq "" ? $tend : ([lindex $tnext end]*1e-9 - 2*[ramp [spec in_slew]]*1e-9)}]
-        set zf [cross $w v(z) $h fall $ts $tpost]
+        set zf [hapsim::cross $w v(z) $h fall $ts $tpost]
         if {$zf eq ""} {
             lappend bad "$name: Z did not fall after S toggled"
         } else {
             dict set r zfall [expr {($zf - $ts)*1e9}]
             set gl [expr {[spec glitch]*$vdd}]
-            set z10 [cross $w v(z) $gl fall $zf $tpost]
+            set z10 [hapsim::cross $w v(z) $gl fall $zf $tpost]
             if {$z10 eq ""} {
                 lappend bad "$name: Z did not fall under [spec glitch] of VDD after S toggled"
             } else {
                 # once under the glitch level, Z must not come back over it
-                set up [cross $w v(z) $gl rise $z10 $tpost]
+                set up [hapsim::cross $w v(z) $gl rise $z10 $tpost]
                 if {$up ne ""} {
-                    set post [extreme $w v(z) $up $tpost max]
+                    set post [hapsim::extreme $w v(z) $up $tpost max]
                     dict set r post $post
                     if {[catch {glitch_gate $post $vdd "after the phase change, $name"} m]} { lappend bad $m }
                 }
             }
             # one fall only: no second 50 % crossing up before the next case's last input
-            if {[cross $w v(z) $h rise $zf $tpost] ne ""} {
+            if {[hapsim::cross $w v(z) $h rise $zf $tpost] ne ""} {
                 lappend bad "$name: Z bounced back over 50 % after the phase change"
             }
         }
@@ -789,12 +643,12 @@ proc pulse::arr_runs {tag corners netlist jobs {sched ""}} {
         set nl [dict merge [hapsim::prep_netlist $netlist $f [pl_for $netlist]] [dict create file $f]]
         lappend runs [list $dir arr [arr_deck $corner $nl $sched]]
     }
-    pool $runs $jobs
+    hapsim::pool $runs [cap $jobs]
     set res {}
     foreach corner $corners run $runs {
         set dir [lindex $run 0]
         set vdd [dict get [hapsim::corner $corner] vdd]
-        lassign [arr_analyse [wave_read [file join $dir arr.dat]] $sched $vdd] cases bad
+        lassign [arr_analyse [hapsim::wave_read [file join $dir arr.dat]] $sched $vdd] cases bad
         set r [dict create cases $cases bad $bad dir $dir netlist $netlist vdd $vdd]
         hapsim::save_result [file join $dir result.tcl] $r
         dict set res $corner $r

@@ -87,7 +87,7 @@ if {[::t::once]} {
     foreach {which peak} {above 0.122 below 0.118} {
         set f [file join $::t::root tests cases arrdet_glitch_$which.dat]
         set script [list apply {{f sched} {
-            lassign [pulse::arr_analyse [pulse::wave_read $f] $sched 1.2] cases bad
+            lassign [pulse::arr_analyse [hapsim::wave_read $f] $sched 1.2] cases bad
             if {[llength $bad]} { error [join $bad \n] }
             expr 1
         }} $f $pu_sched]
