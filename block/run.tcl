@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Places, routes and signs off the hap_fifo block (block/hap_fifo.v):
 #   tclsh block/run.tcl ?-views DIR? ?-libdir DIR? ?-netlist FILE? ?-out DIR? ?-force 1?
+# The flow's design files and the runner are shared (flow/: config.mk, the
+# OpenROAD scripts, orfs.tcl).
 # Defaults: block/hap_fifo.v (module hap_fifo), build/views (<cell>/<cell>.lef
 # and .gds for every cell of the catalogue), libs.ref/hapcel/lib/ (hapcel
 # Liberty named in spec.tcl, every cell), build/block.  The netlist must use
@@ -16,6 +18,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root spec.tcl]
 source [file join $root tcl hap logic.tcl]
+source [file join $root flow orfs.tcl]
 
 set design hap_fifo
 set opt [dict create views [file join $root build views] netlist [file join $here $design.v] \
@@ -47,7 +50,8 @@ set in [dict create \
     kitlef [file join $kit lef sg13g2_stdcell.lef] \
     drc [file join $root scripts kit_drc.py] lvs [file join $root scripts kit_lvs.py]]
 # the flow's own scripts and config: a changed report or step is a new run
-foreach f [lsort [glob -directory $here *.tcl config.mk]] { dict set in script_[file tail $f] $f }
+foreach f [lsort [glob -directory $here *.tcl]] { dict set in script_[file tail $f] $f }
+foreach f [lsort [glob -directory [file join $root flow] *.tcl config.mk]] { dict set in flow_[file tail $f] $f }
 foreach cell $cells {
     dict set in lef_$cell [file join $views $cell $cell.lef]
     dict set in gds_$cell [file join $views $cell $cell.gds]
@@ -61,14 +65,13 @@ foreach c $corners {
 foreach {k f} $in {
     if {![file exists $f]} { puts stderr "hap block: missing input $k: $f"; exit 2 }
 }
-proc slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
 proc inputs {kind} {
     global in cells
     lmap cell $cells { dict get $in ${kind}_$cell }
 }
 # The block shows every cell of the catalogue, and no hap cell besides.
 set used [lsort -unique [regexp -all -inline {\mhap_\w+(?=\s+\w+\s*\()} \
-    [regsub -all {//[^\n]*} [slurp [dict get $in netlist]] {}]]]
+    [regsub -all {//[^\n]*} [hapflow::slurp [dict get $in netlist]] {}]]]
 set unused [lmap cell $cells { if {$cell in $used} continue; set cell }]
 set unknown [lmap cell $used { if {$cell in $cells} continue; set cell }]
 if {[llength $unused] || [llength $unknown]} {
@@ -76,58 +79,22 @@ if {[llength $unused] || [llength $unknown]} {
         missing {$unused}, not in the catalogue {$unknown}"
     exit 2
 }
-set fingerprint {}
-foreach f [lsort [concat [dict values $in] [glob -directory $here *] [file join $root spec.tcl] \
-                      [glob -directory [file join $root tcl hap] catalogue.tcl logic.tcl]]] {
-    lappend fingerprint [list $f [file size $f] [file mtime $f]]
-}
-set summary_file [file join $out summary.tcl]
-set stamp_file [file join $out inputs.txt]
-if {![dict get $opt force] && [file exists $summary_file] && [file exists $stamp_file]} {
-    set h [open $stamp_file]; set old [read -nonewline $h]; close $h
-    if {$old eq $fingerprint} { puts "hap block: up to date ($summary_file)"; exit 0 }
+set fingerprint [hapflow::fingerprint [concat [dict values $in] [glob -directory $here *] \
+    [glob -directory [file join $root flow] *] [file join $root spec.tcl] \
+    [glob -directory [file join $root tcl hap] catalogue.tcl logic.tcl]]]
+if {![dict get $opt force] && [hapflow::up_to_date $out $fingerprint]} {
+    puts "hap block: up to date ([file join $out summary.tcl])"; exit 0
 }
 
 file delete -force $out
-file mkdir [file join $out logs]
-# cores: nproc capped at 4 (global placement slows sharply above that)
-if {[catch {exec nproc} ncpu]} { set ncpu 1 }
-set cores [expr {min($ncpu, 4)}]
-set times [dict create]
-
-# step NAME CMD..: runs CMD in OUT, output to OUT/logs/NAME.log, timed.
-# -ok CODES accepts those exit codes (a verdict, not a crash).
-proc step {name args} {
-    global out times
-    set ok {0}
-    if {[lindex $args 0] eq "-ok"} { set ok [lindex $args 1]; set args [lrange $args 2 end] }
-    set log [file join $out logs $name.log]
-    set t0 [clock milliseconds]
-    set cwd [pwd]; cd $out
-    set rc [catch {exec {*}$args >& $log} err opts]
-    cd $cwd
-    set code 0
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-    }
-    dict set times $name [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    puts "hap block: $name [dict get $times $name] s (exit $code)"; flush stdout
-    if {$code ni $ok} {
-        set h [open $log]; set txt [read $h]; close $h
-        set errs [join [lrange [regexp -all -inline -line {^.*(?:ERROR|Error).*$} $txt] 0 19] \n]
-        error "step $name failed (exit $code, see $log):\n$errs\n...\n[string range $txt end-1500 end]"
-    }
-    return $code
-}
+hapflow::init $out "hap block"
+set cores [hapflow::cores]
 set env(PDK) [dict get $::hapspec kit]
 set env(HAP_DESIGN) $design
 set env(HAP_ROOT) $root
-set env(HAP_BLOCK_DIR) $here
 
 # 1. SDC from spec.tcl
-set sdc [file join $out $design.sdc]
-step sdc tclsh [file join $here sdc.tcl] $sdc
+set sdc [hapflow::sdc [file join $out $design.sdc]]
 
 # 2. ORFS, from the netlist to the merged GDS
 set env(HAP_LEFS) [inputs lef]
@@ -139,82 +106,52 @@ set env(HAP_CORNERS) $corners
 foreach c $corners {
     set env(HAP_[string toupper $c]_LIBS) [list [dict get $in kitlib_$c] [dict get $in lib_$c]]
 }
-set work [file join $out flow]
-# The flow is a make run of its own: nothing of a calling make (its jobserver,
-# -j, level) may leak into it (ORFS misses rules under another make's flags).
-foreach v {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES MAKE_TERMOUT MAKE_TERMERR} { unset -nocomplain env($v) }
-step flow make -f [file join $env(FLOW_HOME) Makefile] \
-    DESIGN_CONFIG=[file join $here config.mk] WORK_HOME=$work FLOW_VARIANT=base \
-    NUM_CORES=$cores finish
-set res [file join $work results ihp-sg13g2 $design base]
-set flowlogs [file join $work logs ihp-sg13g2 $design base]
-set gds [file join $res 6_final.gds]
+set flow [hapflow::orfs [file join $root flow config.mk] $design]
+set res [dict get $flow results]
+set flowlogs [dict get $flow logs]
+set gds [dict get $flow gds]
+set odb [dict get $flow odb]
 
-# 3. CDL and areas from the routed database
-set env(HAP_ODB) [file join $res 6_final.odb]
-set env(HAP_CDL_MASTERS) [list [dict get $in kitcdl] {*}[inputs cdl]]
-set env(HAP_CDL) [file join $out ${design}_top.cdl]
-set env(HAP_AREA) [file join $out area.tcl]
-step post openroad -no_init -no_splash -threads 1 -exit [file join $here post.tcl]
-set area [slurp $env(HAP_AREA)]
-# fillers are not in the CDL: none may hold a device
-set kitcdl_text [slurp [dict get $in kitcdl]]
-dict for {m d} [dict get $area cells] {
-    if {![dict get $d physical]} continue
-    if {![regexp "\\.SUBCKT $m \[^\\n\]*\\n(.*?)\\.ENDS" $kitcdl_text -> body]} {
-        error "physical-only cell $m has no subcircuit in the kit CDL"
-    }
-    if {[regexp -line {^\s*[MXmx]} $body]} {
-        error "physical-only cell $m holds devices: it must be written into the CDL"
-    }
-}
-set lvs_cdl [file join $out ${design}_lvs.cdl]
-set h [open $lvs_cdl w]
-puts $h [slurp $env(HAP_CDL)]
-foreach f [inputs cdl] { puts $h [slurp $f] }
-puts $h $kitcdl_text
-close $h
+# 3. CDL and areas from the routed database; the LVS netlist (fillers are
+# not in the CDL: none may hold a device)
+set topcdl [file join $out ${design}_top.cdl]
+set area [hapflow::cdl $odb [list [dict get $in kitcdl] {*}[inputs cdl]] $topcdl]
+set lvs_cdl [hapflow::lvs_netlist $design $topcdl [inputs cdl] [dict get $in kitcdl] \
+                 [file join $out ${design}_lvs.cdl] [hapflow::physical $area]]
 
 # 4. parasitics per corner (the corner's rc from spec.tcl), then OpenSTA
 file mkdir [file join $out sta]
 foreach c $corners {
-    set env(HAP_RCX_RULES) [dict get $in rcx_$c]
-    set env(HAP_SPEF) [file join $out sta $c.spef]
-    step rcx_$c openroad -no_init -no_splash -threads 1 -exit [file join $here rcx.tcl]
+    hapflow::rcx $odb [dict get $in rcx_$c] [file join $out sta $c.spef] -step rcx_$c
 }
-set env(HAP_NETLIST) [file join $res 6_final.v]
-set env(HAP_SDC) [file join $res 6_final.sdc]
+set env(HAP_NETLIST) [dict get $flow netlist_out]
+set env(HAP_SDC) [dict get $flow sdc]
 set env(HAP_LIBDIR) $libdir
 set env(HAP_SPEF_DIR) [file join $out sta]
 set env(HAP_RESULT) [file join $out sta result.tcl]
-step sta sta -no_init -no_splash -exit [file join $here sta.tcl]
+hapflow::step sta sta -no_init -no_splash -exit [file join $here sta.tcl]
 
 # 5. kit DRC and LVS of the merged GDS
-set drc_rc [step drc -ok {0 1} $env(PYTHON_EXE) [dict get $in drc] $gds $design [file join $out drc]]
-set lvs_rc [step lvs -ok {0 1} $env(PYTHON_EXE) [file join $root scripts kit_lvs.py] --deep $gds $lvs_cdl $design [file join $out lvs]]
-regexp -line {^total (\d+)} [slurp [file join $out drc drc_summary.txt]] -> drc_total
-
+set drc [hapflow::kit_drc $gds $design [file join $out drc]]
+set lvs [hapflow::kit_lvs $gds $lvs_cdl $design [file join $out lvs]]
+set drc_rc [dict get $drc rc]
+set drc_total [dict get $drc total]
+set lvs_rc [dict get $lvs rc]
 # where the flow's time goes, from its own logs
-set flow_steps [dict create]
-foreach f [lsort [glob -directory $flowlogs *.log]] {
-    if {[regexp {Elapsed time: (?:(\d+):)?(\d+):([\d.]+)} [slurp $f] -> hh mm ss]} {
-        if {$hh eq ""} { set hh 0 }
-        dict set flow_steps [file rootname [file tail $f]] [format %.1f [expr {$hh*3600 + $mm*60 + $ss}]]
-    }
-}
+set flow_steps [hapflow::flow_times $flowlogs]
+set times [hapflow::times]
 
 set summary [dict create \
     design $design cores $cores seed $seed cells $cells views $views libdir $libdir \
     lefs [inputs lef] gdss [inputs gds] cdls [inputs cdl] \
     results $res flowlogs $flowlogs gds $gds sdc $sdc \
-    netlist_in [dict get $in netlist] netlist_out [file join $res 6_final.v] \
+    netlist_in [dict get $in netlist] netlist_out [dict get $flow netlist_out] \
     lvs_cdl $lvs_cdl drc_total $drc_total drc_rc $drc_rc lvs_rc $lvs_rc \
-    lvs_summary [file join $out lvs lvs_summary.txt] \
+    lvs_summary [dict get $lvs summary] \
     rcx_logs [lmap c $corners {list $c [file join $out logs rcx_$c.log]}] \
-    sta_log [file join $out logs sta.log] sta [slurp $env(HAP_RESULT)] \
+    sta_log [file join $out logs sta.log] sta [hapflow::slurp $env(HAP_RESULT)] \
     area $area times $times flow_steps $flow_steps]
-set h [open $summary_file w]; puts $h $summary; close $h
-set h [open $stamp_file w]; puts -nonewline $h $fingerprint; close $h
+hapflow::stamp $out $fingerprint $summary
 set total 0.0
 foreach t [dict values $times] { set total [expr {$total + $t}] }
 puts "hap block: total [format %.1f $total] s, DRC errors $drc_total, LVS [expr {$lvs_rc ? "FAIL" : "match"}]"

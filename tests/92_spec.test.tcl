@@ -11,14 +11,14 @@ set ::spec_ports {req_in input ack_out output req_out output ack_in input run in
 # --- the gates themselves, on synthetic input ----------------------------------
 # an SDC as the spec wants it, then the same with one thing changed
 proc ::t::spec_sdc {{map {}}} {
-    set text [exec tclsh [file join $::t::root block sdc.tcl] /dev/stdout]
+    set text [exec tclsh [file join $::t::root flow sdc.tcl] /dev/stdout]
     set f [file join $::t::build spec_cases [clock clicks].sdc]
     file mkdir [file dirname $f]
     set h [open $f w]; puts $h [string map $map $text]; close $h
     return [::hapblock::read_sdc $f $::spec_ports]
 }
 set ::spec_s [dict get $::hapspec sdc]
-::t::check "spec gate: the SDC block/sdc.tcl writes matches spec" {
+::t::check "spec gate: the SDC flow/sdc.tcl writes matches spec" {
     ::hapblock::sdc_matches_spec [::t::spec_sdc] $::hapspec $::spec_ports
 }
 ::t::check "spec gate: a period just inside half the last digit passes" {
@@ -36,7 +36,7 @@ set ::spec_s [dict get $::hapspec sdc]
 ::t::must_fail "spec gate: an input delay missing on one port fails" {
     set f [file join $::t::build spec_cases missing.sdc]
     set h [open $f w]
-    puts $h [string map [list {[all_inputs]} {[get_ports {req_in ack_in}]}] [exec tclsh [file join $::t::root block sdc.tcl] /dev/stdout]]
+    puts $h [string map [list {[all_inputs]} {[get_ports {req_in ack_in}]}] [exec tclsh [file join $::t::root flow sdc.tcl] /dev/stdout]]
     close $h
     ::hapblock::sdc_matches_spec [::hapblock::read_sdc $f $::spec_ports] $::hapspec $::spec_ports
 }
@@ -133,9 +133,9 @@ set ::spec_stalog [dict get $::spec_blk sta_log]
             error "$f: $m"
         }
     }
-    # the flow's input is the file block/sdc.tcl wrote, unchanged
+    # the flow's input is the file flow/sdc.tcl wrote, unchanged
     set src [::hapblock::slurp [dict get $::spec_blk sdc]]
-    if {$src ne "[exec tclsh [file join $::t::root block sdc.tcl] /dev/stdout]\n"} { error "[dict get $::spec_blk sdc] is not what sdc.tcl writes now" }
+    if {$src ne "[exec tclsh [file join $::t::root flow sdc.tcl] /dev/stdout]\n"} { error "[dict get $::spec_blk sdc] is not what sdc.tcl writes now" }
     expr 1
 }
 

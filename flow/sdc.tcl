@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
-# Writes the block's SDC from spec.tcl's `sdc` and `limits` keys:
-#   tclsh block/sdc.tcl OUT.sdc
-# The block has no clock pin: a virtual clock times its ports, so the
-# handshake paths through the C-elements are reported port to port.
+# Writes a design's SDC from spec.tcl's `sdc` and `limits` keys:
+#   tclsh flow/sdc.tcl OUT.sdc
+# Nothing in it names a port or a design: a virtual clock times every port
+# (the hap_fifo block has no clock pin), so the handshake paths through the
+# C-elements are reported port to port.
 source [file join [file dirname [file normalize [info script]]] .. spec.tcl]
 
 proc hap_sdc_text {spec} {
@@ -10,7 +11,7 @@ proc hap_sdc_text {spec} {
     set l [dict get $spec limits]
     set clk [dict get $s clock_name]
     return [join [list \
-        "# Written by block/sdc.tcl from spec.tcl: edit spec.tcl, not this file." \
+        "# Written by flow/sdc.tcl from spec.tcl: edit spec.tcl, not this file." \
         "create_clock -name $clk -period [dict get $s clock_period]" \
         "set_clock_uncertainty [dict get $s clock_uncertainty] \[get_clocks $clk\]" \
         "set_input_delay [dict get $s input_delay] -clock $clk \[all_inputs\]" \
@@ -23,7 +24,7 @@ proc hap_sdc_text {spec} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} { puts stderr "usage: tclsh block/sdc.tcl OUT.sdc"; exit 2 }
+    if {[llength $argv] != 1} { puts stderr "usage: tclsh flow/sdc.tcl OUT.sdc"; exit 2 }
     set out [lindex $argv 0]
     file mkdir [file dirname $out]
     set h [open $out w]; puts -nonewline $h [hap_sdc_text $::hapspec]; close $h

@@ -1,6 +1,6 @@
-# Block power grid: Metal1 rails under the rows, a Metal5/Metal4 ring round the
+# Power grid of a small design: Metal1 rails under the rows, a Metal5/Metal4 ring round the
 # core and Metal4 straps tying the rails to it.  The platform's own grid needs
-# TopMetal straps 75.6 um apart, wider than this whole block.
+# TopMetal straps 75.6 um apart, wider than such a whole design.
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect

@@ -1,15 +1,19 @@
-# ORFS design config for the hap_fifo block (platform ihp-sg13g2).
-# block/run.tcl is the way in: it reads spec.tcl and sets the HAP_* variables
-# below, so no spec value is restated here.
+# ORFS design config for a netlist of hap and kit cells that goes in as it is
+# written (platform ihp-sg13g2): the hap_fifo block (block/run.tcl) and the
+# wrapper flow (wrapper/) use it through hapflow::orfs (flow/orfs.tcl).  The
+# caller reads spec.tcl and sets the HAP_* variables below, so no spec value
+# is restated here.
 ifeq ($(HAP_LEFS),)
-  $(error HAP_LEFS is unset: run the flow through block/run.tcl)
+  $(error HAP_LEFS is unset: run the flow through a caller of flow/orfs.tcl, such as block/run.tcl)
 endif
+# this folder: keep.tcl and pdn.tcl lie beside this file
+HAP_FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
 export PLATFORM         = ihp-sg13g2
 export DESIGN_NAME      = $(HAP_DESIGN)
 export DESIGN_NICKNAME  = $(HAP_DESIGN)
 
-# The netlist is hand-written and goes in as it is: no synthesis.
+# The netlist is written from the circuit and goes in as it is: no synthesis.
 export VERILOG_FILES       = $(HAP_NETLIST)
 export SYNTH_NETLIST_FILES = $(HAP_NETLIST)
 export SDC_FILE            = $(HAP_SDC)
@@ -20,12 +24,12 @@ export TECH_LEF  = $(HAP_KIT)/lef/sg13g2_tech.lef
 export SC_LEF    = $(HAP_KIT)/lef/sg13g2_stdcell.lef
 export CDL_FILE  = $(HAP_KIT)/cdl/sg13g2_stdcell.cdl
 
-# Every catalogue cell next to the kit (run.tcl's HAP_LEFS, HAP_GDS).
+# The hap cells next to the kit (the caller's HAP_LEFS, HAP_GDS).
 export ADDITIONAL_LEFS = $(HAP_LEFS)
 export GDS_FILES       = $(HAP_KIT)/gds/sg13g2_stdcell.gds $(HAP_GDS)
 # Every corner of spec.tcl: the platform reads <CORNER>_LIB_FILES for each
 # name in CORNERS (TYP_LIB_FILES, SLOW_LIB_FILES, FAST_LIB_FILES) and ignores
-# ADDITIONAL_LIBS, so each list is set in full from run.tcl's HAP_<CORNER>_LIBS.
+# ADDITIONAL_LIBS, so each list is set in full from the caller's HAP_<CORNER>_LIBS.
 export CORNERS         = $(HAP_CORNERS)
 hap_uc = $(shell echo '$(1)' | tr a-z A-Z)
 $(foreach c,$(HAP_CORNERS),\
@@ -35,7 +39,7 @@ export LIB_FILES       = $(HAP_TYP_LIBS)
 
 # Keep every instance and net as written: power is connected and then
 # everything is marked dont_touch right after the netlist is read.
-export POST_SYNTH_TCL          = $(HAP_BLOCK_DIR)/keep.tcl
+export POST_SYNTH_TCL          = $(HAP_FLOW_DIR)/keep.tcl
 export DONT_BUFFER_PORTS       = 1
 export GPL_TIMING_DRIVEN       = 0
 export SKIP_REPAIR_TIE_FANOUT  = 1
@@ -45,15 +49,18 @@ export SKIP_ANTENNA_REPAIR     = 1
 export SKIP_LAST_GASP          = 1
 
 # Fill cells only: they hold no devices, so the LVS netlist needs none of
-# them (block/run.tcl checks); the kit's decap cells would have to be added.
+# them (hapflow::lvs_netlist checks); the kit's decap cells would have to be added.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.60
+# optional: HAP_CORE_UTILIZATION (%), HAP_PLACE_DENSITY
+HAP_CORE_UTILIZATION ?= 30
+HAP_PLACE_DENSITY    ?= 0.60
+export CORE_UTILIZATION = $(HAP_CORE_UTILIZATION)
+export PLACE_DENSITY    = $(HAP_PLACE_DENSITY)
 
 # Detailed routing's only random choice.
 export OR_SEED = $(HAP_SEED)
 
-export PDN_TCL     = $(HAP_BLOCK_DIR)/pdn.tcl
+export PDN_TCL     = $(HAP_FLOW_DIR)/pdn.tcl
 # room for the 1.0 + 2 x 1.6 + 1.0 um ring and the pins outside it
 export CORE_MARGIN = 6

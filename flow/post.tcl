@@ -1,8 +1,12 @@
-# OpenROAD: what sign-off needs from the routed block.
-#   env HAP_ODB (routed database), HAP_CDL_MASTERS (kit + every hap cell CDL),
-#       HAP_CDL (out: the block's top subcircuit), HAP_AREA (out: Tcl dict)
-# Physical-only cells (fillers) are left out of the CDL: run.tcl checks that
-# none of them holds a device, so the layout has nothing the CDL lacks.
+# OpenROAD: the CDL and areas of a routed design (hapflow::cdl runs it; the
+# ORFS recipe's recipes/signoff.tcl sources it).
+#   env HAP_ODB (routed database), HAP_CDL_MASTERS (kit + hap cell CDL),
+#       HAP_CDL (out: the design's top subcircuit), HAP_AREA (out: Tcl dict:
+#       die_w die_h die_area core_area (um, um2), cells: master -> count area
+#       physical)
+# Physical-only cells (fillers) are left out of the CDL: hapflow::lvs_netlist
+# checks that none of them holds a device, so the layout has nothing the CDL
+# lacks.
 read_db $::env(HAP_ODB)
 write_cdl -masters $::env(HAP_CDL_MASTERS) $::env(HAP_CDL)
 

@@ -250,8 +250,9 @@ kit LVS compares every hap cell as a cell.
 | `spec.tcl` | the one spec file: corners, limits, derates, characterization grid, targets, the block's SDC |
 | `scripts/` | kit-deck glue in KLayout Python (DRC, LVS, abutment array, damage, likeness, row measurement, LEF check), Magic/Tcl drivers, the summary, datasheets and library views |
 | `sim/`, `char/`, `bench/` | function, energy and GC pulse benches (`sim/pulse.tcl`: wrapper A's loop, wrapper C's arrival orders), the characterizer, the independent re-simulation bench |
-| `recipes/` | the ORFS and LibreLane recipes, their small design `hap_demo.v`, `run.tcl` (runs and signs off a recipe) |
-| `block/` | the routed block (OpenROAD flow) |
+| `recipes/` | the ORFS and LibreLane recipes, their small design `hap_demo.v`, `run.tcl` (runs and signs off a recipe, on `flow/orfs.tcl`) |
+| `flow/` | the ORFS runner every placed-and-routed design shares (`orfs.tcl`, namespace `hapflow`: timed steps, the ORFS call, CDL and areas, LVS netlist, kit DRC and LVS, reuse), the ORFS config for a netlist that goes in as written (`config.mk`, driven by `HAP_*` variables), its OpenROAD hooks and scripts (`keep.tcl`, `pdn.tcl`, `post.tcl`, `rcx.tcl`) and the SDC from spec.tcl (`sdc.tcl`) |
+| `block/` | the routed block: `hap_fifo.v`, `run.tcl` (its run on `flow/`), `sta.tcl`, `checks.tcl` |
 | `tests/` | `NN_name.test.tcl`, run in CI order by `tests/run.tcl`; `tests/cases/` fixtures written here |
 | `reports/` | short committed reports: row measurement, pre_layout decision, each cell against its kit neighbour, the delay element's circuit choice, the GC pulse |
 
