@@ -5,7 +5,7 @@
 #
 # orfs       ORFS (make -f $FLOW_HOME/Makefile) with recipes/orfs/config.mk, to
 #            the merged GDS; then a CDL of the routed database (OpenROAD's
-#            write_cdl over the kit's and Hapcel's CDL), the kit's DRC
+#            write_cdl over the kit's and Hapcel's CDL, flow/post.tcl), the kit's DRC
 #            (scripts/kit_drc.py) and LVS (scripts/kit_lvs.py --deep) of the
 #            GDS, and OpenROAD's antenna check of the routed database.
 # librelane  LibreLane 3.0.12 (build/librelane-venv, `make setup`), Classic
@@ -26,11 +26,13 @@
 # input changed.  Each run is bounded (timeout) and repeatable (ORFS:
 # OR_SEED; LibreLane: its fixed defaults).  Exit status 3 when DRC, LVS or
 # the antenna check fails (the summary is written first), 2 for a bad
-# argument or a missing input, 1 when a step fails.
+# argument or a missing input, 1 when a step fails.  The steps, the ORFS
+# call, the LVS netlist, the kit's checks and the reuse are flow/orfs.tcl's.
 set recipes [file dirname [file normalize [info script]]]
 set root [file dirname $recipes]
 source [file join $root spec.tcl]
 source [file join $root tcl hap logic.tcl]
+source [file join $root flow orfs.tcl]
 
 set usage "usage: tclsh recipes/run.tcl orfs|librelane ?-out DIR? ?-netlist FILE? ?-libref DIR? ?-lib DIR? ?-views DIR? ?-force 1?"
 set flow [lindex $argv 0]
@@ -50,16 +52,13 @@ if {[string first [file join $root build]/ $out/] != 0} { puts stderr "-out $out
 set kitname [dict get $::hapspec kit]
 set kit [file join $env(PDK_ROOT) $kitname libs.ref sg13g2_stdcell]
 set corners [dict keys [dict get $::hapspec corners]]
-# threads: nproc capped at 4 (global placement slows sharply above that)
-if {[catch {exec nproc} ncpu]} { set ncpu 1 }
-set cores [expr {min($ncpu, 4)}]
+set cores [hapflow::cores]
 set limit_flow 2400    ;# s: a flow that runs longer is stopped and fails
-set limit_check 1200   ;# s: DRC, LVS
 set env(PDK) $kitname
-foreach v {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES MAKE_TERMOUT MAKE_TERMERR} { unset -nocomplain env($v) }
+hapflow::no_make_env
 
-proc slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
-proc spit {f text} { file mkdir [file dirname $f]; set h [open $f w]; puts -nonewline $h $text; close $h }
+interp alias {} slurp {} hapflow::slurp
+interp alias {} spit {} hapflow::spit
 # spit_new: the same, leaving a file that already holds TEXT as it is (its time too)
 proc spit_new {f text} { if {![file exists $f] || [slurp $f] ne $text} { spit $f $text } }
 
@@ -116,99 +115,54 @@ if {$flow eq "orfs"} {
 foreach {k f} $in {
     if {![file exists $f]} { puts stderr "hap recipe: missing input $k: $f"; exit 2 }
 }
-set fingerprint {}
-foreach f [lsort -unique [concat [dict values $in] [info script] [file join $recipes signoff.tcl] \
-                              [file join $root spec.tcl] [file join $root tcl hap catalogue.tcl]]] {
-    lappend fingerprint [list $f [file size $f] [file mtime $f]]
-}
-lappend fingerprint [list options [dict remove $opt force]]
-set summary_file [file join $out summary.tcl]
-set stamp_file [file join $out inputs.txt]
-if {![dict get $opt force] && [file exists $summary_file] && [file exists $stamp_file]} {
-    if {[slurp $stamp_file] eq $fingerprint} { puts "hap recipe: $flow up to date ($summary_file)"; exit 0 }
+set fingerprint [hapflow::fingerprint [concat [dict values $in] [info script] [file join $recipes signoff.tcl] \
+    [glob -directory [file join $root flow] orfs.tcl post.tcl] \
+    [file join $root spec.tcl] [file join $root tcl hap catalogue.tcl]] [list options [dict remove $opt force]]]
+if {![dict get $opt force] && [hapflow::up_to_date $out $fingerprint]} {
+    puts "hap recipe: $flow up to date ([file join $out summary.tcl])"; exit 0
 }
 file delete -force $out
-file mkdir [file join $out logs]
-set times [dict create]
-
-# step NAME ?-ok CODES? ?-limit S? CMD..: CMD in OUT, output to OUT/logs/NAME.log,
-# timed, stopped after S seconds (exit 124); CODES are accepted exits (verdicts).
-proc step {name args} {
-    global out times limit_check
-    set ok {0}; set limit $limit_check
-    while {[string match -* [lindex $args 0]]} {
-        switch -- [lindex $args 0] {
-            -ok { set ok [lindex $args 1] }
-            -limit { set limit [lindex $args 1] }
-        }
-        set args [lrange $args 2 end]
-    }
-    set log [file join $out logs $name.log]
-    set t0 [clock milliseconds]
-    set cwd [pwd]; cd $out
-    set rc [catch {exec timeout --kill-after=30 $limit {*}$args >& $log} err opts]
-    cd $cwd
-    set code 0
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-    }
-    dict set times $name [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    puts "hap recipe: $name [dict get $times $name] s (exit $code)"; flush stdout
-    if {$code ni $ok} {
-        set txt [slurp $log]
-        set errs [join [lrange [regexp -all -inline -line {^.*(?:ERROR|Error|error:).*$} $txt] 0 19] \n]
-        error "step $name failed (exit $code[expr {$code == 124 ? ", stopped after $limit s" : ""}], see $log):\n$errs\n...\n[string range $txt end-1500 end]"
-    }
-    return $code
-}
+hapflow::init $out "hap recipe"
 
 set summary [dict create flow $flow design $design cores $cores netlist_in $netlist \
     libref $libref views $views used $used custom $custom]
 
 if {$flow eq "orfs"} {
     # --- ORFS: the recipe's config.mk, as a user runs it ------------------------
-    set work [file join $out flow]
     set over {}
     if {$custom} {
         lappend over VERILOG_FILES=$netlist ADDITIONAL_LEFS=[dict get $in lef] \
             ADDITIONAL_GDS=[join [lmap c $used {dict get $in gds_$c}]]
         foreach c $corners { lappend over ADDITIONAL_[string toupper $c]_LIBS=[dict get $in lib_$c] }
     }
-    step flow -limit $limit_flow make -f [file join $env(FLOW_HOME) Makefile] \
-        DESIGN_CONFIG=[dict get $in config] WORK_HOME=$work FLOW_VARIANT=base \
-        NUM_CORES=$cores {*}$over finish
-    set res [file join $work results ihp-sg13g2 $design base]
-    set flowlogs [file join $work logs ihp-sg13g2 $design base]
-    set gds [file join $res 6_final.gds]
-    # CDL and antenna check from the routed database
-    set env(HAP_ODB) [file join $res 6_final.odb]
+    set orfs [hapflow::orfs [dict get $in config] $design -limit $limit_flow {*}$over]
+    set res [dict get $orfs results]
+    set flowlogs [dict get $orfs logs]
+    set gds [dict get $orfs gds]
+    # CDL (flow/post.tcl) and antenna check from the routed database
+    set env(HAP_ODB) [dict get $orfs odb]
     set env(HAP_CDL_MASTERS) [list [dict get $in kitcdl] [dict get $in cdl]]
     set env(HAP_CDL) [file join $out ${design}_top.cdl]
+    set env(HAP_AREA) [file join $out area.tcl]
     set env(HAP_RESULT) [file join $out signoff.tcl]
-    step signoff openroad -no_init -no_splash -threads 1 -exit [file join $recipes signoff.tcl]
+    hapflow::step signoff openroad -no_init -no_splash -threads 1 -exit [file join $recipes signoff.tcl]
     set so [slurp $env(HAP_RESULT)]
     # physical-only cells are not in the CDL: none may hold a device
-    set kitcdl_text [slurp [dict get $in kitcdl]]
-    foreach m [dict get $so physical] {
-        if {![regexp "\\.SUBCKT $m \[^\\n\]*\\n(.*?)\\.ENDS" $kitcdl_text -> body]} {
-            error "physical-only cell $m has no subcircuit in the kit CDL"
-        }
-        if {[regexp -line {^\s*[MXmxDdRrCc]} $body]} { error "physical-only cell $m holds devices: it would be missing from the LVS netlist" }
-    }
-    set lvs_cdl [file join $out ${design}_lvs.cdl]
-    spit $lvs_cdl "[slurp $env(HAP_CDL)]\n[slurp [dict get $in cdl]]\n$kitcdl_text"
-    set drc_rc [step drc -ok {0 1} $env(PYTHON_EXE) [dict get $in drc] $gds $design [file join $out drc]]
-    set lvs_rc [step lvs -ok {0 1} $env(PYTHON_EXE) [dict get $in lvs] --deep $gds $lvs_cdl $design [file join $out lvs]]
-    regexp -line {^total (\d+)} [slurp [file join $out drc drc_summary.txt]] -> drc_total
-    set lvs_summary [file join $out lvs lvs_summary.txt]
-    set lvs_ok [expr {$lvs_rc == 0 && [regexp -line {^kit_lvs: match$} [slurp $lvs_summary]]}]
+    set lvs_cdl [hapflow::lvs_netlist $design $env(HAP_CDL) [list [dict get $in cdl]] [dict get $in kitcdl] \
+                     [file join $out ${design}_lvs.cdl] [dict get $so physical]]
+    set drc [hapflow::kit_drc $gds $design [file join $out drc]]
+    set lvs [hapflow::kit_lvs $gds $lvs_cdl $design [file join $out lvs]]
+    set drc_rc [dict get $drc rc]
+    set drc_total [dict get $drc total]
+    set lvs_rc [dict get $lvs rc]
+    set lvs_ok [dict get $lvs ok]
+    set lvs_summary [dict get $lvs summary]
     # the antenna check after detailed routing, as the route log has it
     set route_log [slurp [file join $flowlogs 5_2_route.log]]
     set ant [regexp -all -inline {ANT-0002\] Found (\d+) net violations} $route_log]
     dict set summary route_antenna [expr {[llength $ant] ? [lindex $ant end] : ""}]
     set seed [expr {[regexp {detailed_route .*-or_seed (-?\d+)} $route_log -> s] ? $s : ""}]
-    set summary [dict merge $summary [dict create results $res flowlogs $flowlogs gds $gds netlist_out [file join $res 6_final.v] \
+    set summary [dict merge $summary [dict create results $res flowlogs $flowlogs gds $gds netlist_out [dict get $orfs netlist_out] \
         lvs_cdl $lvs_cdl drc_total $drc_total drc_rc $drc_rc lvs_rc $lvs_rc lvs_ok $lvs_ok \
         lvs_report $lvs_summary antenna_nets [dict get $so antenna_nets] antenna_log [file join $out logs signoff.log] \
         seed $seed flow_config [dict get $in config] flow_over $over]]
@@ -241,7 +195,7 @@ if {$flow eq "orfs"} {
     set env(_OPENLANE_MAX_CORES) $cores
     # --run-tag with an absolute path: the run folder lands there, not in
     # the recipe's folder (LibreLane joins runs/ and the tag)
-    set ll_rc [step flow -ok {0 1 2} -limit $limit_flow [dict get $in librelane] --manual-pdk \
+    set ll_rc [hapflow::step flow -ok {0 1 2} -limit $limit_flow [dict get $in librelane] --manual-pdk \
         --pdk-root $env(PDK_ROOT) --pdk $kitname --run-tag $run --overwrite \
         -j $cores --hide-progress-bar {*}$extra $config]
     set metrics_file [file join $run final metrics.json]
@@ -255,9 +209,11 @@ if {$flow eq "orfs"} {
     set lvs_ok [expr {$lvs_rpt ne "" && [regexp {Final result:\s+Circuits match uniquely\.} [slurp $lvs_rpt]]}]
     set gds [file join $run final gds $design.gds]
     # the kit's own DRC deck on the final GDS too, as for the ORFS recipe
-    set drc_rc [expr {[file exists $gds] ? [step drc -ok {0 1} $env(PYTHON_EXE) [dict get $in drc] $gds $design [file join $out drc]] : ""}]
-    set drc_kit ""
-    if {$drc_rc ne ""} { regexp -line {^total (\d+)} [slurp [file join $out drc drc_summary.txt]] -> drc_kit }
+    set drc_rc ""; set drc_kit ""
+    if {[file exists $gds]} {
+        set drc [hapflow::kit_drc $gds $design [file join $out drc]]
+        set drc_rc [dict get $drc rc]; set drc_kit [dict get $drc total]
+    }
     set summary [dict merge $summary [dict create run $run rc $ll_rc config $config metrics $metrics_file \
         netlist_out [file join $run final nl $design.nl.v] gds $gds \
         drc_magic [metric $m magic__drc_error__count] drc_klayout [metric $m klayout__drc_error__count] \
@@ -274,12 +230,12 @@ if {$flow eq "orfs"} {
     dict set summary drc_total $drc_total
     set fail [expr {$ll_rc != 0 || $drc_total ne "0" || !$lvs_ok || [metric $m antenna__violating__nets] ne "0"}]
 }
+set times [hapflow::times]
 set total 0.0
 foreach t [dict values $times] { set total [expr {$total + $t}] }
 dict set summary times $times
 dict set summary total [format %.1f $total]
 dict set summary finished [file exists $gds]
-spit $summary_file $summary\n
-spit $stamp_file $fingerprint
+hapflow::stamp $out $fingerprint $summary
 puts "hap recipe: $flow total [format %.1f $total] s, DRC [dict get $summary drc_total], LVS [expr {[dict get $summary lvs_ok] ? "match" : "FAIL"}], antenna nets [dict get $summary antenna_nets]"
 exit [expr {$fail ? 3 : 0}]
