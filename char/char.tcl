@@ -27,7 +27,7 @@ source [file join $root spec.tcl]
 source [file join $here netlist.tcl]
 source [file join $here decks.tcl]
 source [file join $here liberty_write.tcl]
-source [file join $root sim common.tcl]   ;# hapsim::lef_size, hapsim::kitref_netlist
+source [file join $root sim common.tcl]   ;# hapsim::lef_size, kitref_netlist, jobs, pool
 
 set opt [dict create -cells [hap::cell_list] -corners [dict keys [dict get $::hapspec corners]] \
     -views [file join $root build views] -outdir [file join $root build char lib] \
@@ -53,21 +53,8 @@ foreach c ${-corners} {
     }
 }
 
-# ---- how many ngspice at a time ---------------------------------------------
-proc char::jobs {opt} {
-    set j $opt
-    if {$j eq "" && [info exists ::env(MAKEFLAGS)] && [regexp {(?:^|\s)-j\s*(\d+)} $::env(MAKEFLAGS) -> mj]} {
-        set j $mj
-    }
-    if {$j eq ""} { set j 1 }
-    if {![string is integer -strict $j] || $j < 1} { error "char: -jobs must be a whole number >= 1, not '$j'" }
-    # at most the cores there are; not fewer for the load average, which
-    # counts the caller's own last jobs (make test -j2 on two cores ran one)
-    set n 1
-    catch { set n [exec nproc] }
-    return [expr {min($j, $n)}]
-}
-set jobs [char::jobs ${-jobs}]
+# ---- how many ngspice at a time: -jobs, else make's -j, else one -------------
+if {[catch {hapsim::jobs ${-jobs} 1} jobs]} { puts stderr "char: $jobs"; exit 2 }
 
 set ::env(PDK) [dict get $::hapspec kit]
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
@@ -143,58 +130,24 @@ foreach corner ${-corners} {
 }
 
 # ---- run them, -jobs at a time ---------------------------------------------
-proc start {job} {
-    set dir [dict get $job dir]
-    file mkdir $dir
-    file copy -force $::spiceinit [file join $dir .spiceinit]
-    set f [open [file join $dir .spiceinit] a]; puts $f "set num_threads=1"; close $f
-    set f [open [file join $dir deck.sp] w]; puts -nonewline $f [dict get $job deck]; close $f
-    set cwd [pwd]; cd $dir
-    set ch [open "|ngspice -b deck.sp 2>@1" r]
-    cd $cwd
-    fconfigure $ch -blocking 0
-    set log [open [file join $dir deck.log] w]
-    fileevent $ch readable [list drain $ch $log $dir]
-    incr ::running
-}
-proc drain {ch log dir} {
-    puts -nonewline $log [read $ch]
-    if {![eof $ch]} return
-    fconfigure $ch -blocking 1
-    if {[catch {close $ch} err]} { lappend ::failed "$dir: $err" }
-    close $log
-    incr ::running -1
-    incr ::done
-    set ::tick 1
-}
-set t0 [clock milliseconds]
-set ::running 0
-set ::done 0
-set ::failed {}
-set queue $joblist
 set total [llength $joblist]
-set step [expr {max(1, $total / 10)}]
-puts "char: $total ngspice runs ([llength ${-cells}] cells, ${-corners}), $jobs at a time"; flush stdout
-while {[llength $queue] || $::running} {
-    while {$::running < $jobs && [llength $queue]} {
-        start [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-    }
-    vwait ::tick
-    if {$::done % $step == 0 || $::done == $total} {
-        puts [format "char: %d/%d runs done, %.0f s" $::done $total [expr {([clock milliseconds] - $t0) / 1000.0}]]
+proc char::progress {t0 step done total} {
+    if {$done % $step == 0 || $done == $total} {
+        puts [format "char: %d/%d runs done, %.0f s" $done $total [expr {([clock milliseconds] - $t0) / 1000.0}]]
         flush stdout
     }
 }
-set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
-# a clean run only: no ngspice warning or error in any log
+set t0 [clock milliseconds]
+puts "char: $total ngspice runs ([llength ${-cells}] cells, ${-corners}), $jobs at a time"; flush stdout
+set runs {}
 foreach job $joblist {
-    set f [open [file join [dict get $job dir] deck.log]]; set log [read $f]; close $f
-    foreach line [split $log \n] {
-        if {[regexp -nocase {warning|error} $line]} { lappend ::failed "[dict get $job dir]: $line" }
-    }
+    file mkdir [dict get $job dir]
+    hapsim::spiceinit [dict get $job dir]
+    lappend runs [list [dict get $job dir] deck [dict get $job deck]]
 }
-if {[llength $::failed]} { error "ngspice failed:\n[join $::failed \n]" }
+# a clean run only: no ngspice warning or error in any log
+hapsim::pool $runs $jobs -fail {exit log warning} -progress [list char::progress $t0 [expr {max(1, $total / 10)}]]
+set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
 puts "char: $total ngspice runs, $jobs at a time, [format %.1f $dt] s"
 
 # ---- collect and write -----------------------------------------------------

@@ -355,15 +355,18 @@ proc hapsim::input_sources {info table tm vdd} {
 
 # ---------------------------------------------------------------- decks and runs
 proc hapsim::rundir {name} {
-    variable build; variable kit
+    variable build
     set d [file join $build sim $name]
     file mkdir $d
-    set f [open [file join $kit libs.tech ngspice .spiceinit]]; set init [read $f]; close $f
-    set f [open [file join $d .spiceinit] w]
-    puts $f $init
-    puts $f "set num_threads=1"
-    close $f
+    spiceinit $d
     return $d
+}
+# spiceinit DIR: DIR/.spiceinit, the kit's (it reads $PDK) and one thread: a
+# pool runs many ngspice side by side.
+proc hapsim::spiceinit {dir} {
+    variable kit
+    file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    set f [open [file join $dir .spiceinit] a]; puts $f "set num_threads=1"; close $f
 }
 
 # Common deck head: models for the corner, temperature, supplies, DUT, load.
@@ -405,17 +408,23 @@ proc hapsim::run_ngspice {dir deck {tag bench}} {
     return $log
 }
 
-# pool RUNS JOBS: RUNS a list of {dir tag deck}; writes DIR/TAG.sp and runs
-# `ngspice -b TAG.sp -o TAG.log` in DIR, at most JOBS at a time (one thread
-# each when DIR's .spiceinit is rundir's); records each runtime (DIR/TAG.runtime,
-# hapsim::runtimes); returns dict DIR/TAG -> log text.  After every run has
-# ended, raises naming each failed one: non-zero exit, or the log matching
-# fail_re (as run_ngspice).
-proc hapsim::pool {runs jobs} {
+# pool RUNS JOBS ?-fail WHAT? ?-progress CMD?: RUNS a list of {dir tag deck};
+# writes DIR/TAG.sp and runs `ngspice -b TAG.sp -o TAG.log` in DIR, at most
+# JOBS at a time (one thread each when DIR's .spiceinit is spiceinit's);
+# records each runtime (DIR/TAG.runtime, hapsim::runtimes); returns dict
+# DIR/TAG -> log text.  After every run has ended, raises naming each failed
+# one.  WHAT (default {exit log}) is what fails a run: exit, a non-zero exit
+# status; log, a log line matching fail_re (as run_ngspice); warning, any
+# line with "warning" or "error" in it (a clean run only); {} nothing, for a
+# caller that reads a failed run's measures as its result.  CMD gets the
+# count of runs ended and the total appended after each run.
+proc hapsim::pool {runs jobs args} {
     variable fail_re
     variable pool_active 0
+    set o [dict merge {-fail {exit log} -progress ""} $args]
     set jobs [expr {max(1, $jobs)}]
     set pending $runs
+    set ended 0
     while {[llength $pending] || $pool_active} {
         while {$pool_active < $jobs && [llength $pending]} {
             set pending [lassign $pending run]
@@ -428,7 +437,13 @@ proc hapsim::pool {runs jobs} {
             fileevent $ch readable [list hapsim::pool_ended $ch $dir $tag [clock milliseconds]]
             incr pool_active
         }
+        set before $pool_active
         vwait hapsim::pool_active
+        if {[dict get $o -progress] ne ""} {
+            for {set k $pool_active} {$k < $before} {incr k} {
+                {*}[dict get $o -progress] [incr ended] [llength $runs]
+            }
+        }
     }
     set logs {}; set bad {}
     foreach run $runs {
@@ -436,8 +451,17 @@ proc hapsim::pool {runs jobs} {
         set lf [file join $dir $tag.log]
         set log ""
         if {[file exists $lf]} { set f [open $lf]; set log [read $f]; close $f }
-        if {[file exists [file join $dir $tag.failed]] || [regexp -line $fail_re $log]} {
-            lappend bad "ngspice failed in $dir ($tag):\n[string range $log end-1500 end]"
+        set fail [dict get $o -fail]
+        set why ""
+        if {"exit" in $fail && [file exists [file join $dir $tag.failed]]} {
+            set why "non-zero exit"
+        } elseif {"log" in $fail && [regexp -line $fail_re $log line]} {
+            set why $line
+        } elseif {"warning" in $fail && [regexp -line -nocase {^.*(?:warning|error).*$} $log line]} {
+            set why $line
+        }
+        if {$why ne ""} {
+            lappend bad "ngspice failed in $dir ($tag): [string trim $why]\n[string range $log end-1500 end]"
         }
         dict set logs $dir/$tag $log
     }
@@ -479,6 +503,28 @@ proc hapsim::meas_values {log names} {
         if {![dict exists $res [string tolower $n]]} { error "measurement $n missing (failed?)" }
     }
     return $res
+}
+
+# jobs ?REQUESTED? ?ALONE?: how many ngspice runs at a time: REQUESTED, else
+# make's -j (MAKEFLAGS), else ALONE (default: the cores the load average
+# leaves free); never more than nproc.  A count given, or make's, is not cut
+# by the load average: that counts the caller's own last jobs (under make
+# test -j2 on two cores it left one ngspice at a time).
+proc hapsim::jobs {{req ""} {alone ""}} {
+    set n 1
+    catch { set n [exec nproc] }
+    set j $req
+    if {$j eq "" && [info exists ::env(MAKEFLAGS)] && [regexp {(?:^|\s)-j\s*(\d+)} $::env(MAKEFLAGS) -> mj]} {
+        set j $mj
+    }
+    if {$j eq ""} { set j $alone }
+    if {$j eq ""} {
+        set load 0.0
+        catch { set f [open /proc/loadavg]; set load [lindex [read $f] 0]; close $f }
+        set j [expr {max(1, $n - int($load))}]
+    }
+    if {![string is integer -strict $j] || $j < 1} { error "-jobs must be a whole number >= 1, not '$j'" }
+    return [expr {min($j, $n)}]
 }
 
 # ---------------------------------------------------------------- waveforms
