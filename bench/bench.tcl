@@ -47,9 +47,8 @@ namespace eval bench {
         order  0.1
     }
 }
-source [file join $bench::root spec.tcl]
+source [file join $bench::root sim common.tcl]   ;# spec, catalogue, hapsim::jobs, pool
 source [file join $bench::root char liberty_read.tcl]
-source [file join $bench::root tcl hap logic.tcl]
 
 # ---- the gates ---------------------------------------------------------------
 # within NAME MEAS REF REL ABS: MEAS must lie within max(REL*|REF|, ABS) of
@@ -146,34 +145,26 @@ proc bench::edges {cell} {
 }
 
 # ---- running ngspice ---------------------------------------------------------
-# jobs REQ: REQ, or make's -j, or the free cores; never more than the cores
-# free (nproc less the load average), at least one
-proc bench::jobs {{req ""}} {
-    set n 1
-    catch { set n [exec nproc] }
-    set load 0.0
-    catch { set f [open /proc/loadavg]; set load [lindex [read $f] 0]; close $f }
-    set free [expr {max(1, $n - int($load))}]
-    set j $req
-    if {$j eq "" && [info exists ::env(MAKEFLAGS)] && [regexp {(?:^|\s)-j\s*(\d+)} $::env(MAKEFLAGS) -> mj]} {
-        set j $mj
-    }
-    # a count given (or make's -j) is make's own share of the cores: the load
-    # average would count this very run's last jobs (under make test -j2 on
-    # two cores it left one ngspice at a time); the free cores only without one
-    if {$j eq ""} { set j $free }
-    return [expr {max(1, min($j, $n))}]
-}
-
+# rundir DIR INC DECK: DIR holds bench.inc and edge.sp; returns DIR's pool
+# run {dir tag deck} of bench/DECK
 proc bench::rundir {dir inc deck} {
     variable here
     file mkdir $dir
-    set init [file join $::env(PDK_ROOT) $::env(PDK) libs.tech ngspice .spiceinit]
-    file copy -force $init [file join $dir .spiceinit]
-    set f [open [file join $dir .spiceinit] a]; puts $f "set num_threads=1"; close $f
+    hapsim::spiceinit $dir
     set f [open [file join $dir bench.inc] w]; puts $f $inc; close $f
-    foreach d [list $deck edge.sp] { file copy -force [file join $here $d] [file join $dir $d] }
-    return [list $dir $deck]
+    file copy -force [file join $here edge.sp] [file join $dir edge.sp]
+    set f [open [file join $here $deck]]; set text [read $f]; close $f
+    return [list $dir [file rootname $deck] $text]
+}
+
+# run_logs RUNS JOBS: hapsim::pool's logs, by run folder; a clean run only:
+# any ngspice warning fails it
+proc bench::run_logs {runs jobs} {
+    set out {}
+    dict for {run log} [hapsim::pool $runs [hapsim::jobs $jobs] -fail {exit log warning}] {
+        dict set out [file dirname $run] $log
+    }
+    return $out
 }
 
 # netlist TEXT NETLIST CELL -> {body ports}: the cell's subcircuit made
@@ -309,42 +300,6 @@ proc bench::leak_run {dir corner cell nl state} {
     return [rundir $dir [inc $corner $body $wrap $params] leak.sp]
 }
 
-# run_all RUNS JOBS: every {dir deck}, JOBS at a time, each ngspice
-# single-threaded in its own folder; returns dict dir -> stdout
-proc bench::run_all {runs jobs} {
-    variable out {}
-    variable active 0
-    variable failed {}
-    set pending $runs
-    while {[llength $pending] || $active} {
-        while {$active < $jobs && [llength $pending]} {
-            lassign [lindex $pending 0] dir deck
-            set pending [lrange $pending 1 end]
-            set cwd [pwd]; cd $dir
-            set ch [open "|ngspice -b [list $deck] 2>@1" r]
-            cd $cwd
-            fconfigure $ch -blocking 0
-            fileevent $ch readable [list bench::drain $ch $dir]
-            dict set out $dir ""
-            incr active
-        }
-        vwait bench::active
-    }
-    if {[llength $failed]} { error "bench: ngspice failed:\n[join $failed \n]" }
-    return $out
-}
-proc bench::drain {ch dir} {
-    variable out; variable active; variable failed
-    dict append out $dir [read $ch]
-    if {![eof $ch]} return
-    fconfigure $ch -blocking 1
-    if {[catch {close $ch} err]} { lappend failed "$dir: $err" }
-    foreach line [split [dict get $out $dir] \n] {
-        if {[regexp -nocase {warning|error} $line]} { lappend failed "$dir: $line"; break }
-    }
-    incr active -1
-}
-
 proc bench::measures {text} {
     set m {}
     foreach line [split $text \n] {
@@ -367,9 +322,6 @@ proc bench::measures {text} {
 #          and for arcs d tr (s)
 #   leak: state -> W
 proc bench::measure {corners cells work {jobs ""}} {
-    set ::env(PDK) [dict get $::hapspec kit]
-    if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
-    set jobs [jobs $jobs]
     set runs {}
     set res {}
     set nls {}
@@ -397,7 +349,7 @@ proc bench::measure {corners cells work {jobs ""}} {
             }
         }
     }
-    set outs [run_all $runs $jobs]
+    set outs [run_logs $runs $jobs]
     foreach corner $corners {
         set vdd [dict get $::hapspec corners $corner vdd]
         dict for {cell netlist} $cells {
@@ -520,7 +472,7 @@ proc bench::maxcap {r cap jobs} {
         if {[dict get $e kind] ne "arc"} continue
         lappend runs [edge_run [file join $d $id] $corner $cell [dict get $r nl] $e [lindex [slews] end] $cap idle]
     }
-    set outs [run_all $runs [jobs $jobs]]
+    set outs [run_logs $runs $jobs]
     set out {}
     dict for {id e} [dict get $r edges] {
         if {[dict get $e kind] ne "arc"} continue

@@ -45,7 +45,6 @@ if {[info exists ::env(PDK)] && $::env(PDK) ne "ihp-sg13g2"} {
     exit 2
 }
 source [file join $c2::root sim common.tcl]
-source [file join $c2::root bench bench.tcl]   ;# bench::jobs: -jobs, else make's -j, else the free cores
 
 # ---------------------------------------------------------------- candidates
 # A candidate: {topology params note}.  Topologies (procs c2::topo_*):
@@ -431,14 +430,13 @@ proc c2::points {drive} {
 
 proc c2::corner {name} { return [hapsim::spec corners $name] }
 
-# One run folder: .spiceinit (one thread), the deck, c2.inc.  settle: 2 ns,
-# plus room for a heavy load's slow edge; tmax: 2.5 ps, coarser on slow ramps.
+# One run folder: .spiceinit (one thread), c2.inc; returns its pool run
+# {dir tag deck} of bench/c2_sweep.sp.  settle: 2 ns, plus room for a heavy
+# load's slow edge; tmax: 2.5 ps, coarser on slow ramps.
 proc c2::rundir {dir corner body sub slew load drive} {
     variable here
     file mkdir $dir
-    set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    file copy -force $init [file join $dir .spiceinit]
-    set f [open [file join $dir .spiceinit] a]; puts $f "set num_threads=1"; close $f
+    hapsim::spiceinit $dir
     set c [corner $corner]
     set settle [expr {2.0 + 6.0 * $load / (0.3 * $drive)}]
     set tmax [expr {max(2.5, $slew / 0.6 * 1000 / 400)}]
@@ -447,47 +445,23 @@ proc c2::rundir {dir corner body sub slew load drive} {
     append inc ".param vdd = [dict get $c vdd]\n.param slew = ${slew}n\n.param cl = ${load}p\n"
     append inc ".param settle = ${settle}n\n.param tmax = ${tmax}p\n"
     set f [open [file join $dir c2.inc] w]; puts $f $inc; close $f
-    file copy -force [file join $here c2_sweep.sp] [file join $dir c2_sweep.sp]
+    return [list $dir c2_sweep [read_file [file join $here c2_sweep.sp]]]
 }
 
-# Run the decks, `jobs` at a time (each ngspice one thread); returns dict
-# dir -> measures.  A deck that fails leaves an empty dict (reported as such).
-proc c2::run_all {dirs jobs} {
-    variable pool [dict create pending $dirs active 0 out {}]
-    while {1} {
-        while {[dict get $pool active] < $jobs && [llength [dict get $pool pending]]} {
-            set dir [lindex [dict get $pool pending] 0]
-            dict set pool pending [lrange [dict get $pool pending] 1 end]
-            set cwd [pwd]; cd $dir
-            set ch [open "|ngspice -b c2_sweep.sp 2>@1" r]
-            cd $cwd
-            fconfigure $ch -blocking 0
-            set ::c2::buf($ch) ""
-            fileevent $ch readable [list c2::on_read $ch $dir]
-            dict incr pool active
+# Run the decks (hapsim::pool); returns dict dir -> measures.  A deck that
+# fails leaves what it measured, maybe an empty dict (reported as such).
+proc c2::simulate {runs jobs} {
+    set out {}
+    dict for {run text} [hapsim::pool $runs $jobs -fail {}] {
+        set m {}
+        foreach line [split $text \n] {
+            if {[regexp {^\s*(\w+)\s+=\s+(\S+)} $line -> k v] && [string is double -strict $v]} {
+                dict set m [string tolower $k] $v
+            }
         }
-        if {[dict get $pool active] == 0} break
-        vwait ::c2::tick
+        dict set out [file dirname $run] $m
     }
-    return [dict get $pool out]
-}
-proc c2::on_read {ch dir} {
-    variable pool
-    append ::c2::buf($ch) [read $ch]
-    if {![eof $ch]} return
-    fconfigure $ch -blocking 1
-    catch {close $ch}
-    set text $::c2::buf($ch); unset ::c2::buf($ch)
-    set f [open [file join $dir ngspice.out] w]; puts $f $text; close $f
-    set m {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s+=\s+(\S+)} $line -> k v] && [string is double -strict $v]} {
-            dict set m [string tolower $k] $v
-        }
-    }
-    dict set pool out $dir $m
-    dict incr pool active -1
-    set ::c2::tick 1
+    return $out
 }
 
 # ---------------------------------------------------------------- results
@@ -623,19 +597,18 @@ proc c2::run_one {o} {
     if {$cdl ne ""} { dict set bodies cdl $cdl }
     dict for {n b} $built { dict set bodies $n [list [dict get $b subckt] [dict get $b sub]] }
     set pts [points $drive]
-    set dirs {}; set jobs {}
+    set runs {}; set jobs {}
     dict for {n body} $bodies {
         foreach corner [dict get $o -corners] {
             foreach p [dict get $o -points] {
                 lassign [dict get $pts $p] slew load
                 set dir [file join $work $n $corner $p]
-                rundir $dir $corner {*}$body $slew $load $drive
-                lappend dirs $dir
+                lappend runs [rundir $dir $corner {*}$body $slew $load $drive]
                 dict set jobs $dir [list $n $corner $p]
             }
         }
     }
-    set res [run_all $dirs [bench::jobs [dict get $o -jobs]]]
+    set res [simulate $runs [hapsim::jobs [dict get $o -jobs]]]
     # metrics per {name corner point}
     set met {}
     dict for {dir key} $jobs {
@@ -646,7 +619,7 @@ proc c2::run_one {o} {
     if {[dict get $o -check]} {
         append text \n[keeper_check $o $built]
     }
-    append text "\n_$family drive $drive: [expr {[clock seconds] - $t0}] s, [llength $dirs] decks, -jobs [bench::jobs [dict get $o -jobs]]_\n"
+    append text "\n_$family drive $drive: [expr {[clock seconds] - $t0}] s, [llength $runs] decks, -jobs [hapsim::jobs [dict get $o -jobs]]_\n"
     puts $text
     flush stdout
     set f [open [file join $work report.md] w]; puts $f $text; close $f
@@ -736,7 +709,7 @@ proc c2::keeper_check {o built} {
     set family [dict get $o -family]; set drive [dict get $o -drive]
     set work [file join [dict get $o -work] keeper]
     set load [lindex [dict get [points $drive] cc] 1]
-    set dirs {}; set jobs {}
+    set runs {}; set jobs {}
     dict for {n b} $built {
         if {[dict get $b topo] ni {kz ki} || [dict get $b note] eq "sweep"} continue
         foreach {tag f} [list x1 1.0 x$keeper_factor $keeper_factor] {
@@ -748,16 +721,15 @@ proc c2::keeper_check {o built} {
                 set i 0
                 foreach slew [hapsim::spec char slews] {
                     set dir [file join $work $n $tag $corner s$i]
-                    rundir $dir $corner [dict get $bb subckt] [dict get $bb sub] $slew $load $drive
-                    lappend dirs $dir
+                    lappend runs [rundir $dir $corner [dict get $bb subckt] [dict get $bb sub] $slew $load $drive]
                     dict set jobs $dir [list $n $tag $corner $i]
                     incr i
                 }
             }
         }
     }
-    if {![llength $dirs]} { return "" }
-    set res [run_all $dirs [bench::jobs [dict get $o -jobs]]]
+    if {![llength $runs]} { return "" }
+    set res [simulate $runs [hapsim::jobs [dict get $o -jobs]]]
     set out "### keeper check: does it still switch (centre load $load pF, slews [join [hapsim::spec char slews] {, }] ns)\n\n"
     append out "| cand | keeper | corner | switches at every slew | worst arc (ps) at the slowest slew |\n|---|---|---|---|---|\n"
     set rows {}

@@ -147,48 +147,34 @@ proc dly2::corner {name} {
     return [dict get $::hapspec corners $name]
 }
 
-# one run folder: .spiceinit (one thread), the deck, dly2.inc
+# one run folder: .spiceinit (one thread), dly2.inc; returns its pool run
+# {dir tag deck} of bench/dly2_sweep.sp
 proc dly2::rundir {dir corner body subckt} {
     variable here; variable slew; variable load
     file mkdir $dir
-    set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    file copy -force $init [file join $dir .spiceinit]
-    set f [open [file join $dir .spiceinit] a]; puts $f "set num_threads=1"; close $f
+    hapsim::spiceinit $dir
     set c [corner $corner]
     set inc ".lib cornerMOSlv.lib [dict get $c mos]\n.temp [dict get $c temp]\n$body\n"
     append inc ".subckt dut x a vdd vss\nXc x a vdd vss $subckt\n.ends\n"
     append inc ".param vdd = [dict get $c vdd]\n.param slew = ${slew}n\n.param cl = ${load}p\n.param tmax = 2.5p\n"
     set f [open [file join $dir dly2.inc] w]; puts $f $inc; close $f
-    file copy -force [file join $here dly2_sweep.sp] [file join $dir dly2_sweep.sp]
+    set f [open [file join $here dly2_sweep.sp]]; set deck [read $f]; close $f
+    return [list $dir dly2_sweep $deck]
 }
 
-# run the decks, `jobs` at a time; returns dict dir -> measures
-proc dly2::run_all {dirs jobs} {
+# run the decks (hapsim::pool); returns dict dir -> measures.  Only a
+# non-zero exit stops the sweep: a candidate whose measures fail is a row
+# of the table.
+proc dly2::simulate {runs jobs} {
     set out {}
-    set pending $dirs
-    set active {}
-    while {[llength $pending] || [dict size $active]} {
-        while {[dict size $active] < $jobs && [llength $pending]} {
-            set dir [lindex $pending 0]
-            set pending [lrange $pending 1 end]
-            set cwd [pwd]; cd $dir
-            set ch [open "|ngspice -b dly2_sweep.sp 2>@1" r]
-            cd $cwd
-            dict set active $ch $dir
-        }
-        set ch [lindex [dict keys $active] 0]
-        set text [read $ch]
-        set dir [dict get $active $ch]
-        dict unset active $ch
-        if {[catch {close $ch} err]} { error "ngspice in $dir: $err\n$text" }
-        set f [open [file join $dir ngspice.out] w]; puts $f $text; close $f
+    dict for {run text} [hapsim::pool $runs $jobs -fail exit] {
         set m {}
         foreach line [split $text \n] {
             if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> k v] && [string is double -strict $v]} {
                 dict set m $k $v
             }
         }
-        dict set out $dir $m
+        dict set out [file dirname $run] $m
     }
     return $out
 }
@@ -223,16 +209,14 @@ proc dly2::main {argv} {
         dict set bodies cell [list $body [dict get $info subckt] [dict get $::hap::dly2_sizes 1 sites]]
         lappend names cell
     }
-    set dirs {}
+    set runs {}
     foreach c $names {
         foreach corner [dict get $opts -corners] {
-            set dir [file join $work $c $corner]
             lassign [dict get $bodies $c] body sub
-            rundir $dir $corner $body $sub
-            lappend dirs $dir
+            lappend runs [rundir [file join $work $c $corner] $corner $body $sub]
         }
     }
-    set res [run_all $dirs [dict get $opts -jobs]]
+    set res [simulate $runs [hapsim::jobs [dict get $opts -jobs]]]
     puts "| cand | sites | corner | delay rise / fall (ns) | vs kit | trans rise / fall (ns) | E rise / fall (fJ) | Cin (fF) | leak (nW) | X ok |"
     puts "|---|---|---|---|---|---|---|---|---|---|"
     foreach corner [dict get $opts -corners] {

@@ -65,7 +65,7 @@ proc ds::kitref_tree {corner} {
         if {!$fresh} {
             set cwd [pwd]; cd $root
             set rc [catch {exec tclsh char/char.tcl -kitref 1 -cells $cells -corners {typ slow} \
-                -outdir $dir -jobs [bench::jobs] 2>@1} out]
+                -outdir $dir -jobs [hapsim::jobs] 2>@1} out]
             cd $cwd
             if {$rc} { error "char -kitref failed:\n[string range $out end-2000 end]" }
         }

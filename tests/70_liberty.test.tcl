@@ -25,7 +25,7 @@ namespace eval ::t70 {
     foreach c $corners {
         dict set libs $c [file join $::t::root libs.ref hapcel lib [dict get $::hapspec corners $c lib]]
     }
-    variable jobs [bench::jobs]
+    variable jobs [hapsim::jobs]
     # cell -> extraction, for every cell the tests cover
     variable cells {}
     foreach cell [::t::cells] {

@@ -129,10 +129,13 @@ Each step is a target, for all cells or one (`make lvs`, `make lvs-hap_dly2_1`):
 | `summary`, `times`, `cells` | the summary table; each step's wall time; the catalogue | screen |
 | `c2-sweep` | C-element circuits and sizes against the kit gates, schematic level (`C2_ARGS="-quick 1"`) | `build/bench/c2_sweep/`, read in `reports/c2_choice.md` |
 
-Step logs are `build/logs/<cell>.<step>.log`.  The characterizer runs one
-single-threaded ngspice a job, as many as make's `-j` (or `-jobs N`), never
-more than `nproc` (the independent bench the same; without a `-j` it takes
-the cores the load average leaves free).
+Step logs are `build/logs/<cell>.<step>.log`.  Every bench runs its ngspice
+jobs through one pool (`hapsim::pool`, `sim/common.tcl`), one
+single-threaded ngspice a job, as many as `-jobs N` or else make's `-j`,
+never more than `nproc` (`hapsim::jobs`).  Without either, the characterizer
+runs one at a time, the independent bench and the C-element sweep take the
+cores the load average leaves free; the delay sweep's and the pulse benches'
+`-jobs` is 2 by default (the pulse benches never run more than 3).
 
 ## Library views
 
