@@ -31,6 +31,13 @@ set ::hapspec {
         width_rel 0.003 width_abs 0.012 ripple_rel 0.15 ripple_abs 0.025
         swing 0.1 glitch 0.1 arr_spacing {0.15 0.8} arr_wait {1.0 1.2}
     }
+    wrapper {
+        kinds {A B C K1 K2} ctl {2 4 8} data {16 64} corners {typ slow}
+        period 4.0 stagger 0.020 in_slew 0.0186 load 0.003 warmup 2 measured 4
+        tmax 0.005 gc_direct_max 4 gc_buffers {24 sg13g2_buf_4 48 sg13g2_buf_8 128 sg13g2_buf_16}
+        swing 0.1 glitch 0.1 settle 0.25 cv2_rel_tol 0.35 cv2_abs_fj 5.0
+        utilization 30 agree 0.05 csv_rel 0.01
+    }
     targets {
         drive_slope {hap_c2a_2 {of hap_c2a_1 max 0.55}}
         delay_element {hap_dly2_1 {kit sg13g2_dlygate4sd3_1 slew 0.0966 load 0.0234}}
@@ -87,3 +94,25 @@ set ::hapspec {
 #   after D's 50 %); arr_wait (ns): from S's toggle to the next case's first input (Z
 #   falls within 0.3 ns), and from the last input to S's toggle (Z up within 0.65 ns on
 #   the extraction at slow, full swing before S moves).
+# wrapper: the micropipeline control wrappers (wrapper/, hap::wrapper, reports/wrappers.md).
+#   kinds, ctl, data, corners: what hap::wrapper offers (ctl: control inputs, every Cin
+#   and acknowledge; data: data flops on GC).  The bench, the same for every row:
+#   period (ns) between events: the slowest loop (C at slow: Cin -> GC -> Cout -> select
+#   -> GC low, about 1.3 ns) settles with room before the next event, so an event never
+#   meets the last one's tail; stagger (ns): Cin[k] 50 % crossing after Cin[k-1]'s;
+#   in_slew (ns, 20-80 %): the ideal sources' edges into the sg13g2_buf_1 input drivers
+#   (the kit's first slew index); load (pF) on Cout and on each Dout; warmup events before
+#   the measured ones (the first events leave the reset state's history behind), then
+#   measured events (an even number: whole two-phase cycles); tmax (ns): largest time
+#   step, as the pulse benches' (pulse's tmax).  gc_direct_max: the most flop clocks
+#   (data flops + the Cout flop) the pulse maker drives itself; beyond it every wrapper
+#   gets one kit buffer between its pulse maker and the clocks, the first of gc_buffers
+#   ({most-clocks cell ..}) that takes the count (the same policy for every kind).  Why:
+#   hap_pgen_1 driving 17 clocks itself gave a 0.91 ns GC that peaked at 1.063 V, under
+#   the 1.08 V swing check (wrapper A, 4 x 16, typ).  Checks: swing, glitch: fractions of VDD (GC within swing of both rails at
+#   each flop's CLK; a node that must hold stays within glitch of its rail);
+#   settle: fraction of the period after which every node of the intended state is
+#   read; cv2_rel_tol / cv2_abs_fj: the supply energy of a cycle against sum C*V^2
+#   over the switched nodes (a factor of 2 shows at either side); utilization (%):
+#   ORFS core utilization of the placement; agree: the independent bench against a
+#   row (energy, delay, GC width); csv_rel: a row made again against the committed CSV.

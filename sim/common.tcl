@@ -85,7 +85,8 @@ proc hapsim::is_mos_model {m} { return [regexp -nocase {^sg13_(lv|hv)_(n|p)mos$}
 # prep_netlist SRC DST ?PRE_LAYOUT?: writes a simulable copy of SRC into DST:
 # CDL M cards become X cards (the kit's MOS are subcircuits), and when
 # PRE_LAYOUT is given every kit MOS card gets pre_layout=PRE_LAYOUT (a value
-# already on the card is replaced); repeated element names get a suffix.
+# already on the card is replaced); an element name repeated within a
+# subcircuit gets a suffix.
 # Returns dict subckt ports nodes mos caps renamed.
 proc hapsim::prep_netlist {src dst {pre_layout ""}} {
     set f [open $src]; set text [read $f]; close $f
@@ -93,9 +94,14 @@ proc hapsim::prep_netlist {src dst {pre_layout ""}} {
     set seen [dict create]; set dups 0
     foreach l [spice_lines $text] {
         set t [string trim $l]
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $t -> name rest] && $subckt eq ""} {
-            set subckt $name
-            foreach w $rest { if {![string match *=* $w]} { lappend ports $w } }
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $t -> name rest]} {
+            # names are unique within a subcircuit (a hierarchical netlist's
+            # cells each start again)
+            set seen [dict create]
+            if {$subckt eq ""} {
+                set subckt $name
+                foreach w $rest { if {![string match *=* $w]} { lappend ports $w } }
+            }
         } elseif {[regexp -nocase {^[mx]} $t] && ![string match *=* [lindex $t 0]]} {
             # device card: find the model (first word with no '=' after the nodes)
             set words [regexp -all -inline {\S+} $t]

@@ -79,29 +79,34 @@ proc hap::gds_fix_dates {file} {
 }
 
 # ext2spice lists coupling capacitors in hash order, which changes run to run;
-# sort them (each pair in name order) and number them again.
+# sort them (each pair in name order) and number them again, within each
+# subcircuit (a routed block's extraction has one a cell and its top).
 proc hap::sort_caps {file} {
     set f [open $file r]; set lines [split [read $f] \n]; close $f
-    set caps {}
     set out {}
+    set caps {}
+    set i 0
     foreach l $lines {
         # a capacitor line may carry a comment (e.g. "$ **FLOATING")
         if {[regexp {^C\d+ (\S+) (\S+) (\S+)(.*)$} $l -> a b v rest]} {
+            if {![llength $caps]} { lappend out @CAPS@ }
             lappend caps [list {*}[lsort [list $a $b]] $v $rest]
-            if {[llength $caps] == 1} { lappend out @CAPS@ }
-        } else {
-            lappend out $l
+            continue
         }
+        if {[regexp -nocase {^\.ends} $l] && [llength $caps]} {
+            set idx [lsearch -exact $out @CAPS@]
+            set clines {}
+            foreach c [lsort -index 1 [lsort -index 0 $caps]] {
+                lassign $c a b v rest
+                lappend clines "C$i $a $b $v$rest"
+                incr i
+            }
+            set out [lreplace $out $idx $idx {*}$clines]
+            set caps {}
+        }
+        lappend out $l
     }
-    set i 0
-    set clines {}
-    foreach c [lsort -index 1 [lsort -index 0 $caps]] {
-        lassign $c a b v rest
-        lappend clines "C$i $a $b $v$rest"
-        incr i
-    }
-    set idx [lsearch -exact $out @CAPS@]
-    if {$idx >= 0} { set out [lreplace $out $idx $idx {*}$clines] }
+    if {[llength $caps]} { error "sort_caps: capacitors after the last .ends in $file" }
     set f [open $file w]; puts -nonewline $f [join $out \n]; close $f
 }
 
