@@ -37,7 +37,7 @@ endif
 
 TCL_SRC := $(wildcard tcl/hap/*.tcl) hapcel.magicrc scripts/views.tcl
 
-.PHONY: setup all views drc lvs likeness sim energy lib abut block summary cells times test clean c2-sweep
+.PHONY: setup all views drc lvs likeness sim energy lib abut block summary cells times test clean c2-sweep wrapper wrappers
 all: views drc lvs likeness sim energy abut
 	@tclsh scripts/summary.tcl $(CELLS)
 
@@ -94,6 +94,19 @@ lib: $(addprefix views-,$(ALL_CELLS))
 
 block: $(addprefix views-,$(ALL_CELLS))
 	@$(STEP) library block $(CURDIR) tclsh block/run.tcl
+
+# one micropipeline control wrapper routed, extracted, simulated and checked
+# (wrapper/run.tcl, as hap::wrapper in Magic): make wrapper W=C CTL=4 DATA=16 CORNER=typ
+W ?= A
+CTL ?= 4
+DATA ?= 16
+CORNER ?= typ
+wrapper: $(addprefix views-,$(ALL_CELLS))
+	tclsh wrapper/run.tcl $(W) -ctl $(CTL) -data $(DATA) -corner $(CORNER)
+
+# every kind at one size and corner into study/wrappers_<ctl>x<data>_<corner>.csv
+wrappers: $(addprefix views-,$(ALL_CELLS))
+	tclsh wrapper/rows.tcl -ctl $(CTL) -data $(DATA) -corner $(CORNER)
 
 summary:
 	@tclsh scripts/summary.tcl $(CELLS)

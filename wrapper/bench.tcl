@@ -561,6 +561,17 @@ proc hapw::cv2_plan {parsed roles dir} {
         set i 0
         foreach n $nodes { lappend meas "meas tran vs_${k}_$i find v($n) at=$te"; incr i }
     }
+    # a node that pulses and returns (GC, the flops' inner clocks) settles
+    # where it was: its excursion within each event is read too
+    foreach k {0 1} {
+        set ta [format %.6fn [event_time $tm [expr {[spec warmup] + $k}]]]
+        set tb [format %.6fn [event_time $tm [expr {[spec warmup] + $k + 1}]]]
+        set i 0
+        foreach n $nodes {
+            lappend meas "meas tran vx_${k}_$i max v($n) from=$ta to=$tb" "meas tran vn_${k}_$i min v($n) from=$ta to=$tb"
+            incr i
+        }
+    }
     return [dict create caps $caps mos $mos nodes $nodes meas [join $meas \n] dir $dir]
 }
 # opcaps_deck CORNER TOP NODES CTL DATA NETLIST BUF CV2: every device's
@@ -599,8 +610,9 @@ proc hapw::opcaps_deck {corner top nodes ctl data netlist buf cv2} {
 }
 # cv2_total CV2 LOG VDD DATA: {fJ per-node} of one two-phase cycle: each
 # node's capacitance (wire + devices, the two operating points' mean) x VDD x
-# its settled rises (LOG: the bench's vs_K_I readings; CV2 oplog: the
-# operating points'), plus `load` on Cout and each Dout.
+# what each of the cycle's two events raises it by (hapw::rise; LOG: the
+# bench's readings; CV2 oplog: the operating points'), plus `load` on Cout
+# and each Dout.
 proc hapw::cv2_total {cv2 log vdd data} {
     set par [dict create]
     foreach l [split [dict get $cv2 oplog] \n] {
@@ -631,15 +643,18 @@ proc hapw::cv2_total {cv2 log vdd data} {
         dict set caps $n [expr {[dict get $caps $n] + $ld}]
     }
     set names {}
-    foreach k {0 1 2} { for {set j 0} {$j < [llength [dict get $cv2 nodes]]} {incr j} { lappend names vs_${k}_$j } }
+    for {set j 0} {$j < [llength [dict get $cv2 nodes]]} {incr j} {
+        lappend names vs_0_$j vs_1_$j vs_2_$j vx_0_$j vn_0_$j vx_1_$j vn_1_$j
+    }
     set v [hapsim::meas_values $log $names]
     set tot 0.0; set per {}
     set j 0
     foreach n [dict get $cv2 nodes] {
         set up 0.0
-        foreach {a b} {0 1 1 2} {
-            set dv [expr {[dict get $v vs_${b}_$j] - [dict get $v vs_${a}_$j]}]
-            if {$dv > 0} { set up [expr {$up + $dv}] }
+        foreach a {0 1} {
+            set b [expr {$a + 1}]
+            set up [expr {$up + [rise [dict get $v vs_${a}_$j] [dict get $v vs_${b}_$j] \
+                                         [dict get $v vx_${a}_$j] [dict get $v vn_${a}_$j] $vdd]}]
         }
         set e [expr {[dict get $caps $n] * $vdd * $up * 1e15}]
         if {$e > 0} { dict set per $n [list [expr {[dict get $caps $n] * 1e15}] $up $e] }
@@ -647,6 +662,13 @@ proc hapw::cv2_total {cv2 log vdd data} {
         incr j
     }
     return [list $tot $per]
+}
+# rise START END MAX MIN VDD: what the supply raises a node by in one event:
+# its settled rise; for a node that ends where it started, its excursion
+# (up and back from low: MAX - START; down and back from high: END - MIN).
+proc hapw::rise {s e mx mn vdd} {
+    if {abs($e - $s) > 0.5 * $vdd} { return [expr {$e > $s ? $e - $s : 0.0}] }
+    return [expr {$s < 0.5 * $vdd ? max(0.0, $mx - $s) : max(0.0, $e - $mn)}]
 }
 # cv2_check E CV2: the supply energy of a cycle against sum C*V^2, both fJ:
 # |E - CV2| <= max(cv2_rel_tol x CV2, cv2_abs_fj); returns the failures.

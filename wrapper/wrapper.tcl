@@ -233,7 +233,8 @@ proc hapw::verilog {kind ctl data} {
     foreach n [lsort [dict keys $nets]] { append t "  wire $n;\n" }
     foreach i [dict get $s insts] {
         lassign $i n cell pins
-        set c [lmap {p net} $pins { string cat ".$p\($net\)" }]
+        # an open pin is left out, as the flow writes it back
+        set c [lmap {p net} $pins { if {$net eq ""} continue; string cat ".$p\($net\)" }]
         append t "  $cell $n ([join $c {, }]);\n"
     }
     append t "endmodule\n"

@@ -108,9 +108,8 @@ namespace eval hap {
             stage other
         }
     }
-    # Commands planned in the mission and not built yet: they say so.
+    # Commands planned and not built yet: they say so.
     variable planned {
-        wrapper "hap::wrapper (wrappers A, B, C) is not built yet: see UNMET.md"
-        study   "hap::study (the wrapper ranking) is not built yet: see UNMET.md"
+        study   "hap::study (the wrapper ranking over sizes and corners) is not built yet: see UNMET.md"
     }
 }

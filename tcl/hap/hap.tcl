@@ -90,3 +90,22 @@ proc hap::cell {family args} {
     gen_$family $name $drive
     return $name
 }
+
+# hap::wrapper KIND -ctl N -data M -corner C: one micropipeline control
+# wrapper routed, extracted, simulated and checked (wrapper/run.tcl, which
+# also runs from tclsh); prints a progress line a step and the row, returns
+# the row as a CSV line.  It runs in an interpreter of its own: its tools are
+# plain Tcl and leave Magic's session as it was.
+proc hap::wrapper {args} {
+    variable root
+    kit_check
+    set i [interp create]
+    try {
+        $i eval [list set ::argv {}]
+        $i eval [list source [file join $root wrapper run.tcl]]
+        set row [$i eval [list hapw::wrapper {*}$args]]
+        return [$i eval [list hapw::csv_row $row]]
+    } finally {
+        interp delete $i
+    }
+}
