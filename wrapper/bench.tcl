@@ -365,7 +365,7 @@ proc hapw::check_swing {w vdd events clks} {
     set bad {}
     set s [expr {[spec swing] * $vdd}]
     foreach e $events {
-        if {[dict get $e gc_rise] eq "" || [dict get $e gc_fall] eq ""} continue
+        if {[dict get $e gc_rise] eq "" || [dict get $e gc_fall] eq ""} { lappend bad "event [dict get $e k]: no GC pulse"; continue }
         dict for {f vec} $clks {
             set hi [hapsim::extreme $w $vec [dict get $e gc_rise] [dict get $e gc_fall] max]
             set lo [hapsim::extreme $w $vec [dict get $e from] [dict get $e gc_rise] min]
@@ -402,7 +402,7 @@ proc hapw::check_setup_hold {w vdd events ds cons} {
     set half [expr {0.5 * $vdd}]
     foreach e $events {
         set tg [dict get $e gc_rise]
-        if {$tg eq ""} continue
+        if {$tg eq ""} { lappend bad "event [dict get $e k]: no GC pulse"; continue }
         set csl [hapsim::slew $w v(gc) rise [dict get $e from] $vdd]
         dict for {f vec} $ds {
             set x [crossings $w $vec $half [expr {[dict get $e from] - 0.5*([dict get $e to] - [dict get $e from])}] [dict get $e to]]
