@@ -14,7 +14,7 @@ source [file join [file dirname [info script]] lib.tcl]
 # level (uplevel #0), where they may use any name without touching it.
 proc ::t::main {only only_stage} {
     set files [lsort [glob -directory [file dirname [info script]] *.test.tcl]]
-    set block_files {90_block 92_spec 93_recipes}
+    set block_files {90_block 92_spec 93_recipes 96_wrapper 97_wrapper_bench}
     set so_far {}
     foreach stage {central block other} {
         if {$only_stage ne "" && $stage ne $only_stage} continue

@@ -138,6 +138,7 @@ proc hapw::unbench {btext roles etext} {
         }
     }
     set want [lmap l [hapsim::spice_lines $etext] {string trim $l}]
+    set kvdd [lsearch -exact [dict get $parsed subckts $::hapw::flop ports] VDD]
     set got {}
     foreach l [hapsim::spice_lines $btext] {
         set t [string trim $l]
@@ -145,8 +146,14 @@ proc hapw::unbench {btext roles etext} {
             set n [llength [dict get $parsed subckts $top ports]]
             set t [join [lrange [regexp -all -inline {\S+} $t] 0 [expr {$n + 1}]]]
         } elseif {[regexp {^(\S+)(\s.*)$} $t -> name rest] && ![string match .* $name]} {
-            set t "$name [join [lmap x [regexp -all -inline {\S+} $rest] {
-                if {$x eq "VDD_DATA"} {set x VDD} elseif {[dict exists $back $x]} {dict get $back $x} else {set x}}]]"
+            set w [regexp -all -inline {\S+} $rest]
+            # VDD_DATA only on a data flop's VDD pin, and there always
+            if {$name in [dict get $roles data_flops]} {
+                if {[lindex $w $kvdd] ne "VDD_DATA"} { error "data flop $name is not on VDD_DATA" }
+                lset w $kvdd VDD
+            }
+            if {"VDD_DATA" in $w} { error "$name: VDD_DATA on a card that is not a data flop's VDD pin" }
+            set t "$name [join [lmap x $w {if {[dict exists $back $x]} {dict get $back $x} else {set x}}]]"
         }
         lappend got $t
     }

@@ -99,6 +99,7 @@ proc hapw::layout {kind ctl data out force} {
     set env(HAP_CORNERS) typ
     set env(HAP_TYP_LIBS) [list [dict get $in kitlib_typ] [dict get $in lib_typ]]
     set env(HAP_CORE_UTILIZATION) [spec utilization]
+    set env(HAP_PDN_RAILS) straps
     # a kit-only wrapper has no hap cell: the kit's own LEF stands in
     set env(HAP_LEFS) [expr {[llength $cells] ? [lmap c $cells {dict get $in lef_$c}] : [dict get $in kitlef]}]
     set env(HAP_GDS) [lmap c $cells {dict get $in gds_$c}]
@@ -204,7 +205,7 @@ proc hapw::figures {lay corner w m log cv2 dir} {
     dict set checks setup_hold [check_setup_hold $w $vdd $ev $ds [list hapw::constraint $corner]]
     lassign [cv2_total $cv2 $log $vdd $data] cv2_fj cv2_nodes
     dict set checks cv2 [cv2_check $e_all $cv2_fj]
-    set warn [hapsim::log_warnings $log]
+    set warn [sim_warnings $log]
     dict set checks sim [expr {[llength $warn] ? [list "ngspice warnings: [lrange $warn 0 4]"] : {}}]
     dict set checks drc [expr {[dict get $lay drc_total] eq "0" ? {} : [list "kit DRC: [dict get $lay drc_total] errors"]}]
     dict set checks lvs [expr {[dict get $lay lvs_ok] ? {} : [list "kit LVS: no match ([dict get $lay lvs_summary])"]}]
@@ -216,6 +217,16 @@ proc hapw::figures {lay corner w m log cv2 dir} {
         core_area_um2 [dict get $lay core_area] cell_area_um2 [dict get $lay cell_area] \
         verdict [expr {[llength $failed] ? "failed" : "pass"}] failed $failed checks $checks \
         widths_ps $widths delays_ps $delays dir $dir]
+}
+# sim_warnings LOG: ngspice's warnings but for the operating point's path
+# to convergence: gmin stepping that failed before a stepping method
+# completed (source stepping, for C) found the point all the same.
+proc hapw::sim_warnings {log} {
+    set w [hapsim::log_warnings $log]
+    if {[regexp -line {^Note: (Source|Dynamic gmin|True gmin|spice3 gmin) stepping completed} $log]} {
+        set w [lsearch -all -inline -not -regexp $w {^Warning: (Dynamic gmin|True gmin|spice3 gmin) stepping failed$}]
+    }
+    return $w
 }
 # mean, worst (greatest) and least of the events' figures; "" when one is missing
 proc hapw::mean {l} { return [expr {"NaN" in $l ? "" : [tcl::mathop::+ {*}$l] / double([llength $l])}] }
@@ -229,7 +240,7 @@ proc hapw::csv_head {} { return [join $hapw::columns ,] }
 proc hapw::csv_row {row} {
     return [join [lmap c $hapw::columns {
         set v [dict get $row $c]
-        expr {[string is double -strict $v] && ![string is integer -strict $v] ? [format %.2f $v] : [join $v {;}]}
+        if {[string is double -strict $v] && ![string is integer -strict $v]} { format %.2f $v } else { join $v {;} }
     }] ,]
 }
 proc hapw::print_row {row} {
@@ -243,6 +254,45 @@ proc hapw::print_row {row} {
         foreach msg [lrange $msgs 0 2] { say "  $k: $msg" }
         if {[llength $msgs] > 3} { say "  $k: ... [expr {[llength $msgs] - 3}] more" }
     }
+}
+
+# csv_read TEXT: the rows of a wrapper CSV as dicts (column -> value); a
+# line with another number of fields than the header is an error.
+proc hapw::csv_read {text} {
+    set lines [lmap l [split [string trim $text] \n] {string trim $l}]
+    set head [split [lindex $lines 0] ,]
+    if {$head ne $hapw::columns} { error "CSV header '[lindex $lines 0]' is not '[csv_head]'" }
+    set rows {}
+    foreach l [lrange $lines 1 end] {
+        set f [split $l ,]
+        if {[llength $f] != [llength $head]} { error "CSV line '$l': [llength $f] fields, want [llength $head]" }
+        set r {}
+        foreach c $head v $f { dict set r $c $v }
+        lappend rows $r
+    }
+    return $rows
+}
+# csv_compare REF NEW REL: the rows NEW made again against REF (CSV texts):
+# every numeric figure within REL of the reference, every other field
+# equal, the same rows in the same order; returns the differences.
+proc hapw::csv_compare {ref new rel} {
+    set a [csv_read $ref]; set b [csv_read $new]
+    if {[llength $a] != [llength $b]} { return [list "[llength $b] rows, want [llength $a]"] }
+    set bad {}
+    foreach ra $a rb $b {
+        set id "[dict get $ra wrapper] [dict get $ra ctl]x[dict get $ra data] [dict get $ra corner]"
+        foreach c $hapw::columns {
+            set x [dict get $ra $c]; set y [dict get $rb $c]
+            if {[string is double -strict $x] && ![string is integer -strict $x]} {
+                if {![string is double -strict $y] || abs($y - $x) > $rel * abs($x)} {
+                    lappend bad "$id $c: $y, was $x (more than [expr {$rel * 100}] % off)"
+                }
+            } elseif {$x ne $y} {
+                lappend bad "$id $c: '$y', was '$x'"
+            }
+        }
+    }
+    return $bad
 }
 
 # wrapper KIND ?options?: the command (tclsh driver and Magic's hap::wrapper).

@@ -1,7 +1,7 @@
 # Figures not yet met
 
-Every figure the mission or an open issue asks for that the library does not
-meet yet.  CI prints this file on every run; no release is cut while it holds a row.
+Every figure and part that spec.tcl or an open issue asks of the library and
+that it does not meet or hold yet.  CI prints this file on every run; no release is cut while it holds a row.
 
 | what | target | now | what was tried / next |
 |---|---|---|---|
@@ -16,7 +16,12 @@ meet yet.  CI prints this file on every run; no release is cut while it holds a 
 | `hap_c2_2 slow target delay`: the same at slow | at most 0.70x | 0.763x at (0.3294 ns, 0.002 pF) | with the typ row |
 | `hap_c2_4 typ target delay`: fast C-element drive 4, worst arc against the kit-gate C-element followed by buf_4, at every 7x7 point, loads x4 | at most 0.70x | 0.824x at (1.263 ns, 1.2 pF); 0.50x on the energy bench (10 fF) | a van Berkel core driving four fingers of n 0.96 / p 1.24 straight (12 sites): at 1.2 pF the rise is limited by the p width the well edge leaves; five fingers (V4D5, 13 - 14 sites) or a two-stage output |
 | `hap_c2_4 slow target delay`: the same at slow | at most 0.70x | 0.830x at (1.263 ns, 1.2 pF) | with the typ row |
-| wrappers A, B, C and `hap::wrapper` / `hap::study` | energy per handshake, Cin-to-Dout delay, GC pulse width, area at typ and slow; CSV | not built (the commands say so) | after the fast C-elements (the first five cells are signed off) |
+| the wrapper study: `hap::study` over ctl 2, 4, 8 x data 16, 64 x typ, slow, every kind (A, B, C, K1, K2), ranked, CSV, report, plot | 60 rows (30 layouts) | 5 rows: ctl 4 x data 16 at typ (`make wrappers`, study/wrappers_4x16_typ.csv); `hap::study` says it is not built yet | `hap::wrapper` makes any one of them now (sizes and corners offered); the study runs them in parallel, resumable |
+| wrapper rows at the slow corner | every size | none committed (`hap::wrapper K -corner slow` runs; not made or checked in CI) | with the study |
+| wrapper rows at ctl 2 and 8, data 64 | every kind | none (the netlists are written for them: the C-element tree, the detector groups of four under an AND detector with S tied low, GC through the policy's buffer) | with the study; data 64 takes sg13g2_buf_8 on GC (spec wrapper gc_buffers) |
+| wrapper throughput (the shortest event period at which every check passes) | a column of every row | not measured | with the study: bisection on a grid in spec.tcl |
+| GC width against the loopback at every size of A and B | the chain's own delay plus the loop's other delays, as the pulse checks do | not compared for the routed wrappers (reports/gc_pulse.md does it for hap_pgen_1 alone with 0 - 4 hap_dly2_1) | with the study |
+| the independent wrapper bench at ctl 8 x data 64, slow | one row per kind | A and C at 4 x 16 typ only (tests/97_wrapper_bench) | with the study |
 | core cells (c2, c3 in drives 1, 2, 4; C-elements with reset; toggle; select; call) | about 16 cells | 8 (hap_c2_1, hap_c2_2, hap_c2_4, hap_c2a_1, hap_c2a_2, hap_pgen_1, hap_arrdet4_1, hap_dly2_1) | after the fast C-elements and the wrappers |
 | routed four-stage 8-bit two-phase FIFO using every cell | routed, DRC/LVS clean, with the 8-bit datapath | the four-stage control (every catalogue cell, no datapath) is routed, DRC 0, LVS match | with the core cells and the latch |
 | mutex with metastability filter | next release | not started | next release |
