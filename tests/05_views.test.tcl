@@ -238,13 +238,30 @@ if {[::t::once]} {
     }
 
     # ---------------------------------------------------------------- the catalogue
-    ::t::check "views: planned commands hap::wrapper and hap::study say they are not built yet" {
+    ::t::check "views: the planned command hap::study says it is not built yet" {
         foreach {cmd msg} $::hap::planned {
             lassign [::t::magic_eval $::t::build/planned ihp-sg13g2 "hap::$cmd -cell hap_c2_1"] kind got
             if {$kind ne "ERROR" || $got ne $msg} { error "hap::$cmd: $kind $got" }
             if {![string match "*not built yet*" $got]} { error "hap::$cmd: $got" }
         }
-        if {[lsort [dict keys $::hap::planned]] ne {study wrapper}} { error "planned: [dict keys $::hap::planned]" }
+        if {[lsort [dict keys $::hap::planned]] ne {study}} { error "planned: [dict keys $::hap::planned]" }
+        expr 1
+    }
+    ::t::check "views: hap::wrapper in Magic refuses a bad kind, size, corner or option, naming what is offered" {
+        foreach {args want} {
+            Q                 "hap::wrapper: unknown wrapper 'Q' (offered: A, B, C, K1, K2)"
+            {A -ctl 5}        "hap::wrapper: -ctl '5' is not offered (offered: 2, 4, 8)"
+            {A -corner fast}  "hap::wrapper: -corner 'fast' is not offered (offered: typ, slow)"
+            {A -drive 2}      "hap::wrapper: unknown option '-drive' (expected -ctl, -data, -corner, -out, -force, -csv)"
+        } {
+            lassign [::t::magic_eval $::t::build/wrapper_bad ihp-sg13g2 "hap::wrapper $args"] kind got
+            if {$kind ne "ERROR" || $got ne $want} { error "hap::wrapper $args: $kind $got" }
+        }
+        expr 1
+    }
+    ::t::check "views: hap::wrapper with another kit is nokit" {
+        lassign [::t::magic_eval $::t::build/wrapper_nokit nokit "hap::wrapper A"] kind got
+        if {$kind ne "ERROR" || ![string match "nokit:*" $got]} { error "$kind $got" }
         expr 1
     }
 

@@ -130,6 +130,22 @@ foreach k [hapw::kinds] {
     return 1
 }
 
+::t::check "wrapper: hap::wrapper in Magic prints C's row as rows.tcl made it (the layout reused)" {
+    set dir [file join $::t::build wrapper magic_job]
+    file delete -force $dir; file mkdir $dir
+    set h [open $dir/job.tcl w]
+    puts $h {hap::batch { puts "ROW [hap::wrapper C -ctl 4 -data 16 -corner typ]" }}
+    close $h
+    set cwd [pwd]; cd $dir
+    set rc [catch {exec magic -dnull -noconsole -rcfile [file join $::t::root hapcel.magicrc] job.tcl 2>@1} out]
+    cd $cwd
+    if {$rc || ![regexp -line {^ROW (.*)$} $out -> row]} { error "magic: [string range $out end-1500 end]" }
+    if {![regexp -line {layout up to date} $out]} { error "the layout was made again: [string range $out 0 1500]" }
+    set want [lsearch -inline [split [::t::w_slurp $::w_new] \n] C,*]
+    if {$row ne $want} { error "Magic's row '$row', rows.tcl's '$want'" }
+    return 1
+}
+
 # --- the bench netlist gate and the CSV gate on damaged copies ---------------------------
 set ::w_e [::t::w_slurp [dict get [::t::w_slurp $::w_lay(A)] pex]]
 set ::w_b [::t::w_slurp [file join $::t::build wrapper hapw_a_4x16 typ bench_netlist.spice]]

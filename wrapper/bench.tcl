@@ -15,8 +15,8 @@
 # undone by hapw::unbench to prove it (tests/96_wrapper): the top subcircuit
 # gains ports (VDD_DATA and the probed inner nets), the data flops' VDD pin is
 # on VDD_DATA, and top-level net names with a '/' (Magic names a net without
-# a label after an instance pin, hap_c2_1_0/Z) have it as '_' (ngspice reads
-# '/' in v(...) as a division).
+# a label after an instance pin, hap_c2_1_0/Z) have it as '_', so that every
+# node the bench reads has a plain name.
 source [file join [file dirname [file normalize [info script]]] wrapper.tcl]
 source [file join $hapw::root sim common.tcl]
 source [file join $hapw::root char liberty_read.tcl]

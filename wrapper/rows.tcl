@@ -8,7 +8,7 @@
 # A row that failed a check is written with verdict `failed`; a kind whose
 # run could not finish (no row) is an error: exit 1 after the others ended.
 set here [file dirname [file normalize [info script]]]
-source [file join $here bench.tcl]
+source [file join $here run.tcl]
 
 proc hapw::rows_main {argv} {
     set o [dict create ctl 4 data 16 corner typ csv "" jobs "" force 0]

@@ -50,7 +50,8 @@ proc hapw::layout_inputs {kind ctl data} {
     set kit [file join $env(PDK_ROOT) [dict get $::hapspec kit] libs.ref sg13g2_stdcell]
     set in [dict create kitcdl [file join $kit cdl sg13g2_stdcell.cdl] \
                 kitgds [file join $kit gds sg13g2_stdcell.gds] kitlef [file join $kit lef sg13g2_stdcell.lef]]
-    foreach f [concat [glob -directory $hapw::root/flow *] [glob -directory $hapw::here *.tcl] \
+    # the layout's own code (not the bench's: a new bench reuses the layout)
+    foreach f [concat [glob -directory $hapw::root/flow *] [list $hapw::here/wrapper.tcl $hapw::here/run.tcl] \
                    [list $hapw::root/spec.tcl $hapw::root/tcl/hap/catalogue.tcl $hapw::root/tcl/hap/views.tcl \
                         $hapw::root/scripts/kit_drc.py $hapw::root/scripts/kit_lvs.py]] {
         dict set in src_[file tail $f] $f

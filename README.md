@@ -12,10 +12,12 @@ Berkel's form, drives 1, 2 and 4), **hap_c2a_1** and **hap_c2a_2**
 (asymmetric C-element, drives 1 and 2), **hap_pgen_1** (wrapper A's XOR-loopback
 pulse generator), **hap_arrdet4_1** (wrapper C's four-input arrival detector)
 and **hap_dly2_1** (delay element for the wrappers' loopback and select
-paths), each at the kit's three 1.2 V corners.  The client's two GC pulse
-checks run in CI (`65_pulse`, [reports/gc_pulse.md](reports/gc_pulse.md)).
-What is not built yet is listed in [UNMET.md](UNMET.md) (CI prints it on every
-run).
+paths), each at the kit's three 1.2 V corners.  The two GC pulse checks run
+in CI (`65_pulse`, [reports/gc_pulse.md](reports/gc_pulse.md)).  The five
+micropipeline control wrappers (A, B, C and two from kit cells only) are
+routed, extracted, simulated and checked at 4 control inputs x 16 data flops,
+typ: `hap::wrapper`, [reports/wrappers.md](reports/wrappers.md).  What is not
+built yet is listed in [UNMET.md](UNMET.md) (CI prints it on every run).
 
 ## Two commands (a fresh `chip` machine, as root)
 
@@ -27,7 +29,7 @@ EDA tools (tcl, make) and checks that magic, netgen, klayout, ngspice,
 iverilog, yosys, openroad, sta, `$PYTHON_EXE` with the klayout module, the kit
 under `$PDK_ROOT` and ORFS under `$FLOW_HOME` are there; it installs LibreLane
 3.0.12 (PyPI) in `build/librelane-venv` for the LibreLane recipe.  Every
-package the mission names is served here; nothing was substituted (LibreLane
+package the project uses is served here; nothing was substituted (LibreLane
 is pinned to 3.0.12: 3.0.13 and newer stop at their first STA step on the
 installed OpenROAD).
 
@@ -95,9 +97,17 @@ figures at all three corners.
 
 An unknown family, a drive not offered or a bad option is an error naming what
 is offered; any kit but ihp-sg13g2 is reported as `nokit`, and a PDK_ROOT
-without the kit says the kit was not found there.  `hap::wrapper` and
-`hap::study` say they are not built yet.  Two runs write the same .mag, GDS,
-LEF and extraction bytes, whatever ran before in the session.
+without the kit says the kit was not found there.  `hap::study` says it is
+not built yet.  Two runs write the same .mag, GDS, LEF and extraction bytes,
+whatever ran before in the session.
+
+    hap::wrapper C -ctl 4 -data 16 -corner typ   ;# one wrapper, routed to its row (below)
+
+`hap::wrapper` runs `wrapper/run.tcl` (the same as `tclsh wrapper/run.tcl C
+-ctl 4 -data 16 -corner typ` or `make wrapper W=C CTL=4 DATA=16 CORNER=typ`)
+in an interpreter of its own and returns the row as a CSV line; a kind, size
+or corner not offered, a bad option or a missing view is an error naming what
+is offered or missing, another kit `nokit`.
 
 In a script, wrap the job in `hap::batch` so that an error ends Magic with
 status 1 (the error on stderr) and a job that runs through with status 0;
@@ -128,6 +138,8 @@ Each step is a target, for all cells or one (`make lvs`, `make lvs-hap_dly2_1`):
 | `block` | the routed block | `build/block/` |
 | `summary`, `times`, `cells` | the summary table; each step's wall time; the catalogue | screen |
 | `c2-sweep` | C-element circuits and sizes against the kit gates, schematic level (`C2_ARGS="-quick 1"`) | `build/bench/c2_sweep/`, read in `reports/c2_choice.md` |
+| `wrapper` | one wrapper to its row (`W=C CTL=4 DATA=16 CORNER=typ`) | `build/wrapper/<design>/` |
+| `wrappers` | every kind at one size and corner (`CTL`, `DATA`, `CORNER`), a process each | `study/wrappers_<ctl>x<data>_<corner>.csv` |
 
 Step logs are `build/logs/<cell>.<step>.log`.  Every bench runs its ngspice
 jobs through one pool (`hapsim::pool`, `sim/common.tcl`), one
@@ -171,6 +183,40 @@ DRC and LVS (each hap cell compared as a cell), and OpenSTA times a path
 through every input of every cell at typ, slow and fast with the corner's
 Liberty and RC extraction.  The handshake loops are cut at the acknowledge
 inverters in STA (see `block/sta.tcl`).
+
+## The wrappers
+
+`hap::wrapper KIND -ctl N -data M -corner C` builds a micropipeline control
+wrapper's structural netlist from the catalogue (`wrapper/wrapper.tcl`), has
+ORFS place and route it as written (`flow/`), checks that the routed netlist
+is the one that went in, signs the merged GDS off with the kit's DRC and LVS
+(hap cells compared as cells), extracts it with Magic (parasitic C) and
+simulates the extraction in ngspice (`wrapper/bench.tcl`), with a progress
+line per step, then prints its row: energy per two-phase cycle from the
+wrapper's supplies and its control part (the data flops' supply taken out),
+Cin[N-1] -> Dout[M-1] delay, GC width (mean, least), routed core and cells'
+area, and each check's verdict (one GC pulse an event and no glitch, Cout's
+toggle and phase, Dout, GC's swing at the clocks, min_pulse_width, every
+flop's setup and hold, the settled state, supply energy against sum C·V²,
+DRC, LVS, netlist).  A row with a failed check is printed as failed.
+
+`make wrappers` (`tclsh wrapper/rows.tcl`) at 4 x 16, typ, written to
+[study/wrappers_4x16_typ.csv](study/wrappers_4x16_typ.csv); what each rival is
+and costs, and the bench: [reports/wrappers.md](reports/wrappers.md).
+
+<!-- rows of study/wrappers_4x16_typ.csv (make wrappers) -->
+| kind | what | fJ/cycle (control) | delay ps | GC ps | core um² |
+|---|---|---|---|---|---|
+| C  | hap_arrdet4_1, select through hap_dly2_1 | 2822.3 (613.6) | 729.3 | 1054.8 | 2972.0 |
+| A  | hap_c2_1 tree, hap_pgen_1 | 2885.3 (685.7) | 798.4 | 700.8 | 2997.4 |
+| K2 | kit and4 + nor4 + mux2, dlygate4sd3 | 2934.2 (686.4) | 810.1 | 1022.8 | 2972.0 |
+| K1 | kit-gate C-elements, kit xor2 + dlygate4sd3 | 2999.0 (802.3) | 1015.9 | 964.1 | 3293.1 |
+| B  | kit-gate C-elements, hap_pgen_1 | 3011.5 (767.9) | 1007.4 | 702.5 | 3048.2 |
+
+Every row passes every check; ranked by energy, then delay, then area, C
+comes first.  `hap::wrapper` takes 2 min 1 s a wrapper at 4 x 16 on two cores
+(`taskset -c 0,1 tclsh wrapper/run.tcl C -force 1`), half of it ORFS, half the
+bench; with its layout unchanged, only the bench runs.
 
 ## The GC pulse
 
@@ -256,6 +302,8 @@ kit LVS compares every hap cell as a cell.
 | `recipes/` | the ORFS and LibreLane recipes, their small design `hap_demo.v`, `run.tcl` (runs and signs off a recipe, on `flow/orfs.tcl`) |
 | `flow/` | the ORFS runner every placed-and-routed design shares (`orfs.tcl`, namespace `hapflow`: timed steps, the ORFS call, CDL and areas, LVS netlist, kit DRC and LVS, reuse), the ORFS config for a netlist that goes in as written (`config.mk`, driven by `HAP_*` variables), its OpenROAD hooks and scripts (`keep.tcl`, `pdn.tcl`, `post.tcl`, `rcx.tcl`) and the SDC from spec.tcl (`sdc.tcl`) |
 | `block/` | the routed block: `hap_fifo.v`, `run.tcl` (its run on `flow/`), `sta.tcl`, `checks.tcl` |
+| `wrapper/` | the wrappers: `wrapper.tcl` (the rivals and their netlists from the catalogue), `run.tcl` (`hap::wrapper`: layout, sign-off, extraction, row), `bench.tcl` (the bench, its figures and checks), `rows.tcl` (every kind into a CSV) |
+| `study/` | the wrapper rows, committed (`wrappers_4x16_typ.csv`) |
 | `tests/` | `NN_name.test.tcl`, run in CI order by `tests/run.tcl`; `tests/cases/` fixtures written here |
 | `reports/` | short committed reports: row measurement, pre_layout decision, each cell against its kit neighbour, the delay element's circuit choice, the GC pulse |
 
@@ -280,6 +328,9 @@ its cell and step.
 | the catalogue's targets (drive-2 slope, delay element vs the kit's) | `80_targets` |
 | no kit cell is a twin (XOR of Activ, GatPoly, Metal1) | `85_likeness` |
 | routed block: DRC, LVS, netlist kept, STA through every cell at every corner | `90_block` |
+| the wrapper bench's checks on made-up waveforms: each limit's sides, one item failing, worst and least | `94_wrapper_gates` |
+| the five wrappers at 4 x 16 typ made again: DRC, LVS, netlist kept, bench netlist = extraction, every check, rows vs the committed CSV; bad input; `hap::wrapper` in Magic | `96_wrapper` |
+| the A and C rows re-simulated by an independent bench (`bench/wrapper_bench.tcl`) within 5 % | `97_wrapper_bench` |
 | spec file vs the SDC, derates, limits and corner/RC pairs the block and STA used | `92_spec` |
 | recipes on a small design: finished, DRC, LVS, antenna, hap instances kept, README block = config.mk, per-corner LIB, models survive LibreLane's clean-up | `93_recipes` |
 | the figures reported here and in the datasheets vs fresh benches and the Liberty | `95_report` |
