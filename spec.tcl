@@ -34,7 +34,8 @@ set ::hapspec {
     wrapper {
         kinds {A B C K1 K2} ctl {2 4 8} data {16 64} corners {typ slow}
         period 4.0 stagger 0.020 in_slew 0.0186 load 0.003 warmup 2 measured 4
-        tmax 0.005 gc_direct_max 4 gc_buffers {24 sg13g2_buf_4 48 sg13g2_buf_8 128 sg13g2_buf_16}
+        tmax 0.005 options {reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear rshunt=1e12}
+        gc_direct_max 4 gc_buffers {24 sg13g2_buf_4 48 sg13g2_buf_8 128 sg13g2_buf_16}
         swing 0.1 glitch 0.1 settle 0.25 cv2_rel_tol 0.35 cv2_abs_fj 5.0
         utilization 30 agree 0.05 csv_rel 0.01
     }
@@ -104,7 +105,11 @@ set ::hapspec {
 #   (the kit's first slew index); load (pF) on Cout and on each Dout; warmup events before
 #   the measured ones (the first events leave the reset state's history behind), then
 #   measured events (an even number: whole two-phase cycles); tmax (ns): largest time
-#   step, as the pulse benches' (pulse's tmax).  gc_direct_max: the most flop clocks
+#   step, as the pulse benches' (pulse's tmax); options: ngspice's, the cell benches'
+#   tolerances, gear as the pulse benches (trap rings on the supplies' meters), and
+#   rshunt: the fill cells' nets that only capacitors touch leave the operating point
+#   singular without a path to ground; 1e12 ohm at every node costs under 0.1 fJ a
+#   cycle (bench/wrapper.sp, the independent bench's deck, sets its own).  gc_direct_max: the most flop clocks
 #   (data flops + the Cout flop) the pulse maker drives itself; beyond it every wrapper
 #   gets one kit buffer between its pulse maker and the clocks, the first of gc_buffers
 #   ({most-clocks cell ..}) that takes the count (the same policy for every kind).  Why:

@@ -510,15 +510,7 @@ proc bench::lookup {tab slew load} {
     foreach row $v { lappend col [interp1 $x2 $row $p2] }
     return [interp1 $x1 $col $p1]
 }
-proc bench::interp1 {xs ys x} {
-    set n [llength $xs]
-    if {$n == 1} { return [lindex $ys 0] }
-    set i 0
-    while {$i < $n - 2 && $x > [lindex $xs $i+1]} { incr i }
-    set x0 [lindex $xs $i]; set x1 [lindex $xs $i+1]
-    set y0 [lindex $ys $i]; set y1 [lindex $ys $i+1]
-    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
-}
+interp alias {} bench::interp1 {} hapsim::interp1
 
 # when_state W: a `when` string (a conjunction of pins and !pins) as a dict
 # pin -> 0|1; "" is the empty dict (the default group).  Liberty's & and

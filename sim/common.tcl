@@ -149,6 +149,16 @@ proc hapsim::prep_netlist {src dst {pre_layout ""}} {
                 renamed $dups]
 }
 
+# interp1 XS YS X: linear in XS (ascending), straight on past the ends.
+proc hapsim::interp1 {xs ys x} {
+    set n [llength $xs]
+    if {$n == 1} { return [lindex $ys 0] }
+    set i 0
+    while {$i < $n - 2 && $x > [lindex $xs $i+1]} { incr i }
+    set x0 [lindex $xs $i]; set x1 [lindex $xs $i+1]
+    set y0 [lindex $ys $i]; set y1 [lindex $ys $i+1]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
+}
 # SPICE number with scale suffix -> float.
 proc hapsim::spice_number {s} {
     set s [string tolower $s]

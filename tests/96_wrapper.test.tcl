@@ -20,7 +20,7 @@ proc ::t::w_run {args} {
 proc ::t::w_refused {pattern args} {
     lassign [::t::w_run wrapper/run.tcl {*}$args] code out
     if {$code != 2 || ![string match $pattern $out]} { error "exit $code: $out" }
-    return 1
+    expr 1
 }
 
 # --- the command's answers to bad input -----------------------------------------
@@ -43,7 +43,7 @@ proc ::t::w_refused {pattern args} {
     set r [catch {::t::w_refused "*nokit*" A} err]
     set ::env(PDK) $old
     if {$r} { error $err }
-    return 1
+    expr 1
 }
 ::t::check "wrapper: a missing view is named" {
     set lef [file join $::t::build views hap_pgen_1 hap_pgen_1.lef]
@@ -52,7 +52,7 @@ proc ::t::w_refused {pattern args} {
     set r [catch {::t::w_refused "*missing view lef_hap_pgen_1*" A} err]
     file rename -force $lef.away $lef
     if {$r} { error $err }
-    return 1
+    expr 1
 }
 
 # --- the netlists, from the catalogue -------------------------------------------------
@@ -68,7 +68,7 @@ proc ::t::w_cells {kind} {
     set want [dict remove $a hap_c2_1]
     dict for {c k} $per { dict set want $c [expr {[dict get $a hap_c2_1] * $k}] }
     if {[lsort -stride 2 $want] ne [lsort -stride 2 $b]} { error "B has $b, want $want" }
-    return 1
+    expr 1
 }
 ::t::check "wrapper: K1 and K2 hold kit cells only, C and A their hap cells" {
     foreach k {K1 K2} {
@@ -76,7 +76,7 @@ proc ::t::w_cells {kind} {
     }
     if {[hapw::hap_cells A 4 16] ne {hap_c2_1 hap_pgen_1}} { error "A uses [hapw::hap_cells A 4 16]" }
     if {[hapw::hap_cells C 4 16] ne {hap_arrdet4_1 hap_dly2_1}} { error "C uses [hapw::hap_cells C 4 16]" }
-    return 1
+    expr 1
 }
 ::t::check "wrapper: GC drives 17 clocks through the policy's buffer in every kind" {
     foreach k [hapw::kinds] {
@@ -84,7 +84,7 @@ proc ::t::w_cells {kind} {
         if {[dict get $c sg13g2_dfrbp_1] != 17} { error "$k has [dict get $c sg13g2_dfrbp_1] flops" }
         if {![dict exists $c [hapw::gc_buffer 17]]} { error "$k has no [hapw::gc_buffer 17]" }
     }
-    return 1
+    expr 1
 }
 
 # --- the rows, made again ---------------------------------------------------------------
@@ -93,7 +93,7 @@ proc ::t::w_cells {kind} {
     lassign [::t::w_run wrapper/rows.tcl -ctl 4 -data 16 -corner typ -csv $::w_new] code out
     puts [join [lmap l [split $out \n] {expr {[string match "*: * s (exit *" $l] ? [continue] : "     $l"}}] \n]
     if {$code} { error "rows.tcl exit $code" }
-    return 1
+    expr 1
 }
 foreach k [hapw::kinds] {
     set d [hapw::design $k 4 16]
@@ -104,7 +104,7 @@ foreach k [hapw::kinds] {
         ::hapblock::at_most "DRC errors" [dict get $s drc_total] 0
         if {![dict get $s lvs_ok]} { error "kit LVS: no match ([dict get $s lvs_summary])" }
         if {[llength [dict get $s netlist_diff]]} { error "routed netlist: [dict get $s netlist_diff]" }
-        return 1
+        expr 1
     }
     ::t::check "wrapper $k: the bench ran the extraction (its edits undone, card for card)" {
         set s [::t::w_slurp $::w_lay($k)]
@@ -114,20 +114,20 @@ foreach k [hapw::kinds] {
         if {![regexp -line "^\\.include [file join $dir wrapper.spice]$" [::t::w_slurp [file join $dir bench.sp]]]} {
             error "bench.sp does not include [file join $dir wrapper.spice]"
         }
-        return 1
+        expr 1
     }
     ::t::check "wrapper $k: every check of the row passed" {
         set r [hapsim::load_result $::w_row($k)]
         if {[dict get $r verdict] ne "pass"} {
             error "failed: [dict get $r failed]: [dict filter [dict get $r checks] script {c m} {expr {[llength $m] > 0}}]"
         }
-        return 1
+        expr 1
     }
 }
 ::t::check "wrapper: the rows agree with study/wrappers_4x16_typ.csv (spec wrapper csv_rel)" {
     set bad [hapw::csv_compare [::t::w_slurp $::w_csv] [::t::w_slurp $::w_new] [hapw::spec csv_rel]]
     if {[llength $bad]} { error [join $bad \n] }
-    return 1
+    expr 1
 }
 
 ::t::check "wrapper: hap::wrapper in Magic prints C's row as rows.tcl made it (the layout reused)" {
@@ -143,7 +143,7 @@ foreach k [hapw::kinds] {
     if {![regexp -line {layout up to date} $out]} { error "the layout was made again: [string range $out 0 1500]" }
     set want [lsearch -inline [split [::t::w_slurp $::w_new] \n] C,*]
     if {$row ne $want} { error "Magic's row '$row', rows.tcl's '$want'" }
-    return 1
+    expr 1
 }
 
 # --- the bench netlist gate and the CSV gate on damaged copies ---------------------------
@@ -179,7 +179,7 @@ set ::w_rel [hapw::spec csv_rel]
 proc ::t::w_csv_gate {new} {
     set bad [hapw::csv_compare [::t::w_slurp $::w_csv] $new $::w_rel]
     if {[llength $bad]} { error [join $bad \n] }
-    return 1
+    expr 1
 }
 foreach col {energy_fj control_fj delay_ps gc_width_mean_ps gc_width_min_ps core_area_um2} {
     foreach {side f_out f_in} [list above [expr {1 + 1.02 * $::w_rel}] [expr {1 + 0.98 * $::w_rel}] \

@@ -219,7 +219,7 @@ proc hapw::deck {corner top nodes ctl data netlist buf} {
     set lib [file join $hapsim::kit libs.tech ngspice models cornerMOSlv.lib]
     set d [list "* wrapper bench: $top at $corner" ".lib $lib [dict get $c mos]" \
                ".include $buf" ".include $netlist" ".temp [dict get $c temp]" \
-               ".option reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear rshunt=1e12" \
+               ".option [spec options]" \
                "Vdd vdd 0 $vdd" "Vdata vdd_data 0 $vdd" "Vin vdd_in 0 $vdd"]
     lappend d "Xw [join $nodes] $top"
     set bufports [buf_ports $buf]
@@ -466,23 +466,13 @@ proc hapw::constraint {corner kind edge dsl csl} {
     set at [dict create constrained_pin_transition $dsl related_pin_transition $csl]
     lassign [dict get $t variables] v1 v2
     set col {}
-    foreach row [dict get $t values] { lappend col [hapw::interp1 [dict get $t index_2] $row [dict get $at $v2]] }
-    return [hapw::interp1 [dict get $t index_1] $col [dict get $at $v1]]
-}
-# interp1 XS YS X: linear in XS, straight on past the ends
-proc hapw::interp1 {xs ys x} {
-    set n [llength $xs]
-    if {$n == 1} { return [lindex $ys 0] }
-    set i 0
-    while {$i < $n - 2 && $x > [lindex $xs $i+1]} { incr i }
-    set x0 [lindex $xs $i]; set x1 [lindex $xs $i+1]
-    set y0 [lindex $ys $i]; set y1 [lindex $ys $i+1]
-    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
+    foreach row [dict get $t values] { lappend col [hapsim::interp1 [dict get $t index_2] $row [dict get $at $v2]] }
+    return [hapsim::interp1 [dict get $t index_1] $col [dict get $at $v1]]
 }
 # mpw CORNER SLEW: the flop's CLK min_pulse_width (high pulse) at SLEW.
 proc hapw::mpw {corner slew} {
     set t [flop_table $corner CLK min_pulse_width rise_constraint]
-    return [hapw::interp1 [dict get $t index_1] [lindex [dict get $t values] 0] $slew]
+    return [hapsim::interp1 [dict get $t index_1] [lindex [dict get $t values] 0] $slew]
 }
 
 # ---------------------------------------------------------------- sum C*V^2
@@ -589,7 +579,7 @@ proc hapw::opcaps_deck {corner top nodes ctl data netlist buf cv2} {
     set lib [file join $hapsim::kit libs.tech ngspice models cornerMOSlv.lib]
     set d [list "* wrapper device capacitances: $top at $corner" ".lib $lib [dict get $c mos]" \
                ".include $buf" ".include $netlist" ".temp [dict get $c temp]" \
-               ".option reltol=1e-4 abstol=1e-14 vntol=1e-7 rshunt=1e12" \
+               ".option [spec options]" \
                "Vdd vdd 0 $vdd" "Vdata vdd_data 0 $vdd" "Vin vdd_in 0 $vdd" "Vrst rst_n 0 $vdd" \
                "Xw [join $nodes] $top"]
     set srcs {}

@@ -24,6 +24,8 @@
 # written first); 2 a bad option, a missing view or another kit (`nokit`);
 # 1 a step that could not run.
 set here [file dirname [file normalize [info script]]]
+# the kit asked for, read before sim/common.tcl sets PDK for ngspice's .spiceinit
+if {![info exists ::hapw_pdk]} { set ::hapw_pdk [expr {[info exists env(PDK)] ? $env(PDK) : ""}] }
 source [file join $here bench.tcl]
 source [file join $hapw::root flow orfs.tcl]
 source [file join $hapw::root block checks.tcl]
@@ -34,7 +36,7 @@ proc hapw::spit {f text} { file mkdir [file dirname $f]; set h [open $f w]; puts
 # kit_check: the kit must be ihp-sg13g2 under PDK_ROOT; anything else is `nokit`.
 proc hapw::kit_check {} {
     global env
-    set pdk [expr {[info exists env(PDK)] ? $env(PDK) : ""}]
+    set pdk $::hapw_pdk
     if {$pdk ne [dict get $::hapspec kit]} {
         error "nokit: hap::wrapper needs PDK=[dict get $::hapspec kit] (PDK is '$pdk')"
     }
@@ -251,6 +253,8 @@ proc hapw::print_row {row} {
         [dict get $row gc_width_mean_ps] [dict get $row gc_width_min_ps] \
         [dict get $row core_area_um2] [dict get $row cell_area_um2] \
         [expr {[dict get $row verdict] eq "pass" ? "pass" : "FAILED: [join [dict get $row failed] {, }]"}]]
+    say "  checks: [join [lmap {k msgs} [dict get $row checks] {
+        string cat $k " " [expr {[llength $msgs] ? "FAILED" : "ok"}]}] {, }]"
     dict for {k msgs} [dict get $row checks] {
         foreach msg [lrange $msgs 0 2] { say "  $k: $msg" }
         if {[llength $msgs] > 3} { say "  $k: ... [expr {[llength $msgs] - 3}] more" }
@@ -262,7 +266,7 @@ proc hapw::print_row {row} {
 proc hapw::csv_read {text} {
     set lines [lmap l [split [string trim $text] \n] {string trim $l}]
     set head [split [lindex $lines 0] ,]
-    if {$head ne $hapw::columns} { error "CSV header '[lindex $lines 0]' is not '[csv_head]'" }
+    if {[join $head ,] ne [csv_head]} { error "CSV header '[lindex $lines 0]' is not '[csv_head]'" }
     set rows {}
     foreach l [lrange $lines 1 end] {
         set f [split $l ,]
