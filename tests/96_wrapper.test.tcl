@@ -87,6 +87,30 @@ proc ::t::w_cells {kind} {
     expr 1
 }
 
+# --- the ranking: least energy, then delay, then area; failed rows left out ----------
+proc ::t::w_r {k e d a {v pass}} { dict create wrapper $k energy_fj $e delay_ps $d core_area_um2 $a verdict $v }
+proc ::t::w_ranked {rows} { lmap r [lindex [hapw::rank $rows] 0] {dict get $r wrapper} }
+::t::check "wrapper gate: the ranking puts the least energy first, in either input order" {
+    foreach rows [list [list [::t::w_r X 2 1 1] [::t::w_r Y 1 9 9]] [list [::t::w_r Y 1 9 9] [::t::w_r X 2 1 1]]] {
+        if {[::t::w_ranked $rows] ne {Y X}} { error "ranked [::t::w_ranked $rows]" }
+    }
+    expr 1
+}
+::t::check "wrapper gate: equal energy ranks by delay, then area, in either input order" {
+    foreach rows [list [list [::t::w_r X 1 2 1] [::t::w_r Y 1 1 9]] [list [::t::w_r Y 1 1 9] [::t::w_r X 1 2 1]]] {
+        if {[::t::w_ranked $rows] ne {Y X}} { error "ranked [::t::w_ranked $rows]" }
+    }
+    foreach rows [list [list [::t::w_r X 1 1 2] [::t::w_r Y 1 1 1]] [list [::t::w_r Y 1 1 1] [::t::w_r X 1 1 2]]] {
+        if {[::t::w_ranked $rows] ne {Y X}} { error "ranked [::t::w_ranked $rows]" }
+    }
+    expr 1
+}
+::t::check "wrapper gate: a failed row is never ranked, however good its figures" {
+    lassign [hapw::rank [list [::t::w_r X 2 2 2] [::t::w_r Y 1 1 1 failed]]] ok bad
+    if {[lmap r $ok {dict get $r wrapper}] ne {X} || [lmap r $bad {dict get $r wrapper}] ne {Y}} { error "$ok / $bad" }
+    expr 1
+}
+
 # --- the rows, made again ---------------------------------------------------------------
 ::t::views
 ::t::check "wrapper: every kind at 4 x 16 typ routed, extracted and simulated (wrapper/rows.tcl)" {

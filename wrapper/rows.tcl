@@ -50,6 +50,9 @@ proc hapw::rows_main {argv} {
     foreach r $rows { puts $h [csv_row $r] }
     close $h
     puts "hap wrapper: [llength $rows] rows in $csv ([format %.0f [expr {([clock milliseconds] - $t0)/1000.0}]] s)"
+    lassign [rank $rows] ranked failed
+    puts "hap wrapper: ranked by energy per cycle, then delay, then core area:\
+        [join [lmap r $ranked {dict get $r wrapper}] {, }][expr {[llength $failed] ? "; failed, not ranked: [join [lmap r $failed {dict get $r wrapper}] {, }]" : ""}]"
 }
 proc hapw::rows_line {ch k} {
     variable active

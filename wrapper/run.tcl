@@ -15,11 +15,11 @@
 # control part (the same less the data flops' supply), Cin[N-1] -> Dout[M-1]
 # delay (the worst over the measured events), GC width (mean and least),
 # routed core area and the cells' summed area, and every check's verdict.
-# A row with a failed check is printed as failed and never ranked.
+# A row with a failed check is printed as failed (hapw::rank leaves it out).
 #
 # The layout (netlist, ORFS, DRC, LVS, extraction) is made once per size in
-# OUT/layout and reused while its inputs are unchanged; the bench once per
-# corner in OUT/CORNER.  Default OUT: build/wrapper/<design>.
+# OUT/layout and reused while its inputs are unchanged; the bench runs on
+# every call, in OUT/CORNER.  Default OUT: build/wrapper/<design>.
 # Exit status: 0 the row passed; 3 it failed a check, DRC or LVS (the row is
 # written first); 2 a bad option, a missing view or another kit (`nokit`);
 # 1 a step that could not run.
@@ -298,6 +298,23 @@ proc hapw::csv_compare {ref new rel} {
         }
     }
     return $bad
+}
+
+# rank ROWS: the rows that passed every check, best first: least energy per
+# cycle, then least delay, then least core area; returns {ranked failed}.
+proc hapw::rank {rows} {
+    set ok {}; set failed {}
+    foreach r $rows {
+        if {[dict get $r verdict] eq "pass"} { lappend ok $r } else { lappend failed $r }
+    }
+    set ok [lsort -command {apply {{a b} {
+        foreach k {energy_fj delay_ps core_area_um2} {
+            set x [dict get $a $k]; set y [dict get $b $k]
+            if {$x < $y} { return -1 } elseif {$x > $y} { return 1 }
+        }
+        return 0
+    }}} $ok]
+    return [list $ok $failed]
 }
 
 # wrapper KIND ?options?: the command (tclsh driver and Magic's hap::wrapper).
