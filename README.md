@@ -40,6 +40,7 @@ Wall times (a clean clone, an empty `build/`; 2 cores by `taskset -c 0,1`):
 | `make` | not measured for six cells (four cells: 1 min 42 s) | not measured (four cells: 39 s) |
 | `make lib` | not measured | 4 min 35 s - 14 min (depends on what else runs) |
 | `make test` | 30 min 4 s (`.ci/run` on the 2-core CI machine, set-up included) | not measured for six cells |
+| `make wrappers` (4 x 16, typ, five layouts and rows) | not measured (one wrapper: 2 min 1 s) | 4 min 10 s (`tclsh wrapper/rows.tcl -jobs 8`) |
 
 The Liberty bench and the typ characterization are the largest part of the
 test run (about 30 and 15 CPU-minutes); `make lib` on 6 cores is about 14
@@ -213,8 +214,8 @@ and costs, and the bench: [reports/wrappers.md](reports/wrappers.md).
 | K1 | kit-gate C-elements, kit xor2 + dlygate4sd3 | 2999.0 (802.3) | 1015.9 | 964.1 | 3293.1 |
 | B  | kit-gate C-elements, hap_pgen_1 | 3011.5 (767.9) | 1007.4 | 702.5 | 3048.2 |
 
-Every row passes every check; ranked by energy, then delay, then area, C
-comes first.  `hap::wrapper` takes 2 min 1 s a wrapper at 4 x 16 on two cores
+Every row passes every check; ranked by energy, then delay, then area
+(`hapw::rank`, printed by `make wrappers`): C, A, K2, K1, B.  `hap::wrapper` takes 2 min 1 s a wrapper at 4 x 16 on two cores
 (`taskset -c 0,1 tclsh wrapper/run.tcl C -force 1`), half of it ORFS, half the
 bench; with its layout unchanged, only the bench runs.
 
@@ -344,8 +345,12 @@ pulse never ends); an arrival detector that ignores one input (the arrival
 bench); a LEF pin
 moved, on a layer the layout has no metal on, or its OBS removed; Liberty
 copies with a delay halved, a far-corner value doubled, a capacitance or
-max_capacitance doubled, edges or senses swapped.  Every tolerance has cases
-just past and just inside it.
+max_capacitance doubled, edges or senses swapped; a wrapper's bench netlist
+with a capacitor changed, a device dropped, a control cell on the data flops'
+supply or a data flop off it (the extraction check), a wrapper row with a
+figure just past 1 % (the CSV check) or with its energy, delay or GC width
+doubled (the independent bench).  Every tolerance has cases just past and just
+inside it.
 
 ## Decisions worth knowing
 
