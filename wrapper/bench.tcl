@@ -82,6 +82,16 @@ proc hapw::roles {parsed data} {
                 flops $flops data_flops $data_flops cout_flop $cout_flop]
 }
 proc hapw::safe_net {n} { return [string map {/ _} $n] }
+# renamed PARSED: the top subcircuit's nets with a '/', each -> its safe name
+proc hapw::renamed {parsed} {
+    set nets [dict create]
+    foreach l [dict get $parsed subckts [dict get $parsed top] lines] {
+        foreach w [lrange [regexp -all -inline {\S+} $l] 1 end] {
+            if {[string match */* $w]} { dict set nets $w [safe_net $w] }
+        }
+    }
+    return $nets
+}
 
 # bench_netlist TEXT ROLES PROBES: the netlist the bench runs (see the head of
 # this file).  PROBES: top-level nets to bring out as ports (named as
@@ -89,12 +99,7 @@ proc hapw::safe_net {n} { return [string map {/ _} $n] }
 proc hapw::bench_netlist {text roles probes} {
     set parsed [parse_pex $text]
     set top [dict get $parsed top]
-    set nets [dict create]
-    foreach l [dict get $parsed subckts $top lines] {
-        foreach w [lrange [regexp -all -inline {\S+} $l] 1 end] {
-            if {[string match */* $w]} { dict set nets $w [safe_net $w] }
-        }
-    }
+    set nets [renamed $parsed]
     set safe [dict values $nets]
     if {[llength [lsort -unique $safe]] != [llength $safe]} { error "two nets have the same name once '/' is '_'" }
     foreach w [dict get $parsed subckts $top ports] {
@@ -132,11 +137,7 @@ proc hapw::unbench {btext roles etext} {
     set parsed [parse_pex $etext]
     set top [dict get $parsed top]
     set back [dict create]
-    foreach l [dict get $parsed subckts $top lines] {
-        foreach w [lrange [regexp -all -inline {\S+} $l] 1 end] {
-            if {[string match */* $w]} { dict set back [safe_net $w] $w }
-        }
-    }
+    dict for {n safe} [renamed $parsed] { dict set back $safe $n }
     set want [lmap l [hapsim::spice_lines $etext] {string trim $l}]
     set kvdd [lsearch -exact [dict get $parsed subckts $::hapw::flop ports] VDD]
     set got {}
@@ -316,15 +317,18 @@ proc hapw::check_pulses {w vdd events} {
     }
     return $bad
 }
+# moves W VEC VDD EVENT: VEC's 50 % crossings in the event's window, in
+# order, as rise/fall.
+proc hapw::moves {w vec vdd e} {
+    return [lmap c [crossings $w $vec [expr {0.5*$vdd}] [dict get $e from] [dict get $e to]] {lindex $c 1}]
+}
 # Cout toggles once an event, to the event's phase (the inputs' new level).
 proc hapw::check_cout {w vdd events} {
     set bad {}
     foreach e $events {
-        set x [crossings $w v(cout) [expr {0.5*$vdd}] [dict get $e from] [dict get $e to]]
         set want [expr {[cin_level [dict get $e k]] ? "rise" : "fall"}]
-        if {[lmap c $x {lindex $c 1}] ne [list $want]} {
-            lappend bad "event [dict get $e k]: Cout moves {[lmap c $x {lindex $c 1}]}, want {$want}"
-        }
+        set got [moves $w v(cout) $vdd $e]
+        if {$got ne [list $want]} { lappend bad "event [dict get $e k]: Cout moves {$got}, want {$want}" }
     }
     return $bad
 }
@@ -355,13 +359,11 @@ proc hapw::check_dout {w vdd events data} {
     foreach e $events {
         set k [dict get $e k]
         for {set i 0} {$i < $data} {incr i} {
-            set x [crossings $w v(dout$i) [expr {0.5*$vdd}] [dict get $e from] [dict get $e to]]
             set was [expr {$k == 0 ? 0 : [din_level $i [expr {$k - 1}]]}]
             set now [din_level $i $k]
             set want [expr {$now == $was ? {} : ($now ? "rise" : "fall")}]
-            if {[lmap c $x {lindex $c 1}] ne $want} {
-                lappend bad "event $k: Dout$i moves {[lmap c $x {lindex $c 1}]}, want {$want} (Din$i before the event)"
-            }
+            set got [moves $w v(dout$i) $vdd $e]
+            if {$got ne $want} { lappend bad "event $k: Dout$i moves {$got}, want {$want} (Din$i before the event)" }
         }
     }
     return $bad
