@@ -1,6 +1,6 @@
 * Hapcel independent wrapper bench: one routed, extracted micropipeline
-* control wrapper (Magic's hierarchical extraction, parasitic C), written by
-* hand and measured with .measure only.  It shares no code with wrapper/
+* control wrapper (Magic's hierarchical extraction, parasitic C), written from
+* the circuit and measured with .measure only.  It shares no code with wrapper/
 * (which edits a copy of the extraction, records waveforms and measures them
 * in Tcl); it re-derives the wrapper row's energy, delay and GC width so the
 * two can be compared (bench/wrapper_bench.tcl, spec `wrapper agree`).

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Hapcel independent wrapper bench: re-simulates a routed wrapper's extraction
-# with the hand-written deck bench/wrapper.sp (.measure only) and compares
-# energy, delay and GC width with the wrapper's row (wrapper/run.tcl).  No
+# with the deck bench/wrapper.sp (written from the circuit, .measure only) and
+# compares energy, delay and GC width with the wrapper's row (wrapper/run.tcl).  No
 # code of wrapper/ is used: the extraction is read here, included as Magic
 # wrote it (the MOS cards get the spec's `extracted pre_layout`, nothing else
 # changes), its top subcircuit instantiated with its own port order, and the

@@ -1,7 +1,7 @@
 # The wrapper rows against an independent bench: bench/wrapper_bench.tcl
 # re-simulates wrappers A and C at ctl 4 x data 16, typ, from the same
-# extraction with its own hand-written deck (bench/wrapper.sp, .measure only,
-# no code of wrapper/), and energy, delay and GC width must agree within spec
+# extraction with its own deck (bench/wrapper.sp, written from the circuit,
+# .measure only, no code of wrapper/), and energy, delay and GC width must agree within spec
 # `wrapper agree`.  The gate itself: copies of each row (under build/) with a
 # figure doubled or halved, missing or empty must fail, each naming the
 # figure.  ngspice runs once per design per test run (both side by side);

@@ -17,7 +17,7 @@ that it does not meet or hold yet.  CI prints this file on every run; no release
 | `hap_c2_4 typ target delay`: fast C-element drive 4, worst arc against the kit-gate C-element followed by buf_4, at every 7x7 point, loads x4 | at most 0.70x | 0.824x at (1.263 ns, 1.2 pF); 0.50x on the energy bench (10 fF) | a van Berkel core driving four fingers of n 0.96 / p 1.24 straight (12 sites): at 1.2 pF the rise is limited by the p width the well edge leaves; five fingers (V4D5, 13 - 14 sites) or a two-stage output |
 | `hap_c2_4 slow target delay`: the same at slow | at most 0.70x | 0.830x at (1.263 ns, 1.2 pF) | with the typ row |
 | the wrapper study: `hap::study` over ctl 2, 4, 8 x data 16, 64 x typ, slow, every kind (A, B, C, K1, K2), ranked, CSV, report, plot | 60 rows (30 layouts) | 5 rows: ctl 4 x data 16 at typ (`make wrappers`, study/wrappers_4x16_typ.csv); `hap::study` says it is not built yet | `hap::wrapper` makes any one of them now (sizes and corners offered); the study runs them in parallel, resumable |
-| wrapper rows at the slow corner | every size | none committed (`hap::wrapper K -corner slow` runs; not made or checked in CI) | with the study |
+| wrapper rows at the slow corner | every size | none committed or made in CI (`tclsh wrapper/run.tcl C -corner slow` ran once here: 2248.1 fJ a cycle, 1158.8 ps, GC 1703.8 ps, every check passed) | with the study |
 | wrapper rows at ctl 2 and 8, data 64 | every kind | none (the netlists are written for them: the C-element tree, the detector groups of four under an AND detector with S tied low, GC through the policy's buffer) | with the study; data 64 takes sg13g2_buf_8 on GC (spec wrapper gc_buffers) |
 | wrapper throughput (the shortest event period at which every check passes) | a column of every row | not measured | with the study: bisection on a grid in spec.tcl |
 | GC width against the loopback at every size of A and B | the chain's own delay plus the loop's other delays, as the pulse checks do | not compared for the routed wrappers (reports/gc_pulse.md does it for hap_pgen_1 alone with 0 - 4 hap_dly2_1) | with the study |
