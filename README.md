@@ -39,12 +39,13 @@ Wall times (a clean clone, an empty `build/`; 2 cores by `taskset -c 0,1`):
 |---|---|---|
 | `make` | not measured for six cells (four cells: 1 min 42 s) | not measured (four cells: 39 s) |
 | `make lib` | not measured | 4 min 35 s - 14 min (depends on what else runs) |
-| `make test` | 30 min 4 s (`.ci/run` on the 2-core CI machine, set-up included) | not measured for six cells |
-| `make wrappers` (4 x 16, typ, five layouts and rows) | not measured (one wrapper: 2 min 1 s) | 4 min 10 s (`tclsh wrapper/rows.tcl -jobs 8`) |
+| `make test` | 74 min 57 s (`.ci/run`, set-up included, a clean clone, empty HOME, `taskset -c 0,1`, another `.ci/run` on the other six cores) | 45 min 50 s on six cores (`taskset -c 2-7`, beside the two-core run) |
+| `make wrappers` (4 x 16, typ, five layouts and rows) | 14 min 24 s (in that two-core `.ci/run`; one wrapper alone: 2 min 1 s) | 4 min 10 s (`tclsh wrapper/rows.tcl -jobs 8`) |
 
 The Liberty bench and the typ characterization are the largest part of the
-test run (about 30 and 15 CPU-minutes); `make lib` on 6 cores is about 14
-minutes.
+test run (about 30 and 15 CPU-minutes), then the five wrappers (`96_wrapper`,
+`97_wrapper_bench`: 17 minutes of the two-core run); `make lib` on 6 cores is
+about 14 minutes.
 
 ## The catalogue
 
