@@ -22,6 +22,8 @@ source [file join $hapw::root sim common.tcl]
 source [file join $hapw::root char liberty_read.tcl]
 
 # ---------------------------------------------------------------- extraction
+# nodes_of WORDS: a card's words without its name=value parameters
+proc hapw::nodes_of {words} { return [lsearch -all -inline -not -glob $words *=*] }
 # parse_pex TEXT: dict subckts NAME -> {ports P lines L} (L the element cards,
 # continuation lines joined), top -> the last subcircuit's name.
 proc hapw::parse_pex {text} {
@@ -30,7 +32,7 @@ proc hapw::parse_pex {text} {
         set t [string trim $l]
         if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $t -> name rest]} {
             set cur $name; set top $name
-            dict set subs $name [dict create ports [lmap w $rest {expr {[string match *=* $w] ? [continue] : $w}}] lines {}]
+            dict set subs $name [dict create ports [nodes_of $rest] lines {}]
         } elseif {[regexp -nocase {^\.ends} $t]} {
             set cur ""
         } elseif {$cur ne "" && $t ne "" && ![string match {[*$]*} $t]} {
@@ -48,7 +50,7 @@ proc hapw::instances {parsed} {
     foreach l [dict get $subs [dict get $parsed top] lines] {
         if {![string match -nocase x* $l]} continue
         set w [regexp -all -inline {\S+} $l]
-        set w [lmap x $w {expr {[string match *=* $x] ? [continue] : $x}}]
+        set w [nodes_of $w]
         set cell [lindex $w end]
         if {![dict exists $subs $cell]} continue
         set ports [dict get $subs $cell ports]
@@ -212,17 +214,23 @@ proc hapw::buf_card {name ports out in} {
 }
 proc hapw::slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
 
+# deck_head TITLE CORNER TOP NODES NETLIST BUF: both decks' first lines, as
+# a list: the corner's models, the netlists, options, the three supplies
+# (the wrapper's, its data flops', the input drivers') and the wrapper Xw.
+proc hapw::deck_head {title corner top nodes netlist buf} {
+    set c [hapsim::corner $corner]; set vdd [dict get $c vdd]
+    set lib [file join $hapsim::kit libs.tech ngspice models cornerMOSlv.lib]
+    return [list "* $title: $top at $corner" ".lib $lib [dict get $c mos]" \
+                ".include $buf" ".include $netlist" ".temp [dict get $c temp]" \
+                ".option [spec options]" \
+                "Vdd vdd 0 $vdd" "Vdata vdd_data 0 $vdd" "Vin vdd_in 0 $vdd" "Xw [join $nodes] $top"]
+}
 # deck CORNER TOP NODES CTL DATA NETLIST BUF: the bench deck.  NODES: the
 # bench node of each port of the bench subcircuit TOP, in order.
 proc hapw::deck {corner top nodes ctl data netlist buf} {
-    set c [hapsim::corner $corner]; set vdd [dict get $c vdd]
+    set vdd [dict get [hapsim::corner $corner] vdd]
     set tm [timing]
-    set lib [file join $hapsim::kit libs.tech ngspice models cornerMOSlv.lib]
-    set d [list "* wrapper bench: $top at $corner" ".lib $lib [dict get $c mos]" \
-               ".include $buf" ".include $netlist" ".temp [dict get $c temp]" \
-               ".option [spec options]" \
-               "Vdd vdd 0 $vdd" "Vdata vdd_data 0 $vdd" "Vin vdd_in 0 $vdd"]
-    lappend d "Xw [join $nodes] $top"
+    set d [deck_head "wrapper bench" $corner $top $nodes $netlist $buf]
     set bufports [buf_ports $buf]
     set n [dict get $tm events]
     for {set j 0} {$j < $ctl} {incr j} {
@@ -485,6 +493,12 @@ proc hapw::mpw {corner slew} {
 # first measured one), plus the bench's loads.  Input nets (charged by the
 # input drivers) and the rails are left out.
 #
+# topnet NET PORTS: a top-level net's vector: a port is the bench node of
+# the same name (rails and probes are mapped by the caller), any other net xw.NET
+proc hapw::topnet {n tports} {
+    if {$n in $tports} { return [string tolower $n] }
+    return "xw.[string tolower [safe_net $n]]"
+}
 # addcap VAR NODE C: add C to NODE's entry of the dict in VAR
 proc hapw::addcap {var n c} {
     upvar 1 $var caps
@@ -496,15 +510,9 @@ proc hapw::flat {parsed} {
     set subs [dict get $parsed subckts]
     set top [dict get $parsed top]
     set tports [dict get $subs $top ports]
-    # a top-level net's vector: a port is the bench node of the same name
-    # (rails and probes are mapped by the caller), any other net xw.NET
-    set vec [dict create]
     set caps [dict create]; set mos {}
-    proc ::hapw::topnet {n tports} {
-        expr {$n in $tports ? [string tolower $n] : "xw.[string tolower [hapw::safe_net $n]]"}
-    }
     foreach l [dict get $subs $top lines] {
-        set w [lmap x [regexp -all -inline {\S+} $l] {expr {[string match *=* $x] ? [continue] : $x}}]
+        set w [nodes_of [regexp -all -inline {\S+} $l]]
         if {[string match -nocase c* [lindex $w 0]]} {
             set v [hapsim::spice_number [lindex $w 3]]
             foreach n [lrange $w 1 2] { addcap caps [topnet $n $tports] $v }
@@ -517,7 +525,7 @@ proc hapw::flat {parsed} {
         foreach p $ports { dict set local $p [topnet [dict get $conn $p] $tports] }
         set pre xw.[string tolower $iname]
         foreach l [dict get $subs $cell lines] {
-            set w [lmap x [regexp -all -inline {\S+} $l] {expr {[string match *=* $x] ? [continue] : $x}}]
+            set w [nodes_of [regexp -all -inline {\S+} $l]]
             set nodes {}
             foreach n [lrange $w 1 end] {
                 lappend nodes [expr {[dict exists $local $n] ? [dict get $local $n] : "$pre.[string tolower $n]"}]
@@ -577,13 +585,9 @@ proc hapw::cv2_plan {parsed roles dir} {
 # capacitances at two operating points (every input low, every input high;
 # RESET_B high), printed as "PAR s<state>_<i>_<par> value".
 proc hapw::opcaps_deck {corner top nodes ctl data netlist buf cv2} {
-    set c [hapsim::corner $corner]; set vdd [dict get $c vdd]
-    set lib [file join $hapsim::kit libs.tech ngspice models cornerMOSlv.lib]
-    set d [list "* wrapper device capacitances: $top at $corner" ".lib $lib [dict get $c mos]" \
-               ".include $buf" ".include $netlist" ".temp [dict get $c temp]" \
-               ".option [spec options]" \
-               "Vdd vdd 0 $vdd" "Vdata vdd_data 0 $vdd" "Vin vdd_in 0 $vdd" "Vrst rst_n 0 $vdd" \
-               "Xw [join $nodes] $top"]
+    set vdd [dict get [hapsim::corner $corner] vdd]
+    set d [deck_head "wrapper device capacitances" $corner $top $nodes $netlist $buf]
+    lappend d "Vrst rst_n 0 $vdd"
     set srcs {}
     foreach {p n} [list cin $ctl din $data] {
         for {set j 0} {$j < $n} {incr j} {

@@ -31,7 +31,6 @@ source [file join $hapw::root flow orfs.tcl]
 source [file join $hapw::root block checks.tcl]
 
 proc hapw::say {msg} { puts "hap wrapper: $msg"; flush stdout }
-proc hapw::spit {f text} { file mkdir [file dirname $f]; set h [open $f w]; puts -nonewline $h $text; close $h }
 
 # kit_check: the kit must be ihp-sg13g2 under PDK_ROOT; anything else is `nokit`.
 proc hapw::kit_check {} {
@@ -90,7 +89,7 @@ proc hapw::layout {kind ctl data out force} {
     file delete -force $dir
     hapflow::init $dir "hap wrapper: $design"
     set v [file join $dir $design.v]
-    spit $v [verilog $kind $ctl $data]
+    hapflow::spit $v [verilog $kind $ctl $data]
     say "$design netlist $v ([llength [dict get [structure $kind $ctl $data] insts]] instances)"
     set sdc [hapflow::sdc [file join $dir $design.sdc]]
     set cells [hap_cells $kind $ctl $data]
@@ -148,7 +147,7 @@ proc hapw::bench {lay corner out} {
     set probes [dict create gc [dict get $roles gc] cout_d [dict get $roles cout_d]]
     lassign [bench_netlist $etext $roles [dict values $probes]] btext added
     unbench $btext $roles $etext
-    spit [file join $dir bench_netlist.spice] $btext
+    hapflow::spit [file join $dir bench_netlist.spice] $btext
     set nl [file join $dir wrapper.spice]
     hapsim::prep_netlist [file join $dir bench_netlist.spice] $nl [hapsim::spec extracted pre_layout]
     set buf [file join $dir buf.spice]
@@ -330,7 +329,7 @@ proc hapw::wrapper {kind args} {
     set row [bench $lay $corner $out]
     hapsim::save_result [file join $out $corner row.tcl] $row
     print_row $row
-    if {[dict get $o csv] ne ""} { spit [dict get $o csv] "[csv_head]\n[csv_row $row]\n" }
+    if {[dict get $o csv] ne ""} { hapflow::spit [dict get $o csv] "[csv_head]\n[csv_row $row]\n" }
     return $row
 }
 
