@@ -189,6 +189,14 @@ proc ::t::run::main {argv} {
     if {![string is integer -strict $max] || $max < 1} {
         puts stderr "tests: -files must be a whole number >= 1, not '$max'"; exit 2
     }
+    # Every file's pool takes one job a core (hapsim::jobs reads make's -j):
+    # left to the load average, a file started beside others kept one job
+    # after they ended (96_wrapper ran its rows one at a time on 2 cores,
+    # 70_liberty at 1.5 of 2 cores).
+    if {![info exists ::env(MAKEFLAGS)]} { set ::env(MAKEFLAGS) "" }
+    if {![regexp {(?:^|\s)-j\s*\d+} $::env(MAKEFLAGS)]} {
+        set ::env(MAKEFLAGS) [string trim "$::env(MAKEFLAGS) -j[nproc]"]
+    }
     # every cell's views, once, before any file starts
     puts "== make views"; flush stdout
     if {[catch {::t::views} err]} {
