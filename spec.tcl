@@ -75,6 +75,22 @@ set ::hapspec {
 #   no ramp corners in the first and last tenth of the swing (with slot_steps 10):
 #   transitions 0.23 % at typ, 1.45x fewer steps; on single decks at typ: reltol 1e-3
 #   (transitions 4.7 %), trtol 1 (3.4 %), ramp_step 0.1 (0.65 %) or 0.2 (0.69 %).
+#   Shorter slots, against the committed typ Liberty (`tclsh char/char.tcl -corners typ
+#   -jobs 3`: 2366 CPU-s, 2.87 M time points, 67 % of them hap_arrdet4_1's): a slot
+#   whose output holds cut to edge0 + its ramp + 3 ns took 1786 CPU-s (2.30 M points)
+#   but moved internal power 2.1 % (hap_arrdet4_1 D->Z rise, 0.15 fJ), passive power
+#   2.0 % (hap_c2_2 B fall, 0.09 fJ), delays 0.83 % (hap_arrdet4_1 S->Z rise),
+#   transitions 1.2 %, pin capacitance 0.79 %: the stack nodes an edge leaves floating
+#   settle through subthreshold current for the whole slot (hap_c2_1's A rise from the
+#   DC point: 21 nA 3 ns after the edge, 4 nA at 15 ns, 0.12 fJ drawn after 3 ns), and
+#   the next edge starts from where they are; cut at 10 ns, the committed run's waves
+#   still hold 0.045 fJ of a passive edge's energy after it (hap_arrdet4_1 B rise).
+#   Slot 1 one ns after the DC point instead of a slot later, and no slot after the
+#   last: 2203 CPU-s (2.78 M points), every figure within the rule but one, hap_c2_1's
+#   B->Z rise transition at the first slew and 0.108 pF, 0.2014 % (0.64 ps): the step
+#   grid moved, and the transitions' step noise is at the rule.  Only the slot after
+#   the last dropped: hap_c2_1's figures within 0.0001 fJ, 1.6 % fewer points (the
+#   committed run's points after the last slot; 0.6 % of hap_arrdet4_1's).
 # sim: transistor-level benches (sim/): output load (pF) of the function, energy and
 #   kit-gate comparison benches; time between input events (ns); relative and absolute
 #   (fJ) tolerance of the supply-energy vs sum(C*V^2) cross-check; options: ngspice's, with
