@@ -34,7 +34,7 @@ set ::hapspec {
         settings {0 1 2 3 4} events 8 in_slew 0.0966
         width_rel 0.003 width_abs 0.012 ripple_rel 0.15 ripple_abs 0.025
         swing 0.1 glitch 0.1 arr_spacing {0.15 0.8} arr_wait {1.0 1.2}
-        tmax 0.005 options {reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear}
+        tmax 0.005 options {reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear klu}
     }
     wrapper {
         kinds {A B C K1 K2} ctl {2 4 8} data {16 64} corners {typ slow}
@@ -124,9 +124,17 @@ set ::hapspec {
 #   out) at most `energy` x; at most `sites` sites.
 # pulse: GC pulse benches (sim/pulse.tcl, tests/65_pulse, reports/gc_pulse.md).  tmax (ns),
 #   options: the benches' largest time step and ngspice options (5 ps moves a GC width by
-#   0.4 ps against 1 ps, typ, N = 0, at a fifth of the run time).  Not taken: the cell
-#   benches' chgtol=1e-17 trtol=0.3 with a 20 ps ceiling (tclsh sim/pulse.tcl -jobs 2
-#   -report: 489 -> 764 s of CPU; width -0.07 %, arrival glitch peak +0.45 %).  settings:
+#   0.4 ps against 1 ps, typ, N = 0, at a fifth of the run time); klu: KLU, not Sparse
+#   1.3, solves the matrix (tclsh sim/pulse.tcl -jobs 2 -report against tests/65_pulse's
+#   runs without it: every loop figure within 0.001 ps, every arrival figure the same;
+#   reports/gc_pulse.md unchanged; CPU 514 s of ngspice -> 447 s for the whole run, its
+#   Tcl included; per run 0.85x arrival, 0.9x loop, 0.7x the parts).  Not taken: the cell benches' chgtol=1e-17 trtol=0.3 with a 20 ps ceiling (489 -> 764 s
+#   of CPU; width -0.07 %, arrival glitch peak +0.45 %); with klu, at typ: tmax 10 ps (width
+#   +0.22 %, N = 0 rise; glitch peak -1.3 %), chgtol=1e-16 trtol=1 with a 20 ps ceiling
+#   (arrival run 0.88x the CPU, glitch peak +0.33 %), chgtol=1e-17 trtol=1 (1.2x, +0.35 %):
+#   the sampled glitch peak holds only with 5 ps steps; and a loop period of 2 + N ns, not
+#   2 + 2N (pulse::loop_period; 0.67x the loops' time, but Q's charge is read over the
+#   event's window: CLK->Q +0.6 %, slow N = 4 fall).  settings:
 #   hap_dly2_1 in the loopback (Cout -> B); events per setting (A rising and falling in
 #   turn); in_slew (ns, 20-80 %) of A and of the arrival detector's inputs, the kit's second
 #   slew index, about a drive-1 cell's edge at the 10-20 fF a control net carries.
