@@ -26,7 +26,8 @@ set ::hapspec {
     }
     sim {load 0.01 phase 2.0 cv2_rel_tol 0.35 cv2_abs_fj 0.5
          options {reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17 trtol=0.3}
-         tmax_func 0.049987 tmax_energy 0.009987}
+         tmax_func 0.049987 tmax_energy 0.009987
+         func_options {reltol=1e-4 abstol=1e-14 vntol=1e-7 klu}}
     bench {reltol 1e-4 chgtol 1e-17 trtol 0.3 step_floor 10 step_div 60}
     extracted {pre_layout 1}
     likeness {twin_limit 0.05}
@@ -91,7 +92,14 @@ set ::hapspec {
 #   old setting's error, a 0.25 ps ceiling with the old tolerances gives hap_c2_1's kit
 #   typ -0.79206 / -0.38171 fJ for phases 0 / 4, the new -0.79208 / -0.38161, the old
 #   -0.79386 / -0.38372.  CPU (/usr/bin/time): energy 502 -> 122 s, function 685 -> 194 s
-#   (hap_arrdet4_1: 311 -> 68, 496 -> 125 s).
+#   (hap_arrdet4_1: 311 -> 68, 496 -> 125 s).  func_options: the function bench's own
+#   .option line: it reads levels settled at 90 % of a phase, so it leaves chgtol and
+#   trtol at ngspice's defaults (the step stays at tmax_func) and takes klu (KLU solves the
+#   matrix).  Measured against the sim options (tests/50_sim central: every central cell,
+#   its kit neighbour, the cut and damaged copies; tclsh sim/func.tcl -cell hap_dly2_1):
+#   every verdict kept (1400 samples), sampled levels within 26 uV (a cut copy's, 60 mV;
+#   25 uV on a healthy one), CPU of tests/50_sim 195 -> 69 s (hap_arrdet4_1's typ run:
+#   34661 -> 8429 steps).
 # bench: the independent Liberty bench's time step (bench/edge.sp): ngspice's reltol,
 #   chgtol (C: the cells' node charges are a few fC, under the 1e-14 default, which left
 #   the step to a fixed 1.987 ps ceiling) and trtol; the ceiling is the load's slow-corner
@@ -128,8 +136,9 @@ set ::hapspec {
 #   1.3, solves the matrix (tclsh sim/pulse.tcl -jobs 2 -report against tests/65_pulse's
 #   runs without it: every loop figure within 0.001 ps, every arrival figure the same;
 #   reports/gc_pulse.md unchanged; CPU 514 s of ngspice -> 447 s for the whole run, its
-#   Tcl included; per run 0.85x arrival, 0.9x loop, 0.7x the parts).  Not taken: the cell benches' chgtol=1e-17 trtol=0.3 with a 20 ps ceiling (489 -> 764 s
-#   of CPU; width -0.07 %, arrival glitch peak +0.45 %); with klu, at typ: tmax 10 ps (width
+#   Tcl included; per run 0.85x arrival, 0.9x loop, 0.7x the parts).  Not taken: the cell
+#   benches' chgtol=1e-17 trtol=0.3 with a 20 ps ceiling (489 -> 764 s of CPU; width
+#   -0.07 %, arrival glitch peak +0.45 %); with klu, at typ: tmax 10 ps (width
 #   +0.22 %, N = 0 rise; glitch peak -1.3 %), chgtol=1e-16 trtol=1 with a 20 ps ceiling
 #   (arrival run 0.88x the CPU, glitch peak +0.33 %), chgtol=1e-17 trtol=1 (1.2x, +0.35 %):
 #   the sampled glitch peak holds only with 5 ps steps; and a loop period of 2 + N ns, not

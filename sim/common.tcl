@@ -420,17 +420,19 @@ proc hapsim::spiceinit {dir} {
     set f [open [file join $dir .spiceinit] a]; puts $f "set num_threads=1"; close $f
 }
 
-# Common deck head: models for the corner, temperature, supplies, DUT, load.
-proc hapsim::deck_head {title corner netlist info {load ""}} {
+# Common deck head: models for the corner, temperature, supplies, DUT, load;
+# OPTIONS the .option line (default spec sim options).
+proc hapsim::deck_head {title corner netlist info {load ""} {options ""}} {
     variable kit
     set c [corner $corner]
     if {$load eq ""} { set load [spec sim load] }
+    if {$options eq ""} { set options [spec sim options] }
     set lib [file join $kit libs.tech ngspice models cornerMOSlv.lib]
     return [join [list "* $title" \
         ".lib $lib [dict get $c mos]" \
         ".include $netlist" \
         ".temp [dict get $c temp]" \
-        ".option [spec sim options]" \
+        ".option $options" \
         [dut_card $info] \
         "Vdd vdd 0 [dict get $c vdd]" \
         "Cload [node [dict get $info output]] 0 [expr {$load * 1e3}]f"] \n]
@@ -688,7 +690,8 @@ proc hapsim::spice_samples {dir netlist info corner table slew} {
     set tm [timing $slew]
     set n [llength $table]
     set o [node [dict get $info output]]
-    set deck [deck_head "function bench" $corner $netlist $info]
+    # the function bench's own solver settings: it reads settled levels only
+    set deck [deck_head "function bench" $corner $netlist $info "" [spec sim func_options]]
     append deck \n[input_sources $info $table $tm $vdd]
     append deck "\n.control\ntran 1p [format %.6fn [stop_time $tm $n]] 0 [format %.6fn [spec sim tmax_func]]\n"
     set names {}
