@@ -26,7 +26,7 @@ set ::hapspec {
     }
     sim {load 0.01 phase 2.0 cv2_rel_tol 0.35 cv2_abs_fj 0.5
          options {reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17 trtol=0.3}
-         tmax_func 0.049987 tmax_energy 0.009987
+         tmax_func 0.199987 tmax_energy 0.009987
          func_options {reltol=1e-4 abstol=1e-14 vntol=1e-7 klu}}
     bench {reltol 1e-4 chgtol 1e-17 trtol 0.3 step_floor 10 step_div 60}
     extracted {pre_layout 1}
@@ -78,7 +78,8 @@ set ::hapspec {
 #   (transitions 4.7 %), trtol 1 (3.4 %), ramp_step 0.1 (0.65 %) or 0.2 (0.69 %).
 # sim: transistor-level benches (sim/): output load (pF) of the function, energy and
 #   kit-gate comparison benches; time between input events (ns); relative and absolute
-#   (fJ) tolerance of the supply-energy vs sum(C*V^2) cross-check; options: ngspice's, with
+#   (fJ) tolerance of the supply-energy vs sum(C*V^2) cross-check; options: ngspice's (the
+#   energy bench's; the function bench has func_options, below), with
 #   chgtol and trtol as the bench's (below: the default chgtol left the step to the
 #   ceiling); tmax_func / tmax_energy (ns): the function / energy benches' largest time
 #   step, 13 fs off the 1 ps grid as the bench's.  Measured (tclsh sim/energy.tcl and
@@ -94,12 +95,14 @@ set ::hapspec {
 #   -0.79386 / -0.38372.  CPU (/usr/bin/time): energy 502 -> 122 s, function 685 -> 194 s
 #   (hap_arrdet4_1: 311 -> 68, 496 -> 125 s).  func_options: the function bench's own
 #   .option line: it reads levels settled at 90 % of a phase, so it leaves chgtol and
-#   trtol at ngspice's defaults (the step stays at tmax_func) and takes klu (KLU solves the
-#   matrix).  Measured against the sim options (tests/50_sim central: every central cell,
+#   trtol at ngspice's defaults and takes klu (KLU solves the matrix), and its ceiling
+#   tmax_func went from 50 to 200 ps (the inputs' ramps are breakpoints, stepped finely).
+#   Measured against the sim options and 50 ps (tests/50_sim central: every central cell,
 #   its kit neighbour, the cut and damaged copies; tclsh sim/func.tcl -cell hap_dly2_1):
-#   every verdict kept (1400 samples), sampled levels within 26 uV (a cut copy's, 60 mV;
-#   25 uV on a healthy one), CPU of tests/50_sim 195 -> 69 s (hap_arrdet4_1's typ run:
-#   34661 -> 8429 steps).
+#   every verdict kept (1400 samples), sampled levels within 0.15 mV (hap_arrdet4_1 slow,
+#   a low level of 0.22 mV; 26 uV with the new options at 50 ps), CPU of tests/50_sim
+#   195 -> 69 s (new options) -> 38 s (and 200 ps); hap_arrdet4_1's typ run 34661 -> 8429
+#   -> 3731 steps.
 # bench: the independent Liberty bench's time step (bench/edge.sp): ngspice's reltol,
 #   chgtol (C: the cells' node charges are a few fC, under the 1e-14 default, which left
 #   the step to a fixed 1.987 ps ceiling) and trtol; the ceiling is the load's slow-corner
