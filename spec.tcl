@@ -143,8 +143,9 @@ set ::hapspec {
 #   benches' chgtol=1e-17 trtol=0.3 with a 20 ps ceiling (489 -> 764 s of CPU; width
 #   -0.07 %, arrival glitch peak +0.45 %); with klu, at typ: tmax 10 ps (width
 #   +0.22 %, N = 0 rise; glitch peak -1.3 %), chgtol=1e-16 trtol=1 with a 20 ps ceiling
-#   (arrival run 0.88x the CPU, glitch peak +0.33 %), chgtol=1e-17 trtol=1 (1.2x, +0.35 %):
-#   the sampled glitch peak holds only with 5 ps steps; and a loop period of 2 + N ns, not
+#   (arrival run 0.88x the CPU, glitch peak +0.33 %), chgtol=1e-17 trtol=1 (1.2x, +0.35 %),
+#   trtol=1 alone (0.34x the steps, glitch peak -3.8 %), reltol=1e-3 (the same steps and
+#   CPU): the sampled glitch peak holds only with 5 ps steps; a loop period of 2 + N ns, not
 #   2 + 2N (pulse::loop_period; 0.67x the loops' time, but Q's charge is read over the
 #   event's window: CLK->Q +0.6 %, slow N = 4 fall).  settings:
 #   hap_dly2_1 in the loopback (Cout -> B); events per setting (A rising and falling in
