@@ -26,7 +26,8 @@ set ::hapspec {
     }
     sim {load 0.01 phase 2.0 cv2_rel_tol 0.35 cv2_abs_fj 0.5
          options {reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17 trtol=0.3}
-         tmax_func 0.049987 tmax_energy 0.009987}
+         tmax_func 0.199987 tmax_energy 0.009987
+         func_options {reltol=1e-4 abstol=1e-14 vntol=1e-7 klu}}
     bench {reltol 1e-4 chgtol 1e-17 trtol 0.3 step_floor 10 step_div 60}
     extracted {pre_layout 1}
     likeness {twin_limit 0.05}
@@ -34,7 +35,7 @@ set ::hapspec {
         settings {0 1 2 3 4} events 8 in_slew 0.0966
         width_rel 0.003 width_abs 0.012 ripple_rel 0.15 ripple_abs 0.025
         swing 0.1 glitch 0.1 arr_spacing {0.15 0.8} arr_wait {1.0 1.2}
-        tmax 0.005 options {reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear}
+        tmax 0.005 options {reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear klu}
     }
     wrapper {
         kinds {A B C K1 K2} ctl {2 4 8} data {16 64} corners {typ slow}
@@ -93,7 +94,8 @@ set ::hapspec {
 #   committed run's points after the last slot; 0.6 % of hap_arrdet4_1's).
 # sim: transistor-level benches (sim/): output load (pF) of the function, energy and
 #   kit-gate comparison benches; time between input events (ns); relative and absolute
-#   (fJ) tolerance of the supply-energy vs sum(C*V^2) cross-check; options: ngspice's, with
+#   (fJ) tolerance of the supply-energy vs sum(C*V^2) cross-check; options: ngspice's (the
+#   energy bench's; the function bench has func_options, below), with
 #   chgtol and trtol as the bench's (below: the default chgtol left the step to the
 #   ceiling); tmax_func / tmax_energy (ns): the function / energy benches' largest time
 #   step, 13 fs off the 1 ps grid as the bench's.  Measured (tclsh sim/energy.tcl and
@@ -107,7 +109,16 @@ set ::hapspec {
 #   old setting's error, a 0.25 ps ceiling with the old tolerances gives hap_c2_1's kit
 #   typ -0.79206 / -0.38171 fJ for phases 0 / 4, the new -0.79208 / -0.38161, the old
 #   -0.79386 / -0.38372.  CPU (/usr/bin/time): energy 502 -> 122 s, function 685 -> 194 s
-#   (hap_arrdet4_1: 311 -> 68, 496 -> 125 s).
+#   (hap_arrdet4_1: 311 -> 68, 496 -> 125 s).  func_options: the function bench's own
+#   .option line: it reads levels settled at 90 % of a phase, so it leaves chgtol and
+#   trtol at ngspice's defaults and takes klu (KLU solves the matrix), and its ceiling
+#   tmax_func went from 50 to 200 ps (the inputs' ramps are breakpoints, stepped finely).
+#   Measured against the sim options and 50 ps (tests/50_sim central: every central cell,
+#   its kit neighbour, the cut and damaged copies; tclsh sim/func.tcl -cell hap_dly2_1):
+#   every verdict kept (1400 samples), sampled levels within 0.15 mV (hap_arrdet4_1 slow,
+#   a low level of 0.22 mV; 26 uV with the new options at 50 ps), CPU of tests/50_sim
+#   195 -> 69 s (new options) -> 38 s (and 200 ps); hap_arrdet4_1's typ run 34661 -> 8429
+#   -> 3731 steps.
 # bench: the independent Liberty bench's time step (bench/edge.sp): ngspice's reltol,
 #   chgtol (C: the cells' node charges are a few fC, under the 1e-14 default, which left
 #   the step to a fixed 1.987 ps ceiling) and trtol; the ceiling is the load's slow-corner
@@ -140,9 +151,19 @@ set ::hapspec {
 #   out) at most `energy` x; at most `sites` sites.
 # pulse: GC pulse benches (sim/pulse.tcl, tests/65_pulse, reports/gc_pulse.md).  tmax (ns),
 #   options: the benches' largest time step and ngspice options (5 ps moves a GC width by
-#   0.4 ps against 1 ps, typ, N = 0, at a fifth of the run time).  Not taken: the cell
-#   benches' chgtol=1e-17 trtol=0.3 with a 20 ps ceiling (tclsh sim/pulse.tcl -jobs 2
-#   -report: 489 -> 764 s of CPU; width -0.07 %, arrival glitch peak +0.45 %).  settings:
+#   0.4 ps against 1 ps, typ, N = 0, at a fifth of the run time); klu: KLU, not Sparse
+#   1.3, solves the matrix (tclsh sim/pulse.tcl -jobs 2 -report against tests/65_pulse's
+#   runs without it: every loop figure within 0.001 ps, every arrival figure the same;
+#   reports/gc_pulse.md unchanged; CPU 514 s of ngspice -> 447 s for the whole run, its
+#   Tcl included; per run 0.85x arrival, 0.9x loop, 0.7x the parts).  Not taken: the cell
+#   benches' chgtol=1e-17 trtol=0.3 with a 20 ps ceiling (489 -> 764 s of CPU; width
+#   -0.07 %, arrival glitch peak +0.45 %); with klu, at typ: tmax 10 ps (width
+#   +0.22 %, N = 0 rise; glitch peak -1.3 %), chgtol=1e-16 trtol=1 with a 20 ps ceiling
+#   (arrival run 0.88x the CPU, glitch peak +0.33 %), chgtol=1e-17 trtol=1 (1.2x, +0.35 %),
+#   trtol=1 alone (0.34x the steps, glitch peak -3.8 %), reltol=1e-3 (the same steps and
+#   CPU): the sampled glitch peak holds only with 5 ps steps; a loop period of 2 + N ns, not
+#   2 + 2N (pulse::loop_period; 0.67x the loops' time, but Q's charge is read over the
+#   event's window: CLK->Q +0.6 %, slow N = 4 fall).  settings:
 #   hap_dly2_1 in the loopback (Cout -> B); events per setting (A rising and falling in
 #   turn); in_slew (ns, 20-80 %) of A and of the arrival detector's inputs, the kit's second
 #   slew index, about a drive-1 cell's edge at the 10-20 fF a control net carries.
