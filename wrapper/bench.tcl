@@ -584,9 +584,10 @@ proc hapw::cv2_plan {parsed roles dir} {
 # opcaps_deck CORNER TOP NODES CTL DATA NETLIST BUF CV2: every device's
 # capacitances at two operating points (every input low, every input high;
 # RESET_B high): "PARSTATE <state>", then "@n.<path>.n<model>[<par>] = value"
-# a line.  print, not a let and an echo a value: each let is slower as the
-# plot's vectors grow (hapw_a_4x16, 9030 values: 72 s of CPU, print 23 s with
-# the two operating points, the same values).
+# a line.  Every value is saved (.save) and printed at once (print all) after
+# each operating point: a let and an echo a value grow slower with the plot
+# (hapw_a_4x16, 9030 values: 72 s of CPU), a print a value took 20 s, print
+# all 8.8 s, the same values.
 proc hapw::opcaps_deck {corner top nodes ctl data netlist buf cv2} {
     set vdd [dict get [hapsim::corner $corner] vdd]
     set d [deck_head "wrapper device capacitances" $corner $top $nodes $netlist $buf]
@@ -598,14 +599,14 @@ proc hapw::opcaps_deck {corner top nodes ctl data netlist buf cv2} {
             lappend srcs Vs_$p$j
         }
     }
+    foreach m [dict get $cv2 mos] {
+        lassign $m path model
+        lappend d ".save [join [lmap p {cgg cgsol cgdol cdd css cjd cjs} {opcap $path $model $p}]]"
+    }
     lappend d ".control"
     foreach st {0 1} {
         foreach s $srcs { lappend d "alter $s dc=[expr {$st * $vdd}]" }
-        lappend d op "echo PARSTATE $st"
-        foreach m [dict get $cv2 mos] {
-            lassign $m path model
-            foreach p {cgg cgsol cgdol cdd css cjd cjs} { lappend d "print [opcap $path $model $p]" }
-        }
+        lappend d op "echo PARSTATE $st" "print all"
     }
     lappend d .endc .end
     return [join $d \n]
