@@ -38,7 +38,7 @@ set ::hapspec {
     }
     wrapper {
         kinds {A B C K1 K2} ctl {2 4 8} data {16 64} corners {typ slow}
-        period 4.0 stagger 0.020 in_slew 0.0186 load 0.003 warmup 1 measured 4
+        period 4.0 stagger 0.020 in_slew 0.0186 load 0.003 warmup 1 measured 2
         tmax 0.005 options {reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear rshunt=1e12 klu}
         gc_direct_max 4 gc_buffers {24 sg13g2_buf_4 48 sg13g2_buf_8 128 sg13g2_buf_16}
         swing 0.1 glitch 0.1 settle 0.25 cv2_rel_tol 0.35 cv2_abs_fj 5.0
@@ -163,7 +163,10 @@ set ::hapspec {
 #   (the kit's first slew index); load (pF) on Cout and on each Dout; warmup events before
 #   the measured ones: one leaves the reset state's history behind (events 1 and 3 of the
 #   rows' runs with two, A and B: the same GC width, delay within 0.0015 %), then
-#   measured events (an even number: whole two-phase cycles); tmax (ns): largest time
+#   measured events (an even number: whole two-phase cycles; two, one cycle: with four,
+#   the second cycle's GC widths and delays were the first's within 0.002 % in all five
+#   rows, and two moved A's figures by at most 0.0063 % (data flops' energy), its
+#   ngspice run 160 -> 96 s of CPU); tmax (ns): largest time
 #   step, as the pulse benches' (pulse's tmax); options: ngspice's, the cell benches'
 #   tolerances, gear as the pulse benches (trap rings on the supplies' meters),
 #   rshunt: the fill cells' nets that only capacitors touch leave the operating point
@@ -178,7 +181,10 @@ set ::hapspec {
 #   +0.1 % B, +0.7 % C, most of it KLU's operating points of the device-capacitance
 #   deck settling some inner nodes the other way (its limit: cv2_rel_tol).  Not taken: tmax 0.020
 #   (A: delay +1.4 %, GC width +1.0 %, energy +0.2 %); reltol=1e-3 (A: 248 s of CPU and
-#   still running when stopped).  gc_direct_max: the most flop clocks
+#   still running when stopped); the cell benches' chgtol=1e-17 trtol=0.3 with tmax 0.050
+#   (A: 245 s of CPU and still running when stopped); trtol=1 with tmax 0.010 or 0.020 (A,
+#   two measured events: 65 or 75 s of CPU against 96, delay +0.23 or +0.26 %, GC width
+#   +0.20 or +0.27 %).  gc_direct_max: the most flop clocks
 #   (data flops + the Cout flop) the pulse maker drives itself; beyond it every wrapper
 #   gets one kit buffer between its pulse maker and the clocks, the first of gc_buffers
 #   ({most-clocks cell ..}) that takes the count (the same policy for every kind).  Why:
