@@ -118,16 +118,16 @@ proc hapw::layout {kind ctl data out force} {
     # database) instead of making it again, ORFS's arguments otherwise (these
     # replace them all); global placement on one thread (flow/one_thread.tcl).
     # A, B, C at 4 x 16: the same final DEF and GDS; ORFS's steps 175, 145,
-    # 188 -> 68, 58, 88 s of CPU.  Pin access stops at a pin's first valid
-    # access point (flow/pin_access.tcl): A's global routing step 53 -> 10 s
-    # of CPU, ORFS's whole run 122 -> 82 s; every pin's preferred access point
-    # the same, the final DEF not: some Via1 land elsewhere on their pin
-    # (A: 54 of the DEF's 1054 lines); DRC, LVS and the rows: reports/wrappers.md.
+    # 188 -> 68, 58, 88 s of CPU.  Not taken: pin access stopping at a pin's
+    # first valid access point (pin_access -min_access_points 1, a
+    # PRE_GLOBAL_ROUTE hook): A's global routing 53 -> 10 s of CPU, every
+    # pin's preferred access point the same, but some Via1 land elsewhere and
+    # the routes with them (DRC 0, LVS match): B's delay +0.76 %, control
+    # energy +0.56 %.
     set r [hapflow::orfs [file join $hapw::root flow config.mk] $design \
                "DETAILED_ROUTE_ARGS=-or_seed $env(HAP_SEED) -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access" \
                PRE_GLOBAL_PLACE_SKIP_IO_TCL=[file join $hapw::root flow one_thread.tcl] \
-               PRE_GLOBAL_PLACE_TCL=[file join $hapw::root flow one_thread.tcl] \
-               PRE_GLOBAL_ROUTE_TCL=[file join $hapw::root flow pin_access.tcl]]
+               PRE_GLOBAL_PLACE_TCL=[file join $hapw::root flow one_thread.tcl]]
     # the routed netlist is the one that went in (fill and tap cells aside)
     set diff [hapblock::netlist_diff [hapblock::parse_verilog [slurp $v]] \
                   [hapblock::parse_verilog [slurp [dict get $r netlist_out]]] {sg13g2_fill_* sg13g2_decap_*}]
