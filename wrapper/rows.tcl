@@ -24,6 +24,7 @@ proc hapw::rows_main {argv} {
     if {$csv eq ""} { set csv [file join $hapw::root study wrappers_${ctl}x${data}_$corner.csv] }
     set jobs [expr {max(1, [hapsim::jobs $jobs] / 2)}]
     variable active 0
+    variable unfinished {}
     set pending [kinds]
     set t0 [clock milliseconds]
     while {[llength $pending] || $active} {
@@ -40,7 +41,10 @@ proc hapw::rows_main {argv} {
     set rows {}; set bad {}
     foreach k [kinds] {
         set f [file join $hapw::root build wrapper [design $k $ctl $data] $corner row.tcl]
-        if {![file exists $f] || [file mtime $f] < $t0 / 1000} { lappend bad $k; continue }
+        # a run that did not end with its row written (exit 0, or 3: a
+        # failed check) has no row, whatever an earlier run left; a row
+        # reused as up to date keeps its time
+        if {$k in $unfinished || ![file exists $f]} { lappend bad $k; continue }
         lappend rows [hapsim::load_result $f]
     }
     if {[llength $bad]} { error "no row for [join $bad {, }] (see the lines above)" }
@@ -55,14 +59,17 @@ proc hapw::rows_main {argv} {
         [join [lmap r $ranked {dict get $r wrapper}] {, }][expr {[llength $failed] ? "; failed, not ranked: [join [lmap r $failed {dict get $r wrapper}] {, }]" : ""}]"
 }
 proc hapw::rows_line {ch k} {
-    variable active
+    variable active; variable unfinished
     while {[gets $ch l] >= 0} { puts $l; flush stdout }
     if {![eof $ch]} return
     fconfigure $ch -blocking 1
     if {[catch {close $ch} err opts]} {
         set ec [dict get $opts -errorcode]
         # exit 3: the row is written and failed a check
-        if {!([lindex $ec 0] eq "CHILDSTATUS" && [lindex $ec 2] == 3)} { puts "hap wrapper: $k did not finish: $err" }
+        if {!([lindex $ec 0] eq "CHILDSTATUS" && [lindex $ec 2] == 3)} {
+            puts "hap wrapper: $k did not finish: $err"
+            lappend unfinished $k
+        }
     }
     incr active -1
 }
