@@ -64,13 +64,14 @@ resistance, so the 17 CLK pins are one GC node); every Cin and Din comes from
 an ideal source (18.6 ps edges) through one extracted sg13g2_buf_1 on a supply
 of its own; Cin[k] crosses 50 % 20 ps after Cin[k-1]; every Din bit toggles
 at Cin[0]'s time (the bits start alternating, so half rise and half fall);
-3 fF on Cout and on each Dout; an event every 4 ns, two warm-up events, then
-four measured ones (two two-phase cycles).  The netlist the bench runs is the
+3 fF on Cout and on each Dout; an event every 4 ns, one warm-up event, then
+two measured ones (one two-phase cycle: a second cycle gave the first's GC
+widths and delays within 0.002 % in every row).  The netlist the bench runs is the
 extraction with its edits undone card for card (`hapw::unbench`, checked on
 every run and in `tests/96_wrapper`).
 
 - **Energy per two-phase cycle**: the charge the wrapper's supplies deliver
-  over the four measured events x VDD, halved.  The data flops' VDD pins are
+  over the two measured events x VDD.  The data flops' VDD pins are
   on a source of their own: their share is its charge, and **control** is the
   rest: the C-elements or detector, the GC maker and buffer, the Cout flop,
   and the GC net with the data flops' CLK pins on it (Din's nets are charged
@@ -97,11 +98,11 @@ every run and in `tests/96_wrapper`).
 
 | kind | energy fJ/cycle | control fJ | data flops fJ | sum C·V² fJ | delay ps | GC width ps (least) | core um² | cells um² | checks |
 |---|---|---|---|---|---|---|---|---|---|
-| C  | 2822.4 | 613.6 | 2208.8 | 2761.4 | 729.3  | 1054.8 (1042.7) | 2972.0 | 956.2  | pass |
-| A  | 2885.5 | 685.7 | 2199.8 | 2818.1 | 798.4  | 700.8 (670.7)   | 2997.4 | 983.4  | pass |
-| K2 | 2934.3 | 686.3 | 2247.9 | 2812.5 | 810.1  | 1022.8 (1001.4) | 2972.0 | 968.9  | pass |
-| K1 | 2999.1 | 802.3 | 2196.9 | 2885.5 | 1015.9 | 964.1 (941.3)   | 3293.1 | 1027.0 | pass |
-| B  | 3011.7 | 767.8 | 2243.8 | 2896.0 | 1007.4 | 702.5 (670.7)   | 3048.2 | 1016.1 | pass |
+| C  | 2822.5 | 613.6 | 2208.9 | 2761.4 | 729.3  | 1054.8 (1042.7) | 2972.0 | 956.2  | pass |
+| A  | 2885.6 | 685.7 | 2199.9 | 2818.1 | 798.4  | 700.8 (670.7)   | 2997.4 | 983.4  | pass |
+| K2 | 2934.4 | 686.3 | 2248.1 | 2812.5 | 810.1  | 1022.8 (1001.4) | 2972.0 | 968.9  | pass |
+| K1 | 2999.3 | 802.2 | 2197.0 | 2885.5 | 1015.9 | 964.1 (941.3)   | 3293.1 | 1027.0 | pass |
+| B  | 3011.8 | 767.8 | 2244.0 | 2896.0 | 1007.4 | 702.5 (670.7)   | 3048.2 | 1016.1 | pass |
 
 **Ranking** (energy per cycle first, then delay, then area; every row passed
 every check): **C**, A, K2, K1, B.  The independent bench
@@ -152,5 +153,6 @@ resistance.
 
 `tclsh wrapper/run.tcl C -ctl 4 -data 16 -corner typ -force 1` pinned to two
 cores (`taskset -c 0,1`): 2 min 1 s (ORFS about 1 min, kit DRC and LVS 15 s,
-extraction 4 s, the bench 1 min); a row whose layout is unchanged takes only
-the bench.
+extraction 4 s, the bench 1 min), measured with four measured events (the
+bench now simulates 14 ns where it simulated 22); a row whose layout is
+unchanged takes only the bench.
