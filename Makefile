@@ -37,7 +37,7 @@ endif
 
 TCL_SRC := $(wildcard tcl/hap/*.tcl) hapcel.magicrc scripts/views.tcl
 
-.PHONY: setup all views drc lvs likeness sim energy lib abut block summary cells times test clean c2-sweep wrapper wrappers
+.PHONY: setup all views drc lvs likeness sim energy lib abut block summary cells times test clean c2-sweep wrapper wrappers study
 all: views drc lvs likeness sim energy abut
 	@tclsh scripts/summary.tcl $(CELLS)
 
@@ -107,6 +107,12 @@ wrapper: $(addprefix views-,$(ALL_CELLS))
 # every kind at one size and corner into study/wrappers_<ctl>x<data>_<corner>.csv
 wrappers: $(addprefix views-,$(ALL_CELLS))
 	tclsh wrapper/rows.tcl -ctl $(CTL) -data $(DATA) -corner $(CORNER)
+
+# the wrapper study (wrapper/study.tcl, as hap::study in Magic): every kind at
+# every size and corner of spec.tcl, ranked, into study/hapcel_study.csv,
+# study/hapcel_study.svg and reports/study.md; resumable
+study: $(addprefix views-,$(ALL_CELLS))
+	tclsh wrapper/study.tcl
 
 summary:
 	@tclsh scripts/summary.tcl $(CELLS)

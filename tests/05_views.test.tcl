@@ -347,13 +347,27 @@ if {[::t::once]} {
     }
 
     # ---------------------------------------------------------------- the catalogue
-    ::t::check "views: the planned command hap::study says it is not built yet" {
-        foreach {cmd msg} $::hap::planned {
-            lassign [::t::magic_eval $::t::build/planned ihp-sg13g2 "hap::$cmd -cell hap_c2_1"] kind got
-            if {$kind ne "ERROR" || $got ne $msg} { error "hap::$cmd: $kind $got" }
-            if {![string match "*not built yet*" $got]} { error "hap::$cmd: $got" }
+    ::t::check "views: no command is left planned: hap::study is built" {
+        if {[dict size $::hap::planned]} { error "planned: [dict keys $::hap::planned]" }
+        expr 1
+    }
+    ::t::check "views: hap::study in Magic refuses a bad size, corner, kind or option, naming what is offered" {
+        foreach {args want} {
+            {-ctl {2 5}}           "hap::study: -ctl '5' is not offered (offered: 2, 4, 8)"
+            {-data 32}             "hap::study: -data '32' is not offered (offered: 16, 64)"
+            {-corners {typ fast}}  "hap::study: -corners 'fast' is not offered (offered: typ, slow)"
+            {-kinds {A Z}}         "hap::study: -kinds 'Z' is not offered (offered: A, B, C, K1, K2)"
+            {-size 4}              "hap::study: unknown option '-size' (expected -ctl, -data, -corners, -kinds, -jobs, -force, -out)"
+            {-ctl}                 "hap::study: option '-ctl' needs a value"
+        } {
+            lassign [::t::magic_eval $::t::build/study_bad ihp-sg13g2 "hap::study $args"] kind got
+            if {$kind ne "ERROR" || $got ne $want} { error "hap::study $args: $kind $got" }
         }
-        if {[lsort [dict keys $::hap::planned]] ne {study}} { error "planned: [dict keys $::hap::planned]" }
+        expr 1
+    }
+    ::t::check "views: hap::study with another kit is nokit" {
+        lassign [::t::magic_eval $::t::build/study_nokit nokit "hap::study -ctl 4"] kind got
+        if {$kind ne "ERROR" || ![string match "nokit:*" $got]} { error "$kind $got" }
         expr 1
     }
     ::t::check "views: hap::wrapper in Magic refuses a bad kind, size, corner or option, naming what is offered" {

@@ -23,7 +23,7 @@ namespace eval ::t::run {
     variable self [file normalize [info script]]
     variable dir [file dirname $self]
     variable stages {central block other}
-    variable block_files {90_block 92_spec 93_recipes 96_wrapper 97_wrapper_bench}
+    variable block_files {90_block 92_spec 93_recipes 96_wrapper 97_wrapper_bench 98_study}
     # FILE {FILES}: FILE reads what FILES leave behind (the energy bench's
     # saved results; the block run; the wrapper rows), so it starts after them
     variable after {
@@ -31,6 +31,7 @@ namespace eval ::t::run {
         95_report {60_energy 80_targets}
         92_spec {90_block}
         97_wrapper_bench {96_wrapper}
+        98_study {96_wrapper}
     }
     # the longest first (their run times in a CI run), so a stage ends sooner
     # the files that use the damaged copies (::t::damage), made before they start

@@ -109,7 +109,5 @@ namespace eval hap {
         }
     }
     # Commands planned and not built yet: they say so.
-    variable planned {
-        study   "hap::study (the wrapper ranking over sizes and corners) is not built yet: see UNMET.md"
-    }
+    variable planned {}
 }

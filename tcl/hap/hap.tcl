@@ -109,3 +109,22 @@ proc hap::wrapper {args} {
         interp delete $i
     }
 }
+
+# hap::study -ctl {2 4 8} -data {16 64} -corners {typ slow} ?-kinds {..}?:
+# every wrapper kind at every size and corner asked for, in parallel and
+# resumable, ranked (wrapper/study.tcl, which also runs from tclsh); prints
+# a progress line a row, the table and the ranking; returns the paths of the
+# CSV, the plot and the report.
+proc hap::study {args} {
+    variable root
+    kit_check
+    set i [interp create]
+    try {
+        $i eval [list set ::argv {}]
+        $i eval [list source [file join $root wrapper study.tcl]]
+        $i eval [list hapw::study {*}$args]
+        return [dict values [$i eval [list hapw::study_paths [$i eval [list hapw::study_options $args]]]]]
+    } finally {
+        interp delete $i
+    }
+}

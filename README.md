@@ -16,7 +16,9 @@ paths), each at the kit's three 1.2 V corners.  The two GC pulse checks run
 in CI (`65_pulse`, [reports/gc_pulse.md](reports/gc_pulse.md)).  The five
 micropipeline control wrappers (A, B, C and two from kit cells only) are
 routed, extracted, simulated and checked at 4 control inputs x 16 data flops,
-typ: `hap::wrapper`, [reports/wrappers.md](reports/wrappers.md).  What is not
+typ: `hap::wrapper`, [reports/wrappers.md](reports/wrappers.md); `hap::study`
+runs them over every size and corner and ranks them (the whole study is not
+made yet).  What is not
 built yet is listed in [UNMET.md](UNMET.md) (CI prints it on every run).
 
 ## Two commands (a fresh `chip` machine, as root)
@@ -45,7 +47,7 @@ seconds, the figures below are from those tables):
 
 | command | 2 cores | 6 cores (the other six of the machine) |
 |---|---|---|
-| `make test` | the central stage alone 60 min 25 s (`taskset -c 0,1`, 6261049: `70_liberty` 3581 s wall, 5187 s CPU; `65_pulse` 558 s CPU, `50_sim` 246 s, `40_lvs` 174 s, `30_drc` 152 s, `60_energy` 140 s), so the whole run is over the 40-minute budget (UNMET.md); that run stopped there (a test case fixed in 89bc442) | central stage 26 min on 6261049 (`taskset -c 2-7`: `70_liberty` 1558 s wall, 5008 s CPU; `65_pulse` 531 s CPU, `50_sim` 250 s, `40_lvs` 182 s, `30_drc` 158 s, `60_energy` 138 s); 89bc442 on 6 cores: the central and block stages 43 min 3 s, 10 800 CPU-seconds (`70_liberty` 5564, `96_wrapper` 2107, `65_pulse` 548, `93_recipes` 504, `90_block` 498); that run stopped after the block stage (LibreLane's helper scripts met a pyenv python3 first on PATH: recipes/run.tcl now puts the venv first) |
+| `make test` | 77c15a1: 99 min 19 s of tests (5959 s; 1679 passed, 0 failed; `taskset -c 0,1`, the other cores busy with other work), 9990 CPU-seconds: `70_liberty` 5273 (3588 s wall: the Liberty bench at three corners, then the typ corner characterized again, 2366 CPU-s of it), `96_wrapper` 1937 (2013 s wall: its rows ran one at a time, now one a core), `65_pulse` 560, `93_recipes` 484, `90_block` 449, `97_wrapper_bench` 260, `50_sim` 237, `40_lvs` 178 + 43, `60_energy` 158, `30_drc` 153 + 118; over the 40-minute budget (UNMET.md) | 89bc442: the central and block stages 43 min 3 s, 10 800 CPU-seconds (`70_liberty` 5564, `96_wrapper` 2107, `65_pulse` 548, `93_recipes` 504, `90_block` 498); that run stopped after the block stage (LibreLane's helper scripts met a pyenv python3 first on PATH: recipes/run.tcl now puts the venv first) |
 | `make wrappers` (4 x 16, typ, five layouts and rows) | not measured | 12 min 11 s (`tclsh wrapper/rows.tcl -jobs 6`, 32 CPU-minutes, beside other work) |
 | `make lib` | not measured | 36 min 27 s, 110 CPU-minutes (`tclsh char/char.tcl -corners "typ slow fast" -jobs 5`, beside other work) |
 
@@ -107,17 +109,19 @@ below from those benches (sim/energy.tcl through sim/kitref.tcl's cache);
 
 An unknown family, a drive not offered or a bad option is an error naming what
 is offered; any kit but ihp-sg13g2 is reported as `nokit`, and a PDK_ROOT
-without the kit says the kit was not found there.  `hap::study` says it is
-not built yet.  Two runs write the same .mag, GDS, LEF and extraction bytes,
+without the kit says the kit was not found there.  Two runs write the same .mag, GDS, LEF and extraction bytes,
 whatever ran before in the session.
 
     hap::wrapper C -ctl 4 -data 16 -corner typ   ;# one wrapper, routed to its row (below)
+    hap::study -ctl {2 4 8} -data {16 64} -corners {typ slow}   ;# every kind at every size, ranked
 
 `hap::wrapper` runs `wrapper/run.tcl` (the same as `tclsh wrapper/run.tcl C
 -ctl 4 -data 16 -corner typ` or `make wrapper W=C CTL=4 DATA=16 CORNER=typ`)
 in an interpreter of its own and returns the row as a CSV line; a kind, size
 or corner not offered, a bad option or a missing view is an error naming what
-is offered or missing, another kit `nokit`.
+is offered or missing, another kit `nokit`.  `hap::study` runs
+`wrapper/study.tcl` the same way (below, "The wrappers") and returns the
+paths of the CSV, the plot and the report it wrote.
 
 In a script, wrap the job in `hap::batch` so that an error ends Magic with
 status 1 (the error on stderr) and a job that runs through with status 0;
@@ -152,6 +156,7 @@ Each step is a target, for all cells or one (`make lvs`, `make lvs-hap_dly2_1`):
 | `c2-sweep` | C-element circuits and sizes against the kit gates, schematic level (`C2_ARGS="-quick 1"`) | `build/bench/c2_sweep/`, read in `reports/c2_choice.md` |
 | `wrapper` | one wrapper to its row (`W=C CTL=4 DATA=16 CORNER=typ`) | `build/wrapper/<design>/` |
 | `wrappers` | every kind at one size and corner (`CTL`, `DATA`, `CORNER`), a process each | `study/wrappers_<ctl>x<data>_<corner>.csv` |
+| `study` | every kind at every size and corner of spec.tcl, ranked (`hap::study`) | `study/hapcel_study.csv`, `.svg`, `reports/study.md` |
 
 Step logs are `build/logs/<cell>.<step>.log`.  Every bench runs its ngspice
 jobs through one pool (`hapsim::pool`, `sim/common.tcl`), one
@@ -219,16 +224,43 @@ and costs, and the bench: [reports/wrappers.md](reports/wrappers.md).
 <!-- rows of study/wrappers_4x16_typ.csv (make wrappers) -->
 | kind | what | fJ/cycle (control) | delay ps | GC ps | core um² |
 |---|---|---|---|---|---|
-| C  | hap_arrdet4_1, select through hap_dly2_1 | 2822.4 (613.6) | 729.3 | 1054.8 | 2972.0 |
-| A  | hap_c2_1 tree, hap_pgen_1 | 2885.5 (685.7) | 798.4 | 700.8 | 2997.4 |
-| K2 | kit and4 + nor4 + mux2, dlygate4sd3 | 2934.3 (686.3) | 810.1 | 1022.8 | 2972.0 |
-| K1 | kit-gate C-elements, kit xor2 + dlygate4sd3 | 2999.1 (802.3) | 1015.9 | 964.1 | 3293.1 |
-| B  | kit-gate C-elements, hap_pgen_1 | 3011.7 (767.8) | 1007.4 | 702.5 | 3048.2 |
+| C  | hap_arrdet4_1, select through hap_dly2_1 | 2822.5 (613.6) | 729.3 | 1054.8 | 2972.0 |
+| A  | hap_c2_1 tree, hap_pgen_1 | 2885.6 (685.7) | 798.4 | 700.8 | 2997.4 |
+| K2 | kit and4 + nor4 + mux2, dlygate4sd3 | 2934.4 (686.3) | 810.1 | 1022.8 | 2972.0 |
+| K1 | kit-gate C-elements, kit xor2 + dlygate4sd3 | 2999.3 (802.2) | 1015.9 | 964.1 | 3293.1 |
+| B  | kit-gate C-elements, hap_pgen_1 | 3011.8 (767.8) | 1007.4 | 702.5 | 3048.2 |
 
 Every row passes every check; ranked by energy, then delay, then area
 (`hapw::rank`, printed by `make wrappers`): C, A, K2, K1, B.  `hap::wrapper` takes 2 min 1 s a wrapper at 4 x 16 on two cores
-(`taskset -c 0,1 tclsh wrapper/run.tcl C -force 1`), half of it ORFS, half the
-bench; with its layout unchanged, only the bench runs.
+(`taskset -c 0,1 tclsh wrapper/run.tcl C -force 1`, measured with four
+measured events; the bench now runs two), half of it ORFS, half the bench;
+with its layout unchanged, only the bench runs.  A 4 x 16 row is about 300
+CPU-seconds: ORFS 122 (pin access 52 of it), kit DRC 47, LVS 11, extraction
+17, bench 96, device-capacitance deck 9 (A, one row made alone).
+
+### The study
+
+    hap::study -ctl {2 4 8} -data {16 64} -corners {typ slow}
+    tclsh wrapper/study.tcl ?-ctl {..}? ?-data {..}? ?-corners {..}? ?-kinds {..}? ?-jobs N? ?-force 1? ?-out DIR?
+    make study
+
+runs `wrapper/run.tcl` for every kind, size and corner asked for: a size of
+a kind is a chain of its corners (the first makes the layout, the next reuse
+it), as many sizes at once as `-jobs` (default: make's `-j`, else the free
+cores), a progress line a finished row with the time so far and an estimate
+of what is left.  It is resumable: a layout or row whose inputs are unchanged
+is reused, so a second call, or one after an interrupted run, makes only
+what is missing.  It prints the table and a ranking for each size and corner
+(least energy per two-phase cycle, then least Cin-to-Dout delay, then least
+core area; a failed row is listed, never ranked) and writes the CSV, an SVG
+plot (energy and delay against ctl, a panel per data width, a line per kind,
+at the first corner asked for) and a report.  The whole study writes
+`study/hapcel_study.csv`, `study/hapcel_study.svg` and `reports/study.md`; a
+part of it writes the same three under `-out` (default `build/study`).  A
+value not offered is an error naming what is; exit 0 when every row passed,
+3 when one failed a check, 1 when a step could not run.  The whole study has
+not been run yet (UNMET.md): its 60 rows are about 6 CPU-hours by the 4 x 16
+figures above.
 
 ## The GC pulse
 
@@ -332,8 +364,8 @@ kit LVS compares every hap cell as a cell.
 | `recipes/` | the ORFS and LibreLane recipes, their small design `hap_demo.v`, `run.tcl` (runs and signs off a recipe, on `flow/orfs.tcl`) |
 | `flow/` | the ORFS runner every placed-and-routed design shares (`orfs.tcl`, namespace `hapflow`: timed steps, the ORFS call, CDL and areas, LVS netlist, kit DRC and LVS, reuse), the ORFS config for a netlist that goes in as written (`config.mk`, driven by `HAP_*` variables), its OpenROAD hooks and scripts (`keep.tcl`, `pdn.tcl`, `post.tcl`, `rcx.tcl`) and the SDC from spec.tcl (`sdc.tcl`) |
 | `block/` | the routed block: `hap_fifo.v`, `run.tcl` (its run on `flow/`), `sta.tcl`, `checks.tcl` |
-| `wrapper/` | the wrappers: `wrapper.tcl` (the rivals and their netlists from the catalogue), `run.tcl` (`hap::wrapper`: layout, sign-off, extraction, row), `bench.tcl` (the bench, its figures and checks), `rows.tcl` (every kind into a CSV) |
-| `study/` | the wrapper rows, committed (`wrappers_4x16_typ.csv`) |
+| `wrapper/` | the wrappers: `wrapper.tcl` (the rivals and their netlists from the catalogue), `run.tcl` (`hap::wrapper`: layout, sign-off, extraction, row), `bench.tcl` (the bench, its figures and checks), `rows.tcl` (every kind at one size into a CSV), `study.tcl` (`hap::study`: every size and corner, ranked, CSV, plot, report) |
+| `study/` | the wrapper rows, committed (`wrappers_4x16_typ.csv`; the whole study's `hapcel_study.csv` and `.svg` once made) |
 | `tests/` | `NN_name.test.tcl`, run by `tests/run.tcl` (each file in its own tclsh, a stage's files at once); `tests/faults/` the planted damages, each a deliberate test bug that says so in its first lines (`damage.py`: damaged layouts; `cdl_damage.tcl`: damaged CDL copies; `cut_netlist.tcl`, `func_nolint.tcl`, `swap_ab.tcl`: damaged netlists and a bench run blind to one check); `magic_eval.tcl` (the Magic driver of 05_views); `tests/cases/` fixtures written here (with the scripts that write them) |
 | `reports/` | short committed reports: row measurement, pre_layout decision, each cell against its kit neighbour (and `kitref/`: the kit neighbours' Liberty at typ and slow, for the targets and datasheets; not a library to use: its cells carry the hap cells' names), the delay element's circuit choice, the GC pulse, the wrappers |
 
@@ -368,6 +400,7 @@ passes only on a true boolean with no error (an empty or other result fails;
 | the wrapper bench's checks on made-up waveforms: each limit's sides, one item failing, worst and least | `94_wrapper_gates` |
 | the five wrappers at 4 x 16 typ made again: DRC, LVS, netlist kept, bench netlist = extraction, every check, rows vs the committed CSV; bad input; `hap::wrapper` in Magic | `96_wrapper` |
 | the A and C rows re-simulated by an independent bench (`bench/wrapper_bench.tcl`) within 5 % | `97_wrapper_bench` |
+| `hap::study`: bad options, ranking per size and corner in both orders, failed rows never ranked, CSV, plot and report on rows written in the test; end to end on the 4 x 16 typ rows (every row reused), then with one row removed as an interrupted run leaves it (only that row made again) | `98_study` |
 | spec file vs the SDC, derates, limits and corner/RC pairs the block and STA used | `92_spec` |
 | recipes on a small design: finished, DRC, LVS (ORFS: config.mk's LVS lines, the platform's decap fillers in the CDL), antenna, hap instances kept, README block = config.mk, per-corner LIB, models survive LibreLane's clean-up | `93_recipes` |
 | the figures reported here and in the datasheets vs fresh benches and the Liberty | `95_report` |
