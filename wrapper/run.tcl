@@ -352,10 +352,12 @@ proc hapw::wrapper {kind args} {
     # spec or the corner changed: a second call (hap::wrapper in Magic after
     # `make wrappers`, an interrupted study) simulates nothing twice
     set dir [file join $out $corner]
-    # (spec.tcl by its values, not its bytes: a comment changes no row)
+    # (spec.tcl by the values the bench reads, not its bytes: a comment or
+    # another bench's setting changes no row)
     set fp [hapflow::fingerprint [concat [list [dict get $lay pex] [file join $out layout inputs.txt]] \
         [lmap f {wrapper/bench.tcl wrapper/run.tcl wrapper/wrapper.tcl sim/common.tcl
-                 tcl/hap/catalogue.tcl tcl/hap/logic.tcl} {file join $hapw::root $f}]] [list $corner $::hapspec]]
+                 tcl/hap/catalogue.tcl tcl/hap/logic.tcl} {file join $hapw::root $f}]] \
+        [list $corner [dict filter $::hapspec key kit corners char derates extracted wrapper]]]
     if {![dict get $o force] && [hapflow::up_to_date $dir $fp] && [file exists [file join $dir row.tcl]]} {
         say "[dict get $lay design] $corner row up to date ($dir)"
         set row [hapsim::load_result [file join $dir row.tcl]]
