@@ -351,41 +351,35 @@ if {[::t::once]} {
         if {[dict size $::hap::planned]} { error "planned: [dict keys $::hap::planned]" }
         expr 1
     }
-    ::t::check "views: hap::study in Magic refuses a bad size, corner, kind or option, naming what is offered" {
-        foreach {args want} {
+    # hap::wrapper and hap::study in Magic: bad input named as the tclsh tools name it
+    foreach {cmd what cases} {
+        wrapper "a bad kind, size, corner or option" {
+            Q                 "hap::wrapper: unknown wrapper 'Q' (offered: A, B, C, K1, K2)"
+            {A -ctl 5}        "hap::wrapper: -ctl '5' is not offered (offered: 2, 4, 8)"
+            {A -corner fast}  "hap::wrapper: -corner 'fast' is not offered (offered: typ, slow)"
+            {A -drive 2}      "hap::wrapper: unknown option '-drive' (expected -ctl, -data, -corner, -out, -force, -csv)"
+        }
+        study "a bad size, corner, kind or option" {
             {-ctl {2 5}}           "hap::study: -ctl '5' is not offered (offered: 2, 4, 8)"
             {-data 32}             "hap::study: -data '32' is not offered (offered: 16, 64)"
             {-corners {typ fast}}  "hap::study: -corners 'fast' is not offered (offered: typ, slow)"
             {-kinds {A Z}}         "hap::study: -kinds 'Z' is not offered (offered: A, B, C, K1, K2)"
             {-size 4}              "hap::study: unknown option '-size' (expected -ctl, -data, -corners, -kinds, -jobs, -force, -out)"
             {-ctl}                 "hap::study: option '-ctl' needs a value"
-        } {
-            lassign [::t::magic_eval $::t::build/study_bad ihp-sg13g2 "hap::study $args"] kind got
-            if {$kind ne "ERROR" || $got ne $want} { error "hap::study $args: $kind $got" }
         }
-        expr 1
-    }
-    ::t::check "views: hap::study with another kit is nokit" {
-        lassign [::t::magic_eval $::t::build/study_nokit nokit "hap::study -ctl 4"] kind got
-        if {$kind ne "ERROR" || ![string match "nokit:*" $got]} { error "$kind $got" }
-        expr 1
-    }
-    ::t::check "views: hap::wrapper in Magic refuses a bad kind, size, corner or option, naming what is offered" {
-        foreach {args want} {
-            Q                 "hap::wrapper: unknown wrapper 'Q' (offered: A, B, C, K1, K2)"
-            {A -ctl 5}        "hap::wrapper: -ctl '5' is not offered (offered: 2, 4, 8)"
-            {A -corner fast}  "hap::wrapper: -corner 'fast' is not offered (offered: typ, slow)"
-            {A -drive 2}      "hap::wrapper: unknown option '-drive' (expected -ctl, -data, -corner, -out, -force, -csv)"
-        } {
-            lassign [::t::magic_eval $::t::build/wrapper_bad ihp-sg13g2 "hap::wrapper $args"] kind got
-            if {$kind ne "ERROR" || $got ne $want} { error "hap::wrapper $args: $kind $got" }
-        }
-        expr 1
-    }
-    ::t::check "views: hap::wrapper with another kit is nokit" {
-        lassign [::t::magic_eval $::t::build/wrapper_nokit nokit "hap::wrapper A"] kind got
-        if {$kind ne "ERROR" || ![string match "nokit:*" $got]} { error "$kind $got" }
-        expr 1
+    } {
+        ::t::check "views: hap::$cmd in Magic refuses $what, naming what is offered" [list apply {{cmd cases} {
+            foreach {args want} $cases {
+                lassign [::t::magic_eval $::t::build/${cmd}_bad ihp-sg13g2 "hap::$cmd $args"] kind got
+                if {$kind ne "ERROR" || $got ne $want} { error "hap::$cmd $args: $kind $got" }
+            }
+            expr 1
+        }} $cmd $cases]
+        ::t::check "views: hap::$cmd with another kit is nokit" [list apply {{cmd} {
+            lassign [::t::magic_eval $::t::build/${cmd}_nokit nokit "hap::$cmd [expr {$cmd eq "wrapper" ? "A" : "-ctl 4"}]"] kind got
+            if {$kind ne "ERROR" || ![string match "nokit:*" $got]} { error "$kind $got" }
+            expr 1
+        }} $cmd]
     }
 
     ::t::check "views: hap::cells lists every family with its drives, pins and kit neighbours" {

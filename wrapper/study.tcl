@@ -29,16 +29,8 @@ proc hapw::study_say {msg} { puts "hap study: $msg"; flush stdout }
 # study_options ARGV: dict ctl data corners kinds jobs force out; a bad one
 # is an error naming what is offered.
 proc hapw::study_options {argv} {
-    set o [dict create ctl [spec ctl] data [spec data] corners [spec corners] kinds [spec kinds] \
-               jobs "" force 0 out ""]
-    if {[llength $argv] % 2} { error "hap::study: option '[lindex $argv end]' needs a value" }
-    foreach {k v} $argv {
-        set n [string range $k 1 end]
-        if {[string index $k 0] ne "-" || ![dict exists $o $n]} {
-            error "hap::study: unknown option '$k' (expected [join [lmap x [dict keys $o] {string cat -$x}] {, }])"
-        }
-        dict set o $n $v
-    }
+    set o [parse hap::study [dict create ctl [spec ctl] data [spec data] corners [spec corners] \
+                                 kinds [spec kinds] jobs "" force 0 out ""] $argv]
     foreach {opt key} {ctl ctl data data corners corners kinds kinds} {
         set vals [dict get $o $opt]
         if {![llength $vals]} { error "hap::study: -$opt is empty (offered: [join [spec $key] {, }])" }

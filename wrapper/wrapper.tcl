@@ -78,19 +78,26 @@ proc hapw::check {kind ctl data corner} {
     return 1
 }
 
+# parse CMD DEFAULTS ARGV: ARGV's -name value pairs over DEFAULTS (a dict
+# name -> default); an unknown option or a missing value is an error naming
+# the command and what it takes.
+proc hapw::parse {cmd defaults argv} {
+    set o $defaults
+    if {[llength $argv] % 2} { error "$cmd: option '[lindex $argv end]' needs a value" }
+    foreach {k v} $argv {
+        set n [string range $k 1 end]
+        if {[string index $k 0] ne "-" || ![dict exists $o $n]} {
+            error "$cmd: unknown option '$k' (expected [join [lmap x [dict keys $o] {string cat -$x}] {, }])"
+        }
+        dict set o $n $v
+    }
+    return $o
+}
 # options ARGS: the command's options as a dict ctl data corner (+ extras
 # allowed by EXTRA, a dict option -> default); an unknown option, a missing
 # value or a bad size is an error naming what is offered.
 proc hapw::options {kind argv {extra {}}} {
-    set o [dict merge [dict create ctl 4 data 16 corner typ] $extra]
-    if {[llength $argv] % 2} { error "hap::wrapper: option '[lindex $argv end]' needs a value" }
-    foreach {k v} $argv {
-        set n [string range $k 1 end]
-        if {[string index $k 0] ne "-" || ![dict exists $o $n]} {
-            error "hap::wrapper: unknown option '$k' (expected [join [lmap x [dict keys $o] {string cat -$x}] {, }])"
-        }
-        dict set o $n $v
-    }
+    set o [parse hap::wrapper [dict merge [dict create ctl 4 data 16 corner typ] $extra] $argv]
     check $kind [dict get $o ctl] [dict get $o data] [dict get $o corner]
     return $o
 }

@@ -91,23 +91,28 @@ proc hap::cell {family args} {
     return $name
 }
 
-# hap::wrapper KIND -ctl N -data M -corner C: one micropipeline control
-# wrapper routed, extracted, simulated and checked (wrapper/run.tcl, which
-# also runs from tclsh); prints a progress line a step and the row, returns
-# the row as a CSV line.  It runs in an interpreter of its own: its tools are
-# plain Tcl and leave Magic's session as it was.
-proc hap::wrapper {args} {
+# wrapper_tool FILE SCRIPT: SCRIPT's result in an interpreter of its own
+# that has sourced wrapper/FILE: the wrapper tools are plain Tcl and leave
+# Magic's session as it was.
+proc hap::wrapper_tool {file script} {
     variable root
     kit_check
     set i [interp create]
     try {
         $i eval [list set ::argv {}]
-        $i eval [list source [file join $root wrapper run.tcl]]
-        set row [$i eval [list hapw::wrapper {*}$args]]
-        return [$i eval [list hapw::csv_row $row]]
+        $i eval [list source [file join $root wrapper $file]]
+        return [$i eval $script]
     } finally {
         interp delete $i
     }
+}
+
+# hap::wrapper KIND -ctl N -data M -corner C: one micropipeline control
+# wrapper routed, extracted, simulated and checked (wrapper/run.tcl, which
+# also runs from tclsh); prints a progress line a step and the row, returns
+# the row as a CSV line.
+proc hap::wrapper {args} {
+    return [wrapper_tool run.tcl [list apply {{argv} { hapw::csv_row [hapw::wrapper {*}$argv] }} $args]]
 }
 
 # hap::study -ctl {2 4 8} -data {16 64} -corners {typ slow} ?-kinds {..}?:
@@ -116,15 +121,8 @@ proc hap::wrapper {args} {
 # a progress line a row, the table and the ranking; returns the paths of the
 # CSV, the plot and the report.
 proc hap::study {args} {
-    variable root
-    kit_check
-    set i [interp create]
-    try {
-        $i eval [list set ::argv {}]
-        $i eval [list source [file join $root wrapper study.tcl]]
-        $i eval [list hapw::study {*}$args]
-        return [dict values [$i eval [list hapw::study_paths [$i eval [list hapw::study_options $args]]]]]
-    } finally {
-        interp delete $i
-    }
+    return [wrapper_tool study.tcl [list apply {{argv} {
+        hapw::study {*}$argv
+        dict values [hapw::study_paths [hapw::study_options $argv]]
+    }} $args]]
 }
