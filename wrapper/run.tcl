@@ -75,11 +75,13 @@ proc hapw::layout_inputs {kind ctl data} {
     return $in
 }
 
-# layout_spec: what the layout reads of spec.tcl, all of it but the bench's
-# own keys of `wrapper`: a new bench setting reuses the layout, as a new
-# wrapper/bench.tcl does.
+# layout_spec: what the layout reads of spec.tcl (the kit, the row, the
+# corners' Liberty, the SDC's values and limits, `wrapper` but the bench's
+# own keys): a setting of a bench, the characterizer's or this bench's,
+# reuses the layout, as a new wrapper/bench.tcl does.
 proc hapw::layout_spec {} {
-    return [dict replace $::hapspec wrapper [dict remove [dict get $::hapspec wrapper] period stagger \
+    set s [dict filter $::hapspec key kit row corners limits derates sdc extracted wrapper]
+    return [dict replace $s wrapper [dict remove [dict get $s wrapper] period stagger \
         in_slew load warmup measured tmax options swing glitch settle cv2_rel_tol cv2_abs_fj agree csv_rel]]
 }
 
