@@ -19,6 +19,7 @@ that it does not meet or hold yet.  CI prints this file on every run; no release
 | the wrapper study's rows: every kind (A, B, C, K1, K2) at ctl 2, 4, 8 x data 16, 64 x typ, slow, ranked, in study/hapcel_study.csv, study/hapcel_study.svg and reports/study.md | 60 rows (30 layouts) | `hap::study` is built (wrapper/study.tcl; `make study`; Magic): sizes run at once, a corner after the other, a progress line a row with an estimate of what is left, resumable (run.tcl's fingerprints), the table, a ranking per size and corner, the CSV, the plot and the report; tests/98_study checks it on rows written in the test and end to end on 96_wrapper's 4 x 16 typ rows. Rows committed: the 5 of 4 x 16 typ (study/wrappers_4x16_typ.csv); the whole study has not been run, so study/hapcel_study.csv, .svg and reports/study.md are not committed | `make study`: 30 layouts and 60 rows, about 6 CPU-hours by today's per-row figures (data 64 rows not yet timed); then commit its three files |
 | wrapper rows at the slow corner | every size | none committed or made in CI (`tclsh wrapper/run.tcl C -corner slow` ran once here: 2248.1 fJ a cycle, 1158.8 ps, GC 1703.8 ps, every check passed) | with the study |
 | wrapper rows at ctl 2 and 8, data 64 | every kind | none (the netlists are written for them: the C-element tree, the detector groups of four under an AND detector with S tied low, GC through the policy's buffer) | with the study; data 64 takes sg13g2_buf_8 on GC (spec wrapper gc_buffers) |
+| wrapper A at 8 x 16, typ: a row that passes | every check | fails its `sim` check: ngspice found the bench's operating point only after gmin and source stepping had failed (`tclsh wrapper/study.tcl -data 16 -out build/study16`, the first rows of a run stopped here: C, B, K1 at 8 x 16 typ passed) | the operating point's path (a .nodeset from the reset state, or the source-stepping note the 4 x 16 rows accept), then the whole study |
 | wrapper throughput (the shortest event period at which every check passes) | a column of every row | not measured | with the study: bisection on a grid in spec.tcl |
 | GC width against the loopback at every size of A and B | the chain's own delay plus the loop's other delays, as the pulse checks do | not compared for the routed wrappers (reports/gc_pulse.md does it for hap_pgen_1 alone with 0 - 4 hap_dly2_1) | with the study |
 | the independent wrapper bench at ctl 8 x data 64, slow | one row per kind | A and C at 4 x 16 typ only (tests/97_wrapper_bench) | with the study |
