@@ -160,11 +160,34 @@ proc bench::rundir {dir inc deck} {
 }
 
 # run_logs RUNS JOBS: hapsim::pool's logs, by run folder; a clean run only:
-# any ngspice warning fails it
+# any ngspice warning fails it.  A deck is run once per process: its text,
+# bench.inc's and edge.sp's are the key (measure, range_ends and maxcap give
+# some edges again, a walk of one edge is often the driven start, and every
+# damaged copy of a Liberty is checked against the same runs); a folder whose
+# deck ran before gets TAG.same naming the folder that ran it.
 proc bench::run_logs {runs jobs} {
+    variable ran
+    if {![info exists ran]} { set ran {} }
+    set todo {}; set keys {}
+    foreach run $runs {
+        lassign $run dir tag deck
+        set key [list $deck]
+        foreach f {bench.inc edge.sp} {
+            set h [open [file join $dir $f]]; lappend key [read $h]; close $h
+        }
+        dict set keys $dir $key
+        if {[dict exists $ran $key] || [dict exists $todo $key]} continue
+        dict set todo $key $run
+    }
+    dict for {run log} [hapsim::pool [dict values $todo] [hapsim::jobs $jobs] -fail {exit log warning}] {
+        dict set ran [dict get $keys [file dirname $run]] [list [file dirname $run] $log]
+    }
     set out {}
-    dict for {run log} [hapsim::pool $runs [hapsim::jobs $jobs] -fail {exit log warning}] {
-        dict set out [file dirname $run] $log
+    foreach run $runs {
+        lassign $run dir tag
+        lassign [dict get $ran [dict get $keys $dir]] from log
+        if {$from ne $dir} { set f [open [file join $dir $tag.same] w]; puts $f $from; close $f }
+        dict set out $dir $log
     }
     return $out
 }
@@ -266,18 +289,23 @@ proc bench::edge_run {dir corner cell nl edge slew load {variant driven}} {
         dict set conn $other n_$other
         set v0 [expr {[dict get $start $other] * $vdd}]
         set v1 [expr {$v * $vdd}]
+        # written alike in every variant (a constant as one point, the first
+        # step at tpre), so that a walk of one step from the lead-in's start,
+        # or of none from the idle one, is that run's deck (run_logs runs it once)
+        set pts [list 0 $v0]
         if {$variant ne "walked"} {
-            lappend extra "V_$other n_$other vss pwl(0 $v0 {tpre} $v0 {tpre+rpre} $v1)"
+            if {$v1 != $v0} { lappend pts {{tpre}} $v0 {{tpre+rpre}} $v1 }
+            lappend extra "V_$other n_$other vss pwl([join $pts])"
             continue
         }
         # walked: each step one sharp edge, lsettle after the one before
-        set pts [list 0 $v0]
         set x $v0
         set k 0
         foreach p $steps {
             if {$p eq $other} {
                 set y [expr {$vdd - $x}]
-                lappend pts "{tpre+$k*lsettle}" $x "{tpre+$k*lsettle+rpre}" $y
+                set t [expr {$k ? "tpre+$k*lsettle" : "tpre"}]
+                lappend pts "{$t}" $x "{$t+rpre}" $y
                 set x $y
             }
             incr k
@@ -467,13 +495,10 @@ proc bench::derive {m vdd edge name} {
 }
 
 # maxcap R CAP JOBS: every arc of R's cell at the largest slew and load CAP
-# (pF), from the idle start (only the transition is wanted), once per value
-# (cached); returns dict id -> derived figures
+# (pF), from the idle start (only the transition is wanted); returns dict
+# id -> derived figures
 proc bench::maxcap {r cap jobs} {
-    variable maxcap_cache
     set cell [dict get $r cell]; set corner [dict get $r corner]
-    set key [list $cell $corner $cap]
-    if {[info exists maxcap_cache] && [dict exists $maxcap_cache $key]} { return [dict get $maxcap_cache $key] }
     set d [file join [dict get $r work] $corner $cell maxcap_$cap]
     file delete -force $d
     set runs {}
@@ -488,7 +513,6 @@ proc bench::maxcap {r cap jobs} {
         dict set out $id [derive [measures [dict get $outs [file join $d $id]]] [dict get $r vdd] $e \
             "$corner $cell $id at max_capacitance"]
     }
-    dict set maxcap_cache $key $out
     return $out
 }
 

@@ -285,6 +285,31 @@ if {$::t70::once} {
     }
 }
 
+# bench::run_logs runs a deck once: a folder with the same deck, bench.inc
+# and edge.sp as one run before gets that run's log (and TAG.same naming its
+# folder, no run of its own); one value changed in bench.inc runs again
+if {$::t70::once} {
+    ::t::check "liberty: bench runs a deck once (the same deck and bench.inc share a run, one value changed runs again)" {
+        set d [file join $::t70::work run_once]
+        file delete -force $d
+        set runs {}
+        foreach {k r} {a 1k b 1k c 2k} {
+            file mkdir [file join $d $k]
+            foreach {f text} [list bench.inc "R1 n 0 $r" edge.sp "* the same in every folder"] {
+                set h [open [file join $d $k $f] w]; puts $h $text; close $h
+            }
+            lappend runs [list [file join $d $k] t "* bench run once\nV1 n 0 1\n.include bench.inc\n.dc V1 1 1.001 0.001\n.measure dc i1 find i(V1) at=1\n.end"]
+        }
+        set logs [bench::run_logs $runs 2]
+        set i [lmap k {a b c} {dict get [bench::measures [dict get $logs [file join $d $k]]] i1}]
+        set h [open [file join $d b t.same]]; set from [string trim [read $h]]; close $h
+        expr {abs([lindex $i 0] + 1e-3) < 1e-9 && [lindex $i 1] == [lindex $i 0] && abs([lindex $i 2] + 5e-4) < 1e-9
+              && $from eq [file join $d a] && ![file exists [file join $d b t.log]]
+              && [file exists [file join $d c t.log]] && ![file exists [file join $d c t.same]]
+              ? 1 : [error "i1 $i, b's run from '$from'"]}
+    }
+}
+
 # ---- the cells' extractions ----------------------------------------------------
 dict for {cell nl} $::t70::cells {
     ::t::check "liberty: $cell extracted (make views-$cell)" {
