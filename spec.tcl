@@ -27,7 +27,7 @@ set ::hapspec {
     sim {load 0.01 phase 2.0 cv2_rel_tol 0.35 cv2_abs_fj 0.5
          options {reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17 trtol=0.3}
          tmax_func 0.049987 tmax_energy 0.009987}
-    bench {reltol 1e-4 chgtol 1e-17 trtol 0.3 step_floor 10 step_div 60}
+    bench {reltol 1e-4 chgtol 1e-17 trtol 0.3 step_floor 30 step_div 60}
     extracted {pre_layout 1}
     likeness {twin_limit 0.05}
     pulse {
@@ -96,19 +96,24 @@ set ::hapspec {
 #   chgtol (C: the cells' node charges are a few fC, under the 1e-14 default, which left
 #   the step to a fixed 1.987 ps ceiling) and trtol; the ceiling is the load's slow-corner
 #   time constant (5.3 ns/pF x load / drive) / step_div, at least step_floor (ps), 13 fs
-#   off the 1 ps grid.  Measured: bench::measure {typ slow fast} on all 8 cells (3 jobs),
-#   then bench::check on libs.ref/hapcel/lib/*.lib (every corner passes, the closest at
-#   84 % of its limit), against the old setting (reltol 1e-4, chgtol 1e-14, trtol 7,
-#   ceiling 1.987 ps) on 504 of the 1860 edge runs drawn at random over cells, corners
-#   and points.  Worst moves: delay +0.20 %, energy +0.58 % (fast hap_pgen_1 A_rise_B1
-#   c00: 30.44 ps, -2.55 fJ), pin charge -0.35 % (typ hap_c2_4 A_fall_B1 p0), transition
-#   -1.23 % (fast hap_c2_2 B_rise_A1 c00, 14.6 ps); leakage unchanged (leak.sp, DC).  The
-#   moves over 0.2 % are the old setting's error: against a 0.487 ps ceiling (10 runs,
-#   the worst) the old c00 transitions were 0.32 - 1.03 % long, its energies and charges
-#   up to 0.61 % off; the new within 0.11 % on every figure.  (trtol 1: x4.2 CPU, but
-#   slow edges into light loads 0.3 % long.)  CPU: 502 -> 150 s on 120 of the runs
-#   (x3.35); .runtime sum 4924 -> 1093 s (504 runs); the whole bench 2167 CPU-s, 25 min
-#   wall (a loaded machine; the old one est. ~8000 CPU-s from 302 timed runs).
+#   off the 1 ps grid (the kit's largest load per drive, 0.3 pF, gives 26 ps: the floor
+#   sets every ceiling).  A new setting may move no figure a check reads by over 0.2 %.
+#   Tolerances, against the old setting (reltol 1e-4, chgtol 1e-14, trtol 7, ceiling
+#   1.987 ps) on 504 random edge runs: the moves over 0.2 % (transition -1.23 %, energy
+#   +0.58 %) were the old setting's error (against a 0.487 ps ceiling its c00 transitions
+#   were 0.32 - 1.03 % long, its energies and charges up to 0.61 % off; the new within
+#   0.11 %); trtol 1: x4.2 CPU, slow edges into light loads 0.3 % long.  Floor: measured
+#   with bench::measure {typ slow fast} on all 8 cells and bench::check on libs.ref
+#   (3 jobs; every corner passes), every run's figures (delay, transition, energy, pin
+#   charge, leakage; range_ends' charge, max_capacitance's transition) and the check's
+#   4550 against floor 10.  Typ: floor 30 moves energy at most 0.12 % (hap_pgen_1
+#   A_rise_B1 cee, -0.559 fJ, a small difference of the load's 430 fJ), transition
+#   0.10 %, delay 0.04 %, charge 0.02 %; 50 and 100 move that energy 0.63 / 1.0 % (refused).
+#   Slow and fast at 30: delay 0.12 % (fast hap_c2_2 B_fall_A0 ce0, -8.37 ps: 0.01 ps, the
+#   .measure's printed digit), transition 0.13 %, energy 0.06 %, charge 0.02 %, leakage
+#   none (DC).  Every move counted, no floor of resolution.  CPU (sum of ngspice user
+#   time, 808 runs a corner): typ 846 -> 616 s (50: 552, 100: 581); slow 757 -> 620,
+#   fast 701 -> 615 s (with the runs made once, bench::run_logs: 732 runs a corner).
 # extracted: MOS model switch for layout-extracted netlists (why: reports/prelayout.md).
 # likeness: a cell is a kit cell's twin when Activ, GatPoly and Metal1 each differ from it
 #   by at most this fraction, area(xor)/area(or), in some orientation (closest two distinct
