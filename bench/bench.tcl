@@ -164,7 +164,7 @@ proc bench::rundir {dir inc deck} {
 # bench.inc's and edge.sp's are the key (measure, range_ends and maxcap give
 # some edges again, a walk of one edge is often the driven start, and every
 # damaged copy of a Liberty is checked against the same runs); a folder whose
-# deck ran before gets TAG.same naming the folder that ran it.
+# deck ran in another gets TAG.same naming that folder.
 proc bench::run_logs {runs jobs} {
     variable ran
     if {![info exists ran]} { set ran {} }
@@ -186,7 +186,12 @@ proc bench::run_logs {runs jobs} {
     foreach run $runs {
         lassign $run dir tag
         lassign [dict get $ran [dict get $keys $dir]] from log
-        if {$from ne $dir} { set f [open [file join $dir $tag.same] w]; puts $f $from; close $f }
+        if {$from ne $dir} {
+            set f [open [file join $dir $tag.same] w]; puts $f $from; close $f
+        } elseif {![file exists [file join $dir $tag.log]]} {
+            # its own folder made again (maxcap and range_ends clear theirs): the log back
+            set f [open [file join $dir $tag.log] w]; puts -nonewline $f $log; close $f
+        }
         dict set out $dir $log
     }
     return $out

@@ -287,26 +287,32 @@ if {$::t70::once} {
 
 # bench::run_logs runs a deck once: a folder with the same deck, bench.inc
 # and edge.sp as one run before gets that run's log (and TAG.same naming its
-# folder, no run of its own); one value changed in bench.inc runs again
+# folder, no run of its own); one value changed in bench.inc runs again; a
+# folder made again (as maxcap and range_ends do) gets its own run's log back
 if {$::t70::once} {
-    ::t::check "liberty: bench runs a deck once (the same deck and bench.inc share a run, one value changed runs again)" {
+    ::t::check "liberty: bench runs a deck once (the same deck and bench.inc share a run, one value changed runs again, a folder made again gets its log back)" {
         set d [file join $::t70::work run_once]
         file delete -force $d
-        set runs {}
-        foreach {k r} {a 1k b 1k c 2k} {
+        proc ::t70::once_run {d k r} {
             file mkdir [file join $d $k]
             foreach {f text} [list bench.inc "R1 n 0 $r" edge.sp "* the same in every folder"] {
                 set h [open [file join $d $k $f] w]; puts $h $text; close $h
             }
-            lappend runs [list [file join $d $k] t "* bench run once\nV1 n 0 1\n.include bench.inc\n.dc V1 1 1.001 0.001\n.measure dc i1 find i(V1) at=1\n.end"]
+            return [list [file join $d $k] t "* bench run once\nV1 n 0 1\n.include bench.inc\n.dc V1 1 1.001 0.001\n.measure dc i1 find i(V1) at=1\n.end"]
         }
+        set runs [lmap {k r} {a 1k b 1k c 2k} {::t70::once_run $d $k $r}]
         set logs [bench::run_logs $runs 2]
         set i [lmap k {a b c} {dict get [bench::measures [dict get $logs [file join $d $k]]] i1}]
         set h [open [file join $d b t.same]]; set from [string trim [read $h]]; close $h
-        expr {abs([lindex $i 0] + 1e-3) < 1e-9 && [lindex $i 1] == [lindex $i 0] && abs([lindex $i 2] + 5e-4) < 1e-9
+        set ok [expr {abs([lindex $i 0] + 1e-3) < 1e-9 && [lindex $i 1] == [lindex $i 0] && abs([lindex $i 2] + 5e-4) < 1e-9
               && $from eq [file join $d a] && ![file exists [file join $d b t.log]]
-              && [file exists [file join $d c t.log]] && ![file exists [file join $d c t.same]]
-              ? 1 : [error "i1 $i, b's run from '$from'"]}
+              && [file exists [file join $d c t.log]] && ![file exists [file join $d c t.same]]}]
+        # a made again: no run (no t.runtime), its log back
+        file delete -force [file join $d a]
+        set again [bench::run_logs [list [::t70::once_run $d a 1k]] 2]
+        set h [open [file join $d a t.log]]; set log [read $h]; close $h
+        expr {$ok && $log eq [dict get $logs [file join $d a]] && [dict get $again [file join $d a]] eq $log
+              && ![file exists [file join $d a t.runtime]] ? 1 : [error "i1 $i, b's run from '$from', a made again: [glob -tails -directory [file join $d a] *]"]}
     }
 }
 
