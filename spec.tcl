@@ -112,8 +112,10 @@ set ::hapspec {
 #   Slow and fast at 30: delay 0.12 % (fast hap_c2_2 B_fall_A0 ce0, -8.37 ps: 0.01 ps, the
 #   .measure's printed digit), transition 0.13 %, energy 0.06 %, charge 0.02 %, leakage
 #   none (DC).  Every move counted, no floor of resolution.  CPU (sum of ngspice user
-#   time, 808 runs a corner): typ 846 -> 616 s (50: 552, 100: 581); slow 757 -> 620,
-#   fast 701 -> 615 s (with the runs made once, bench::run_logs: 732 runs a corner).
+#   time, 808 runs a corner; +-15 % with the machine's load): typ 846 -> 616 s (50: 552,
+#   100: 581); slow 757 -> 620, fast 701 -> 615 s (with the runs made once, run_logs:
+#   732 runs a corner).  tests/70_liberty's bench (central, then other; with the damaged
+#   copies' checks): 2644 runs, 2462 s -> 2200 runs, 1645 s.
 # extracted: MOS model switch for layout-extracted netlists (why: reports/prelayout.md).
 # likeness: a cell is a kit cell's twin when Activ, GatPoly and Metal1 each differ from it
 #   by at most this fraction, area(xor)/area(or), in some orientation (closest two distinct
