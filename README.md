@@ -47,7 +47,7 @@ seconds, the figures below are from those tables):
 
 | command | 2 cores | 6 cores (the other six of the machine) |
 |---|---|---|
-| `make test` | 77c15a1: 99 min 19 s of tests (5959 s; 1679 passed, 0 failed; `taskset -c 0,1`, the other cores busy with other work), 9990 CPU-seconds: `70_liberty` 5273, `96_wrapper` 1937 (its rows then ran one at a time), `65_pulse` 560, `93_recipes` 484, `90_block` 449; over the 40-minute budget (UNMET.md).  Today's code: 7776 CPU-seconds on the six-core run (right), at least 65 minutes of two cores; the two-core run of it was not finished within the session | d76ca19 (`taskset -c 2-7`): 32 min 19 s of tests (1939 s; 1706 passed, 0 failed), 7776 CPU-seconds: `70_liberty` 3807 (1194 s wall), `96_wrapper` 1602, `93_recipes` 508, `65_pulse` 424, `90_block` 421, `97_wrapper_bench` 168, `40_lvs` 152 + 33, `30_drc` 128 + 107, `60_energy` 110, `98_study` 90, `50_sim` 58 |
+| `make test` | 77c15a1: 99 min 19 s of tests (5959 s; 1679 passed, 0 failed; `taskset -c 0,1`, the other cores busy with other work), 9990 CPU-seconds: `70_liberty` 5273, `96_wrapper` 1937 (its rows then ran one at a time), `65_pulse` 560, `93_recipes` 484, `90_block` 449; over the 40-minute budget (UNMET.md).  d76ca19: 72 min 33 s of tests (4353 s; 1706 passed, 0 failed; `taskset -c 0,1`), `70_liberty` 2690 s wall, 3900 s CPU | d76ca19 (`taskset -c 2-7`): 32 min 19 s of tests (1939 s; 1706 passed, 0 failed), 7776 CPU-seconds: `70_liberty` 3807 (1194 s wall), `96_wrapper` 1602, `93_recipes` 508, `65_pulse` 424, `90_block` 421, `97_wrapper_bench` 168, `40_lvs` 152 + 33, `30_drc` 128 + 107, `60_energy` 110, `98_study` 90, `50_sim` 58 |
 | `make wrappers` (4 x 16, typ, five layouts and rows) | not measured | 12 min 11 s (`tclsh wrapper/rows.tcl -jobs 6`, 32 CPU-minutes, beside other work) |
 | `make lib` | not measured | 29 min, 98 CPU-minutes (`tclsh char/char.tcl -outdir libs.ref/hapcel/lib -jobs 6`, d76ca19's files, beside another char run) |
 

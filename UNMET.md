@@ -24,7 +24,7 @@ that it does not meet or hold yet.  CI prints this file on every run; no release
 | GC width against the loopback at every size of A and B | the chain's own delay plus the loop's other delays, as the pulse checks do | not compared for the routed wrappers (reports/gc_pulse.md does it for hap_pgen_1 alone with 0 - 4 hap_dly2_1) | with the study |
 | the independent wrapper bench at ctl 8 x data 64, slow | one row per kind | A and C at 4 x 16 typ only (tests/97_wrapper_bench) | with the study |
 | the study's data-16 half made again in CI and compared with the committed CSV (1 %), CI within 60 minutes on 2 cores | every kind, ctl 2/4/8, typ and slow: 15 layouts, 30 rows | CI makes the 5 rows of 4 x 16 typ (96_wrapper) and runs hap::study on them (98_study); the whole suite already takes 99 minutes on 2 cores of this machine (77c15a1), its 10 more layouts and 25 more rows would add about 1.3 CPU-hours (some 200 CPU-s a 4 x 16 layout, 100 a row, from the rows made here) | with the CI budget row below |
-| `make test` (`.ci/run`) within 40 minutes on 2 cores | under 40 min on a clean clone, 2 cores | 77c15a1 (`taskset -c 0,1`, empty HOME): 99 min 19 s of tests, 9990 CPU-seconds, 1679 passed, 0 failed; `70_liberty` alone 5273 CPU-s (the Liberty bench at three corners, then the typ corner characterized again: 2366 CPU-s, bit-identical to the committed file), 44 minutes of two cores by itself. Since: a file's pool takes one job a core (96_wrapper ran its rows one at a time, 70_liberty used 1.5 of 2 cores), the wrapper bench one measured cycle and one capacitance print (a row 377 -> 302 CPU-s), the function bench its own solver settings (50_sim 195 -> 43 CPU-s), KLU in the pulse benches (65_pulse 571 -> 508), the Liberty bench runs each deck once with a 30 ps step ceiling (its ngspice CPU in 70_liberty 2462 -> about 1650 s; every figure a check reads within 0.13 % of the 10 ps floor's) | measured and not taken, each moving a figure past 0.2 %: the characterizer's shorter quiet slots (2366 -> 1786 CPU-s; power 2.1 %, delays 0.83 %) and a shifted slot grid (transition 0.2014 %); pin access at one access point a pin (rows up to 0.94 %); coarser steps in the pulse and wrapper benches (spec.tcl). After them, d76ca19 on 6 cores (`taskset -c 2-7`, empty HOME): 1706 passed, 0 failed, 7776 CPU-seconds, at least 65 minutes of two cores (`70_liberty` 3807 of it). With every check kept at its power, the characterizer and the Liberty bench alone are over the budget on these cores: a cheaper characterization method, or fewer checks, which the issue rules out |
+| `make test` (`.ci/run`) within 40 minutes on 2 cores | under 40 min on a clean clone, 2 cores | 77c15a1 (`taskset -c 0,1`, empty HOME): 99 min 19 s of tests, 9990 CPU-seconds, 1679 passed, 0 failed; `70_liberty` alone 5273 CPU-s (the Liberty bench at three corners, then the typ corner characterized again: 2366 CPU-s, bit-identical to the committed file), 44 minutes of two cores by itself. Since: a file's pool takes one job a core (96_wrapper ran its rows one at a time, 70_liberty used 1.5 of 2 cores), the wrapper bench one measured cycle and one capacitance print (a row 377 -> 302 CPU-s), the function bench its own solver settings (50_sim 195 -> 43 CPU-s), KLU in the pulse benches (65_pulse 571 -> 508), the Liberty bench runs each deck once with a 30 ps step ceiling (its ngspice CPU in 70_liberty 2462 -> about 1650 s; every figure a check reads within 0.13 % of the 10 ps floor's) | measured and not taken, each moving a figure past 0.2 %: the characterizer's shorter quiet slots (2366 -> 1786 CPU-s; power 2.1 %, delays 0.83 %) and a shifted slot grid (transition 0.2014 %); pin access at one access point a pin (rows up to 0.94 %); coarser steps in the pulse and wrapper benches (spec.tcl). After them, d76ca19 (empty HOME): on 2 cores (`taskset -c 0,1`) 1706 passed, 0 failed, 72 min 33 s of tests (`70_liberty` 2690 s wall, 3900 s CPU); on 6 cores 32 min 19 s, 7776 CPU-seconds. With every check kept at its power, the characterizer and the Liberty bench alone are over the budget on these cores: a cheaper characterization method, or fewer checks, which the issue rules out |
 | the slow and fast Liberty files made again in CI (`70_liberty`) | every corner made again by today's characterizer, every figure compared | typ made again in full (every figure within 1 % / 0.5 ps); slow and fast: named as made from today's extractions by today's characterizer (sha256) and sealed (the sha256 of their values: an edit at any point since they were written fails), sampled by the bench at each table's corners and centre; not made again | the three corners cost ~66 CPU-minutes of characterization (char/char.tcl: 90 % of ngspice's time is the PSP model; no solver setting found 2x within 0.2 %, spec.tcl `char ngspice`), over a 40-minute CI on 2 cores; next: cheaper decks (a gate's passive slots shorter, fewer ramp breakpoints), then all three corners |
 | the kit neighbours' Liberty made again in CI (`80_targets`) | made by today's characterizer in every run | committed (reports/kitref/, typ and slow), held to today's characterizer (sha256), today's neighbour netlists (sha256) and its seal; a stale one fails naming the command that makes it again | making it costs ~10 CPU-minutes (five neighbours, two corners), over the CI budget; with the cheaper decks above |
 | the Liberty bench's solver settings within 0.2 % of the old ones (spec.tcl `bench`) | settings taken for speed move no figure by more than 0.2 % | 3.4x less CPU; over 504 runs drawn from the 1860 (the old setting over all would take ~2.5 h here): transitions up to 1.23 % (fast, c00), energies 0.58 %, pin charges 0.35 %, delays 0.20 % | at the ten worst points, against a 0.487 ps step, the old setting was off by up to 1.03 % and the new is within 0.11 %: taken because it moves towards the finer step; an old-against-new run over every figure is not made; since, step_floor 10 -> 30 ps moved no figure a check reads by more than 0.13 % (spec.tcl `bench`) |
